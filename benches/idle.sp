@@ -1,0 +1,40 @@
+* ostinato-doubler no-load input current
+
+.include ../spice/doubler.spice
+
+.param vdd=1.2
+* VCTR starts at the top of its range, where the loop leaves it with no load
+.param vctr_start={vdd*0.95}
+
+vsupply supply 0 {vdd}
+rsource supply vin_meter 0.5
+vmeter_in vin_meter vin 0
+
+vreset reset_src 0 pwl(0 0 20n 0 21n {vdd})
+rreset reset_src rst_n 1k
+
+xdut vin vout 0 rst_n doubler
+
+* No load but the 100 pF of cap_cmim
+xcload vout 0 cap_cmim w=258e-6 l=258e-6
+
+.include ../build/states/antiphase.inc
+.ic v(xdut.vctr)={vctr_start}
+
+* Eight periods at the slowest floor frequency of 50 kHz
+.tran 2n 160u
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vin) i(vmeter_in) v(vout) v(xdut.clk_a)
+run
+let qin = integ(i(vmeter_in))
+let vin = v(vin)
+let vout = v(vout)
+let clk_a = v(xdut.clk_a)
+linearize vin qin vout clk_a
+wrdata idle.dat vin qin vout clk_a
+.endc
+
+.end

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn, by reading and hand calculation against
+the specification. Each finding below was checked against the plan, and the plan was changed. No
+requirement was eased. The last column names the bench, test or record that covers the finding;
+where that part is not built yet, the finding stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Upper stage k switched from ring node k-1, one delay early. The PMOS ties a top plate still at
+       VIN to VOUT, 24 to 44% of each event's charge flows back, and lossless efficiency falls to 53 to 64%.
+     - Serious
+     - Switch upper stage k from the same lower-stage output that drives bottom plate k, with
+       break-before-make from an early tap of the driver chain.
+     - ``benches/blocks/upper_stage_reverse.sp`` (reverse charge per event); the efficiency rows.
+   * - R2
+     - Phase inverters injected into the other half's top plates, which the drivers isolate from the
+       rings, so the halves ran free. Their capacitors also pumped backwards and capped VOUT at 1.714 VIN.
+     - Serious
+     - Couple each phase inverter through its cap_cmim DC block into latch node k of the other half.
+       Count only the 60 pF of flying capacitors as pumping capacitance. Start half B in the opposite state.
+     - The antiphase row (phase error at most 18 degrees); ``benches/blocks/sync_settle.sp`` (start with
+       the halves in phase).
+   * - R3
+     - A coarse step of 8 units re-armed after three decisions in one direction trapped the loop in an
+       8-decision limit cycle of 11 units, about 44 mV on VOUT.
+     - Serious
+     - Binary search: 32 units after reset, halved at each reversal down to 1, back to 32 only after
+       16 decisions in one direction at 1 unit.
+     - The logic's step sequence in ``benches/blocks/ctrl_cosim.sp``; the ripple row.
+   * - R4
+     - From a mid-range VCTR, ten decisions moved VCTR by at most 118 mV, too slow to reach the 80 uA
+       lock point at slow_cold within the simulation budget.
+     - Serious
+     - The binary-search step, one decision of loop delay, a starting VCTR written into the deck, 30
+       decisions of acquisition, and a measurement that fails when no lock is found.
+     - ``ostinato/measure.py`` lock detection and its tests; the CI time.
+   * - R5
+     - One pump event moved VOUT by 20.8 mV at fast_hot, 32 mV in all with the limit cycle and the
+       decision kick.
+     - Serious
+     - 40 pF of cap_cmim decap on VOUT inside the IP, 6 pF per flying capacitor, and a fine unit of at
+       most 0.65% of ring frequency.
+     - The ripple row at fast_hot.
+   * - R6
+     - The upper NMOS switch has its source at VIN and bulk at vss. Its threshold rises by about 0.24 V,
+       which leaves 0.1 to 0.3 V of overdrive at slow_cold.
+     - Serious
+     - Size the switch with body effect at slow_cold. The isolated p-well with bulk at VIN is the
+       first alternative.
+     - ``benches/blocks/upper_stage_reverse.sp`` (on-resistance at slow_cold); the start-up row.
+   * - R7
+     - A 3 pF kickback filter on the ladder tap has a time constant of one to two decisions at 80 uA,
+       which doubles the loop delay and enlarges the limit cycle.
+     - Serious
+     - Any VDIV filter faster than a fifth of a decision, and kickback held to 2 mV at the comparator.
+     - ``benches/blocks/comparator_kickback.sp``; the vout_accuracy rows.
+   * - R8
+     - An asynchronous release of rst_n can leave the modulo-5 counter in an unused state. Before rst_n
+       the loop is open and VOUT reaches 2.61 V.
+     - Minor
+     - Asynchronous assertion with release on the ring clock, a self-correcting counter, and sg13_hv on
+       every node at VOUT.
+     - The logic's reset test (pending); the recorded start-up-to-lock case (pending).
+   * - R9
+     - A load step from 20 to 80 uA drives VOUT towards VIN within one decision, and with no load VCTR
+       sits at its top.
+     - Minor
+     - The step re-arms to 32 units after 16 decisions in one direction.
+     - The recorded load-step case (pending).
+   * - R10
+     - Ladder units 0.5 um wide mismatch by 0.76%, 15.7 mV of 3 sigma on VOUT against 12 mV.
+     - Minor
+     - Units at least 0.8 um wide.
+     - The vout_accuracy_mismatch row.
+   * - R11
+     - The locked loop rows need 27 distinct runs, and start-up runs at full ring speed are the longest.
+     - Minor
+     - Acquisition budget, start-up run ending at 21 us, at most 8 CPU-minutes a closed-loop run.
+     - CI's own time.
+   * - R12
+     - While VOUT is still low, a top plate pumped towards 2 VIN forward-biases the upper PMOS's drain
+       diode into a well at VOUT, which injects into the substrate. The kit's models carry no vertical PNP.
+     - Minor
+     - A well that follows the higher of top plate and VOUT.
+     - The upper_stage schematic, read at each review.
+
+Second review of the plan
+-------------------------
+
+Two more cases were found by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With no load the loop leaves VCTR at its top. A step to 80 uA then collapses VOUT within a few
+       microseconds to about VIN less a diode, where the comparator and level_up, which run from VOUT,
+       stop working. No decision resolves, so VCTR never comes down.
+     - Serious
+     - A VIN-powered detector that discharges VCTR to 0 whenever VOUT is too low for the comparator.
+     - A gated step from no load to 80 uA (pending).
+   * - S2
+     - The loop bench starts two identical halves in antiphase, so a synchronizer far too weak for real
+       mismatch still passes the ripple and antiphase rows.
+     - Serious
+     - Start half B about 90 degrees from antiphase in the loop bench and slow it by a fixed extra load
+       on its latch nodes, and print the absolute phase error.
+     - The antiphase and ripple rows.

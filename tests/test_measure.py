@@ -1,0 +1,175 @@
+"""Known-answer cases of the loop and idle measurements"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import synthetic  # noqa: E402
+
+from ostinato import measure  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def figures(**changes):
+    return measure.loop_figures(synthetic.loop_run(**changes), logic_power_w=0.0)
+
+
+# Efficiency and ratio
+
+def test_ideal_doubler_efficiency():
+    # 105 uW out of 120 uW in is the ideal 87.5%
+    assert figures()["eta_pct"] == pytest.approx(87.5, abs=0.01)
+
+
+def test_efficiency_catches_half_current():
+    assert figures(iin=200e-6)["eta_pct"] == pytest.approx(43.75, abs=0.01)
+
+
+def test_logic_estimate_scales_with_clock_and_supply():
+    wave = synthetic.loop_run(frequency=7.5e6)
+    result = measure.loop_figures(wave, logic_power_w=1e-6)
+    assert result["plogic_uw"] == pytest.approx(2.0, rel=1e-3)
+    assert result["eta_pct"] == pytest.approx(100 * 105 / 122, abs=0.01)
+
+
+def test_vout_error_sign():
+    assert figures(vout=2.1 * 1.02)["vout_error_pct"] == pytest.approx(2.0, abs=0.01)
+    assert figures(vout=2.1 * 0.97)["vout_error_pct"] == pytest.approx(-3.0, abs=0.01)
+
+
+# Ripple, frequency and phase
+
+def test_ripple_peak_to_peak():
+    assert figures(ripple=0.020)["ripple_mv"] == pytest.approx(20.0, abs=0.2)
+
+
+def test_ring_frequency():
+    assert figures(frequency=4e6)["f_ring_mhz"] == pytest.approx(4.0, rel=1e-3)
+    assert figures(frequency=2e6)["f_ring_mhz"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_phase_in_antiphase():
+    assert figures(phase_deg=180)["phase_error_deg"] == pytest.approx(0.0, abs=2.0)
+
+
+def test_phase_off_either_way():
+    assert figures(phase_deg=216)["phase_error_deg"] == pytest.approx(36.0, abs=2.0)
+    assert figures(phase_deg=144)["phase_error_deg"] == pytest.approx(36.0, abs=2.0)
+
+
+def test_phase_in_phase_is_worst():
+    assert figures(phase_deg=2)["phase_error_deg"] == pytest.approx(178.0, abs=2.0)
+
+
+def test_phase_worst_either_order():
+    edges_a = np.arange(10) * 1e-6
+    late = np.array([0.5, 0.6, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.4]) * 1e-6 + edges_a
+    early = late[::-1] - edges_a[::-1] + edges_a
+    for edges_b in (late, early):
+        errors = measure.phase_errors(edges_a, edges_b, 0, 10e-6)
+        assert errors.max() == pytest.approx(36.0, abs=0.1)
+
+
+# Lock and reversals
+
+def test_reversals_counted_in_window():
+    result = figures()
+    # Ten alternating pulses fall in the window from 27 to 82 ring periods
+    assert result["reversals"] == 9
+
+
+def test_no_reversal_when_railed():
+    directions = [1] * 16
+    assert figures(directions=directions)["reversals"] == 0
+
+
+def test_reversals_both_orders():
+    assert measure.reversals([1, 1, -1, -1, 1]) == 2
+    assert measure.reversals([-1, -1, 1, 1, -1]) == 2
+
+
+def test_lock_starts_at_first_single_unit_step():
+    result = figures()
+    # Code 0 first appears in the sixth pulse, 26.2 periods in, so the window opens at edge 27
+    assert result["lock_time_us"] == pytest.approx(27 / 4.0, abs=0.01)
+
+
+def test_no_single_unit_step_is_no_lock():
+    with pytest.raises(measure.NoLock):
+        figures(codes=(5, 4, 3, 2, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1))
+
+
+def test_too_few_decisions_is_no_lock():
+    with pytest.raises(measure.NoLock):
+        figures(codes=(5, 4, 3, 2, 1, 0, 0, 0))
+
+
+def test_window_is_whole_decisions():
+    result = figures()
+    assert result["decisions_measured"] >= measure.MIN_DECISIONS
+    assert result["decisions_measured"] == int(result["decisions_measured"])
+
+
+# Idle current
+
+def test_idle_current_with_logic():
+    wave = synthetic.loop_run(frequency=3.75e6, iin=5e-6)
+    result = measure.idle_figures(wave, logic_power_w=1.2e-6, periods_wanted=5)
+    assert result["iin_ua"] == pytest.approx(6.0, abs=0.01)
+    assert result["f_ring_khz"] == pytest.approx(3750, rel=1e-3)
+
+
+def test_idle_needs_whole_periods():
+    wave = synthetic.loop_run(frequency=3.75e6, codes=(0,))
+    with pytest.raises(measure.MeasureError):
+        measure.idle_figures(wave, logic_power_w=0, periods_wanted=50)
+
+
+# Files
+
+def test_file_round_trip(tmp_path):
+    path = tmp_path / "loop.dat"
+    synthetic.write(path, synthetic.loop_run(samples_per_period=40))
+    waves = measure.read_waveforms(path, measure.LOOP_COLUMNS)
+    assert measure.loop_figures(waves, 0.0)["eta_pct"] == pytest.approx(87.5, abs=0.01)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_waveforms(CASES / "garbled.dat", measure.IDLE_COLUMNS)
+
+
+def test_missing_column_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_waveforms(CASES / "missing_column.dat", measure.IDLE_COLUMNS)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_waveforms(tmp_path / "absent.dat", measure.IDLE_COLUMNS)
+
+
+def test_command_fails_on_garbled_input(capsys):
+    code = measure.main(["idle", str(CASES / "garbled.dat"), "--logic", str(CASES / "logic_power_case.spice")])
+    assert code != 0
+    assert "=" not in capsys.readouterr().out
+
+
+def test_command_prints_nan_without_lock(tmp_path, capsys):
+    path = tmp_path / "loop.dat"
+    synthetic.write(path, synthetic.loop_run(codes=(5, 4, 3, 2, 1, 1, 1, 1, 1, 1), samples_per_period=40))
+    assert measure.main(["loop", str(path), "--logic", str(CASES / "logic_power_case.spice")]) == 0
+    assert "eta_pct = nan" in capsys.readouterr().out
+
+
+def test_logic_estimate_read():
+    assert measure.logic_estimate(CASES / "logic_power_case.spice") == pytest.approx(1.5e-6)
+
+
+def test_logic_estimate_missing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.logic_estimate(CASES / "missing_column.dat")
