@@ -3,10 +3,10 @@
 .include ../spice/doubler.spice
 
 .param vdd=1.2 iload=50u
-* Start VCTR near its lock point, and run about 200 ring periods at the slowest expected ring
+* Start VCTR near its lock point; the run is capped at 220 ring periods of the slowest expected ring
 .param vctr_start={0.53-0.2*ln(iload/50u)}
 .param f_low={iload/(0.9*60p*0.25*vdd)}
-.param tstop={200/f_low}
+.param tstop={220/f_low}
 
 * Supply behind the cell's 0.5 ohm, already settled
 vsupply supply 0 {vdd}
@@ -45,7 +45,41 @@ set wr_singlescale
 set wr_vecnames
 save v(vin) i(vmeter_in) v(vout) i(vmeter_out) v(xdut.clk_a) v(xdut.clk_b) v(xdut.pull_up) v(xdut.pull_down)
 + v(xdut.step0) v(xdut.step1) v(xdut.step2) v(xdut.vctr)
+
+* Run in chunks of 2 us until 42 ring periods have passed since the first single-unit decision,
+* or until 220 ring periods in all, so that a run costs no more periods than the measurement needs
+let t_next = 2u
+stop when time > 2u
 run
+let chunk = 0
+while chunk < 400
+  let chunk = chunk + 1
+  let half = v(vin)[0] / 2
+  let unit_pulse = ((v(xdut.pull_up) gt half) | (v(xdut.pull_down) gt half)) & (v(xdut.step0) lt half) & (v(xdut.step1) lt half) & (v(xdut.step2) lt half)
+  let t_unit = 0
+  meas tran t_unit when unit_pulse=0.5 rise=1
+  let t_done = 0
+  if t_unit > 0
+    meas tran t_done when v(xdut.clk_a)=$&half rise=42 from=$&t_unit
+  end
+  let t_cap = 0
+  meas tran t_cap when v(xdut.clk_a)=$&half rise=220
+  let last = length(time) - 1
+  let now_us = time[last] * 1e6
+  let vctr_now = v(xdut.vctr)[last]
+  let vout_now = v(vout)[last]
+  echo loop: chunk $&chunk at $&now_us us, vctr $&vctr_now V, vout $&vout_now V
+  if t_done > 0 | t_cap > 0
+    break
+  end
+  let t_next = t_next + 2u
+  delete all
+  stop when time > $&t_next
+  resume
+end
+echo loop: stopped after $&chunk chunks
+
+* Take energies on ngspice's own time points, then resample for the measurement
 let ein = integ(v(vin) * i(vmeter_in))
 let eout = integ(v(vout) * i(vmeter_out))
 let vin = v(vin)
@@ -60,6 +94,7 @@ let step2 = v(xdut.step2)
 let vctr = v(xdut.vctr)
 linearize vin ein vout eout clk_a clk_b pull_up pull_down step0 step1 step2 vctr
 wrdata loop.dat vin ein vout eout clk_a clk_b pull_up pull_down step0 step1 step2 vctr
+rusage time
 .endc
 
 .end

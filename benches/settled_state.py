@@ -28,27 +28,26 @@ def half_cards(instance, latch_prefix, clock, state):
         ring = clock if stage == 0 else f"xdut.{instance}.ring{stage}"
         lower = f"xdut.{instance}.xlower{stage}"
         upper = f"xdut.{instance}.xupper{stage}"
+        bottom = 1 - high
+
+        # Ring node, latch node and the bottom plate, which is driven from the ring node
         nodes[ring] = level(high)
         nodes[f"xdut.{latch_prefix}{stage}"] = level(high)
-        nodes[f"{lower}.latb"] = level(1 - high)
-        nodes[f"{lower}.outb"] = level(1 - high)
-        nodes[f"xdut.{instance}.bot{stage}"] = level(high)
-        nodes[f"{lower}.bsense"] = level(1 - high)
+        nodes[f"{lower}.latb"] = level(bottom)
+        nodes[f"xdut.{instance}.bot{stage}"] = level(bottom)
 
-        # Switch drives: the NMOS side is on with the input high and the output low, the PMOS side the other way
-        n_on = previous * (1 - high)
-        p_on = (1 - previous) * high
-        nodes[f"xdut.{instance}.ndrv{stage}"] = level(n_on)
-        nodes[f"xdut.{instance}.ndrvb{stage}"] = level(1 - n_on)
-        nodes[f"xdut.{instance}.pdrvb{stage}"] = level(p_on)
-        nodes[f"xdut.{instance}.pdrv{stage}"] = level(1 - p_on)
+        # Switch drives from the stage input and the bottom plate
+        n_drive = int(not (previous or bottom))
+        p_drive = int(not (previous and bottom))
+        nodes[f"xdut.{instance}.ndrv{stage}"] = level(n_drive)
+        nodes[f"xdut.{instance}.pdrv{stage}"] = level(p_drive)
 
         # Top plate at VOUT while its bottom plate is high, and bootstrapped gates
-        nodes[f"xdut.{instance}.top{stage}"] = level(0, 1) if high else level(1)
-        nodes[f"{upper}.gn"] = level(1 + n_on)
-        nodes[f"{upper}.gnb"] = level(2 - n_on)
-        nodes[f"{upper}.gp"] = level(-p_on, 1)
-        nodes[f"{upper}.gpb"] = level(-(1 - p_on), 1)
+        nodes[f"xdut.{instance}.top{stage}"] = level(0, 1) if bottom else level(1)
+        nodes[f"{upper}.gn"] = level(2 if n_drive else 1)
+        nodes[f"{upper}.gnb"] = level(2 if bottom else 1)
+        nodes[f"{upper}.gp"] = level(-1, 1) if p_drive == 0 else level(0, 1)
+        nodes[f"{upper}.gpb"] = level(0, 1) if (p_drive == 0 or bottom) else level(-1, 1)
         nodes[f"{upper}.well"] = level(0, 1)
     return nodes
 

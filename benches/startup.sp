@@ -21,13 +21,29 @@ iref bench nref {iload}
 xmref nref nref 0 0 sg13_hv_nmos w=10u l=2u ng=2
 xmsink vout nref 0 0 sg13_hv_nmos w=10u l=2u ng=2
 
-* Nothing is set but the rings' latch nodes, so that the op does not leave them metastable
-.ic v(xdut.latch_a0)=0 v(xdut.latch_a1)=0 v(xdut.latch_a2)=0 v(xdut.latch_a3)=0 v(xdut.latch_a4)=0
-.ic v(xdut.latch_b0)=0 v(xdut.latch_b1)=0 v(xdut.latch_b2)=0 v(xdut.latch_b3)=0 v(xdut.latch_b4)=0
+* Bench reference at 90% of the target, so that the run can end there
+vtarget target 0 {0.9*1.75*vdd}
+rtarget target 0 1meg
 
 .tran 1n 21u
 
-.meas tran t90 when v(vout)={0.9*1.75*vdd} rise=1
-.meas tran t90_us param='t90*1e6'
+.control
+save v(vout) v(vin) v(target)
+op
+let target = v(target)
+* End the run once VOUT reaches 90% of its target, or at 21 us
+stop when v(vout) > $&target
+tran 1n 21u
+let level = v(target)[0]
+let t90 = 0
+meas tran t90 when v(vout)=$&level rise=1
+if t90 > 0
+  let t90_us = t90 * 1e6
+  print t90_us
+else
+  echo t90_us = nan
+end
+rusage time
+.endc
 
 .end

@@ -4,18 +4,18 @@
 + sync_out0 sync_out1 sync_out2 sync_out3 sync_out4
 
 * ring of latched delay cells, ring node 0 is the clock
-xlower0 ring4 vctr clk sync_in0 bot0 ndrv0 ndrvb0 pdrv0 pdrvb0 vin vss lower_stage
-xlower1 clk vctr ring1 sync_in1 bot1 ndrv1 ndrvb1 pdrv1 pdrvb1 vin vss lower_stage
-xlower2 ring1 vctr ring2 sync_in2 bot2 ndrv2 ndrvb2 pdrv2 pdrvb2 vin vss lower_stage
-xlower3 ring2 vctr ring3 sync_in3 bot3 ndrv3 ndrvb3 pdrv3 pdrvb3 vin vss lower_stage
-xlower4 ring3 vctr ring4 sync_in4 bot4 ndrv4 ndrvb4 pdrv4 pdrvb4 vin vss lower_stage
+xlower0 ring4 vctr clk sync_in0 bot0 ndrv0 pdrv0 vin vss lower_stage
+xlower1 clk vctr ring1 sync_in1 bot1 ndrv1 pdrv1 vin vss lower_stage
+xlower2 ring1 vctr ring2 sync_in2 bot2 ndrv2 pdrv2 vin vss lower_stage
+xlower3 ring2 vctr ring3 sync_in3 bot3 ndrv3 pdrv3 vin vss lower_stage
+xlower4 ring3 vctr ring4 sync_in4 bot4 ndrv4 pdrv4 vin vss lower_stage
 
-* top-plate switches
-xupper0 top0 ndrv0 ndrvb0 pdrv0 pdrvb0 vin vout vss upper_stage
-xupper1 top1 ndrv1 ndrvb1 pdrv1 pdrvb1 vin vout vss upper_stage
-xupper2 top2 ndrv2 ndrvb2 pdrv2 pdrvb2 vin vout vss upper_stage
-xupper3 top3 ndrv3 ndrvb3 pdrv3 pdrvb3 vin vout vss upper_stage
-xupper4 top4 ndrv4 ndrvb4 pdrv4 pdrvb4 vin vout vss upper_stage
+* top-plate switches, clamp capacitors driven from the bottom plate
+xupper0 top0 ndrv0 bot0 pdrv0 bot0 vin vout vss upper_stage
+xupper1 top1 ndrv1 bot1 pdrv1 bot1 vin vout vss upper_stage
+xupper2 top2 ndrv2 bot2 pdrv2 bot2 vin vout vss upper_stage
+xupper3 top3 ndrv3 bot3 pdrv3 bot3 vin vout vss upper_stage
+xupper4 top4 ndrv4 bot4 pdrv4 bot4 vin vout vss upper_stage
 
 * flying capacitors, 6 pF each, top plate on the switch side
 xfly0 top0 bot0 cap_cmim w=63.2e-6 l=63.2e-6 m=1

@@ -10,11 +10,9 @@ C {devices/opin.sym} -300 -360 0 0 {name=p3 lab=out}
 C {devices/iopin.sym} -300 -340 0 0 {name=p4 lab=lat}
 C {devices/opin.sym} -300 -320 0 0 {name=p5 lab=bot}
 C {devices/opin.sym} -300 -300 0 0 {name=p6 lab=ndrv}
-C {devices/opin.sym} -300 -280 0 0 {name=p7 lab=ndrvb}
-C {devices/opin.sym} -300 -260 0 0 {name=p8 lab=pdrv}
-C {devices/opin.sym} -300 -240 0 0 {name=p9 lab=pdrvb}
-C {devices/iopin.sym} -300 -220 0 0 {name=p10 lab=vin}
-C {devices/iopin.sym} -300 -200 0 0 {name=p11 lab=vss}
+C {devices/opin.sym} -300 -280 0 0 {name=p7 lab=pdrv}
+C {devices/iopin.sym} -300 -260 0 0 {name=p8 lab=vin}
+C {devices/iopin.sym} -300 -240 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Mstarve l=4u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l1 lab=lat}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=vctr}
@@ -61,159 +59,95 @@ C {devices/lab_pin.sym} 500 200 0 0 {name=l28 lab=lat}
 C {devices/lab_pin.sym} 540 230 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l30 lab=vss}
 T {Small, long L limits crowbar on the slow lat ramp} 560 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 200 0 0 {name=Mring_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 200 0 0 {name=Mring_p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 230 0 0 {name=l31 lab=out}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l32 lab=latb}
 C {devices/lab_pin.sym} 860 170 0 0 {name=l33 lab=vin}
 C {devices/lab_pin.sym} 860 200 0 0 {name=l34 lab=vin}
-T {Drives ring node: next stage, predriver, gates, sync} 880 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 200 0 0 {name=Mring_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Drives the ring node and the bottom-plate driver directly, taper about 4} 880 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 200 0 0 {name=Mring_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 170 0 0 {name=l35 lab=out}
 C {devices/lab_pin.sym} 1140 200 0 0 {name=l36 lab=latb}
 C {devices/lab_pin.sym} 1180 230 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l38 lab=vss}
-T {Drives ring node: next stage, predriver, gates, sync} 1200 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 200 0 0 {name=Mpre_p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1500 230 0 0 {name=l39 lab=outb}
+T {Drives the ring node and the bottom-plate driver directly, taper about 4} 1200 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 200 0 0 {name=Mdrv_p l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1500 230 0 0 {name=l39 lab=bot}
 C {devices/lab_pin.sym} 1460 200 0 0 {name=l40 lab=out}
 C {devices/lab_pin.sym} 1500 170 0 0 {name=l41 lab=vin}
 C {devices/lab_pin.sym} 1500 200 0 0 {name=l42 lab=vin}
-T {Predriver, taper about 4 to the driver} 1520 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=Mpre_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 170 0 0 {name=l43 lab=outb}
+T {Bottom-plate driver, about 150 ohm in series with the PMOS switch} 1520 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=Mdrv_n l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 170 0 0 {name=l43 lab=bot}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l44 lab=out}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=l46 lab=vss}
-T {Predriver, taper about 4 to the driver} 1840 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=Mdrv_p l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 430 0 0 {name=l47 lab=bot}
-C {devices/lab_pin.sym} 180 400 0 0 {name=l48 lab=outb}
+T {Bottom-plate driver, about 150 ohm in series with the NMOS switch} 1840 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=Mnor_p1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 430 0 0 {name=l47 lab=nor1}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l48 lab=in}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l49 lab=vin}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l50 lab=vin}
-T {Bottom-plate driver, about 150 ohm in series with the PMOS switch} 240 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=Mdrv_n l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 370 0 0 {name=l51 lab=bot}
-C {devices/lab_pin.sym} 500 400 0 0 {name=l52 lab=outb}
-C {devices/lab_pin.sym} 540 430 0 0 {name=l53 lab=vss}
-C {devices/lab_pin.sym} 540 400 0 0 {name=l54 lab=vss}
-T {Bottom-plate driver, about 150 ohm in series with the NMOS switch} 560 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 400 0 0 {name=Mbsense_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 430 0 0 {name=l55 lab=bsense}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l56 lab=bot}
-C {devices/lab_pin.sym} 860 370 0 0 {name=l57 lab=vin}
-C {devices/lab_pin.sym} 860 400 0 0 {name=l58 lab=vin}
-T {Senses the bottom plate for break-before-make} 880 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 400 0 0 {name=Mbsense_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1180 370 0 0 {name=l59 lab=bsense}
+T {NOR(in, bot) drives the 200 fF NMOS bootstrap capacitor, 2x for the stack} 240 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=Mnor_p2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 430 0 0 {name=l51 lab=ndrv}
+C {devices/lab_pin.sym} 500 400 0 0 {name=l52 lab=bot}
+C {devices/lab_pin.sym} 540 370 0 0 {name=l53 lab=nor1}
+C {devices/lab_pin.sym} 540 400 0 0 {name=l54 lab=vin}
+T {Turns the NMOS switch on once bot has fallen} 560 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 400 0 0 {name=Mnor_n1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 370 0 0 {name=l55 lab=ndrv}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l56 lab=in}
+C {devices/lab_pin.sym} 860 430 0 0 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 860 400 0 0 {name=l58 lab=vss}
+T {Turns the NMOS switch off as in rises, ahead of bot rising} 880 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 400 0 0 {name=Mnor_n2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1180 370 0 0 {name=l59 lab=ndrv}
 C {devices/lab_pin.sym} 1140 400 0 0 {name=l60 lab=bot}
 C {devices/lab_pin.sym} 1180 430 0 0 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l62 lab=vss}
-T {Senses the bottom plate for break-before-make} 1200 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 400 0 0 {name=Mnor_p1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1500 430 0 0 {name=l63 lab=nor1}
+T {Holds ndrv low while bot is high} 1200 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 400 0 0 {name=Mnand_p1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1500 430 0 0 {name=l63 lab=pdrv}
 C {devices/lab_pin.sym} 1460 400 0 0 {name=l64 lab=in}
 C {devices/lab_pin.sym} 1500 370 0 0 {name=l65 lab=vin}
 C {devices/lab_pin.sym} 1500 400 0 0 {name=l66 lab=vin}
-T {NOR(in, bsense): PMOS switch on only while bot is high} 1520 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=Mnor_p2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 430 0 0 {name=l67 lab=pdrvb}
-C {devices/lab_pin.sym} 1780 400 0 0 {name=l68 lab=bsense}
-C {devices/lab_pin.sym} 1820 370 0 0 {name=l69 lab=nor1}
+T {Turns the PMOS switch off as in falls, one starved delay ahead of bot falling} 1520 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=Mnand_p2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 430 0 0 {name=l67 lab=pdrv}
+C {devices/lab_pin.sym} 1780 400 0 0 {name=l68 lab=bot}
+C {devices/lab_pin.sym} 1820 370 0 0 {name=l69 lab=vin}
 C {devices/lab_pin.sym} 1820 400 0 0 {name=l70 lab=vin}
-T {Series PMOS of the NOR, 2x for the stack} 1840 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=Mnor_n1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 570 0 0 {name=l71 lab=pdrvb}
+T {Holds pdrv high while bot is low} 1840 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=Mnand_n1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 570 0 0 {name=l71 lab=pdrv}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l72 lab=in}
-C {devices/lab_pin.sym} 220 630 0 0 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 220 630 0 0 {name=l73 lab=nand1}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l74 lab=vss}
-T {NOR pull-down, turns the PMOS switch off as in rises} 240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 600 0 0 {name=Mnor_n2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 570 0 0 {name=l75 lab=pdrvb}
-C {devices/lab_pin.sym} 500 600 0 0 {name=l76 lab=bsense}
+T {NAND(in, bot) drives the 250 fF PMOS bootstrap capacitor, 2x for the stack} 240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 600 0 0 {name=Mnand_n2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 570 0 0 {name=l75 lab=nand1}
+C {devices/lab_pin.sym} 500 600 0 0 {name=l76 lab=bot}
 C {devices/lab_pin.sym} 540 630 0 0 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 540 600 0 0 {name=l78 lab=vss}
-T {NOR pull-down} 560 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 600 0 0 {name=Mpinv_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 630 0 0 {name=l79 lab=pdrv}
-C {devices/lab_pin.sym} 820 600 0 0 {name=l80 lab=pdrvb}
-C {devices/lab_pin.sym} 860 570 0 0 {name=l81 lab=vin}
-C {devices/lab_pin.sym} 860 600 0 0 {name=l82 lab=vin}
-T {Drives the 250 fF PMOS bootstrap capacitor} 880 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 600 0 0 {name=Mpinv_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1180 570 0 0 {name=l83 lab=pdrv}
-C {devices/lab_pin.sym} 1140 600 0 0 {name=l84 lab=pdrvb}
-C {devices/lab_pin.sym} 1180 630 0 0 {name=l85 lab=vss}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l86 lab=vss}
-T {Drives the 250 fF PMOS bootstrap capacitor} 1200 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 600 0 0 {name=Mnand_p1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1500 630 0 0 {name=l87 lab=ndrvb}
-C {devices/lab_pin.sym} 1460 600 0 0 {name=l88 lab=in}
-C {devices/lab_pin.sym} 1500 570 0 0 {name=l89 lab=vin}
-C {devices/lab_pin.sym} 1500 600 0 0 {name=l90 lab=vin}
-T {NAND(in, bsense): NMOS switch on only while bot is low} 1520 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=Mnand_p2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 630 0 0 {name=l91 lab=ndrvb}
-C {devices/lab_pin.sym} 1780 600 0 0 {name=l92 lab=bsense}
-C {devices/lab_pin.sym} 1820 570 0 0 {name=l93 lab=vin}
-C {devices/lab_pin.sym} 1820 600 0 0 {name=l94 lab=vin}
-T {NAND pull-up, turns the NMOS switch off as in falls} 1840 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=Mnand_n1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 770 0 0 {name=l95 lab=ndrvb}
-C {devices/lab_pin.sym} 180 800 0 0 {name=l96 lab=in}
-C {devices/lab_pin.sym} 220 830 0 0 {name=l97 lab=nand1}
-C {devices/lab_pin.sym} 220 800 0 0 {name=l98 lab=vss}
-T {Series NMOS of the NAND, 2x for the stack} 240 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=Mnand_n2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 770 0 0 {name=l99 lab=nand1}
-C {devices/lab_pin.sym} 500 800 0 0 {name=l100 lab=bsense}
-C {devices/lab_pin.sym} 540 830 0 0 {name=l101 lab=vss}
-C {devices/lab_pin.sym} 540 800 0 0 {name=l102 lab=vss}
-T {Series NMOS of the NAND} 560 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 800 0 0 {name=Mninv_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 830 0 0 {name=l103 lab=ndrv}
-C {devices/lab_pin.sym} 820 800 0 0 {name=l104 lab=ndrvb}
-C {devices/lab_pin.sym} 860 770 0 0 {name=l105 lab=vin}
-C {devices/lab_pin.sym} 860 800 0 0 {name=l106 lab=vin}
-T {Drives the 200 fF NMOS bootstrap capacitor} 880 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 800 0 0 {name=Mninv_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1180 770 0 0 {name=l107 lab=ndrv}
-C {devices/lab_pin.sym} 1140 800 0 0 {name=l108 lab=ndrvb}
-C {devices/lab_pin.sym} 1180 830 0 0 {name=l109 lab=vss}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l110 lab=vss}
-T {Drives the 200 fF NMOS bootstrap capacitor} 1200 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1480 800 0 0 {name=Cw_lat model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1480 770 0 0 {name=l111 lab=lat}
-C {devices/lab_pin.sym} 1480 830 0 0 {name=l112 lab=vss}
-T {Latch node wire, 20 um} 1520 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 800 0 0 {name=Cw_out model=cparasitic C=8f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 770 0 0 {name=l113 lab=out}
-C {devices/lab_pin.sym} 1800 830 0 0 {name=l114 lab=vss}
-T {Ring node wire to next stage and sync, 80 um} 1840 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1000 0 0 {name=Cw_outb model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 200 970 0 0 {name=l115 lab=outb}
-C {devices/lab_pin.sym} 200 1030 0 0 {name=l116 lab=vss}
-T {Predriver wire} 240 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1000 0 0 {name=Cw_bot model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 520 970 0 0 {name=l117 lab=bot}
-C {devices/lab_pin.sym} 520 1030 0 0 {name=l118 lab=vss}
-T {Driver to bottom plate wire, 50 um} 560 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1000 0 0 {name=Cw_bsense model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 840 970 0 0 {name=l119 lab=bsense}
-C {devices/lab_pin.sym} 840 1030 0 0 {name=l120 lab=vss}
-T {Sense wire} 880 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1160 1000 0 0 {name=Cw_pdrvb model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1160 970 0 0 {name=l121 lab=pdrvb}
-C {devices/lab_pin.sym} 1160 1030 0 0 {name=l122 lab=vss}
-T {Gate drive wire to upper stage} 1200 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1480 1000 0 0 {name=Cw_pdrv model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1480 970 0 0 {name=l123 lab=pdrv}
-C {devices/lab_pin.sym} 1480 1030 0 0 {name=l124 lab=vss}
-T {Gate drive wire to upper stage} 1520 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 1000 0 0 {name=Cw_ndrvb model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 970 0 0 {name=l125 lab=ndrvb}
-C {devices/lab_pin.sym} 1800 1030 0 0 {name=l126 lab=vss}
-T {Gate drive wire to upper stage} 1840 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1200 0 0 {name=Cw_ndrv model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 200 1170 0 0 {name=l127 lab=ndrv}
-C {devices/lab_pin.sym} 200 1230 0 0 {name=l128 lab=vss}
-T {Gate drive wire to upper stage} 240 1240 0 0 0.2 0.2 {}
+T {Turns the PMOS switch on once bot has risen} 560 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 600 0 0 {name=Cw_lat model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 840 570 0 0 {name=l79 lab=lat}
+C {devices/lab_pin.sym} 840 630 0 0 {name=l80 lab=vss}
+T {Latch node wire, 20 um} 880 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1160 600 0 0 {name=Cw_out model=cparasitic C=8f spiceprefix=X}
+C {devices/lab_pin.sym} 1160 570 0 0 {name=l81 lab=out}
+C {devices/lab_pin.sym} 1160 630 0 0 {name=l82 lab=vss}
+T {Ring node wire to next stage, driver and sync, 80 um} 1200 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1480 600 0 0 {name=Cw_bot model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1480 570 0 0 {name=l83 lab=bot}
+C {devices/lab_pin.sym} 1480 630 0 0 {name=l84 lab=vss}
+T {Driver to bottom plate wire, 50 um} 1520 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 600 0 0 {name=Cw_pdrv model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1800 570 0 0 {name=l85 lab=pdrv}
+C {devices/lab_pin.sym} 1800 630 0 0 {name=l86 lab=vss}
+T {Gate drive wire to upper stage} 1840 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 800 0 0 {name=Cw_ndrv model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 200 770 0 0 {name=l87 lab=ndrv}
+C {devices/lab_pin.sym} 200 830 0 0 {name=l88 lab=vss}
+T {Gate drive wire to upper stage} 240 840 0 0 0.2 0.2 {}

@@ -37,7 +37,7 @@ T {200 fF, about 5x the switch gate so gn swings 0.85 VIN} 1200 40 0 0 0.2 0.2 {
 C {sg13g2_pr/cap_cmim.sym} 1480 0 0 0 {name=Cboot_nb model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -30 0 0 {name=l15 lab=gnb}
 C {devices/lab_pin.sym} 1480 30 0 0 {name=l16 lab=ndrvb}
-T {25 fF, drives only the clamp gate} 1520 40 0 0 0.2 0.2 {}
+T {25 fF, driven from bot; drives only the clamp gate} 1520 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=Mswitch_p l=0.45u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l17 lab=vout}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l18 lab=gp}
@@ -63,7 +63,7 @@ T {250 fF, about 5x the switch gate} 880 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1160 200 0 0 {name=Cboot_pb model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 170 0 0 {name=l31 lab=gpb}
 C {devices/lab_pin.sym} 1160 230 0 0 {name=l32 lab=pdrvb}
-T {25 fF, drives only the clamp gate} 1200 240 0 0 0.2 0.2 {}
+T {25 fF, driven from bot; drives only the clamp gate} 1200 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1480 200 0 0 {name=Mwell_top l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1500 230 0 0 {name=l33 lab=well}
 C {devices/lab_pin.sym} 1460 200 0 0 {name=l34 lab=vout}

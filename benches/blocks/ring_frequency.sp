@@ -2,8 +2,8 @@
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include ../../build/work/power_train/cells/lower_stage.spice
-.include ../../build/work/power_train/cells/phase_inverter.spice
+.include ../../build/work/power_speed/cells/lower_stage.spice
+.include ../../build/work/power_speed/cells/phase_inverter.spice
 
 .param vdd=1.2
 .temp 27
@@ -15,11 +15,11 @@ vcontrol control 0 0
 rcontrol control vctr 10k
 
 * five stages, each with its flying capacitor and own sync inverter
-x0 r4 vctr r0 l0 b0 n0 nb0 p0 pb0 vin 0 lower_stage
-x1 r0 vctr r1 l1 b1 n1 nb1 p1 pb1 vin 0 lower_stage
-x2 r1 vctr r2 l2 b2 n2 nb2 p2 pb2 vin 0 lower_stage
-x3 r2 vctr r3 l3 b3 n3 nb3 p3 pb3 vin 0 lower_stage
-x4 r3 vctr r4 l4 b4 n4 nb4 p4 pb4 vin 0 lower_stage
+x0 r4 vctr r0 l0 b0 n0 p0 vin 0 lower_stage
+x1 r0 vctr r1 l1 b1 n1 p1 vin 0 lower_stage
+x2 r1 vctr r2 l2 b2 n2 p2 vin 0 lower_stage
+x3 r2 vctr r3 l3 b3 n3 p3 vin 0 lower_stage
+x4 r3 vctr r4 l4 b4 n4 p4 vin 0 lower_stage
 xfly0 vin b0 cap_cmim w=63.2e-6 l=63.2e-6 m=1
 xfly1 vin b1 cap_cmim w=63.2e-6 l=63.2e-6 m=1
 xfly2 vin b2 cap_cmim w=63.2e-6 l=63.2e-6 m=1
@@ -46,8 +46,12 @@ xother4 0 l4 vin 0 phase_inverter
 .ic v(r0)=0 v(r1)={vdd} v(r2)=0 v(r3)={vdd} v(r4)={vdd} v(l0)=0 v(l1)={vdd} v(l2)=0 v(l3)={vdd} v(l4)={vdd}
 
 .control
+set num_threads=1
 op
-let vdd = v(battery)
+
+* keep the sweep's vectors in the constants plot, because every tran makes a new current plot
+setplot const
+let vdd = op1.v(battery)
 save v(r0)
 compose points values 0 0.2 0.3 0.4 0.5 0.55 0.6 0.65 0.7 0.8 1
 let points[10] = vdd
@@ -71,7 +75,8 @@ while i < n
   meas tran t_first when v(r0)=0.5 rise=3
   meas tran t_last when v(r0)=0.5 rise=6
   let freqs[i] = 3/(t_last - t_first)
-  echo "f_mhz at vctr $&v = $&freqs[$&i]"
+  let f_mhz = freqs[i]*1e-6
+  echo "f_mhz at vctr $&v = $&f_mhz"
   destroy all
   let i = i + 1
 end

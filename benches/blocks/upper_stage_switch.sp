@@ -3,8 +3,8 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
-.include ../../build/work/power_train/cells/lower_stage.spice
-.include ../../build/work/power_train/cells/upper_stage.spice
+.include ../../build/work/power_speed/cells/lower_stage.spice
+.include ../../build/work/power_speed/cells/upper_stage.spice
 
 .param vdd=1.08 period=133n
 .temp -20
@@ -23,15 +23,15 @@ rring source in 2k
 cring in 0 5f
 
 * stage under test, ammeters on both switch rails
-xlower in vctr out lat bot ndrv ndrvb pdrv pdrvb vin 0 lower_stage
-xupper top ndrv ndrvb pdrv pdrvb vin_switch vout_switch 0 upper_stage
+xlower in vctr out lat bot ndrv pdrv vin 0 lower_stage
+xupper top ndrv bot pdrv bot vin_switch vout_switch 0 upper_stage
 vsense_in vin vin_switch 0
 vsense_out vout vout_switch 0
 xfly top bot cap_cmim w=63.2e-6 l=63.2e-6 m=1
 xfly_bottom bot 0 cparasitic C=40f
 
-* start with in low, so bot is high and the PMOS switch is on
-.ic v(lat)={vdd} v(bot)={vdd} v(top)={1.75*vdd} v(xupper.gn)={vdd} v(xupper.gnb)={2*vdd} v(xupper.gp)={0.75*vdd} v(xupper.gpb)={1.75*vdd}
+* start with in low, so bot is low and the NMOS switch is on
+.ic v(lat)={vdd} v(bot)=0 v(top)={vdd} v(xupper.gn)={2*vdd} v(xupper.gnb)={vdd} v(xupper.gp)={1.75*vdd} v(xupper.gpb)={0.75*vdd}
 
 .control
 save v(in) v(bot) v(top) v(vin) v(vout) v(ndrv) v(pdrv) i(vsense_in) i(vsense_out)

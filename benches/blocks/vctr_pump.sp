@@ -16,7 +16,7 @@ vctr_pump: step per unit and droop
 
 .param vin_nom=1.2 temp=27 vctr_start=0.2 tring=266.667n
 .temp {temp}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=100
 
 * Supply
 Vbat bat 0 {vin_nom}

@@ -75,11 +75,15 @@ The path in `simulation` is relative to the working directory, so the decks are 
 .subckt vctr_pump pull_up pull_down step0 step1 step2 vctr vin vss
 ```
 
-Each direction is a charge meter. A pulse kicks the bottom plate of a 74 fF cap_cmim by VIN, and the charge that returns through an hv diode is copied into VCTR by hv mirror legs. The legs are binary weighted (1, 1, 2, 4, 8 and 16 units), and a thermometer decoder of the step code selects them through lv switches in their sources, so code k uses 2^k units. The charge copied by a saturated leg does not depend on VCTR, so up and down steps stay close over the VCTR range. A leg that is not selected has its source tied to its gate, so it cannot conduct while the gate is kicked.
+Each direction is a charge meter. A pulse kicks the bottom plate of a 65 fF cap_cmim by VIN, and the charge that returns through an hv diode is copied into VCTR by hv mirror legs. The step code sets the mirror ratio without a decoder, because 2^code = (1 + step0)(1 + 3 step1 + 15 step2) for the codes 0 to 5 (step1 and step2 are never high together). The diode has two 8-unit halves, and the source of one half sits on a step bit, so that half is off when step0 is high and the ratio doubles. The legs are 1, 3 and 15 units. The 1-unit leg is always on, and the sources of the other two sit on step1 and step2 (up) or on their inverses (down), so an idle leg has its source at the wrong rail and cannot conduct. The charge copied by a saturated leg does not depend on VCTR, so up and down steps stay close over the VCTR range.
 
-The hv legs with L = 1 um also isolate the hold capacitor between pulses. An lv device at zero gate voltage leaks about 3 nA at fast_hot, while the hv leg leaks well under 1 pA. Before each kick the reset of the mirror node is released one gate delay earlier, and at the end of the pulse the reset returns first, so the return edge of the bottom plate moves no charge into VCTR.
+The kick drivers have L = 1 um, which spreads the kick over several nanoseconds. With a fast edge the meter node peaks high enough to turn on an idle leg backwards (from its source line into VCTR). Note that the step inputs therefore carry the leg and diode currents (peaks of some tens of microamperes for a few nanoseconds), so they must be driven by kit buffers on VIN.
+
+The hv legs with L = 1 um also isolate the hold capacitor between pulses. An lv device at zero gate voltage leaks about 3 nA at fast_hot, while the hv leg leaks well under 1 pA. Before each kick the reset of the meter node is released one gate delay earlier, and at the end of the pulse the reset returns first, so the return edge of the bottom plate moves no charge into VCTR.
 
 VCTR has no path to VIN other than the off legs, so it powers up at 0 V (full ring speed). No collapse detector has been added yet, so there is no vout port.
+
+The pump has 24 MOS devices (the previous version with a thermometer decoder and switched legs had 74), and the typical run of `benches/blocks/vctr_pump.sp` takes 20 s instead of 45 s.
 
 ### Ports
 
@@ -98,19 +102,22 @@ All figures are from the schematic, with wire loads, from `benches/blocks/vctr_p
 
 | Corner | VCTR | Up, code 0 | Down, code 0 | Up, code 5 per unit | Down, code 5 per unit | Drift in 4 us at code 5 |
 |---|---|---|---|---|---|---|
-| typical | 0.2 V | 0.96 mV | 0.82 mV | 1.13 mV | 0.95 mV | 0.0007 unit |
-| typical | 1.0 V | 0.90 mV | 1.08 mV | 1.10 mV | 1.21 mV | 0.0004 unit |
-| fast_hot | 0.2 V | 1.57 mV | 1.09 mV | 1.79 mV | 1.50 mV | 0.030 unit |
-| fast_hot | 1.0 V | 1.53 mV | 1.71 mV | 1.75 mV | 1.86 mV | 0.023 unit |
+| typical | 0.2 V | 1.13 mV | 0.92 mV | 1.00 mV | 0.86 mV | 0.0003 unit |
+| typical | 1.0 V | 1.04 mV | 1.21 mV | 0.96 mV | 1.10 mV | 0.0002 unit |
+| fast_hot | 0.2 V | 1.72 mV | 1.34 mV | 1.54 mV | 1.34 mV | 0.013 unit |
+| fast_hot | 1.0 V | 1.67 mV | 1.82 mV | 1.50 mV | 1.67 mV | 0.011 unit |
 
-At power-up (VIN ramped from 0 to 1.2 V in 1 us, pulses held low, typical) VCTR stays below 2.3 mV for 5 us.
+The same typical deck with step1 driven instead of step0 and step2 gives 1.12 mV up and 0.93 mV down per unit at code 2 and 0.2 V, and 1.08 mV up and 1.20 mV down at 1.0 V.
+
+At power-up (VIN ramped from 0 to 1.2 V in 1 us, pulses and step bits held low, typical) VCTR stays below 1.5 mV for 5 us.
 
 `benches/blocks/ctrl_cosim.sp` (typical, schematic of the kit buffers) drives doubler_ctrl through 30 decisions with a comparator pattern. Every pulse direction and step code matched the step rule, and the pulse areas gave 21 pull_up and 7 pull_down pulses, as expected. The run takes about 105 s.
 
 ### Known limits
 
-- At fast_hot the unit reaches 1.86 mV, above 1.5 mV, because VIN, the diode threshold and the kick all move the same way. The slow_cold corner has not been run.
-- Up and down differ by up to 1.4 to 1 (fast_hot, 0.2 V). The down legs lose charge at low VCTR, where their drain voltage is small.
+- At fast_hot the unit reaches 1.82 mV, above 1.5 mV, because VIN, the diode threshold and the kick all move the same way. The slow_cold corner has not been run.
+- Up and down differ by up to 1.28 to 1 (fast_hot, code 0, 0.2 V). The down legs lose charge at low VCTR, where their drain voltage is small, and the up legs at high VCTR.
+- Codes 1, 3 and 4 have not been simulated on their own. They use the same diode halves and legs as codes 0, 2 and 5.
 - The pulse width has only been tested at 267 ns. The charge of a mirror grows slowly with the pulse width, by about 15% from 130 to 800 ns in an early test of one leg.
 - The logic estimate is five times the 1 uW budget. Gating the clock of the 13 flops that change only once per decision would remove most of it.
 
@@ -123,3 +130,4 @@ At power-up (VIN ramped from 0 to 1.2 V in 1 us, pulses held low, typical) VCTR 
 - The kit models need `psp103_nqs.osdi` as well as `psp103.osdi`. Without it every kit model printed an "Unknown model type" warning.
 - A first pump sketch used lv devices on VCTR. At fast_hot an lv NMOS with its gate at 0 V leaks about 3 nA, which would droop VCTR by 6 mV in 4 us. The legs that touch VCTR are now hv with L = 1 um.
 - In the first pump, the sources of unselected legs floated near VIN and dumped their charge into VCTR at each kick. The code 0 up step was 1.36 mV against 0.83 mV down (typical, VCTR at 0.2 V). An idle leg now has its source tied to its gate, and the two became 0.67 and 0.59 mV before the charge capacitors were resized.
+- In the first version of the slim pump the kick drivers were minimum lv inverters. At fast_hot the down step at code 0 and 0.2 V was 0.87 mV against 1.96 mV up, because the fast kick raised the meter node enough to turn on the idle 15-unit leg from its source line into VCTR. The kick drivers now have L = 1 um, and the down step became 1.53 mV before the kick capacitors were reduced from 74 to 65 fF.

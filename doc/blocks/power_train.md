@@ -6,12 +6,14 @@ Each `doubler_half` is a five-stage ring of latched delay cells (`lower_stage`) 
 
 The latch node `lat` is charged by a long-channel PMOS (1.2/4 um) whose gate is VCTR, in series with a PMOS switch on the supply side that the previous ring node opens. The switch sits on the supply side so that the node between the two devices starts low, and no charge is shared into `lat` when charging begins. A narrow PMOS (0.15/30 um) with its gate at vss runs in parallel with the starve device and keeps the ring running with VCTR at VIN. An 84 fF cap_cmim on `lat` sets the delay. When `lat` crosses the threshold of the small sense inverter, a weak keeper snaps it to VIN, which gives a sharp edge. The reset NMOS pulls `lat` low as soon as the previous node rises, so only the rising edge of each stage is starved.
 
-The bottom-plate driver is two inverters (2/4 um, then 8/16 um). Break-before-make uses the previous ring node `in` as the early signal and a sense inverter on the bottom plate:
+The ring inverter (4/2 um) drives the ring node `out` and, with no predriver, the bottom-plate driver (16/8 um). The bottom plate is therefore the inverse of `out` and follows the stage input `in`: it rises three gates after `in` rises and falls one starved delay after `in` falls. Break-before-make takes `in` as the early signal and reads the bottom plate directly. Each gate drives its bootstrap capacitor with no buffer:
 
 | Signal | Logic | Effect |
 |---|---|---|
-| ndrv | in AND NOT bot | NMOS switch on only after the bottom plate has fallen, off one starved delay before it rises |
-| pdrv | NOT (NOT in AND bot) | PMOS switch on only after the bottom plate has risen, off as soon as `in` rises, four gates before the bottom plate falls |
+| ndrv | NOR(in, bot) | NMOS switch on only after the bottom plate has fallen, off as soon as `in` rises, two gates before the bottom plate rises |
+| pdrv | NAND(in, bot) | PMOS switch on only after the bottom plate has risen, off as soon as `in` falls, one starved delay before the bottom plate falls |
+
+The clamp capacitors of the upper stage (its `ndrvb` and `pdrvb` inputs) are driven from the bottom plate, which is close enough to the complement of both drives. In the gaps where both switches are off, both clamp gates sit at their rail and the switch gate floats at its off level.
 
 ## Upper stage
 
@@ -21,46 +23,66 @@ The NMOS switch (hv, 16/0.45 um) has its source at VIN and bulk at vss. Its gate
 
 | Cell | Ports (in order) |
 |---|---|
-| lower_stage | in vctr out lat bot ndrv ndrvb pdrv pdrvb vin vss |
+| lower_stage | in vctr out lat bot ndrv pdrv vin vss |
 | upper_stage | top ndrv ndrvb pdrv pdrvb vin vout vss |
 | phase_inverter | in out vin vss |
 | doubler_half | vin vout vctr vss clk sync_in0..4 sync_out0..4 |
 
-In `doubler_half`, `clk` is ring node 0, `sync_in<k>` is the latch node of stage k, and `sync_out<k>` is the DC-blocked output of this half's phase inverter k. Tie each half's `sync_out<k>` to the other half's `sync_in<k>`.
+The lower stage has lost its `ndrvb` and `pdrvb` ports. In `doubler_half`, `bot<k>` feeds both of them on upper stage k, so the nets `ndrvb<k>` and `pdrvb<k>` no longer exist, nor do `outb` and `bsense` inside the lower stage. `clk` is ring node 0, `sync_in<k>` is the latch node of stage k, and `sync_out<k>` is the DC-blocked output of this half's phase inverter k. Tie each half's `sync_out<k>` to the other half's `sync_in<k>`.
 
 ## Running the benches
 
-The leaf netlists that `make` writes have their `.subckt` line commented out, so the benches include subcircuit copies from `build/work/power_train/cells/`. Make them with:
+The leaf netlists that `make` writes have their `.subckt` line commented out, so the benches include subcircuit copies from `build/work/power_speed/cells/`. Make them with:
 
 ```
 make netlists
 for c in lower_stage upper_stage phase_inverter; do
   sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$/d' \
-    build/netlists/$c.spice > build/work/power_train/cells/$c.spice
+    build/netlists/$c.spice > build/work/power_speed/cells/$c.spice
 done
 ```
 
 Every bench sets `abstol=1e-10 vntol=1e-5`. With the default abstol, runs stopped with "timestep too small" at node vin.
 
+## Simulator settings
+
+The benches run with `.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=40`. Raising trtol from its default of 7 loosens only the truncation-error control and leaves the Newton tolerance alone, which is what the runs with reltol=1e-3 could not do (they stopped with "timestep too small" at node vin). Against trtol=7, two halves at VCTR = 0.56 V moved the ring frequency by 0.45% (4.451 against 4.431 MHz) and VOUT by 0.02% (2.1615 against 2.1611 V). You should keep the maximum step at 1 ns.
+
 ## Results
 
-All figures are from the schematic.
+All figures are from the schematic. Decks named `power_speed/...` are scratch copies of the benches under `build/work/`.
 
 | Figure | Value | Deck, corner |
 |---|---|---|
-| Ring frequency at VCTR = 0.4, 0.5, 0.55, 0.6 V | 7.28, 4.95, 3.91, 3.00 MHz | scratch copy of `ring_frequency.sp` (0.5 pF bottom-plate load), typical |
-| VCTR for 3.75 MHz | 0.56 V | same, interpolated |
-| d ln f / d VCTR, 3 to 5 MHz | 4.7 to 5.3 per V | same |
-| Full speed at VCTR = 0 | 11.6 MHz (starve W 1 um, before it was widened to 1.2 um) | same, slow_cold |
-| NMOS switch on-resistance (Vsb = VIN) | 1.40 kohm | `upper_stage_switch.sp`, slow_cold |
-| PMOS switch on-resistance | 1.20 kohm | `upper_stage_switch.sp`, slow_cold |
-| Forward charge per event | 1.72 pC | `upper_stage_switch.sp`, slow_cold, 7.5 MHz |
-| Reverse charge from VOUT per event | 9.9 fC (0.57%) | `upper_stage_switch.sp`, slow_cold |
-| Reverse charge into VIN per event | 8.4 fC | `upper_stage_switch.sp`, slow_cold |
-| Two halves, VCTR = 0.6 V, 50 uA: VOUT, phase | 2.148 V (still rising), 205 degrees | short copy of `power_train_open_loop.sp` (3 us), typical |
-| CPU time per ring period, two halves | 24.7 s | same |
+| Ring frequency at VCTR = 0, 0.4, 0.5, 0.55, 0.6 V | 17.1, 7.10, 4.86, 3.85, 2.96 MHz | `power_speed/rp_tt_*.sp` (ring of `ring_frequency.sp`, one run a point), typical |
+| d ln f / d VCTR, 3 to 7 MHz | 3.8 to 5.3 per V | same |
+| Full speed at VCTR = 0 | 12.35 MHz | `power_speed/rp_sc_0.sp`, slow_cold |
+| NMOS switch on-resistance (Vsb = VIN) | 1.40 kohm | `power_speed/us_sc.sp` (`upper_stage_switch.sp`), slow_cold |
+| PMOS switch on-resistance | 1.21 kohm | same |
+| Forward charge per event | 1.70 pC | same, 7.5 MHz |
+| Reverse charge from VOUT per event | 11.1 fC (0.66%) | same |
+| Reverse charge into VIN per event | 5.4 fC | same |
+| Two halves, VCTR = 0.56 V: ring frequency, VOUT | 4.45 MHz, 2.161 V | `power_speed/new_tr40.sp` (1.5 us), typical |
+| CPU time per ring period, two halves | 8.4 s (25.5 s before the change, `speed/h_base1u.sp`) | same |
+| Ring frequency at VCTR = 0, 0.3, 0.5, 0.6, 0.7 V | 17.07, 9.54, 4.85, 2.95, 1.57 MHz | `power_records/rf_tt.sp` (`ring_frequency.sp`, six points), typical, schematic |
+| Floor frequency, VCTR = VIN = 1.2 V | 544 kHz, above the 500 kHz limit | same |
+| Steepest d ln f / d VCTR, 2 to 8.5 MHz | 4.96 per V | same |
+| Ring frequency at VCTR = 0, 0.3, 0.5, 0.6 V | 21.56, 14.36, 9.30, 6.90 MHz | `power_records/rf_fh.sp`, fast_hot, schematic |
+| Ring frequency at VCTR = 0.7 V | none, the run stopped at 0.17 us | same |
+| Floor frequency, VCTR = VIN = 1.32 V | 738 kHz, above the 500 kHz limit | same |
+| Ring frequency at VCTR = 0, 0.3, 0.5 V | 12.35, 5.19, 1.61 MHz | `power_records/rf_sc.sp`, slow_cold, schematic |
+| Ring frequency at VCTR = 0.6 and 0.7 V | below about 1 MHz (fewer than six rising edges in 6 us) | same |
+| Floor frequency, VCTR = VIN = 1.08 V | none, the run stopped at 7.7 us | same |
+| Phase of half B, started 108 degrees short of antiphase with 3 fF skew, periods 1 to 7 | 287, 283, 288, 287, 283, 283, 280 degrees | `power_records/sync_b.sp` (`sync_settle.sp`, start=1), typical, schematic |
+| Periods to stay within 18 degrees of 180 | not reached, the run stopped at 2.55 us | same |
+| Open loop, 80 uA, VCTR = 0.49 V: VOUT, VOUT/VIN | 2.172 V, 1.810 | `power_records/ol_80u_tr40.sp` (`power_train_open_loop.sp`, ring periods 12 to 22), typical, schematic |
+| Same run: efficiency, ripple | 73.8% (177 uW out of 240 uW), 9.2 mV | same |
+| Same run: ring frequency, phase of half B | 6.08 MHz, 208 degrees | same |
+| Phase of half B, started in phase with no skew, periods 1 and 2 | 0.01, 51 degrees | `power_records/sync_a.sp` (start=0, cskew=0), typical, schematic |
 
-The efficiency printed by that short run (51%) counted the load's 50 uA reference current, which then came from vin. The reference now has its own supply, and the run has not been repeated.
+The open-loop run at 50 uA and VCTR = 0.59 V (`power_speed/ol/ol_tt_50u.sp`, a copy of `power_train_open_loop.sp`) stopped with "timestep too small" at node vin after 1.96 us, before its measurement window. Efficiency, ripple and phase for the new stage have not been measured yet.
+
+The ring sweep counts three periods a point from the third rising edge of ring node 0. The floor point runs with a 20 ns maximum step, which is less than 1% of its period. Every two-half run stopped with "timestep too small" at node vin. The 80 uA open-loop run stopped at 4.27 us, after its measurement window (1.84 to 3.49 us), and that window starts about four output time constants after the start. The other runs stopped before a window could close, so the table holds no 50 uA efficiency, no settled phase, no pull-in time and no trtol=7 comparison yet.
 
 ## Design notes
 
@@ -70,3 +92,12 @@ The efficiency printed by that short run (51%) counted the load's 50 uA referenc
 - A version that took the break-before-make signals from `lat` instead of `in` stopped with "timestep too small" at every regeneration of `lat`, so it was dropped.
 - With ngspice's default abstol, a capacitor on vin, or two halves with a load, stopped the run with "timestep too small" at node vin. `abstol=1e-10 vntol=1e-5` cures it.
 - The ring only keeps time with a maximum step of 1 ns. At 5 ns the latch regeneration was placed late and the period came out 25% short.
+- The first ring-frequency sweep with the new stage stopped after its first point. In the bench's control loop, `let freqs[i]` fails once `tran` has made a new current plot, so the copies used for the results run one deck per VCTR point instead.
+- A copy of the old open-loop deck at VCTR = 0.56 V stopped with "timestep too small" at node vin after 82 ns, where the same deck at 0.6 V had run. Convergence at vin is marginal with reltol=1e-4, so a failed run should be retried at a nearby VCTR before anything else is changed.
+- The bottom-plate driver, the NOR and NAND gates and the ring inverter were six separate gates in series per pump event, and each edge cost tens of sub-30 ps timesteps. Taking the driver input from the ring node, dropping the bottom-plate sense inverter and the gate buffers, and driving the clamp capacitors from the bottom plate cut the lower stage from 27 to 19 MOS. On its own this gave 1.7 times less CPU time per ring period, and trtol=40 gave the rest.
+- The same vin convergence failure stopped the 50 uA open-loop run of the new stage at VCTR = 0.59 V after 1.96 us. It is not yet fixed. A stiffer vin (a decap in the bench) or a retry at a nearby VCTR should be tried first.
+- The floor device (0.15/30 um PMOS with its gate at vss) sets a floor of 544 kHz at typical and 738 kHz at fast_hot, so the ring never slows to the 500 kHz limit at VCTR = VIN. The floor current must drop by at least a third at fast_hot, for example with a longer device, while the slow_cold floor stays above 50 kHz. That floor is not yet known.
+- The vin convergence failure is not confined to the two-half benches. The single ring of `ring_frequency.sp` stopped with "timestep too small" at node vin at fast_hot, VCTR = 0.7 V (0.17 us), and at slow_cold, VCTR = VIN (7.7 us). Each VCTR point must be checked for an aborted run before its frequency is trusted, because a failed `meas` leaves no new value.
+- A bench decap of 100 pF cap_cmim on vin did not cure the failure. It made it come earlier, at 0.60 us instead of 0.90 us for the in-phase start of `sync_settle.sp` and at 0.69 us instead of 1.96 us for the 50 uA open-loop run at VCTR = 0.59 V. The decap is therefore not kept in the benches.
+- In the in-phase start with no skew, half B came out 51 degrees from half A in the second period, so the simulator did break the symmetry without an added skew.
+- The sweep loop of `ring_frequency.sp` now keeps its vectors in the constants plot (`setplot const` after `op`), so every point is measured and printed in one run.

@@ -1,0 +1,27 @@
+# Design notes: whole doubler
+
+Failures met while the blocks were put together into the closed loop, each with its cause and fix.
+
+## Operating point of the whole doubler
+
+The first closed-loop run stopped before its first timestep. Every node of the operating point was NaN, and gmin and source stepping both failed. The ten rings have no DC solution that Newton finds, and initial conditions on the five latch nodes of each half were not enough, because the bootstrapped gate nodes and the n-well of each upper stage float between capacitors and off devices.
+
+Fix: `benches/settled_state.py` writes an initial condition for every switching node of both halves (ring, latch, bottom and top plates, switch drives, bootstrapped gates and wells) from a ring state of each half, with VOUT on target. `make` writes the two states that the benches use into `build/states/`.
+
+## XSPICE cuts the truncation tolerance
+
+With the logic cosimulated, ngspice printed "Reducing trtol to 1 for xspice 'A' devices", and the closed loop took about 1.7 times as many timepoints as the same circuit without A devices. The A devices here only pass edges to and from the bridges, whose rise and fall times are set, so the analog timestep control needs no extra margin.
+
+Fix: the option `xtrtol` sets the truncation tolerance that applies when A devices are present. The sign-off configuration gives it the same value as `trtol`.
+
+## Convergence at vin
+
+Runs with two halves and a load stopped with "timestep too small" at node vin with ngspice's default abstol and vntol. The node carries the drivers' current spikes through the 0.5 ohm source resistance.
+
+Fix: `abstol=1e-10 vntol=1e-5` in the sign-off configuration's options.
+
+## CPU time of the closed loop
+
+A closed-loop run must reach lock and then measure eight decisions, about 75 ring periods from reset. The first cut of the power train cost 25 CPU-seconds per ring period for two halves alone, almost all of it in PSP model evaluation. Leaner lower stages (19 instead of 27 devices) and `trtol=40` brought two halves to 8.4 s per period (frequency within 0.45% and VOUT within 0.02% of a run with the default trtol of 7). The whole doubler costs about 23 s per period at typical, of which vctr_pump takes about a quarter and the logic with its kit buffers about a tenth.
+
+Not fixed yet: a closed-loop run still costs more than the architecture's 8 CPU-minutes, and the loop bench caps each run by its count of ring periods and by the bench's time-out. The item stands in `signoff/pending`.
