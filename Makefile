@@ -45,9 +45,9 @@ build/netlists/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/netlists -N $(notdir $@) $< >build/netlists/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/netlists/$*.log)"; exit 1; }
 
-# Run the closed loop at typical, 50 uA
+# Run the closed loop at typical, 50 uA, with room for a whole run
 loop: all
-	signoff sim signoff/doubler.toml loop --corner typical --samples 0 --at iload=50e-6 --at vdd=1.2
+	signoff sim benches/records.toml loop --corner typical --samples 0 --at iload=50e-6 --at vdd=1.2
 
 # Run the measurement tests and the whole sign-off
 test: pytest signoff

@@ -21,15 +21,16 @@ xcload vout 0 cap_cmim w=258e-6 l=258e-6
 .include ../build/states/antiphase.inc
 .ic v(xdut.vctr)={vctr_start}
 
-* At most 8 periods of the slowest floor frequency, 50 kHz
-.tran 2n 160u
+* At most 8 periods of the slowest floor frequency, 50 kHz; the step stays at 0.5 ns because
+* longer steps stop with 'timestep too small' at vin
+.tran 0.5n 160u
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vin) i(vmeter_in) v(vout) v(xdut.clk_a)
 
-* Run in chunks of 5 us until ring node 0 has risen 7 times, one period to settle and five to measure
+* Run in chunks of 5 us until ring node 0 has risen 5 times, one period to settle and three to measure
 let t_next = 5u
 stop when time > 5u
 run
@@ -37,9 +38,9 @@ let chunk = 0
 while chunk < 40
   let chunk = chunk + 1
   let half = v(vin)[0] / 2
-  let t_seventh = 0
-  meas tran t_seventh when v(xdut.clk_a)=$&half rise=7
-  if t_seventh > 0
+  let t_fifth = 0
+  meas tran t_fifth when v(xdut.clk_a)=$&half rise=5
+  if t_fifth > 0
     break
   end
   let t_next = t_next + 5u
@@ -52,7 +53,6 @@ let qin = integ(i(vmeter_in))
 let vin = v(vin)
 let vout = v(vout)
 let clk_a = v(xdut.clk_a)
-linearize vin qin vout clk_a
 wrdata idle.dat vin qin vout clk_a
 rusage time
 .endc

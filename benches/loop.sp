@@ -3,10 +3,12 @@
 .include ../spice/doubler.spice
 
 .param vdd=1.2 iload=50u
-* Start VCTR near its lock point; the run is capped at 220 ring periods of the slowest expected ring
-.param vctr_start={0.53-0.2*ln(iload/50u)}
+* Start VCTR near its lock point; the run is capped at 150 ring periods
+* The typical lock point is written here, and the control section moves it for the cold and hot corners.
+.param vctr_base=0.63
+.param vctr_start={vctr_base-0.15*ln(iload/50u)}
 .param f_low={iload/(0.9*60p*0.25*vdd)}
-.param tstop={220/f_low}
+.param tstop={150/f_low}
 
 * Supply behind the cell's 0.5 ohm, already settled
 vsupply supply 0 {vdd}
@@ -41,13 +43,23 @@ xskew4 xdut.latch_b4 0 cparasitic C=3f
 .tran 0.5n {tstop}
 
 .control
+* Start near the lock point of the cold (slow) or hot (fast) corner, since a start at the typical
+* point leaves the slow ring too weak for the load, and VOUT then falls below the comparator's supply
+if $temp < 0
+  alterparam vctr_base = 0.30
+  reset
+end
+if $temp > 50
+  alterparam vctr_base = 0.75
+  reset
+end
 set wr_singlescale
 set wr_vecnames
 save v(vin) i(vmeter_in) v(vout) i(vmeter_out) v(xdut.clk_a) v(xdut.clk_b) v(xdut.pull_up) v(xdut.pull_down)
-+ v(xdut.step0) v(xdut.step1) v(xdut.step2) v(xdut.vctr)
++ v(xdut.step0) v(xdut.step1) v(xdut.step2) v(xdut.vctr) v(xdut.cmp_p) v(xdut.cmp_n) v(xdut.vdiv)
 
 * Run in chunks of 2 us until 42 ring periods have passed since the first single-unit decision,
-* or until 220 ring periods in all, so that a run costs no more periods than the measurement needs
+* or until 150 ring periods in all, so that a run costs no more periods than the measurement needs
 let t_next = 2u
 stop when time > 2u
 run
@@ -63,12 +75,13 @@ while chunk < 400
     meas tran t_done when v(xdut.clk_a)=$&half rise=42 from=$&t_unit
   end
   let t_cap = 0
-  meas tran t_cap when v(xdut.clk_a)=$&half rise=220
+  meas tran t_cap when v(xdut.clk_a)=$&half rise=150
   let last = length(time) - 1
   let now_us = time[last] * 1e6
   let vctr_now = v(xdut.vctr)[last]
   let vout_now = v(vout)[last]
   echo loop: chunk $&chunk at $&now_us us, vctr $&vctr_now V, vout $&vout_now V
+  wrdata progress.dat v(xdut.vctr) v(vout) v(xdut.vdiv) v(xdut.pull_up) v(xdut.pull_down) v(xdut.step0) v(xdut.step1) v(xdut.step2) v(xdut.cmp_p) v(xdut.cmp_n)
   if t_done > 0 | t_cap > 0
     break
   end
@@ -79,7 +92,7 @@ while chunk < 400
 end
 echo loop: stopped after $&chunk chunks
 
-* Take energies on ngspice's own time points, then resample for the measurement
+* Take energies on ngspice's own time points and write them as they are
 let ein = integ(v(vin) * i(vmeter_in))
 let eout = integ(v(vout) * i(vmeter_out))
 let vin = v(vin)
@@ -92,7 +105,6 @@ let step0 = v(xdut.step0)
 let step1 = v(xdut.step1)
 let step2 = v(xdut.step2)
 let vctr = v(xdut.vctr)
-linearize vin ein vout eout clk_a clk_b pull_up pull_down step0 step1 step2 vctr
 wrdata loop.dat vin ein vout eout clk_a clk_b pull_up pull_down step0 step1 step2 vctr
 rusage time
 .endc

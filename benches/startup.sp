@@ -25,7 +25,7 @@ xmsink vout nref 0 0 sg13_hv_nmos w=10u l=2u ng=2
 vtarget target 0 {0.9*1.75*vdd}
 rtarget target 0 1meg
 
-.tran 1n 21u
+.tran 0.5n 21u
 
 .control
 save v(vout) v(vin) v(target)
@@ -33,7 +33,7 @@ op
 let target = v(target)
 * End the run once VOUT reaches 90% of its target, or at 21 us
 stop when v(vout) > $&target
-tran 1n 21u
+tran 0.5n 21u
 let level = v(target)[0]
 let t90 = 0
 meas tran t90 when v(vout)=$&level rise=1

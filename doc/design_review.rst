@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was drawn, by reading and hand calculation against
+Before any circuit was drawn, the architecture was checked by reading and hand calculation against
 the specification. Each finding below was checked against the plan, and the plan was changed. No
 requirement was eased. The last column names the bench, test or record that covers the finding;
 where that part is not built yet, the finding stands in ``signoff/pending``.
@@ -21,7 +21,7 @@ where that part is not built yet, the finding stands in ``signoff/pending``.
      - Serious
      - Switch upper stage k from the same lower-stage output that drives bottom plate k, with
        break-before-make from an early tap of the driver chain.
-     - ``benches/blocks/upper_stage_reverse.sp`` (reverse charge per event); the efficiency rows.
+     - ``benches/blocks/upper_stage_switch.sp`` (reverse charge per event); the efficiency rows.
    * - R2
      - Phase inverters injected into the other half's top plates, which the drivers isolate from the
        rings, so the halves ran free. Their capacitors also pumped backwards and capped VOUT at 1.714 VIN.
@@ -57,13 +57,13 @@ where that part is not built yet, the finding stands in ``signoff/pending``.
      - Serious
      - Size the switch with body effect at slow_cold. The isolated p-well with bulk at VIN is the
        first alternative.
-     - ``benches/blocks/upper_stage_reverse.sp`` (on-resistance at slow_cold); the start-up row.
+     - ``benches/blocks/upper_stage_switch.sp`` (on-resistance at slow_cold); the start-up row.
    * - R7
      - A 3 pF kickback filter on the ladder tap has a time constant of one to two decisions at 80 uA,
        which doubles the loop delay and enlarges the limit cycle.
      - Serious
      - Any VDIV filter faster than a fifth of a decision, and kickback held to 2 mV at the comparator.
-     - ``benches/blocks/comparator_kickback.sp``; the vout_accuracy rows.
+     - ``benches/blocks/sensing_decisions.sp`` (kickback at the input pair); the vout_accuracy rows.
    * - R8
      - An asynchronous release of rst_n can leave the modulo-5 counter in an unused state. Before rst_n
        the loop is open and VOUT reaches 2.61 V.
@@ -114,11 +114,13 @@ Two more cases were found by reading the plan and the specification.
        stop working. No decision resolves, so VCTR never comes down.
      - Serious
      - A VIN-powered detector that discharges VCTR to 0 whenever VOUT is too low for the comparator.
-     - A gated step from no load to 80 uA (pending).
+     - Not built yet. The detector and a gated step from no load to 80 uA stand in ``signoff/pending``.
    * - S2
      - The loop bench starts two identical halves in antiphase, so a synchronizer far too weak for real
        mismatch still passes the ripple and antiphase rows.
      - Serious
-     - Start half B about 90 degrees from antiphase in the loop bench and slow it by a fixed extra load
-       on its latch nodes, and print the absolute phase error.
-     - The antiphase and ripple rows.
+     - Start half B 108 degrees from antiphase in the loop bench and slow it by 3 fF on each latch
+       node, and print the mean and worst absolute phase error. The case holds for the present
+       synchronizer, which settles near 100 degrees from antiphase from that start, so the
+       synchronizer still has to be redesigned.
+     - The antiphase and ripple rows (pending); ``benches/blocks/sync_settle.sp``.

@@ -1,7 +1,7 @@
 """Loop and idle figures from ngspice waveforms
 
-Energy and charge come in as running integrals that ngspice takes on its own time points before the
-waveforms are resampled, so that the short current spikes of the drivers are counted in full.
+Energy and charge come in as running integrals that ngspice takes on its own time points, so that the
+short current spikes of the drivers are counted in full.
 """
 
 import argparse
@@ -46,9 +46,14 @@ def read_waveforms(path, columns):
         raise MeasureError(f"{path}: rows of unequal length")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a sample is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return {name: table[:, names.index(name)] for name in columns}
+    steps = np.diff(table[:, 0])
+    if np.any(steps < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    # ngspice repeats a time point at some breakpoints; keep the last sample of each
+    keep = np.concatenate((steps > 0, [True]))
+    if keep.sum() < 2:
+        raise MeasureError(f"{path}: fewer than two distinct times")
+    return {name: table[keep, names.index(name)] for name in columns}
 
 
 def crossings(time, signal, level, rising=True):
@@ -185,6 +190,8 @@ def idle_figures(waves, logic_power_w, periods_wanted):
     frequency = periods_wanted / (stop - start)
     vin_mean = window_mean(time, vin, start, stop)
     current = window_rate(time, waves["qin"], start, stop)
+    if current <= 0:
+        raise MeasureError(f"mean input current {current:.4g} A is not positive, so the window is no settled idle state")
     return {
         "iin_ua": 1e6 * (current + logic_power(logic_power_w, frequency, vin_mean) / vin_mean),
         "iin_analog_ua": 1e6 * current,

@@ -123,6 +123,12 @@ def test_idle_current_with_logic():
     assert result["f_ring_khz"] == pytest.approx(3750, rel=1e-3)
 
 
+def test_idle_refuses_negative_current():
+    wave = synthetic.loop_run(frequency=3.75e6, iin=-1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.idle_figures(wave, logic_power_w=0, periods_wanted=5)
+
+
 def test_idle_needs_whole_periods():
     wave = synthetic.loop_run(frequency=3.75e6, codes=(0,))
     with pytest.raises(measure.MeasureError):
@@ -136,6 +142,20 @@ def test_file_round_trip(tmp_path):
     synthetic.write(path, synthetic.loop_run(samples_per_period=40))
     waves = measure.read_waveforms(path, measure.LOOP_COLUMNS)
     assert measure.loop_figures(waves, 0.0)["eta_pct"] == pytest.approx(87.5, abs=0.01)
+
+
+def test_repeated_time_points_are_dropped(tmp_path):
+    path = tmp_path / "repeat.dat"
+    path.write_text("time vin\n0 1.0\n1e-9 1.1\n1e-9 1.2\n2e-9 1.3\n")
+    waves = measure.read_waveforms(path, ["time", "vin"])
+    assert list(waves["vin"]) == [1.0, 1.2, 1.3]
+
+
+def test_time_running_backwards_fails(tmp_path):
+    path = tmp_path / "backwards.dat"
+    path.write_text("time vin\n0 1.0\n2e-9 1.1\n1e-9 1.2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_waveforms(path, ["time", "vin"])
 
 
 def test_garbled_file_fails():

@@ -117,7 +117,7 @@ The energy of the comparator, `level_up` and `level_down` together is 0.42 pJ a 
 - **Energy above 0.5 pJ at fast_hot.** With a very weak tail (0.3/8 um) the comparator took 0.82 pJ at fast_hot. The latch nodes fell slowly in common mode, and the output inverters (0.5/0.45 and 1/0.4 um) conducted crowbar current for the whole time. The fix was a tail of 0.3/3 um, output inverters of 0.3/1 um, minimum reset devices and no reset on P and Q, which gave 0.40 pJ.
 - **VDIV time constant above the limit at slow_cold.** With 8 by 8 um filter capacitors the .ac time constant was 135 ns at slow_cold, against 120 ns. The ladder's own distributed capacitance adds to the filter, and at slow_cold the rhigh units are about 440 kohm. The fix was 5 by 5 um capacitors (88 ns). The common-mode kick grew from about 100 to 129 mV at typical, and the differential kick from 0.9 to 1.4 mV.
 
-## Open issues
+## Known limits
 
 - The common-mode kick on VDIV (89 to 162 mV) is far above 2 mV. The loop sees only the differential part at the decision instant, which meets 2 mV, and the kick has decayed to below 0.05 mV by the next decision. A preamplifier or a sampled input would be needed to make the raw kick small.
 - The differential kick depends on the capacitance of `inp` and `gn` matching to about 1%. A layout that adds wire on one side only will shift the offset, so extraction must check both nets.

@@ -25,3 +25,19 @@ Fix: `abstol=1e-10 vntol=1e-5` in the sign-off configuration's options.
 A closed-loop run must reach lock and then measure eight decisions, about 75 ring periods from reset. The first cut of the power train cost 25 CPU-seconds per ring period for two halves alone, almost all of it in PSP model evaluation. Leaner lower stages (19 instead of 27 devices) and `trtol=40` brought two halves to 8.4 s per period (frequency within 0.45% and VOUT within 0.02% of a run with the default trtol of 7). The whole doubler costs about 23 s per period at typical, of which vctr_pump takes about a quarter and the logic with its kit buffers about a tenth.
 
 Not fixed yet: a closed-loop run still costs more than the architecture's 8 CPU-minutes, and the loop bench caps each run by its count of ring periods and by the bench's time-out. The item stands in `signoff/pending`.
+
+## Synchronizer pull-in
+
+The loop bench starts half B 108 degrees from antiphase, with 3 fF more on each of its latch nodes. In `benches/blocks/sync_settle.sp` the halves did not pull in: half B stayed between 265 and 290 degrees behind half A for 39 ring periods with the 10 fF DC-block capacitors, and for 32 periods with 40 fF (a scratch copy of the cell, typical, trtol=40). A kick from the other half moves a latch node only while that node is on its starved ramp. From this start the kicks land while the latch nodes are held by their reset device or keeper, so the halves lock at the wrong phase.
+
+Not fixed yet: the synchronizer must inject where the other half's ramp is, or be stronger over the whole period. The antiphase and ripple rows stand in `signoff/pending`.
+
+## Resampled waveforms padded with zeros
+
+The loop and idle benches end their transient early, once the measurement has what it needs. They first resampled the waveforms with `linearize`, which fills the time grid up to the stop time of the `.tran` line. The idle run therefore wrote zeros after its last real point, and the measurement read a false clock edge and a negative input current, which the row then took as met.
+
+Fix: the benches write ngspice's own time points, and the measurement drops repeated time points and refuses a window whose mean input current is not positive.
+
+## Time steps longer than 0.5 ns
+
+Runs of two halves with a maximum step of 1 or 2 ns stopped with "timestep too small" at vin, and a 2 ns limit also moved the ring frequency by 5%. A `.tran` line sets the maximum step to its print step unless it gives one, so the benches keep a print step of 0.5 ns. With `trtol=100` the ring frequency of two halves is within 0.2% and VOUT within 0.02% of a run with the default trtol of 7 (two halves, typical, 2 us, scratch copies of the loop bench's circuit).
