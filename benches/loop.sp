@@ -3,12 +3,12 @@
 .include ../spice/doubler.spice
 
 .param vdd=1.2 iload=50u
-* Start VCTR near its lock point; the run is capped at 150 ring periods
+* Start VCTR near its lock point; the run is capped at 220 ring periods
 * The typical lock point is written here, and the control section moves it for the cold and hot corners.
 .param vctr_base=0.63
 .param vctr_start={vctr_base-0.15*ln(iload/50u)}
 .param f_low={iload/(0.9*60p*0.25*vdd)}
-.param tstop={150/f_low}
+.param tstop={220/f_low}
 
 * Supply behind the cell's 0.5 ohm, already settled
 vsupply supply 0 {vdd}
@@ -59,7 +59,7 @@ save v(vin) i(vmeter_in) v(vout) i(vmeter_out) v(xdut.clk_a) v(xdut.clk_b) v(xdu
 + v(xdut.step0) v(xdut.step1) v(xdut.step2) v(xdut.vctr) v(xdut.cmp_p) v(xdut.cmp_n) v(xdut.vdiv)
 
 * Run in chunks of 2 us until 42 ring periods have passed since the first single-unit decision,
-* or until 150 ring periods in all, so that a run costs no more periods than the measurement needs
+* or until 220 ring periods in all, so that a run costs no more periods than the measurement needs
 let t_next = 2u
 stop when time > 2u
 run
@@ -75,7 +75,7 @@ while chunk < 400
     meas tran t_done when v(xdut.clk_a)=$&half rise=42 from=$&t_unit
   end
   let t_cap = 0
-  meas tran t_cap when v(xdut.clk_a)=$&half rise=150
+  meas tran t_cap when v(xdut.clk_a)=$&half rise=220
   let last = length(time) - 1
   let now_us = time[last] * 1e6
   let vctr_now = v(xdut.vctr)[last]

@@ -30,13 +30,14 @@ voltage VCTR, which sets the ring frequency and so the output impedance.
 
 Every figure below comes from the schematic netlists (leaf cells netlisted from xschem, with estimated
 wire loads) simulated in ngspice with the kit's models. No layout is drawn yet, so there is no extracted
-figure, and the Python model is not built yet. The runs named are the sign-off benches, run through
-`signoff sim` on `benches/records.toml`, which is `signoff/doubler.toml` with room for whole runs.
+figure, and the Python model is not built yet. The start-up and no-load rows come from the sign-off run
+of CI. The closed-loop row comes from `make loop`, which runs the same loop bench through `signoff sim`
+on `benches/records.toml`, that is `signoff/doubler.toml` with room for whole runs.
 
 | Figure | Limit | Value | Condition | Run |
 |---|---|---|---|---|
-| Time for VOUT to reach 90% of 1.75·VIN | at most 20 us | 1.12 us, 1.36 us, 1.01 us | typical, slow_cold, fast_hot, 50 uA | `startup` bench |
-| No-load VIN current, logic estimate included | at most 30 uA | 12.9 uA (12.2 uA analog) | typical, 1.2 V, 27 C | `idle` bench |
+| Time for VOUT to reach 90% of 1.75·VIN | at most 20 us | 1.12 us, 1.36 us, 1.01 us | typical, slow_cold, fast_hot, 50 uA | `startup` bench in `signoff run signoff/doubler.toml` |
+| No-load VIN current, logic estimate included | at most 30 uA | 12.9 uA (12.2 uA analog), ring at 653 kHz | typical, 1.2 V, 27 C | `idle` bench in `signoff run signoff/doubler.toml` |
 | Mean VOUT error, efficiency, ripple, reversals, phase error | see `signoff/doubler.limits.toml` | LOOP_FIGURES | typical, 50 uA | `loop` bench (`make loop`) |
 | Ring frequency at VCTR = 0 | at least 12 MHz | 17.1 MHz, 12.35 MHz, 21.6 MHz | typical, slow_cold, fast_hot | `benches/blocks/ring_frequency.sp` |
 | Ring frequency with VCTR at VIN | 50 to 500 kHz | 544 kHz, 738 kHz (both above the plan) | typical, fast_hot | `benches/blocks/ring_frequency.sp` |
@@ -48,8 +49,10 @@ The first three rows are the sign-off benches; the rest are block benches whose 
 in the block pages. The no-load current counts the logic as 5.2 uW at a 3.75 MHz ring clock, scaled with
 the ring frequency and VIN squared (`spice/logic_power.spice`), until OpenROAD's estimate replaces it.
 
-A closed-loop run costs about 13 CPU-seconds per ring period, and reaching lock and then measuring eight
-decisions takes about 85 ring periods, so a run takes about 20 CPU-minutes against a budget of 8. In
+A closed-loop run costs about 13 CPU-seconds per ring period. The binary search needs five reversals to
+reach single-unit steps, and each reversal has taken about three decisions because VOUT answers a step
+more slowly than one decision, so lock and eight measured decisions take about 160 ring periods, about
+35 CPU-minutes against a budget of 8. In
 `signoff/doubler.toml` every bench is cut off at that budget of 8 minutes, so the loop rows are not
 measured in CI and stand in `signoff/pending`. `make loop` runs the closed loop at typical without the
 cut-off. The blocks' own figures are in `doc/blocks/`, and the failures met on the way, with their causes
@@ -62,7 +65,7 @@ Verilator, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3 w
 the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the closed loop at the typical corner and 50 uA, and print its figures (about 20 CPU-minutes):
+Run the closed loop at the typical corner and 50 uA, and print its figures (about 35 CPU-minutes):
 
 ```
 python3 -m pip install -r requirements.txt && make loop

@@ -24,7 +24,9 @@ Fix: `abstol=1e-10 vntol=1e-5` in the sign-off configuration's options.
 
 A closed-loop run must reach lock and then measure eight decisions, about 75 ring periods from reset. The first cut of the power train cost 25 CPU-seconds per ring period for two halves alone, almost all of it in PSP model evaluation. Leaner lower stages (19 instead of 27 devices) and `trtol=40` brought two halves to 8.4 s per period (frequency within 0.45% and VOUT within 0.02% of a run with the default trtol of 7). The whole doubler costs about 23 s per period at typical, of which vctr_pump takes about a quarter and the logic with its kit buffers about a tenth.
 
-Not fixed yet: a closed-loop run still costs more than the architecture's 8 CPU-minutes, and the loop bench caps each run by its count of ring periods and by the bench's time-out. The item stands in `signoff/pending`.
+With the slimmer vctr_pump (24 instead of 74 devices) and `trtol=100`, the whole doubler costs about 13 s per period at typical. The loop then needs about 160 periods, because each of the binary search's five reversals has taken about three decisions, so a run costs about 35 CPU-minutes.
+
+Not fixed yet: a closed-loop run still costs more than the architecture's 8 CPU-minutes. The sign-off configuration cuts every bench at those 8 minutes, so CI stays short and the loop rows stand in `signoff/pending`, and `make loop` runs the typical case whole through `benches/records.toml`.
 
 ## Synchronizer pull-in
 
