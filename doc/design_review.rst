@@ -121,6 +121,6 @@ Two more cases were found by reading the plan and the specification.
      - Serious
      - Start half B 108 degrees from antiphase in the loop bench and slow it by 3 fF on each latch
        node, and print the mean and worst absolute phase error. The case holds for the present
-       synchronizer, which settles near 100 degrees from antiphase from that start, so the
-       synchronizer still has to be redesigned.
+       synchronizer: open loop the halves stayed about 100 degrees off for 39 periods, and in the
+       closed loop at typical they were still 32.8 degrees off after lock, so it must be stronger.
      - The antiphase and ripple rows (pending); ``benches/blocks/sync_settle.sp``.

@@ -24,13 +24,15 @@ Fix: `abstol=1e-10 vntol=1e-5` in the sign-off configuration's options.
 
 A closed-loop run must reach lock and then measure eight decisions, about 75 ring periods from reset. The first cut of the power train cost 25 CPU-seconds per ring period for two halves alone, almost all of it in PSP model evaluation. Leaner lower stages (19 instead of 27 devices) and `trtol=40` brought two halves to 8.4 s per period (frequency within 0.45% and VOUT within 0.02% of a run with the default trtol of 7). The whole doubler costs about 23 s per period at typical, of which vctr_pump takes about a quarter and the logic with its kit buffers about a tenth.
 
-With the slimmer vctr_pump (24 instead of 74 devices) and `trtol=100`, the whole doubler costs about 13 s per period at typical. The loop then needs about 160 periods, because each of the binary search's five reversals has taken about three decisions, so a run costs about 35 CPU-minutes.
+With the slimmer vctr_pump (24 instead of 74 devices) and `trtol=100`, the whole doubler costs 13 to 16 s per period at typical. The loop then needed 117 periods to lock and measure eight decisions at typical and 50 uA, because each of the binary search's five reversals has taken about three decisions, and the run cost 32 CPU-minutes.
 
 Not fixed yet: a closed-loop run still costs more than the architecture's 8 CPU-minutes. The sign-off configuration cuts every bench at those 8 minutes, so CI stays short and the loop rows stand in `signoff/pending`, and `make loop` runs the typical case whole through `benches/records.toml`.
 
 ## Synchronizer pull-in
 
 The loop bench starts half B 108 degrees from antiphase, with 3 fF more on each of its latch nodes. In `benches/blocks/sync_settle.sp` the halves did not pull in: half B stayed between 265 and 290 degrees behind half A for 39 ring periods with the 10 fF DC-block capacitors, and for 32 periods with 40 fF (a scratch copy of the cell, typical, trtol=40). A kick from the other half moves a latch node only while that node is on its starved ramp. From this start the kicks land while the latch nodes are held by their reset device or keeper, so the halves lock at the wrong phase.
+
+In the closed loop at typical and 50 uA (`make loop`), from the same start, half B was still 32.8 degrees from antiphase after lock, 117 periods later, so it does pull in, but too slowly.
 
 Not fixed yet: the synchronizer must inject where the other half's ramp is, or be stronger over the whole period. The antiphase and ripple rows stand in `signoff/pending`.
 
