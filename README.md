@@ -37,7 +37,7 @@ on `benches/records.toml`, that is `signoff/doubler.toml` with room for whole ru
 | Figure | Limit | Value | Condition | Run |
 |---|---|---|---|---|
 | Time for VOUT to reach 90% of 1.75·VIN | at most 20 us | 1.12 us, 1.36 us, 1.01 us | typical, slow_cold, fast_hot, 50 uA | `startup` bench in `signoff run signoff/doubler.toml` |
-| No-load VIN current, logic estimate included | at most 30 uA | 12.9 uA (12.2 uA analog), ring at 653 kHz | typical, 1.2 V, 27 C | `idle` bench in `signoff run signoff/doubler.toml` |
+| No-load VIN current, logic estimate included | at most 30 uA | 12.9 uA (12.2 uA analog), ring at 653 kHz, VOUT still climbing | typical, 1.2 V, 27 C | `idle` bench in `signoff run signoff/doubler.toml` |
 | Mean VOUT error against 1.75·VIN | ±3% | +0.11% (VOUT 2.102 V) | typical, 50 uA, closed loop | `loop` bench (`make loop`) |
 | Efficiency, logic estimate included | at least 60% (72% stretch) | 70.7% (107.4 uW out, 147.9 uW in, 4.0 uW logic) | typical, 50 uA, closed loop | `loop` bench (`make loop`) |
 | Peak-to-peak ripple over the window | at most 30 mV at 80 uA | 20.0 mV at 50 uA | typical, 50 uA, closed loop | `loop` bench (`make loop`) |

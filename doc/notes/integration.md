@@ -45,3 +45,15 @@ Fix: the benches write ngspice's own time points, and the measurement drops repe
 ## Time steps longer than 0.5 ns
 
 Runs of two halves with a maximum step of 1 or 2 ns stopped with "timestep too small" at vin, and a 2 ns limit also moved the ring frequency by 5%. A `.tran` line sets the maximum step to its print step unless it gives one, so the benches keep a print step of 0.5 ns. With `trtol=100` the ring frequency of two halves is within 0.2% and VOUT within 0.02% of a run with the default trtol of 7 (two halves, typical, 2 us, scratch copies of the loop bench's circuit).
+
+## Closed loop started at the typical lock point at slow_cold
+
+A slow_cold loop run started with VCTR at the typical lock point (0.63 V), where the slow ring is far too weak for 50 uA. VOUT fell to 1.0 V within 8 us, below what the comparator and level_up need on their VOUT supply, and no decision resolved afterwards. This is the collapse that the collapse detector must prevent on silicon.
+
+Fix in the bench: the loop bench's control section moves the starting VCTR to the cold or hot corner's own lock point (0.30 V or 0.75 V), picked by the run's temperature. The detector itself is not built yet and stands in `signoff/pending`.
+
+## Idle window not settled
+
+The idle bench starts with VOUT at 1.75 VIN and VCTR at 0.95 VIN, and measures three whole ring periods after one period of settling. In the CI run VOUT was still climbing (2.32 V mean in the window, ring at 653 kHz), because with no load the ring still pumps faster than the ladder drains, and the loop has not yet pushed VCTR to its top. The 12.9 uA figure therefore also counts the charging of the output capacitance, so it lies above the settled no-load current.
+
+Not fixed yet: a settled idle state needs a run long enough for the loop to reach its top, or a start at the state it settles in. The item stands in `signoff/pending`.
