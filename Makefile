@@ -23,20 +23,22 @@ build/states/%.inc: benches/settled_state.py
 
 netlists: $(NETLISTS)
 
-COSIM := build/cosim/doubler_ctrl_cosim.so
-COSIM_SOURCES := rtl/doubler_ctrl.sv rtl/doubler_ctrl_cosim.sv
+COSIM := build/cosim/doubler_ctrl_cosim.so build/cosim/doubler_ctrl_settled_cosim.so
 
 cosim: $(COSIM)
 
-# Build the Verilator library for d_cosim
+build/cosim/doubler_ctrl_cosim.so: rtl/doubler_ctrl_cosim.sv rtl/doubler_ctrl.sv
+build/cosim/doubler_ctrl_settled_cosim.so: benches/cosim/doubler_ctrl_settled_cosim.sv rtl/doubler_ctrl.sv
+
+# Build a Verilator library for d_cosim
 # vlnggen names its library after the first source ending in .v, so the wrapper is linked under that name.
-$(COSIM): $(COSIM_SOURCES)
+build/cosim/%.so:
 	@mkdir -p $(@D)
-	rm -rf $@ $(@D)/doubler_ctrl_cosim_obj_dir
-	ln -sf ../../rtl/doubler_ctrl_cosim.sv $(@D)/doubler_ctrl_cosim.v
-	cd $(@D) && ngspice vlnggen -- -Wall --top-module doubler_ctrl_cosim \
-	  ../../rtl/doubler_ctrl.sv doubler_ctrl_cosim.v >vlnggen.log 2>&1
-	@test -f $@ || { echo "vlnggen wrote no $@ (see build/cosim/vlnggen.log)"; exit 1; }
+	rm -rf $@ $(@D)/$*_obj_dir
+	ln -sf ../../$(firstword $^) $(@D)/$*.v
+	cd $(@D) && ngspice vlnggen -- -Wall --top-module $* \
+	  ../../rtl/doubler_ctrl.sv $*.v >$*.log 2>&1
+	@test -f $@ || { echo "vlnggen wrote no $@ (see build/cosim/$*.log)"; exit 1; }
 
 # Netlist one leaf cell
 build/netlists/%.spice: xschem/%.sch
@@ -45,9 +47,23 @@ build/netlists/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/netlists -N $(notdir $@) $< >build/netlists/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/netlists/$*.log)"; exit 1; }
 
-# Run the closed loop at typical, 50 uA, with room for a whole run
+# Run the closed loop at typical, 50 uA, showing the bench's progress
+# The command fails only when the run gave no figures; rows missed at this corner are printed by signoff.
+LOOP_RUN := build/signoff/records.sim.loop/spec/loop/typical_iload_5e-05_vdd_1.2
 loop: all
-	signoff sim benches/records.toml loop --corner typical --samples 0 --at iload=50e-6 --at vdd=1.2
+	@rm -rf $(LOOP_RUN) build/loop.log
+	@echo "loop: closed loop at typical, 1.2 V, 50 uA; each line is half a decision of simulated time"
+	@signoff sim benches/records.toml loop --corner typical --samples 0 --at iload=50e-6 --at vdd=1.2 \
+	  >build/loop.log 2>&1 & pid=$$!; shown=0; \
+	while kill -0 $$pid 2>/dev/null; do \
+	  sleep 5; \
+	  count=$$(grep -c '^loop:' $(LOOP_RUN)/run.log 2>/dev/null); \
+	  if [ "$${count:-0}" -gt $$shown ]; then grep '^loop:' $(LOOP_RUN)/run.log | tail -n +$$((shown + 1)); shown=$$count; fi; \
+	done; \
+	wait $$pid; cat build/loop.log; \
+	if grep -q '^vout_error_pct = [-0-9]' $(LOOP_RUN)/post.log 2>/dev/null; then \
+	  echo "loop: the run gave its figures (rows marked missed are not met at this corner)"; \
+	else echo "loop: the run gave no figures (see $(LOOP_RUN)/run.log and post.log)"; exit 1; fi
 
 # Run the measurement tests and the whole sign-off
 test: pytest signoff

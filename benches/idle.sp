@@ -1,6 +1,7 @@
 * ostinato-doubler no-load input current
 
 .include ../spice/doubler.spice
+.include ../spice/ctrl_cosim.spice
 
 .param vdd=1.2
 * VCTR starts at the top of its range, where the loop leaves it with no load

@@ -1,22 +1,30 @@
 * ostinato-doubler closed loop from a settled operating point
 
 .include ../spice/doubler.spice
+.include ctrl_settled.spice
 
 .param vdd=1.2 iload=50u
-* Start VCTR near its lock point; the run is capped at 220 ring periods
-* The typical lock point is written here, and the control section moves it for the cold and hot corners.
-.param vctr_base=0.63
+
+* Start VCTR near its lock point
+* The typical point is written here, and the control section moves it for the cold and hot corners.
+* It lies about 1.8 mV above the mean of the limit cycle, because VCTR settles by that much in the
+* first microsecond from the initial conditions.
+.param vctr_base=0.633
 .param vctr_start={vctr_base-0.15*ln(iload/50u)}
+
+* Ring frequency that carries the load at the fast switching limit, for chunks of half a decision
+* The control section stops after 40 chunks, and the transient's end lies beyond them.
 .param f_low={iload/(0.9*60p*0.25*vdd)}
-.param tstop={220/f_low}
+.param tstop={41*2.5/f_low}
+vchunk chunk_length 0 {2.5/f_low}
 
 * Supply behind the cell's 0.5 ohm, already settled
 vsupply supply 0 {vdd}
 rsource supply vin_meter 0.5
 vmeter_in vin_meter vin 0
 
-* Reset released at once, with a real edge
-vreset reset_src 0 pwl(0 0 20n 0 21n {vdd})
+* Reset released from the start, because the logic starts settled
+vreset reset_src 0 {vdd}
 rreset reset_src rst_n 1k
 
 xdut vin vout 0 rst_n doubler
@@ -36,10 +44,12 @@ xskew2 xdut.latch_b2 0 cparasitic C=3f
 xskew3 xdut.latch_b3 0 cparasitic C=3f
 xskew4 xdut.latch_b4 0 cparasitic C=3f
 
-* Settled state with VOUT on target and half B 108 degrees from antiphase, so the synchronizer must pull it in
-.include ../build/states/offset.inc
+* Settled state with VOUT on target and the halves in antiphase
+* Pull-in from far starts is shown by the synchronizer's own bench.
+.include ../build/states/antiphase.inc
 .ic v(vload)={1.75*vdd} v(xdut.vctr)={vctr_start}
 
+.options klu
 .tran 0.5n {tstop}
 
 .control
@@ -56,41 +66,78 @@ end
 set wr_singlescale
 set wr_vecnames
 save v(vin) i(vmeter_in) v(vout) i(vmeter_out) v(xdut.clk_a) v(xdut.clk_b) v(xdut.pull_up) v(xdut.pull_down)
-+ v(xdut.step0) v(xdut.step1) v(xdut.step2) v(xdut.vctr) v(xdut.cmp_p) v(xdut.cmp_n) v(xdut.vdiv)
++ v(xdut.step0) v(xdut.step1) v(xdut.step2) v(xdut.vctr) v(chunk_length)
 
-* Run in chunks of 2 us until 42 ring periods have passed since the first single-unit decision,
-* or until 220 ring periods in all, so that a run costs no more periods than the measurement needs
-let t_next = 2u
-stop when time > 2u
+* Run half a decision at a time until the fourth reversal, which closes one whole limit cycle after
+* the second, or for at most 40 chunks (20 decisions), so that a run costs no more periods than the measurement needs
+stop when time > 100n
 run
+let t_chunk = v(chunk_length)[0]
+let t_next = 0
 let chunk = 0
-while chunk < 400
+while chunk < 40
   let chunk = chunk + 1
   let half = v(vin)[0] / 2
-  let unit_pulse = ((v(xdut.pull_up) gt half) | (v(xdut.pull_down) gt half)) & (v(xdut.step0) lt half) & (v(xdut.step1) lt half) & (v(xdut.step2) lt half)
-  let t_unit = 0
-  meas tran t_unit when unit_pulse=0.5 rise=1
-  let t_done = 0
-  if t_unit > 0
-    meas tran t_done when v(xdut.clk_a)=$&half rise=42 from=$&t_unit
+
+  * Find the first pulse
+  let t_up = 0
+  meas tran t_up when v(xdut.pull_up)=$&half rise=1
+  let t_down = 0
+  meas tran t_down when v(xdut.pull_down)=$&half rise=1
+  let t_turn = 0
+  let turns = 0
+  let going_up = 0
+  if t_up > 0
+    let t_turn = t_up
+    let going_up = 1
   end
-  let t_cap = 0
-  meas tran t_cap when v(xdut.clk_a)=$&half rise=220
+  if t_down > 0
+    if t_up = 0 | t_down < t_up
+      let t_turn = t_down
+      let going_up = 0
+    end
+  end
+
+  * Follow the reversals: each is the first pulse in the other direction after the last one
+  while t_turn > 0 & turns < 4
+    let t_found = 0
+    if going_up = 1
+      meas tran t_found when v(xdut.pull_down)=$&half rise=1 from=$&t_turn
+    else
+      meas tran t_found when v(xdut.pull_up)=$&half rise=1 from=$&t_turn
+    end
+    if t_found = 0
+      break
+    end
+    let t_turn = t_found
+    let turns = turns + 1
+    let going_up = 1 - going_up
+  end
+
+  * Stop one ring period after the pulse of the fourth reversal
+  let t_done = 0
+  if turns = 4
+    meas tran t_done when v(xdut.clk_a)=$&half rise=2 from=$&t_turn
+  end
   let last = length(time) - 1
   let now_us = time[last] * 1e6
   let vctr_now = v(xdut.vctr)[last]
   let vout_now = v(vout)[last]
-  echo loop: chunk $&chunk at $&now_us us, vctr $&vctr_now V, vout $&vout_now V
-  wrdata progress.dat v(xdut.vctr) v(vout) v(xdut.vdiv) v(xdut.pull_up) v(xdut.pull_down) v(xdut.step0) v(xdut.step1) v(xdut.step2) v(xdut.cmp_p) v(xdut.cmp_n)
-  if t_done > 0 | t_cap > 0
+  echo loop: chunk $&chunk at $&now_us us, vout $&vout_now V, vctr $&vctr_now V, $&turns reversals
+  if t_done > 0
     break
   end
-  let t_next = t_next + 2u
+  let t_next = t_next + t_chunk
   delete all
   stop when time > $&t_next
   resume
 end
 echo loop: stopped after $&chunk chunks
+
+* Record the cost of the run
+let time_points = length(time)
+let simulated_us = time[length(time) - 1] * 1e6
+print time_points simulated_us
 
 * Take energies on ngspice's own time points and write them as they are
 let ein = integ(v(vin) * i(vmeter_in))

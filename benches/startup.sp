@@ -1,6 +1,7 @@
 * ostinato-doubler start-up from zero
 
 .include ../spice/doubler.spice
+.include ../spice/ctrl_cosim.spice
 
 .param vdd=1.2 iload=50u
 

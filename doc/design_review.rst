@@ -119,8 +119,101 @@ Two more cases were found by reading the plan and the specification.
      - The loop bench starts two identical halves in antiphase, so a synchronizer far too weak for real
        mismatch still passes the ripple and antiphase rows.
      - Serious
-     - Start half B 108 degrees from antiphase in the loop bench and slow it by 3 fF on each latch
-       node, and print the mean and worst absolute phase error. The case holds for the present
-       synchronizer: open loop the halves stayed about 100 degrees off for 39 periods, and in the
-       closed loop at typical they were still 32.8 degrees off after lock, so it must be stronger.
-     - The antiphase and ripple rows (pending); ``benches/blocks/sync_settle.sp``.
+     - Slow half B by 3 fF on each latch node in the loop bench, so that a synchronizer too weak to
+       hold it drifts within the window, and print the mean and worst phase error and the interleave
+       error. Pull-in from far starts belongs to the synchronizer's own bench.
+     - The antiphase and ripple rows; ``benches/blocks/sync_settle.sp``. The present synchronizer
+       holds the halves 32.8 degrees from antiphase (C1), so the antiphase row stands in
+       ``signoff/pending``.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read, run in CI on a clean clone, and timed on short copies of the loop bench.
+Its findings and the revised plan's (D1 to D5) are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Every ring-node kick lands mid-ramp on the other half at antiphase, so the coupling has no
+       restoring force within 36 degrees and holds the halves where their pump events coincide.
+     - Serious
+     - A coupling whose effect depends on the phase at antiphase, with a single stable point (D1).
+       Not built yet.
+     - The antiphase row and the interleave error of the loop bench (32.8 degrees at typical, 50 uA,
+       from an antiphase start with 3 fF of skew); ``benches/blocks/sync_settle.sp``. Pending.
+   * - C2
+     - A loop run replayed the binary search from reset and cost 32 CPU-minutes, so no loop row was
+       measured in CI.
+     - Serious
+     - The loop bench starts settled in the logic (``benches/cosim/doubler_ctrl_settled_cosim.sv``
+       presets single-unit steps with reset released, one period before cmp_clk rises), KLU in every
+       transient deck, a window from the second to the sixth reversal, and a stop by count. The cause
+       of the step failures is traced in ``doc/notes/integration.md``.
+     - function_typical in CI, and the CPU time of each loop run in the README.
+   * - C3
+     - A step from no load to 80 uA collapses VOUT below the comparator's range, and no decision
+       resolves again.
+     - Serious
+     - A VIN-powered detector that discharges VCTR to 0 (D3). Not built yet.
+     - The recorded step from no load to 80 uA. Pending (collapse_detector).
+   * - C4
+     - The logic's estimate is five times its budget because every flop is clocked by the ring.
+     - Minor
+     - Clock the flops that change once a decision on the decision. Not built yet.
+     - The flow's power estimate and the efficiency rows. Pending (logic_power_estimate).
+   * - C5
+     - The block benches include scratch copies of the cells and name the kit's path.
+     - Minor
+     - Every block bench runs through ``signoff sim`` on a records configuration. Not built yet.
+     - Make targets. Pending (block_benches).
+   * - C6
+     - The idle bench measures while VOUT still climbs.
+     - Minor
+     - Start from the settled no-load state and print VOUT there. Not built yet.
+     - The idle row. Pending (idle_settling).
+   * - C7
+     - The ring floor (544 kHz typical, 738 kHz fast_hot) pumps ten times the ladder current.
+     - Minor
+     - A weaker floor device, below each corner's no-load limit (D2). Not built yet.
+     - ``benches/blocks/ring_frequency.sp``. Pending (ring_floor).
+   * - C8
+     - ``make loop`` was silent for half an hour and ended in make's error when a row was missed.
+     - Minor
+     - ``make loop`` prints the bench's chunk lines while it runs, then the figures and the rows
+       missed, and fails only when the run gave no figures.
+     - The README's commands on a clean clone.
+   * - D1
+     - The mid-ramp kick alone also holds a false lock near 290 degrees through the reset edge.
+     - Serious
+     - Show a single stable point, for example with a second DC block from ring node k-1 into latch
+       k+1. Not built yet.
+     - A map of the kicks' effect against offset, and ``sync_settle.sp`` from ten starts. Pending.
+   * - D2
+     - No floor meets both 50 kHz at slow_cold and the no-load limit.
+     - Serious
+     - Floor below each corner's no-load limit with margin. Not built yet.
+     - ``ring_frequency.sp`` at three corners, the idle bench's VOUT. Pending (ring_floor).
+   * - D3
+     - Recovery at the decision rate after a collapse takes a millisecond.
+     - Serious
+     - A VIN-powered detector that discharges VCTR at once. Not built yet.
+     - The recorded step at slow_cold and fast_hot. Pending (collapse_detector).
+   * - D4
+     - The CPU budget of the CI benches does not close at fifty periods a run.
+     - Serious
+     - Budget each case as simulated time times the cost of a time point, open the window after two
+       reversals, stop by count. The loop bench prints its time points and simulated time.
+     - The README's CPU figures. The corners' loop runs are not all within budget yet (pending).
+   * - D5
+     - The phase inverter's gate on the latch node takes full speed at slow_cold below 12 MHz.
+     - Minor
+     - Widen the starve device by about a tenth. Not built yet.
+     - ``ring_frequency.sp`` at slow_cold. Pending (with C1).

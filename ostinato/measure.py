@@ -13,7 +13,9 @@ import numpy as np
 
 RATIO = 1.75
 DECISION_PERIODS = 5
-MIN_DECISIONS = 8
+OPENING_REVERSALS = 2
+MEASURED_CYCLES = 1
+STAGE_DEGREES = 72.0
 LOGIC_REFERENCE_HZ = 3.75e6
 LOGIC_REFERENCE_V = 1.2
 
@@ -112,32 +114,43 @@ def reversals(directions):
 
 
 def lock_window(clock_edges, pulses):
-    """Start and stop of the measurement window: whole decisions of ring periods from the first single-unit decision."""
-    locked = [pulse for pulse in pulses if pulse[2] == 0]
-    if not locked:
-        raise NoLock("the step never came down to one unit")
-    first = np.searchsorted(clock_edges, locked[0][0])
-    usable = len(clock_edges) - 1 - first
-    whole = usable // DECISION_PERIODS
-    if whole < MIN_DECISIONS:
-        raise NoLock(f"only {whole} whole decisions after the first single-unit step; {MIN_DECISIONS} are needed")
-    return float(clock_edges[first]), float(clock_edges[first + whole * DECISION_PERIODS]), whole * DECISION_PERIODS
+    """Start and stop of the measurement window: the ring edges after the pulses of the second reversal at
+    single-unit steps and of the reversal that closes MEASURED_CYCLES whole limit cycles after it."""
+    turns = [after for before, after in zip(pulses, pulses[1:])
+             if before[2] == 0 and after[2] == 0 and before[1] != after[1]]
+    closing = OPENING_REVERSALS + 2 * MEASURED_CYCLES
+    if len(turns) < closing:
+        raise NoLock(f"{len(turns)} reversals at single-unit steps; the window needs {closing}")
+    first = int(np.searchsorted(clock_edges, turns[OPENING_REVERSALS - 1][0]))
+    last = int(np.searchsorted(clock_edges, turns[closing - 1][0]))
+    if last >= len(clock_edges):
+        raise NoLock("the run ends before the ring edge that closes the window")
+    return float(clock_edges[first]), float(clock_edges[last]), last - first
 
 
-def phase_errors(edges_a, edges_b, start, stop):
-    """Distance from 180 degrees of half B's rising edges against half A's, one value a period of A."""
-    errors = []
+def phases(edges_a, edges_b, start, stop):
+    """Phase of half B's rising edge against half A's in degrees, one value a period of A inside the window."""
+    found = []
     for this, following in zip(edges_a, edges_a[1:]):
         if this < start or following > stop:
             continue
         later = edges_b[(edges_b >= this) & (edges_b < following)]
         if later.size != 1:
             raise MeasureError(f"{later.size} edges of half B in one period of half A at {this:.4g} s")
-        phase = 360.0 * (later[0] - this) / (following - this)
-        errors.append(abs(phase - 180.0))
-    if not errors:
+        found.append(360.0 * (later[0] - this) / (following - this))
+    if not found:
         raise MeasureError("no whole period of half A in the window")
-    return np.array(errors)
+    return np.array(found)
+
+
+def phase_errors(edges_a, edges_b, start, stop):
+    """Distance of half B's phase from 180 degrees."""
+    return np.abs(phases(edges_a, edges_b, start, stop) - 180.0)
+
+
+def interleave_errors(edges_a, edges_b, start, stop):
+    """Distance of half B's phase modulo one stage (72 degrees) from 36 degrees, where the pump events interleave."""
+    return np.abs(np.mod(phases(edges_a, edges_b, start, stop), STAGE_DEGREES) - STAGE_DEGREES / 2)
 
 
 def logic_power(logic_power_w, frequency, vin):
@@ -163,6 +176,7 @@ def loop_figures(waves, logic_power_w):
     power_logic = logic_power(logic_power_w, frequency, vin_mean)
     inside = [direction for moment, direction, _ in pulses if start <= moment <= stop]
     errors = phase_errors(edges_a, edges_b, start, stop)
+    interleave = interleave_errors(edges_a, edges_b, start, stop)
     return {
         "eta_pct": 100.0 * power_out / (power_in + power_logic),
         "vout_error_pct": 100.0 * (vout_mean / (RATIO * vin_mean) - 1.0),
@@ -170,6 +184,7 @@ def loop_figures(waves, logic_power_w):
         "reversals": reversals(inside),
         "phase_error_deg": float(errors.mean()),
         "phase_error_max_deg": float(errors.max()),
+        "interleave_error_deg": float(interleave.mean()),
         "f_ring_mhz": frequency / 1e6,
         "decisions_measured": periods // DECISION_PERIODS,
         "lock_time_us": start * 1e6,

@@ -23,6 +23,8 @@ xbuf_p cmp_p_buf cmp_p vin vss sg13g2_buf_1
 xbuf_n cmp_n_buf cmp_n vin vss sg13g2_buf_1
 
 * Logic, cosimulated with Verilator
+* The bench includes the model ctrl_cosim: spice/ctrl_cosim.spice starts the logic from reset,
+* benches/ctrl_settled.spice starts it at the lock point.
 * Every bridge edge is set to 100 ps because XSPICE defaults to 1 ns.
 abridge_in [clk_buf rst_buf cmp_p_buf cmp_n_buf] [clk_d rst_n_d cmp_p_d cmp_n_d] ctrl_adc
 alogic [cmp_n_d cmp_p_d rst_n_d clk_d] [step2_d step1_d step0_d pull_down_d pull_up_d cmp_clk_d] ctrl_cosim
@@ -30,7 +32,6 @@ abridge_out [step2_d step1_d step0_d pull_down_d pull_up_d cmp_clk_d]
 + [step2_dig step1_dig step0_dig pull_down_dig pull_up_dig cmp_clk_dig] ctrl_dac
 .model ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model ctrl_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
-.model ctrl_cosim d_cosim simulation="$ROOT/build/cosim/doubler_ctrl_cosim.so"
 
 * Logic outputs through kit buffers
 xbuf_cc cmp_clk cmp_clk_dig vin vss sg13g2_buf_1

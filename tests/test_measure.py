@@ -65,6 +65,21 @@ def test_phase_in_phase_is_worst():
     assert figures(phase_deg=2)["phase_error_deg"] == pytest.approx(178.0, abs=2.0)
 
 
+def test_interleave_at_antiphase():
+    assert figures(phase_deg=180)["interleave_error_deg"] == pytest.approx(0.0, abs=2.0)
+
+
+def test_interleave_coincident_events():
+    # Half a stage off antiphase puts the pump events of the halves on top of each other
+    assert figures(phase_deg=144)["interleave_error_deg"] == pytest.approx(36.0, abs=2.0)
+    assert figures(phase_deg=216)["interleave_error_deg"] == pytest.approx(36.0, abs=2.0)
+
+
+def test_interleave_off_either_way():
+    assert figures(phase_deg=198)["interleave_error_deg"] == pytest.approx(18.0, abs=2.0)
+    assert figures(phase_deg=162)["interleave_error_deg"] == pytest.approx(18.0, abs=2.0)
+
+
 def test_phase_worst_either_order():
     edges_a = np.arange(10) * 1e-6
     late = np.array([0.5, 0.6, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.4]) * 1e-6 + edges_a
@@ -78,13 +93,19 @@ def test_phase_worst_either_order():
 
 def test_reversals_counted_in_window():
     result = figures()
-    # Ten alternating pulses fall in the window from 27 to 82 ring periods
-    assert result["reversals"] == 9
+    # Two alternating pulses fall in the window from 37 to 47 ring periods
+    assert result["reversals"] == 1
 
 
-def test_no_reversal_when_railed():
-    directions = [1] * 16
-    assert figures(directions=directions)["reversals"] == 0
+def test_railed_loop_is_no_lock():
+    with pytest.raises(measure.NoLock):
+        figures(directions=[1] * 16)
+
+
+def test_one_unit_reversal_is_no_lock():
+    directions = [1] * 8 + [-1] * 8
+    with pytest.raises(measure.NoLock):
+        figures(codes=(0,) * 16, directions=directions)
 
 
 def test_reversals_both_orders():
@@ -92,10 +113,17 @@ def test_reversals_both_orders():
     assert measure.reversals([-1, -1, 1, 1, -1]) == 2
 
 
-def test_lock_starts_at_first_single_unit_step():
+def test_lock_opens_at_second_unit_reversal():
     result = figures()
-    # Code 0 first appears in the sixth pulse, 26.2 periods in, so the window opens at edge 27
-    assert result["lock_time_us"] == pytest.approx(27 / 4.0, abs=0.01)
+    # Code 0 first appears in the sixth pulse, so the second reversal between code-0 pulses is the
+    # eighth pulse, 36.2 periods in, and the window opens at edge 37
+    assert result["lock_time_us"] == pytest.approx(37 / 4.0, abs=0.01)
+
+
+def test_settled_start_opens_at_third_decision():
+    result = figures(codes=(0,) * 12)
+    # The third pulse starts 11.2 periods in
+    assert result["lock_time_us"] == pytest.approx(12 / 4.0, abs=0.01)
 
 
 def test_no_single_unit_step_is_no_lock():
@@ -108,10 +136,22 @@ def test_too_few_decisions_is_no_lock():
         figures(codes=(5, 4, 3, 2, 1, 0, 0, 0))
 
 
-def test_window_is_whole_decisions():
-    result = figures()
-    assert result["decisions_measured"] >= measure.MIN_DECISIONS
-    assert result["decisions_measured"] == int(result["decisions_measured"])
+def test_window_is_a_cycle_of_alternation():
+    # Reversals at every decision make a limit cycle of two decisions
+    assert figures()["decisions_measured"] == 2
+
+
+def test_window_is_a_cycle_of_five():
+    directions = [1, 1, 1, -1, -1] * 3 + [1]
+    result = figures(codes=(0,) * 16, directions=directions)
+    assert result["decisions_measured"] == 5
+    # The second reversal is the sixth pulse, 26.2 periods in
+    assert result["lock_time_us"] == pytest.approx(27 / 4.0, abs=0.01)
+
+
+def test_three_reversals_is_no_lock():
+    with pytest.raises(measure.NoLock):
+        figures(codes=(0,) * 4)
 
 
 # Idle current

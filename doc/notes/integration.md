@@ -22,19 +22,25 @@ Fix: `abstol=1e-10 vntol=1e-5` in the sign-off configuration's options.
 
 ## CPU time of the closed loop
 
-A closed-loop run must reach lock and then measure eight decisions, about 75 ring periods from reset. The first cut of the power train cost 25 CPU-seconds per ring period for two halves alone, almost all of it in PSP model evaluation. Leaner lower stages (19 instead of 27 devices) and `trtol=40` brought two halves to 8.4 s per period (frequency within 0.45% and VOUT within 0.02% of a run with the default trtol of 7). The whole doubler costs about 23 s per period at typical, of which vctr_pump takes about a quarter and the logic with its kit buffers about a tenth.
+A closed-loop run must reach lock and then measure whole limit cycles. The first cut of the power train cost 25 CPU-seconds per ring period for two halves alone, almost all of it in PSP model evaluation. Leaner lower stages (19 instead of 27 devices), a slimmer vctr_pump (24 instead of 74 devices) and `trtol=100` brought the whole doubler to about 2,400 time points per simulated microsecond at 6.5 to 7 ms each with KLU, about 17 CPU-seconds per microsecond. The maximum step of 0.5 ns sets the number of points, so the cost of a run follows its simulated time, and a 20 uA run costs about 2.5 times as much per ring period as a 50 uA run.
 
-With the slimmer vctr_pump (24 instead of 74 devices) and `trtol=100`, the whole doubler costs 13 to 16 s per period at typical. The loop then needed 117 periods to lock and measure eight decisions at typical and 50 uA, because each of the binary search's five reversals has taken about three decisions, and the run cost 32 CPU-minutes.
+The loop then needed 117 periods (32 CPU-minutes) to lock and measure eight decisions at typical and 50 uA, because the logic started from reset and replayed the binary search from 32 units, although VCTR started at the lock point.
 
-Not fixed yet: a closed-loop run still costs more than the architecture's 8 CPU-minutes. The sign-off configuration cuts every bench at those 8 minutes, so CI stays short and the loop rows stand in `signoff/pending`, and `make loop` runs the typical case whole through `benches/records.toml`.
+Fix: the loop bench loads a bench-only cosimulation wrapper (`benches/cosim/doubler_ctrl_settled_cosim.sv`) that presets doubler_ctrl's registers at single-unit steps with reset released, nothing pending and the counter one period before cmp_clk rises, so the first decision samples a comparison that was clocked for a whole period. The product RTL is unchanged. The bench uses KLU, runs in chunks of half a decision, and stops one period after the sixth reversal, at most 14 decisions in. The measurement opens its window at the second reversal at single-unit steps and closes it at the sixth, which is two whole limit cycles.
+
+## Limit cycle of five decisions
+
+At typical and 50 uA the loop's limit cycle is about five decisions long, not the two to four of the plan, so two whole cycles take about ten decisions (17 us). A pull_up pulse raises VCTR by about 0.6 mV net while a pull_down pulse lowers it by about 1.0 mV (the pump's unit is not symmetric), and VCTR carries about 5 mV peak-to-peak of ring-frequency ripple from the starve devices' gates. The loop therefore needs more pull_up than pull_down pulses in each cycle.
+
+Not fixed yet: a symmetric pump unit would shorten the cycle and the window. It is listed under the pump's unit in `signoff/pending`.
 
 ## Synchronizer pull-in
 
-The loop bench starts half B 108 degrees from antiphase, with 3 fF more on each of its latch nodes. In `benches/blocks/sync_settle.sp` the halves did not pull in: half B stayed between 265 and 290 degrees behind half A for 39 ring periods with the 10 fF DC-block capacitors, and for 32 periods with 40 fF (a scratch copy of the cell, typical, trtol=40). A kick from the other half moves a latch node only while that node is on its starved ramp. From this start the kicks land while the latch nodes are held by their reset device or keeper, so the halves lock at the wrong phase.
+The loop bench first started half B 108 degrees from antiphase, with 3 fF more on each of its latch nodes. In `benches/blocks/sync_settle.sp` the halves did not pull in: half B stayed between 265 and 290 degrees behind half A for 39 ring periods with the 10 fF DC-block capacitors, and for 32 periods with 40 fF (a scratch copy of the cell, typical, trtol=40). That start also cost the loop bench about three decisions, because VOUT fell by 60 mV while the halves moved.
 
-In the closed loop at typical and 50 uA (`make loop`), from the same start, half B was still 32.8 degrees from antiphase after lock, 117 periods later, so it does pull in, but too slowly.
+The loop bench now starts in antiphase with the same 3 fF of skew, and pull-in from far starts is left to the synchronizer's own bench. In the closed loop at typical and 50 uA half B still ends 32.8 degrees from antiphase, where the pump events of the halves nearly coincide (interleave error 32.8 degrees). The coupling has no restoring force within 36 degrees of antiphase, because every kick lands in the middle of a ramp of the other half.
 
-Not fixed yet: the synchronizer must inject where the other half's ramp is, or be stronger over the whole period. The antiphase and ripple rows stand in `signoff/pending`.
+Not fixed yet: the coupling must act on the target ramp where it starts, with a single stable point. The antiphase row stands in `signoff/pending`.
 
 ## Resampled waveforms padded with zeros
 
@@ -44,7 +50,11 @@ Fix: the benches write ngspice's own time points, and the measurement drops repe
 
 ## Time steps longer than 0.5 ns
 
-Runs of two halves with a maximum step of 1 or 2 ns stopped with "timestep too small" at vin, and a 2 ns limit also moved the ring frequency by 5%. A `.tran` line sets the maximum step to its print step unless it gives one, so the benches keep a print step of 0.5 ns. With `trtol=100` the ring frequency of two halves is within 0.2% and VOUT within 0.02% of a run with the default trtol of 7 (two halves, typical, 2 us, scratch copies of the loop bench's circuit).
+Runs with a maximum step of 1 or 2 ns stop with "timestep too small". The failing step is one in which a lower_stage latch flips: `lat` crosses the threshold of the sense inverter (Msense_p and Msense_n), or `in` resets `lat` against Mkeep. Newton's iterates of `lat`, `latb` and the ring node then cycle without settling, and the next stage's `nand1` stack node, which has no capacitance of its own, follows slowly. The PSP model as compiled for OSDI has no limiting, so after tens of iterations an update moves nodes by hundreds of volts and every node becomes NaN. A shorter retry starts from that failed iterate rather than from the last accepted point, so every retry fails too. The node that ngspice names (vin_meter, or "cause unrecorded" with XSPICE devices) is only the first node that its convergence check reads.
+
+This was found with voltage probes that add nothing to the matrix (Verilog-A, compiled with OpenVAF) on every node of one half and of one stage with its upper stage and flying capacitor. Neither 2 fF on `latb`, 1 fF on the stack nodes, `maxord=1`, `pivrel=0.1` nor `rshunt` made a 2 ns step safe, and the solver is not the cause (Sparse stopped at 3.16 us, KLU at 0.17 us).
+
+The 0.5 ns step is also not exact. Against a 0.1 ns, trtol=1 run of the whole doubler (typical, 50 uA, six ring periods) it gives the ring frequency 0.56% low, mean VOUT 0.039% low and efficiency 0.21 points high. The error follows the step, not trtol: 0.2 ns with trtol=1 is 0.36% low. Mean VOUT and efficiency are well inside what the rows need, so the benches keep the 0.5 ns step.
 
 ## Closed loop started at the typical lock point at slow_cold
 
