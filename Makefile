@@ -28,7 +28,7 @@ COSIM := build/cosim/doubler_ctrl_cosim.so build/cosim/doubler_ctrl_settled_cosi
 cosim: $(COSIM)
 
 build/cosim/doubler_ctrl_cosim.so: rtl/doubler_ctrl_cosim.sv rtl/doubler_ctrl.sv
-build/cosim/doubler_ctrl_settled_cosim.so: benches/cosim/doubler_ctrl_settled_cosim.sv rtl/doubler_ctrl.sv
+build/cosim/doubler_ctrl_settled_cosim.so: benches/cosim/doubler_ctrl_settled_cosim.sv rtl/doubler_ctrl.sv rtl/doubler_ctrl_cosim.sv
 
 # Build a Verilator library for d_cosim
 # vlnggen names its library after the first source ending in .v, so the wrapper is linked under that name.
@@ -37,7 +37,7 @@ build/cosim/%.so:
 	rm -rf $@ $(@D)/$*_obj_dir
 	ln -sf ../../$(firstword $^) $(@D)/$*.v
 	cd $(@D) && ngspice vlnggen -- -Wall --top-module $* \
-	  ../../rtl/doubler_ctrl.sv $*.v >$*.log 2>&1
+	  $(addprefix ../../,$(wordlist 2,$(words $^),$^)) $*.v >$*.log 2>&1
 	@test -f $@ || { echo "vlnggen wrote no $@ (see build/cosim/$*.log)"; exit 1; }
 
 # Netlist one leaf cell

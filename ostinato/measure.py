@@ -113,6 +113,12 @@ def reversals(directions):
     return int(sum(1 for before, after in zip(directions, directions[1:]) if before != after))
 
 
+def reversals_in_window(pulses, start, stop):
+    """Reversals whose second pulse falls in the window, so that one at its opening edge counts too."""
+    return int(sum(1 for before, after in zip(pulses, pulses[1:])
+                   if start <= after[0] <= stop and before[1] != after[1]))
+
+
 def lock_window(clock_edges, pulses):
     """Start and stop of the measurement window: the ring edges after the pulses of the second reversal at
     single-unit steps and of the reversal that closes MEASURED_CYCLES whole limit cycles after it."""
@@ -174,14 +180,13 @@ def loop_figures(waves, logic_power_w):
     power_in = window_rate(time, waves["ein"], start, stop)
     power_out = window_rate(time, waves["eout"], start, stop)
     power_logic = logic_power(logic_power_w, frequency, vin_mean)
-    inside = [direction for moment, direction, _ in pulses if start <= moment <= stop]
     errors = phase_errors(edges_a, edges_b, start, stop)
     interleave = interleave_errors(edges_a, edges_b, start, stop)
     return {
         "eta_pct": 100.0 * power_out / (power_in + power_logic),
         "vout_error_pct": 100.0 * (vout_mean / (RATIO * vin_mean) - 1.0),
         "ripple_mv": 1e3 * window_span(time, waves["vout"], start, stop),
-        "reversals": reversals(inside),
+        "reversals": reversals_in_window(pulses, start, stop),
         "phase_error_deg": float(errors.mean()),
         "phase_error_max_deg": float(errors.max()),
         "interleave_error_deg": float(interleave.mean()),

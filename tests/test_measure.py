@@ -93,8 +93,8 @@ def test_phase_worst_either_order():
 
 def test_reversals_counted_in_window():
     result = figures()
-    # Two alternating pulses fall in the window from 37 to 47 ring periods
-    assert result["reversals"] == 1
+    # Two alternating pulses fall in the window from 37 to 47 ring periods, and each follows a reversal
+    assert result["reversals"] == 2
 
 
 def test_railed_loop_is_no_lock():
@@ -145,6 +145,8 @@ def test_window_is_a_cycle_of_five():
     directions = [1, 1, 1, -1, -1] * 3 + [1]
     result = figures(codes=(0,) * 16, directions=directions)
     assert result["decisions_measured"] == 5
+    # One whole limit cycle holds two reversals, whichever reversal opens the window
+    assert result["reversals"] == 2
     # The second reversal is the sixth pulse, 26.2 periods in
     assert result["lock_time_us"] == pytest.approx(27 / 4.0, abs=0.01)
 

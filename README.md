@@ -30,39 +30,48 @@ voltage VCTR, which sets the ring frequency and so the output impedance.
 
 Every figure below comes from the schematic netlists (leaf cells netlisted from xschem, with estimated
 wire loads) simulated in ngspice with the kit's models. No layout is drawn yet, so there is no extracted
-figure, and the Python model is not built yet. The start-up and no-load rows come from the sign-off run
-of CI. The closed-loop rows come from `make loop`, which runs the same loop bench through `signoff sim`
-on `benches/records.toml`, that is `signoff/doubler.toml` with room for whole runs.
+figure, and the Python model is not built yet. The sign-off rows come from `signoff run signoff/doubler.toml`
+in CI on a clean clone (commit 2b14bf4); the block figures come from the block benches named in the
+last column, whose conditions are in the block pages.
 
 | Figure | Limit | Value | Condition | Run |
 |---|---|---|---|---|
-| Time for VOUT to reach 90% of 1.75·VIN | at most 20 us | 1.12 us, 1.36 us, 1.01 us | typical, slow_cold, fast_hot, 50 uA | `startup` bench in `signoff run signoff/doubler.toml` |
-| No-load VIN current, logic estimate included | at most 30 uA | 12.9 uA (12.2 uA analog), ring at 653 kHz, VOUT still climbing | typical, 1.2 V, 27 C | `idle` bench in `signoff run signoff/doubler.toml` |
-| Mean VOUT error against 1.75·VIN | ±3% | +0.11% (VOUT 2.102 V) | typical, 50 uA, closed loop | `loop` bench (`make loop`) |
-| Efficiency, logic estimate included | at least 60% (72% stretch) | 70.7% (107.4 uW out, 147.9 uW in, 4.0 uW logic) | typical, 50 uA, closed loop | `loop` bench (`make loop`) |
-| Peak-to-peak ripple over the window | at most 30 mV at 80 uA | 20.0 mV at 50 uA | typical, 50 uA, closed loop | `loop` bench (`make loop`) |
-| Reversals in the window of eight decisions | at least 2 | 2 | typical, 50 uA, closed loop | `loop` bench (`make loop`) |
-| Phase of half B from antiphase, mean | at most 18 degrees | 32.8 degrees (from a 108-degree start, 3 fF skew) | typical, 50 uA, closed loop | `loop` bench (`make loop`) |
-| Ring frequency at lock | | 2.92 MHz, lock after 25.4 us | typical, 50 uA, closed loop | `loop` bench (`make loop`) |
+| Mean VOUT error against 1.75·VIN | ±3% | +0.071% (VOUT 2.1014 V) | typical, 50 uA, closed loop | `loop` bench, CI |
+| Efficiency, logic estimate included | at least 60% (72% stretch) | 70.7% (107.4 uW out, 147.9 uW in, 4.0 uW logic) | typical, 50 uA, closed loop | `loop` bench, CI |
+| Peak-to-peak ripple over one limit cycle | at most 30 mV at 80 uA | 18.1 mV at 50 uA | typical, 50 uA, closed loop | `loop` bench, CI |
+| Phase of half B from antiphase, mean | at most 18 degrees | 32.8 degrees (interleave error 32.8 degrees) | typical, 50 uA, from antiphase with 3 fF of skew | `loop` bench, CI |
+| Ring frequency at lock | | 2.91 MHz, window opens 13.1 us in | typical, 50 uA, closed loop | `loop` bench, CI |
+| Time for VOUT to reach 90% of 1.75·VIN | at most 20 us | RESULT_STARTUP | typical, slow_cold, fast_hot, 50 uA | `startup` bench, CI |
+| No-load VIN current, logic estimate included | at most 30 uA | RESULT_IDLE, VOUT still climbing | typical, 1.2 V, 27 C | `idle` bench, CI |
 | Ring frequency at VCTR = 0 | at least 12 MHz | 17.1 MHz, 12.35 MHz, 21.6 MHz | typical, slow_cold, fast_hot | `benches/blocks/ring_frequency.sp` |
-| Ring frequency with VCTR at VIN | 50 to 500 kHz | 544 kHz, 738 kHz (both above the plan) | typical, fast_hot | `benches/blocks/ring_frequency.sp` |
+| Ring frequency with VCTR at VIN | below the no-load limit | 544 kHz, 738 kHz (both too high) | typical, fast_hot | `benches/blocks/ring_frequency.sp` |
 | Comparator resolution at 1 mV | at most 100 ns | 21.5 ns | slow_cold | `benches/blocks/sensing_decisions.sp` |
 | Comparator offset, sigma | at most 4 mV | 2.7 mV (20 seeds) | typical | `benches/blocks/sensing_offset.sp` |
 | VCTR step per unit | 0.6 to 1.5 mV | 0.86 to 1.21 mV | typical | `benches/blocks/vctr_pump.sp` |
 
-The first eight rows are the sign-off benches; the rest are block benches whose results and conditions are
-in the block pages. The no-load current counts the logic as 5.2 uW at a 3.75 MHz ring clock, scaled with
-the ring frequency and VIN squared (`spice/logic_power.spice`), until OpenROAD's estimate replaces it.
+The loop and idle figures count the logic as 5.2 uW at a 3.75 MHz ring clock, scaled with the ring
+frequency and VIN squared (`spice/logic_power.spice`), until OpenROAD's estimate replaces it. Rows not yet
+met at every corner, and the parts not yet built, are listed with their reasons in `signoff/pending`.
 
-A closed-loop run costs 13 to 16 CPU-seconds per ring period. The binary search needs five reversals to
-reach single-unit steps, and each reversal has taken about three decisions because VOUT answers a step
-more slowly than one decision, so lock and eight measured decisions took 117 ring periods and 32
-CPU-minutes in the run above, against a budget of 8. In
-`signoff/doubler.toml` every bench is cut off at that budget of 8 minutes, so the loop rows are not
-measured in CI and stand in `signoff/pending`. `make loop` runs the closed loop at typical without the
-cut-off. The blocks' own figures are in `doc/blocks/`, and the failures met on the way, with their causes
-and fixes, are in `doc/notes/`.
+## Closed-loop runs
 
+The loop bench starts from a settled operating point: VOUT at 1.75·VIN, the halves in antiphase with half
+B slowed by 3 fF on each latch node, VCTR near the corner's lock point, and the logic preset at
+single-unit steps with reset released (`benches/cosim/doubler_ctrl_settled_cosim.sv`, a bench-only
+wrapper around the unchanged `doubler_ctrl`). The bench runs half a decision at a time and stops one
+ring period after the fourth reversal, or after 20 decisions. The measurement opens its window at the
+second reversal at single-unit steps and closes it at the fourth, which is one whole limit cycle. At
+typical and 50 uA the cycle is one pull_down and about four pull_up decisions, because the pump's unit
+is not symmetric. A run with no such window gives no figure, so its rows are missed.
+
+A time point costs about 7 ms with KLU and the 0.5 ns maximum step, so the cost of a run follows its
+simulated time, about 17 CPU-seconds per simulated microsecond. The typical run at 50 uA took 22.7 us
+of simulated time, 56,923 time points and 406 CPU-seconds (6.8 CPU-minutes) in the CI run above, with
+eight runs sharing the machine. CI_TOTALS
+
+Acquisition from reset (the binary search from 32 units) is not part of any CI run.
+
+## Set-up and use
 ## Set-up and use
 
 The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE and d_cosim, xschem,
@@ -70,7 +79,9 @@ Verilator, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3 w
 the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the closed loop at the typical corner and 50 uA, and print its figures (about 32 CPU-minutes):
+Run the closed loop at the typical corner and 50 uA (about 7 CPU-minutes). It prints the bench's
+progress every half decision, then the figures and the rows met or missed at this corner, and fails only
+when the run gave no figures:
 
 ```
 python3 -m pip install -r requirements.txt && make loop
@@ -89,9 +100,9 @@ python3 -m pip install -r requirements.txt && make test
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells as xschem schematics, netlisted by `make` into `build/netlists/` |
-| `spice/` | `doubler_half` and `doubler`, hand-written SPICE that instantiates the leaf cells, and the logic's cosimulation wrapper |
+| `spice/` | `doubler_half` and `doubler`, hand-written SPICE that instantiates the leaf cells, the logic's cosimulation model and its power estimate |
 | `rtl/` | `doubler_ctrl` in SystemVerilog and its one-vector wrapper for d_cosim |
-| `benches/` | ngspice decks of the sign-off rows (`loop`, `startup`, `idle`) and block benches in `benches/blocks/` |
+| `benches/` | ngspice decks of the sign-off rows (`loop`, `startup`, `idle`), the settled-logic cosimulation wrapper of the loop bench in `benches/cosim/`, and block benches in `benches/blocks/` |
 | `ostinato/` | Measurement code that turns the loop and idle waveforms into figures |
 | `tests/` | pytest cases of the measurement, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |

@@ -65,6 +65,22 @@ Alogic [cmp_n_d cmp_p_d rst_n_d clk_d] [step2_d step1_d step0_d pull_down_d pull
 
 The path in `simulation` is relative to the working directory, so the decks are run from the repository root. The subcircuit `ctrl_logic` in `benches/blocks/ctrl_cosim.sp` contains the bridges, the d_cosim instance and a kit buffer (sg13g2_buf_1 on VIN) on every input and output. It can be copied into a parent subcircuit as it is. Note that one buffer is added to the path of clk, so cmp_clk and the pulses trail ring node 0 by two buffer delays.
 
+### Settled start
+
+The loop bench starts at the lock point, so replaying the binary search from reset would only cost time. It loads `build/cosim/doubler_ctrl_settled_cosim.so`, built from `benches/cosim/doubler_ctrl_settled_cosim.sv`, which wraps the same `doubler_ctrl` and presets its registers at time zero:
+
+| Register | Preset | Reason |
+|---|---|---|
+| reset_sync | 2'b11 | reset released, so rst_n must be high from the start |
+| phase | 4 | cmp_clk rises at the first ring edge, and the first decision samples a comparison clocked for a whole period |
+| step | 0 | single-unit steps |
+| run | 0 | no run of same-direction decisions |
+| have_direction | 1 | the first decision is not taken as the first after reset |
+| last_up | 0 | any value; the measurement counts reversals only between pulses it sees |
+| pending | 0 | no pulse before the first clocked decision |
+
+The benches choose the model by including `spice/ctrl_cosim.spice` (from reset) or `benches/ctrl_settled.spice` (settled), because `doubler` itself leaves the model `ctrl_cosim` to its bench.
+
 ### Power
 
 `spice/logic_power.spice` sets `logic_power_w` to 5.2 uW at 1.2 V and 3.75 MHz. The figure is a conservative estimate from the typical Liberty, and its derivation is in the file. About 70% of it is the clock pin energy of the 18 flops.
