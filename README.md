@@ -31,7 +31,8 @@ voltage VCTR, which sets the ring frequency and so the output impedance.
 Every figure below comes from the schematic netlists (leaf cells netlisted from xschem, with estimated
 wire loads) simulated in ngspice with the kit's models. No layout is drawn yet, so there is no extracted
 figure, and the Python model is not built yet. The sign-off rows come from `signoff run signoff/doubler.toml`
-in CI on a clean clone (commit 2b14bf4); the block figures come from the block benches named in the
+in CI on a clean clone (commit 2b14bf4, loop rows; commit ea92b22, start-up and no-load rows, whose benches
+have not changed since except for the file that holds the logic's model); the block figures come from the block benches named in the
 last column, whose conditions are in the block pages.
 
 | Figure | Limit | Value | Condition | Run |
@@ -41,8 +42,8 @@ last column, whose conditions are in the block pages.
 | Peak-to-peak ripple over one limit cycle | at most 30 mV at 80 uA | 18.1 mV at 50 uA | typical, 50 uA, closed loop | `loop` bench, CI |
 | Phase of half B from antiphase, mean | at most 18 degrees | 32.8 degrees (interleave error 32.8 degrees) | typical, 50 uA, from antiphase with 3 fF of skew | `loop` bench, CI |
 | Ring frequency at lock | | 2.91 MHz, window opens 13.1 us in | typical, 50 uA, closed loop | `loop` bench, CI |
-| Time for VOUT to reach 90% of 1.75·VIN | at most 20 us | RESULT_STARTUP | typical, slow_cold, fast_hot, 50 uA | `startup` bench, CI |
-| No-load VIN current, logic estimate included | at most 30 uA | RESULT_IDLE, VOUT still climbing | typical, 1.2 V, 27 C | `idle` bench, CI |
+| Time for VOUT to reach 90% of 1.75·VIN | at most 20 us | 1.12 us, 1.36 us, 1.01 us | typical, slow_cold, fast_hot, 50 uA | `startup` bench, CI of commit ea92b22 |
+| No-load VIN current, logic estimate included | at most 30 uA | 12.9 uA (12.2 uA analog), VOUT still climbing | typical, 1.2 V, 27 C | `idle` bench, CI of commit ea92b22 |
 | Ring frequency at VCTR = 0 | at least 12 MHz | 17.1 MHz, 12.35 MHz, 21.6 MHz | typical, slow_cold, fast_hot | `benches/blocks/ring_frequency.sp` |
 | Ring frequency with VCTR at VIN | below the no-load limit | 544 kHz, 738 kHz (both too high) | typical, fast_hot | `benches/blocks/ring_frequency.sp` |
 | Comparator resolution at 1 mV | at most 100 ns | 21.5 ns | slow_cold | `benches/blocks/sensing_decisions.sp` |
@@ -67,7 +68,11 @@ is not symmetric. A run with no such window gives no figure, so its rows are mis
 A time point costs about 7 ms with KLU and the 0.5 ns maximum step, so the cost of a run follows its
 simulated time, about 17 CPU-seconds per simulated microsecond. The typical run at 50 uA took 22.7 us
 of simulated time, 56,923 time points and 406 CPU-seconds (6.8 CPU-minutes) in the CI run above, with
-eight runs sharing the machine. CI_TOTALS
+eight runs sharing the machine. `make loop` on commit afbc514 reproduced these figures exactly and
+counted 2 reversals in the window, one more than the CI run of commit 2b14bf4, whose measurement did not
+yet count the reversal at the window's opening edge. The runs that do not lock go on to the cap of 20 decisions or the bench's 12-minute
+time-out, which every 20 uA run reaches. The whole CI run of this configuration was not timed to its
+end here; the configuration before it, with every loop run cut at 8 minutes, took 40 minutes.
 
 Acquisition from reset (the binary search from 32 units) is not part of any CI run.
 
