@@ -31,8 +31,7 @@ voltage VCTR, which sets the ring frequency and so the output impedance.
 Every figure below comes from the schematic netlists (leaf cells netlisted from xschem, with estimated
 wire loads) simulated in ngspice with the kit's models. No layout is drawn yet, so there is no extracted
 figure, and the Python model is not built yet. The sign-off rows come from `signoff run signoff/doubler.toml`
-in CI on a clean clone (commit 2b14bf4, loop rows; commit ea92b22, start-up and no-load rows, whose benches
-have not changed since except for the file that holds the logic's model); the block figures come from the block benches named in the
+in CI on a clean clone (commit afbc514); the block figures come from the block benches named in the
 last column, whose conditions are in the block pages.
 
 | Figure | Limit | Value | Condition | Run |
@@ -42,8 +41,8 @@ last column, whose conditions are in the block pages.
 | Peak-to-peak ripple over one limit cycle | at most 30 mV at 80 uA | 18.1 mV at 50 uA | typical, 50 uA, closed loop | `loop` bench, CI |
 | Phase of half B from antiphase, mean | at most 18 degrees | 32.8 degrees (interleave error 32.8 degrees) | typical, 50 uA, from antiphase with 3 fF of skew | `loop` bench, CI |
 | Ring frequency at lock | | 2.91 MHz, window opens 13.1 us in | typical, 50 uA, closed loop | `loop` bench, CI |
-| Time for VOUT to reach 90% of 1.75·VIN | at most 20 us | 1.12 us, 1.36 us, 1.01 us | typical, slow_cold, fast_hot, 50 uA | `startup` bench, CI of commit ea92b22 |
-| No-load VIN current, logic estimate included | at most 30 uA | 12.9 uA (12.2 uA analog), VOUT still climbing | typical, 1.2 V, 27 C | `idle` bench, CI of commit ea92b22 |
+| Time for VOUT to reach 90% of 1.75·VIN | at most 20 us | 1.12 us, 1.36 us, 1.01 us | typical, slow_cold, fast_hot, 50 uA | `startup` bench, CI |
+| No-load VIN current, logic estimate included | at most 30 uA | 12.9 uA, ring at 653 kHz, VOUT still climbing (2.317 V mean) | typical, 1.2 V, 27 C | `idle` bench, CI |
 | Ring frequency at VCTR = 0 | at least 12 MHz | 17.1 MHz, 12.35 MHz, 21.6 MHz | typical, slow_cold, fast_hot | `benches/blocks/ring_frequency.sp` |
 | Ring frequency with VCTR at VIN | below the no-load limit | 544 kHz, 738 kHz (both too high) | typical, fast_hot | `benches/blocks/ring_frequency.sp` |
 | Comparator resolution at 1 mV | at most 100 ns | 21.5 ns | slow_cold | `benches/blocks/sensing_decisions.sp` |
@@ -65,14 +64,32 @@ second reversal at single-unit steps and closes it at the fourth, which is one w
 typical and 50 uA the cycle is one pull_down and about four pull_up decisions, because the pump's unit
 is not symmetric. A run with no such window gives no figure, so its rows are missed.
 
-A time point costs about 7 ms with KLU and the 0.5 ns maximum step, so the cost of a run follows its
-simulated time, about 17 CPU-seconds per simulated microsecond. The typical run at 50 uA took 22.7 us
-of simulated time, 56,923 time points and 406 CPU-seconds (6.8 CPU-minutes) in the CI run above, with
-eight runs sharing the machine. `make loop` on commit afbc514 reproduced these figures exactly and
-counted 2 reversals in the window, one more than the CI run of commit 2b14bf4, whose measurement did not
-yet count the reversal at the window's opening edge. The runs that do not lock go on to the cap of 20 decisions or the bench's 12-minute
-time-out, which every 20 uA run reaches. The whole CI run of this configuration was not timed to its
-end here; the configuration before it, with every loop run cut at 8 minutes, took 40 minutes.
+A time point costs about 7 ms with KLU and the 0.5 ns maximum step (more at slow_cold), so the cost of a
+run follows its simulated time. The table gives every loop case of the last clean-clone CI run (commit
+afbc514, eight runs sharing the machine). A dash means that the run was cut off at the bench's
+12-minute time-out, and nan that it ended with no window of two reversals and one whole limit cycle.
+
+| Case | VOUT error | CPU-seconds | Simulated time |
+|---|---|---|---|
+| typical, 50 uA | +0.071% | 423 | 22.7 us |
+| typical, 50 uA, 1.08 V | nan | 364 | 29.2 us |
+| typical, 50 uA, 1.32 V | stopped with 'timestep too small' | 356 | 5.4 us |
+| typical, 80 uA | nan | 474 | 20.3 us |
+| typical, 20 uA | - | - | - |
+| slow_cold, 50 uA (and at 1.08 V) | nan, nan | 707, 702 | 29.2 us |
+| slow_cold, 50 uA, 1.32 V | - | - | - |
+| slow_cold, 80 uA | nan | 558 | 18.2 us |
+| slow_cold, 20 uA | - | - | - |
+| fast_hot, 50 uA (and at 1.32 V) | - | - | - |
+| fast_hot, 50 uA, 1.08 V | nan | 331 | 29.2 us |
+| fast_hot, 80 uA | stopped with 'timestep too small' | 429 | 6.1 us |
+| fast_hot, 20 uA | - | - | - |
+| typical, 80 uA, mismatch samples 1 to 6 | nan, +0.161%, nan, nan, -0.265%, -0.077% | 462 to 531 | 19.2 to 20.3 us |
+| typical, 20 uA, mismatch samples 1 to 6 | sample 4 +0.028% (661 CPU-s, 54.7 us), the others - | | |
+
+The whole CI run took 45 minutes: 2,145 s for the rows, 540 s for the planted fault, and the rest for
+installing, building and the tests. `make loop` on the same commit reproduced the typical figures
+exactly, with 2 reversals in the window.
 
 Acquisition from reset (the binary search from 32 units) is not part of any CI run.
 
