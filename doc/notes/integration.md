@@ -67,3 +67,9 @@ Fix in the bench: the loop bench's control section moves the starting VCTR to th
 The idle bench starts with VOUT at 1.75 VIN and VCTR at 0.95 VIN, and measures three whole ring periods after one period of settling. In the CI run VOUT was still climbing (2.32 V mean in the window, ring at 653 kHz), because with no load the ring still pumps faster than the ladder drains, and the loop has not yet pushed VCTR to its top. The 12.9 uA figure therefore also counts the charging of the output capacitance, so it lies above the settled no-load current.
 
 Not fixed yet: a settled idle state needs a run long enough for the loop to reach its top, or a start at the state it settles in. The item stands in `signoff/pending`.
+
+## Loop runs that stop with 'timestep too small'
+
+In the CI run of commit afbc514 two loop cases stopped with "timestep too small, cause unrecorded" even at the 0.5 ns step: typical at 1.32 V and 50 uA (at 6.8 us) and fast_hot at 80 uA (at 6.1 us). The cause is the latch flip described under the longer steps above, which the 0.5 ns step does not always avoid. The bench's chunk loop then resumes a simulation that has already aborted, and ngspice starts the transient again, so such a run spends its CPU time to no use before it ends with no figure.
+
+Not fixed yet: the chunk loop should stop when a chunk ends short of its stop time. The rows of those cases stand in `signoff/pending`.
