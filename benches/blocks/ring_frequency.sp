@@ -1,13 +1,7 @@
 * ring frequency against vctr
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include ../../build/work/power_speed/cells/lower_stage.spice
-.include ../../build/work/power_speed/cells/phase_inverter.spice
-
 .param vdd=1.2
-.temp 27
-.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
+.options klu
 
 vbattery battery 0 {vdd}
 rbattery battery vin 0.5
@@ -46,7 +40,6 @@ xother4 0 l4 vin 0 phase_inverter
 .ic v(r0)=0 v(r1)={vdd} v(r2)=0 v(r3)={vdd} v(r4)={vdd} v(l0)=0 v(l1)={vdd} v(l2)=0 v(l3)={vdd} v(l4)={vdd}
 
 .control
-set num_threads=1
 op
 
 * keep the sweep's vectors in the constants plot, because every tran makes a new current plot
@@ -76,7 +69,7 @@ while i < n
   meas tran t_last when v(r0)=0.5 rise=6
   let freqs[i] = 3/(t_last - t_first)
   let f_mhz = freqs[i]*1e-6
-  echo "f_mhz at vctr $&v = $&f_mhz"
+  echo "ring: $&f_mhz MHz at vctr $&v V"
   destroy all
   let i = i + 1
 end
