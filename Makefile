@@ -10,7 +10,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim states loop test pytest signoff clean
+.PHONY: all netlists cosim states loop blocks lock-points acquire-record test pytest signoff clean
 all: netlists cosim states
 
 STATES := build/states/antiphase.inc build/states/offset.inc
@@ -64,6 +64,48 @@ loop: all
 	if grep -q '^vout_error_pct = [-0-9]' $(LOOP_RUN)/post.log 2>/dev/null; then \
 	  echo "loop: the run gave its figures (rows marked missed are not met at this corner)"; \
 	else echo "loop: the run gave no figures (see $(LOOP_RUN)/run.log and post.log)"; exit 1; fi
+
+# Run the block benches through signoff sim, one record a bench and corner (make -j2 blocks)
+BLOCK_RUNS := ring_frequency.typical ring_frequency.slow_cold ring_frequency.fast_hot \
+  sensing_decisions.typical sensing_decisions.slow_cold sensing_decisions.fast_hot \
+  upper_stage_switch.slow_cold power_train_open_loop.typical ctrl_cosim.typical
+BLOCK_RECORDS := $(BLOCK_RUNS:%=build/records/blocks/%.log) build/records/blocks/sensing_offset.mismatch.log
+
+blocks: $(BLOCK_RECORDS)
+	@grep -H ' = ' $^ | grep -v '^.*: *\*' || true
+
+build/records/blocks/%.log: all
+	@mkdir -p $(@D)
+	@echo "blocks: signoff sim benches/blocks.toml $(basename $*) --corner $(subst .,,$(suffix $*))"
+	@signoff sim benches/blocks.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 >$@.part 2>&1 \
+	  || { echo "blocks: $* failed (see $@.part)"; exit 1; }
+	@mv $@.part $@
+
+# Take the comparator's offset over 20 mismatch seeds at typical
+build/records/blocks/sensing_offset.mismatch.log: all
+	@mkdir -p $(@D)
+	@echo "blocks: signoff sim benches/blocks.toml sensing_offset --corner typical --samples 20"
+	@signoff sim benches/blocks.toml sensing_offset --corner typical --samples 20 >$@.part 2>&1 \
+	  || { echo "blocks: sensing_offset failed (see $@.part)"; exit 1; }
+	@mv $@.part $@
+
+# Search VCTR's lock point at every corner, VIN and load of the loop rows, and write the loop bench's table
+lock-points: all
+	python3 benches/lock_points.py benches/lock_points.inc --jobs 4
+
+# Record start-up and acquisition from reset, with peak VOUT (typical at 50 uA, fast_hot at 20 uA)
+ACQUIRE_CASES := typical:50e-6 fast_hot:20e-6
+acquire-record: all
+	@mkdir -p build/records
+	@echo "| Corner | Load | Figures |" >build/records/acquire.md; echo "|---|---|---|" >>build/records/acquire.md
+	@for case in $(ACQUIRE_CASES); do corner=$${case%%:*}; load=$${case#*:}; \
+	  echo "acquire: signoff sim benches/records.toml acquire --corner $$corner --samples 0 --at iload=$$load"; \
+	  signoff sim benches/records.toml acquire --corner $$corner --samples 0 --at iload=$$load \
+	    --out build/records/acquire/$$corner >build/records/acquire/$$corner.log 2>&1; \
+	  figures=$$(grep -h -E '^(t90_us|vout_peak|lock_time_us|vout_error_pct|reversals|simulated_us|time_points) = ' \
+	    build/records/acquire/$$corner/spec/acquire/*/run.log build/records/acquire/$$corner/spec/acquire/*/post.log 2>/dev/null | tr '\n' ' '); \
+	  echo "| $$corner | $$load A | $${figures:-no figures (see build/records/acquire/$$corner.log)} |" >>build/records/acquire.md; \
+	done; cat build/records/acquire.md
 
 # Run the measurement tests and the whole sign-off
 test: pytest signoff

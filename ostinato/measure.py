@@ -194,6 +194,7 @@ def loop_figures(waves, logic_power_w):
         "decisions_measured": periods // DECISION_PERIODS,
         "lock_time_us": start * 1e6,
         "vout_mean_v": vout_mean,
+        "vctr_mean_v": window_mean(time, waves["vctr"], start, stop),
         "pin_uw": power_in * 1e6,
         "pout_uw": power_out * 1e6,
         "plogic_uw": power_logic * 1e6,
@@ -229,7 +230,7 @@ def logic_estimate(path):
     raise MeasureError(f"{path}: no .param logic_power_w")
 
 
-LOOP_COLUMNS = ["time", "vin", "ein", "vout", "eout", "clk_a", "clk_b", "pull_up", "pull_down", "step0", "step1", "step2"]
+LOOP_COLUMNS = ["time", "vin", "ein", "vout", "eout", "clk_a", "clk_b", "pull_up", "pull_down", "step0", "step1", "step2", "vctr"]
 IDLE_COLUMNS = ["time", "vin", "qin", "vout", "clk_a"]
 
 

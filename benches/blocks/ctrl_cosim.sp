@@ -1,14 +1,7 @@
 ctrl_cosim: doubler_ctrl in d_cosim between kit buffers
 
-* Run from the repository root after the library is built:
-*   make build/cosim/doubler_ctrl_cosim.so
-*   ngspice -b benches/blocks/ctrl_cosim.sp
-
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 .param vin_nom=1.2 tring=266.667n
-.options method=gear reltol=1e-4
+.options klu
 
 * Logic with its bridges and kit buffers
 .subckt ctrl_logic clk rst_n cmp_p cmp_n cmp_clk pull_up pull_down step0 step1 step2 vin vss
@@ -30,7 +23,7 @@ Xout5 cmp_clk cmp_clk_r vin vss sg13g2_buf_1
 * The bridges get explicit edges because XSPICE defaults to 1 ns.
 .model ctrl_adc adc_bridge in_low={vin_nom/2} in_high={vin_nom/2} rise_delay=100p fall_delay=100p
 .model ctrl_dac dac_bridge out_low=0 out_high={vin_nom} out_undef={vin_nom/2} t_rise=100p t_fall=100p
-.model ctrl_cosim d_cosim simulation="build/cosim/doubler_ctrl_cosim.so"
+.model ctrl_cosim d_cosim simulation="$ROOT/build/cosim/doubler_ctrl_cosim.so"
 .ends
 
 * Supply
@@ -72,9 +65,6 @@ Cl3 step1 0 10f
 Cl4 step2 0 10f
 
 .control
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-set num_threads=1
 save vin cmp_clk pull_up pull_down step0 step1 step2
 tran 1n 44u
 
@@ -121,6 +111,8 @@ let up_pulses = up_area / (period * vin_level)
 let down_pulses = down_area / (period * vin_level)
 echo cosim: pull_up pulses $&up_pulses (21 expected), pull_down pulses $&down_pulses (7 expected)
 echo cosim: sampled pull_up $&ups, pull_down $&downs, mismatches $&errors
+let decision_mismatches = errors
+print decision_mismatches
 if errors gt 0
   echo cosim: FAIL
 else

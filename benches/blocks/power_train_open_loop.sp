@@ -1,19 +1,11 @@
 * power train open loop, two halves in antiphase
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include ../../build/work/power_speed/cells/lower_stage.spice
-.include ../../build/work/power_speed/cells/upper_stage.spice
-.include ../../build/work/power_speed/cells/phase_inverter.spice
 .include ../../spice/doubler_half.spice
 
 .param vdd=1.2 vc=0.59 iload=50u
-.temp 27
 * trtol=40 loosens only the truncation-error control; Newton keeps reltol=1e-4.
 * Frequency and VOUT stay within 0.5% of the default trtol=7 at about half the CPU time.
-.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=40
+.options klu
 
 * battery behind its source impedance
 vbattery battery 0 {vdd}
@@ -59,7 +51,6 @@ xmsink sink mirror 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
 .ic v(xb.top4)={1.75*vdd} v(xb.xupper4.gn)={vdd} v(xb.xupper4.gnb)={2*vdd} v(xb.xupper4.gp)={1.75*vdd} v(xb.xupper4.gpb)={1.75*vdd} v(xb.xupper4.well)={1.75*vdd}
 
 .control
-set num_threads=1
 save v(clka) v(clkb) v(vout) v(vin) i(vbattery) i(vsense)
 tran 1n 8u 0 1n
 

@@ -1,19 +1,8 @@
 sensing_decisions: ladder, comparator and level shifters over six decisions
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../../build/work/sensing/cells/ladder.spice
-.include ../../build/work/sensing/cells/comparator.spice
-.include ../../build/work/sensing/cells/level_up.spice
-.include ../../build/work/sensing/cells/level_down.spice
-
 .param vdd=1.2
 .param period=1.25u width=250n start=2u
-.temp 27
-.options method=gear reltol=1e-4
+.options klu
 
 * supplies behind their source impedance
 vbattery battery 0 {vdd}
@@ -46,7 +35,6 @@ xload_p load_p dec_p vin 0 sg13g2_buf_1
 xload_n load_n dec_n vin 0 sg13g2_buf_1
 
 .control
-set num_threads=1
 save v(vin) v(vout) v(vdiv) v(xcmp.gn) v(xcmp.outa) v(xcmp.outb) v(clock) v(cmp_p) v(cmp_n) v(dec_p) v(dec_n)
 + i(vmeter_cmp) i(vmeter_up) i(vmeter_down) i(vmeter_ladder)
 tran 0.5n 9.6u

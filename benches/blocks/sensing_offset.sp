@@ -1,20 +1,9 @@
 sensing_offset: sensing chain trip point under mismatch
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ_mismatch
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../../build/work/sensing/cells/ladder.spice
-.include ../../build/work/sensing/cells/comparator.spice
-.include ../../build/work/sensing/cells/level_up.spice
-.include ../../build/work/sensing/cells/level_down.spice
-
 .param vdd=1.2
 .param period=0.6u width=130n start=1u decisions=49
 .param span=24m
-.temp 27
-.options method=gear reltol=1e-4
+.options klu
 
 * VIN through its source impedance, VOUT ramped so VDIV - VIN rises span/decisions a decision
 vbattery battery 0 {vdd}
@@ -37,7 +26,6 @@ xload_p load_p dec_p vin 0 sg13g2_buf_1
 xload_n load_n dec_n vin 0 sg13g2_buf_1
 
 .control
-set num_threads=1
 save v(vin) v(vdiv) v(vout) v(dec_p) v(dec_n)
 tran 1n 31u
 let input = v(vdiv) - v(vin)

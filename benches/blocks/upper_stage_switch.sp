@@ -1,14 +1,7 @@
-* upper stage reverse charge and switch resistance, slow_cold
-
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
-.include ../../build/work/power_speed/cells/lower_stage.spice
-.include ../../build/work/power_speed/cells/upper_stage.spice
+* upper stage reverse charge and switch resistance
 
 .param vdd=1.08 period=133n
-.temp -20
-.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
+.options klu
 
 vbattery battery 0 {vdd}
 rbattery battery vin 0.5

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-COLUMNS = ["time", "vin", "ein", "vout", "eout", "qin", "clk_a", "clk_b", "pull_up", "pull_down", "step0", "step1", "step2"]
+COLUMNS = ["time", "vin", "ein", "vout", "eout", "qin", "clk_a", "clk_b", "pull_up", "pull_down", "step0", "step1", "step2", "vctr"]
 
 
 def square(time, frequency, delay, level, duty=0.5):

@@ -1,0 +1,99 @@
+* ostinato-doubler start-up and acquisition from reset
+
+.include ../spice/doubler.spice
+.include ../spice/ctrl_cosim.spice
+
+.param vdd=1.2 iload=50u decisions=50
+
+* Supply ramps from 0 in 1 us behind the cell's 0.5 ohm
+vsupply supply 0 pwl(0 0 1u {vdd})
+rsource supply vin_meter 0.5
+vmeter_in vin_meter vin 0
+
+* Reset released at 2 us, as a power-on reset would
+vreset reset_src 0 pwl(0 0 2u 0 2.001u {vdd})
+rreset reset_src rst_n 1k
+
+xdut vin vout 0 rst_n doubler
+
+* Decisions to run, read by the control section
+vdecisions decision_count 0 {decisions}
+
+* Load as in the loop bench
+vmeter_out vout vload 0
+xcload vload 0 cap_cmim w=258e-6 l=258e-6
+vbench bench 0 3.3
+iref bench nref {iload}
+xmref nref nref 0 0 sg13_hv_nmos w=10u l=2u ng=2
+xmsink vload nref 0 0 sg13_hv_nmos w=10u l=2u ng=2
+
+.options klu
+.tran 0.5n 1m
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vin) i(vmeter_in) v(vout) i(vmeter_out) v(xdut.clk_a) v(xdut.clk_b) v(xdut.pull_up) v(xdut.pull_down)
++ v(xdut.step0) v(xdut.step1) v(xdut.step2) v(xdut.vctr)
+
+* Run in chunks of 5 us until ring node 0 has risen five times for each decision, or for at most 100 chunks
+let periods = 5 * @vdecisions[dc]
+let t_next = 5u
+let t_last = 0
+stop when time > 5u
+run
+let chunk = 0
+while chunk < 100
+  let chunk = chunk + 1
+  let half = v(vin)[length(time) - 1] / 2
+  let t_last = 0
+  meas tran t_last when v(xdut.clk_a)=$&half rise=$&periods
+  let last = length(time) - 1
+  let now_us = time[last] * 1e6
+  let vout_now = v(vout)[last]
+  let vctr_now = v(xdut.vctr)[last]
+  echo acquire: chunk $&chunk at $&now_us us, vout $&vout_now V, vctr $&vctr_now V
+  if t_last > 0
+    break
+  end
+  let t_next = t_next + 5u
+  delete all
+  stop when time > $&t_next
+  resume
+  let t_end = time[length(time) - 1]
+  if t_end < t_next - 2.5u
+    let end_us = t_end * 1e6
+    echo acquire: the transient stopped at $&end_us us, short of its chunk
+    break
+  end
+end
+
+* Record the start-up figures and the cost of the run
+let target = 1.75 * v(vin)[length(time) - 1]
+let level = 0.9 * target
+let t90 = 0
+meas tran t90 when v(vout)=$&level rise=1
+let t90_us = t90 * 1e6
+meas tran vout_peak max v(vout)
+let time_points = length(time)
+let simulated_us = time[length(time) - 1] * 1e6
+print t90_us vout_peak time_points simulated_us
+
+* Write the waveforms for the loop measurement, which finds the lock
+let ein = integ(v(vin) * i(vmeter_in))
+let eout = integ(v(vout) * i(vmeter_out))
+let vin = v(vin)
+let vout = v(vout)
+let clk_a = v(xdut.clk_a)
+let clk_b = v(xdut.clk_b)
+let pull_up = v(xdut.pull_up)
+let pull_down = v(xdut.pull_down)
+let step0 = v(xdut.step0)
+let step1 = v(xdut.step1)
+let step2 = v(xdut.step2)
+let vctr = v(xdut.vctr)
+wrdata acquire.dat vin ein vout eout clk_a clk_b pull_up pull_down step0 step1 step2 vctr
+rusage time
+.endc
+
+.end

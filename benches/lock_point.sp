@@ -1,0 +1,101 @@
+* ostinato-doubler VCTR at the lock point, by secant search on the settled VOUT
+
+.include ../spice/doubler.spice
+.include ../spice/ctrl_cosim.spice
+
+.param vdd=1.2 iload=50u
+.param vctr_trial=0.633
+
+* Ring frequency that carries the load at the fast switching limit; the run lasts at least 13 periods
+.param f_low={iload/(0.9*60p*0.25*vdd)}
+.param tstop={14/f_low}
+
+vsupply supply 0 {vdd}
+rsource supply vin 0.5
+
+* Reset held, so the pump stays idle and VCTR holds its trial value
+vreset rst_n 0 0
+
+xdut vin vout 0 rst_n doubler
+
+* Load as in the loop bench
+xcload vout 0 cap_cmim w=258e-6 l=258e-6
+vbench bench 0 3.3
+iref bench nref {iload}
+xmref nref nref 0 0 sg13_hv_nmos w=10u l=2u ng=2
+xmsink vout nref 0 0 sg13_hv_nmos w=10u l=2u ng=2
+
+* Settled state with VOUT on target and the halves in antiphase
+.include ../build/states/antiphase.inc
+.ic v(vout)={1.75*vdd} v(xdut.vctr)={vctr_trial}
+
+.options klu
+.tran 0.5n {tstop}
+
+.control
+let half = 0
+let trial = 0
+let error = 0
+let t_first = 0
+let t_last = 0
+let vout_mean = 0
+save v(vin) v(vout) v(xdut.clk_a) v(xdut.vctr)
+
+* Settle VOUT at one trial VCTR and average it over ring periods 8 to 12
+* VOUT settles with a time constant of about 2.6 ring periods (140 pF against the pump's 1/(k Cfly f)),
+* so after 8 periods it is within 5% of its settled value for that VCTR.
+let load = @iref[dc]
+let trials = vector(4)
+let errors = vector(4)
+let index = 0
+while index < 4
+  * Start from a rough point of the corner, step 10 mV towards the target, then take secants
+  if index = 0
+    let trial = 0.631 - 0.15 * ln(load / 50e-6)
+    if $temp < 0
+      let trial = 0.30 - 0.15 * ln(load / 50e-6)
+    end
+    if $temp > 50
+      let trial = 0.75 - 0.15 * ln(load / 50e-6)
+    end
+  end
+  if index = 1
+    let trial = trials[0] - 0.01
+    if errors[0] > 0
+      let trial = trials[0] + 0.01
+    end
+  end
+  if index > 1
+    let rise = errors[index - 1] - errors[index - 2]
+    let trial = trials[index - 1]
+    if rise ne 0
+      let trial = trials[index - 1] - errors[index - 1] * (trials[index - 1] - trials[index - 2]) / rise
+    end
+    if trial < 0
+      let trial = 0
+    end
+  end
+  alterparam vctr_trial = $&trial
+  reset
+  run
+  let half = v(vin)[0] / 2
+  let target = 1.75 * v(vin)[length(time) - 1]
+  meas tran t_first when v(xdut.clk_a)=$&half rise=8
+  meas tran t_last when v(xdut.clk_a)=$&half rise=12
+  meas tran vout_mean avg v(vout) from=$&t_first to=$&t_last
+  let error = vout_mean - target
+  let trials[index] = trial
+  let errors[index] = error
+  let error_mv = error * 1e3
+  echo lock_point: vctr $&trial V settles VOUT $&error_mv mV from target
+  destroy all
+  let index = index + 1
+end
+
+let vctr_lock = trials[3] - errors[3] * (trials[3] - trials[2]) / (errors[3] - errors[2])
+let vout_error_mv = errors[3] * 1e3
+print vctr_lock vout_error_mv
+rusage time
+.endc
+
+.end
