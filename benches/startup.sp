@@ -26,6 +26,7 @@ xmsink vout nref 0 0 sg13_hv_nmos w=10u l=2u ng=2
 vtarget target 0 {0.9*1.75*vdd}
 rtarget target 0 1meg
 
+.options klu
 .tran 0.5n 21u
 
 .control
@@ -44,6 +45,11 @@ if t90 > 0
 else
   echo t90_us = nan
 end
+
+* Record the cost of the run
+let time_points = length(time)
+let simulated_us = time[length(time) - 1] * 1e6
+print time_points simulated_us
 rusage time
 .endc
 
