@@ -10,10 +10,10 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim states loop blocks lock-points acquire-record test pytest signoff clean
+.PHONY: all netlists cosim states loop blocks lock-points acquire-record inphase-record test pytest signoff clean
 all: netlists cosim states
 
-STATES := build/states/antiphase.inc build/states/offset.inc
+STATES := build/states/antiphase.inc build/states/inphase.inc
 states: $(STATES)
 
 # Write the settled initial conditions of the benches
@@ -96,7 +96,7 @@ lock-points: all
 # Record start-up and acquisition from reset, with peak VOUT (typical at 50 uA, fast_hot at 20 uA)
 ACQUIRE_CASES := typical:50e-6 fast_hot:20e-6
 acquire-record: all
-	@mkdir -p build/records
+	@mkdir -p build/records/acquire
 	@echo "| Corner | Load | Figures |" >build/records/acquire.md; echo "|---|---|---|" >>build/records/acquire.md
 	@for case in $(ACQUIRE_CASES); do corner=$${case%%:*}; load=$${case#*:}; \
 	  echo "acquire: signoff sim benches/records.toml acquire --corner $$corner --samples 0 --at iload=$$load"; \
@@ -106,6 +106,20 @@ acquire-record: all
 	    build/records/acquire/$$corner/spec/acquire/*/run.log build/records/acquire/$$corner/spec/acquire/*/post.log 2>/dev/null | tr '\n' ' '); \
 	  echo "| $$corner | $$load A | $${figures:-no figures (see build/records/acquire/$$corner.log)} |" >>build/records/acquire.md; \
 	done; cat build/records/acquire.md
+
+# Record a closed-loop start with the halves in phase (typical and slow_cold at 50 uA)
+INPHASE_CORNERS := typical slow_cold
+inphase-record: all
+	@mkdir -p build/records/inphase
+	@echo "| Corner | Figures |" >build/records/inphase.md; echo "|---|---|" >>build/records/inphase.md
+	@for corner in $(INPHASE_CORNERS); do \
+	  echo "inphase: signoff sim benches/records.toml inphase --corner $$corner --samples 0 --at iload=50e-6"; \
+	  signoff sim benches/records.toml inphase --corner $$corner --samples 0 --at iload=50e-6 \
+	    --out build/records/inphase/$$corner >build/records/inphase/$$corner.log 2>&1; \
+	  figures=$$(grep -h -E '^(phase_error_deg|settle_periods|periods_run|vout_mean_v|simulated_us|time_points) = ' \
+	    build/records/inphase/$$corner/spec/inphase/*/run.log build/records/inphase/$$corner/spec/inphase/*/post.log 2>/dev/null | tr '\n' ' '); \
+	  echo "| $$corner | $${figures:-no figures (see build/records/inphase/$$corner.log)} |" >>build/records/inphase.md; \
+	done; cat build/records/inphase.md
 
 # Run the measurement tests and the whole sign-off
 test: pytest signoff

@@ -16,6 +16,7 @@ DECISION_PERIODS = 5
 OPENING_REVERSALS = 2
 MEASURED_CYCLES = 1
 STAGE_DEGREES = 72.0
+ANTIPHASE_LIMIT_DEG = 18.0
 LOGIC_REFERENCE_HZ = 3.75e6
 LOGIC_REFERENCE_V = 1.2
 
@@ -221,6 +222,29 @@ def idle_figures(waves, logic_power_w, periods_wanted):
     }
 
 
+def phase_figures(waves, periods_wanted):
+    """Phase of half B over a run from a wrong start: the error over the last whole periods of half A,
+    and the ring periods after the first after which it stays within ANTIPHASE_LIMIT_DEG of antiphase."""
+    time, vin = waves["time"], waves["vin"]
+    level = float(np.median(vin)) / 2
+    edges_a = crossings(time, waves["clk_a"], level)
+    edges_b = crossings(time, waves["clk_b"], level)
+    if len(edges_a) < periods_wanted + 2:
+        raise MeasureError(f"only {max(len(edges_a) - 1, 0)} whole ring periods; more than {periods_wanted} are needed")
+    errors = phase_errors(edges_a, edges_b, float(edges_a[0]), float(edges_a[-1]))
+    outside = np.nonzero(errors > ANTIPHASE_LIMIT_DEG)[0]
+    settled = int(outside[-1]) + 1 if outside.size else 0
+    start, stop = float(edges_a[-1 - periods_wanted]), float(edges_a[-1])
+    last = errors[-periods_wanted:]
+    return {
+        "phase_error_deg": float(last.mean()),
+        "phase_error_max_deg": float(last.max()),
+        "settle_periods": settled if settled < len(errors) else float("nan"),
+        "periods_run": len(errors),
+        "vout_mean_v": window_mean(time, waves["vout"], start, stop),
+    }
+
+
 def logic_estimate(path):
     """The value of .param logic_power_w in the logic's estimate file."""
     for line in Path(path).read_text().splitlines():
@@ -232,14 +256,15 @@ def logic_estimate(path):
 
 LOOP_COLUMNS = ["time", "vin", "ein", "vout", "eout", "clk_a", "clk_b", "pull_up", "pull_down", "step0", "step1", "step2", "vctr"]
 IDLE_COLUMNS = ["time", "vin", "qin", "vout", "clk_a"]
+PHASE_COLUMNS = ["time", "vin", "vout", "clk_a", "clk_b"]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["loop", "idle"])
+    parser.add_argument("bench", choices=["loop", "idle", "phase"])
     parser.add_argument("data", help="wrdata file of the run")
     parser.add_argument("--logic", default="spice/logic_power.spice", help="file holding .param logic_power_w")
-    parser.add_argument("--periods", type=int, default=5, help="idle: whole ring periods to average")
+    parser.add_argument("--periods", type=int, default=5, help="idle and phase: whole ring periods to average")
     args = parser.parse_args(argv)
 
     print(f"measure: reading {args.data}", file=sys.stderr)
@@ -247,6 +272,8 @@ def main(argv=None):
         power = logic_estimate(args.logic)
         if args.bench == "loop":
             figures = loop_figures(read_waveforms(args.data, LOOP_COLUMNS), power)
+        elif args.bench == "phase":
+            figures = phase_figures(read_waveforms(args.data, PHASE_COLUMNS), args.periods)
         else:
             figures = idle_figures(read_waveforms(args.data, IDLE_COLUMNS), power, args.periods)
     except NoLock as error:

@@ -235,3 +235,37 @@ def test_logic_estimate_read():
 def test_logic_estimate_missing_fails():
     with pytest.raises(measure.MeasureError):
         measure.logic_estimate(CASES / "missing_column.dat")
+
+
+# Phase from a wrong start
+
+def drifting_run(final_deg, periods=30, step_deg=18.0, frequency=4e6, samples_per_period=2000):
+    """Half B starts in phase and moves step_deg a period towards final_deg, then stays there."""
+    period = 1.0 / frequency
+    time = np.arange(0, (periods + 1) * period, period / samples_per_period)
+    clk_a = synthetic.square(time, frequency, 0.0, 1.2)
+    clk_b = np.zeros_like(time)
+    for number in range(periods + 1):
+        phase = min(final_deg, step_deg * number)
+        rise = (number + phase / 360.0) * period
+        clk_b[(time > rise) & (time < rise + period / 2)] = 1.2
+    return {"time": time, "vin": np.full_like(time, 1.2), "vout": np.full_like(time, 2.1),
+            "clk_a": clk_a, "clk_b": clk_b}
+
+
+def test_phase_settles_to_antiphase():
+    # B reaches 162 degrees, inside 18 degrees of antiphase, after 9 steps
+    result = measure.phase_figures(drifting_run(180.0), periods_wanted=5)
+    assert result["phase_error_deg"] == pytest.approx(0.0, abs=0.5)
+    assert result["settle_periods"] == 9
+
+
+def test_phase_that_never_settles():
+    result = measure.phase_figures(drifting_run(72.0), periods_wanted=5)
+    assert result["phase_error_deg"] == pytest.approx(108.0, abs=0.5)
+    assert np.isnan(result["settle_periods"])
+
+
+def test_phase_run_too_short():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_figures(drifting_run(180.0, periods=4), periods_wanted=5)
