@@ -5,12 +5,19 @@
 
 .param vdd=1.2 iload=50u
 
-* Start VCTR near its lock point
-* The typical point is written here, and the control section moves it for the cold and hot corners.
-* It lies about 1.8 mV above the mean of the limit cycle, because VCTR settles by that much in the
-* first microsecond from the initial conditions.
-.param vctr_base=0.633
-.param vctr_start={vctr_base-0.15*ln(iload/50u)}
+* Start VCTR at its lock point for the corner, VIN and load, from the generated table
+* The control section sets corner_index from the temperature (0 slow_cold, 1 typical, 2 fast_hot).
+.include lock_points.inc
+.param corner_index=1
+.param lock_vin_low={corner_index==0 ? lock0_vin_low : corner_index==1 ? lock1_vin_low : lock2_vin_low}
+.param lock_vin_mid={corner_index==0 ? lock0_vin_mid : corner_index==1 ? lock1_vin_mid : lock2_vin_mid}
+.param lock_vin_high={corner_index==0 ? lock0_vin_high : corner_index==1 ? lock1_vin_high : lock2_vin_high}
+.param lock_load_low={corner_index==0 ? lock0_load_low : corner_index==1 ? lock1_load_low : lock2_load_low}
+.param lock_load_high={corner_index==0 ? lock0_load_high : corner_index==1 ? lock1_load_high : lock2_load_high}
+.param vctr_at_vin={vdd < 1.2 ? lock_vin_low + (lock_vin_mid - lock_vin_low) * (vdd - 1.08) / 0.12
++ : lock_vin_mid + (lock_vin_high - lock_vin_mid) * (vdd - 1.2) / 0.12}
+.param vctr_start={vctr_at_vin + (iload < 50u ? lock_load_low * ln(iload / 50u) / ln(0.4)
++ : lock_load_high * ln(iload / 50u) / ln(1.6))}
 
 * Ring frequency that carries the load at the fast switching limit, for chunks of half a decision
 * The control section stops after 40 chunks, and the transient's end lies beyond them.
@@ -53,14 +60,13 @@ xskew4 xdut.latch_b4 0 cparasitic C=3f
 .tran 0.5n {tstop}
 
 .control
-* Start near the lock point of the cold (slow) or hot (fast) corner, since a start at the typical
-* point leaves the slow ring too weak for the load, and VOUT then falls below the comparator's supply
+* Pick the corner's lock points
 if $temp < 0
-  alterparam vctr_base = 0.30
+  alterparam corner_index = 0
   reset
 end
 if $temp > 50
-  alterparam vctr_base = 0.75
+  alterparam corner_index = 2
   reset
 end
 set wr_singlescale
@@ -131,6 +137,14 @@ while chunk < 40
   delete all
   stop when time > $&t_next
   resume
+
+  * Stop when the transient ended short of the chunk, because a resumed run that aborted starts over
+  let t_end = time[length(time) - 1]
+  if t_end < t_next - t_chunk / 2
+    let end_us = t_end * 1e6
+    echo loop: the transient stopped at $&end_us us, short of its chunk
+    break
+  end
 end
 echo loop: stopped after $&chunk chunks
 
