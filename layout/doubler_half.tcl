@@ -1,0 +1,433 @@
+# doubler_half layout
+
+set out_dir [file normalize $env(LAYOUT_DIR)]
+file mkdir $out_dir/mag
+cd $out_dir/mag
+
+# Device sizes
+# Each leaf cell keeps its sizes here, one row a device: name, model, w, l, fingers,
+# drain, gate, source, body. The schematics in xschem/ are the reference.
+set lower_devices {
+    Mstarve   lv_pmos 1.2  4    1 lat   vctr  a     vin
+    Mfloor    lv_pmos 0.15 30   1 lat   vss   a     vin
+    Mcharge   lv_pmos 1    0.13 1 a     in    vin   vin
+    Mkeep     lv_pmos 0.3  0.13 1 lat   latb  vin   vin
+    Msense_p  lv_pmos 0.5  0.3  1 latb  lat   vin   vin
+    Mring_p   lv_pmos 4    0.13 2 out   latb  vin   vin
+    Mdrv_p    lv_pmos 16   0.13 8 bot   out   vin   vin
+    Mnor_p1   lv_pmos 4    0.13 2 nor1  in    vin   vin
+    Mnor_p2   lv_pmos 4    0.13 2 ndrv  bot   nor1  vin
+    Mnand_p1  lv_pmos 2    0.13 1 pdrv  in    vin   vin
+    Mnand_p2  lv_pmos 1    0.13 1 pdrv  bot   vin   vin
+    Mreset    lv_nmos 1    0.13 1 lat   in    vss   vss
+    Msense_n  lv_nmos 0.3  0.3  1 latb  lat   vss   vss
+    Mring_n   lv_nmos 2    0.13 1 out   latb  vss   vss
+    Mdrv_n    lv_nmos 8    0.13 4 bot   out   vss   vss
+    Mnor_n1   lv_nmos 2    0.13 1 ndrv  in    vss   vss
+    Mnor_n2   lv_nmos 0.5  0.13 1 ndrv  bot   vss   vss
+    Mnand_n1  lv_nmos 2    0.13 1 pdrv  in    nand1 vss
+    Mnand_n2  lv_nmos 2    0.13 1 nand1 bot   vss   vss
+}
+# name, w, l, top plate, bottom plate
+set lower_caps {
+    Ctime 7.5 7.5 lat vss
+}
+set lower_ports {in vctr out lat bot ndrv pdrv vin vss}
+
+set upper_devices {
+    Mswitch_n hv_nmos 16   0.45 4 top   gn    vin   vss
+    Mclamp_n1 hv_nmos 1.5  0.45 1 gn    gnb   vin   vss
+    Mclamp_n2 hv_nmos 1.5  0.45 1 gnb   gn    vin   vss
+    Mswitch_p hv_pmos 20   0.45 4 vout  gp    top   well
+    Mwell_top hv_pmos 0.5  0.45 1 well  vout  top   well
+    Mwell_out hv_pmos 0.5  0.45 1 well  top   vout  well
+    Mclamp_p1 hv_pmos 1.5  0.45 1 gp    gpb   vout  vout
+    Mclamp_p2 hv_pmos 1.5  0.45 1 gpb   gp    vout  vout
+}
+set upper_caps {
+    Cboot_n  11.5 11.5 gn  ndrv
+    Cboot_nb 4    4    gnb ndrvb
+    Cboot_p  13   13   gp  pdrv
+    Cboot_pb 4    4    gpb pdrvb
+}
+set upper_ports {top ndrv ndrvb pdrv pdrvb vin vout vss}
+
+set phase_devices {
+    Mphase_p lv_pmos 1   0.13 1 inj in vin vin
+    Mphase_n lv_nmos 0.5 0.13 1 inj in vss vss
+}
+set phase_caps {
+    Cblock 2.6 2.6 out inj
+}
+set phase_ports {in out vin vss}
+
+set flying_size 63.2
+set decap_size 57.7
+
+# Wiring pitches in um
+set track_pitch 0.7
+set track_width 0.3
+set link_pitch 0.8
+
+# Paint helpers
+proc um {value} {
+    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc paint_rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Place one via with landing pads on both metals
+proc via {level x y} {
+    set lower metal$level
+    set upper metal[expr {$level + 1}]
+    paint_rect $lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    paint_rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    paint_rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc label_net {layer x y name} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make
+}
+
+# Generate one kit device and read back its geometry
+proc generate {gencell parameters} {
+    set parameters [magic::gencell_defaults $gencell sg13g2 $parameters]
+    set parameters [sg13g2::${gencell}_check $parameters]
+    set name [magic::gencell_makecell sg13g2::$gencell {*}$parameters]
+    writeall force $name
+    set scale 0.01
+    set section ""
+    set bounds {1e9 1e9 -1e9 -1e9}
+    set contacts {}
+    set gates {}
+    set handle [open $name.mag]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^magscale 1 2} $line]} {set scale 0.005}
+        if {[regexp {^<< (\S+) >>} $line -> section]} continue
+        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} continue
+        if {$section eq "checkpaint"} continue
+        set rect [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        lassign $bounds bx1 by1 bx2 by2
+        set bounds [list [expr {min($bx1, [lindex $rect 0])}] [expr {min($by1, [lindex $rect 1])}] \
+            [expr {max($bx2, [lindex $rect 2])}] [expr {max($by2, [lindex $rect 3])}]]
+        if {[regexp {^(hv)?[np]diffc$} $section]} {lappend contacts $rect}
+        if {$section eq "polycont"} {lappend gates $rect}
+    }
+    close $handle
+    return [dict create name $name bounds $bounds \
+        contacts [lsort -real -index 0 $contacts] gates [lsort -real -index 0 $gates]]
+}
+
+# Leaf cell drawing
+# Devices sit in two rows, PMOS above NMOS. Every terminal leaves its device on Metal2 and
+# lands on a Metal3 track in a channel beside the row: gates and body taps on the outer side,
+# drains and sources on the inner side. Nets that meet in more than one channel, and every
+# port, are joined by a vertical Metal4 link.
+proc add_net {name net} {
+    upvar $name nets
+    if {$net ni $nets} {lappend nets $net}
+}
+
+proc draw_leaf {cell devices caps ports} {
+    global track_pitch track_width link_pitch
+    cellname create $cell
+    load $cell
+    select top cell
+    set gap 0.6
+
+    # Generate the devices and sort their nets into channels
+    set rows [dict create p {} n {}]
+    foreach channel {pinner ninner pgate ngate} {set nets($channel) {}}
+    set bodies(p) {}
+    set bodies(n) {}
+    foreach {name model w l fingers drain gate source body} $devices {
+        set side [string index [lindex [split $model _] 1] 0]
+        set topc [expr {$side eq "p" ? 1 : 0}]
+        set options [list w [expr {$w / $fingers}] l $l nf $fingers topc $topc botc [expr {1 - $topc}] viagate 0]
+        # A gate contact along the whole of a long, narrow gate runs into the dog-bone
+        # drain and source pads, so it is kept to the middle half.
+        if {$w / $fingers < 0.3} {lappend options polycov 50}
+        set geometry [generate sg13_$model $options]
+        dict set geometry nets [list $drain $gate $source $body]
+        dict set geometry instance X$name
+        dict set geometry hv [string match hv_* $model]
+        dict lappend rows $side $geometry
+        add_net nets(${side}inner) $drain
+        add_net nets(${side}inner) $source
+        add_net nets(${side}gate) $gate
+        add_net bodies($side) $body
+    }
+    foreach {name w l top bottom} $caps {
+        add_net nets(ninner) $top
+        add_net nets(ninner) $bottom
+    }
+    foreach side {p n} {
+        set gates {}
+        foreach net $nets(${side}gate) {
+            if {$net ni $bodies($side)} {lappend gates $net}
+        }
+        # Track 0 is nearest the row, so the body tracks lie next to the taps
+        set nets(${side}gate) [concat $gates [lreverse $bodies($side)]]
+    }
+
+    # Track heights
+    set base(p) 0.0
+    set y [expr {$base(p) - 0.6}]
+    foreach channel {pinner ninner} {
+        foreach net $nets($channel) {
+            set track_y($channel,$net) $y
+            set y [expr {$y - $track_pitch}]
+        }
+        set y [expr {$y - 0.3}]
+    }
+    set base(n) [expr {$y + $track_pitch + 0.3 - 0.6}]
+
+    # Place the rows
+    set placed {}
+    set right 0
+    set extent(p) -1e9
+    set extent(n) 1e9
+    foreach side {p n} {
+        set x 0
+        set previous_body ""
+        foreach geometry [dict get $rows $side] {
+            lassign [dict get $geometry bounds] bx1 by1 bx2 by2
+            set body [lindex [dict get $geometry nets] 3]
+            if {$previous_body ne "" && $body ne $previous_body} {
+                set x [expr {$x + 2.0}]
+            }
+            set previous_body $body
+            set origin_x [expr {$x - $bx1}]
+            set origin_y [expr {$side eq "p" ? $base(p) - $by1 : $base(n) - $by2}]
+            getcell [dict get $geometry name] child 0 0 parent [um $origin_x] [um $origin_y]
+            identify [dict get $geometry instance]
+            dict set geometry dx $origin_x
+            dict set geometry dy $origin_y
+            dict set geometry side $side
+            lappend placed $geometry
+            if {$side eq "p"} {
+                set extent(p) [expr {max($extent(p), $by2 + $origin_y)}]
+            } else {
+                set extent(n) [expr {min($extent(n), $by1 + $origin_y)}]
+            }
+            set x [expr {$x + $bx2 - $bx1 + $gap}]
+        }
+        set right [expr {max($right, $x)}]
+    }
+    set index 0
+    foreach net $nets(pgate) {
+        set track_y(pgate,$net) [expr {$extent(p) + 0.6 + $index * $track_pitch}]
+        incr index
+    }
+    set tap_y(p) [expr {$extent(p) + 0.6 + ($index - 1) * $track_pitch + 1.0}]
+    set index 0
+    foreach net $nets(ngate) {
+        set track_y(ngate,$net) [expr {$extent(n) - 0.6 - $index * $track_pitch}]
+        incr index
+    }
+    set tap_y(n) [expr {$extent(n) - 0.6 - ($index - 1) * $track_pitch - 1.0}]
+
+    # Draw the stubs from the terminals
+    set spans [dict create]
+    foreach geometry $placed {
+        set side [dict get $geometry side]
+        set dx [dict get $geometry dx]
+        set dy [dict get $geometry dy]
+        lassign [dict get $geometry nets] drain gate source body
+        set index 0
+        foreach rect [dict get $geometry contacts] {
+            lassign $rect x1 y1 x2 y2
+            set net [expr {$index % 2 == 0 ? $drain : $source}]
+            set x [expr {($x1 + $x2) / 2 + $dx}]
+            set from [expr {($side eq "p" ? $y1 + 0.1 : $y2 - 0.1) + $dy}]
+            set y $track_y(${side}inner,$net)
+
+            # Grow small contact pads to the Metal1 minimum area
+            if {$y2 - $y1 < 0.3} {
+                if {$side eq "p"} {
+                    paint_rect metal1 [expr {$x - 0.13}] [expr {$y1 + $dy - 0.25}] [expr {$x + 0.13}] [expr {$y2 + $dy}]
+                } else {
+                    paint_rect metal1 [expr {$x - 0.13}] [expr {$y1 + $dy}] [expr {$x + 0.13}] [expr {$y2 + $dy + 0.25}]
+                }
+            }
+            paint_rect metal2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] [expr {$y + ($side eq "p" ? -0.15 : 0.15)}]
+            via 2 $x $y
+            dict lappend spans ${side}inner,$net $x
+            incr index
+        }
+        set gate_rects [dict get $geometry gates]
+        foreach rect $gate_rects {
+            lassign $rect x1 y1 x2 y2
+            set x [expr {($x1 + $x2) / 2 + $dx}]
+            set edge [expr {($side eq "p" ? $y2 : $y1) + $dy}]
+            set from [expr {$edge + ($side eq "p" ? 0.45 : -0.45)}]
+            set y $track_y(${side}gate,$gate)
+
+            # Lift the gate via clear of the drain and source vias
+            paint_rect metal1 [expr {$x - 0.1}] $edge [expr {$x + 0.1}] $from
+            via 1 $x $from
+            paint_rect metal2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] [expr {$y + ($side eq "p" ? 0.15 : -0.15)}]
+            via 2 $x $y
+            dict lappend spans ${side}gate,$gate $x
+        }
+
+        # Join the gate pads of a multi-finger device on Metal1
+        if {[llength $gate_rects] > 1} {
+            lassign [lindex $gate_rects 0] x1 y1
+            lassign [lindex $gate_rects end] - - x2 y2
+            paint_rect metal1 [expr {$x1 + $dx - 0.09}] [expr {$y1 + $dy - 0.025}] \
+                [expr {$x2 + $dx + 0.09}] [expr {$y2 + $dy + 0.025}]
+        }
+    }
+
+    # Draw the taps and wells, one stretch for each run of devices on the same body
+    set groups {}
+    foreach geometry $placed {
+        set side [dict get $geometry side]
+        set body [lindex [dict get $geometry nets] 3]
+        lassign [dict get $geometry bounds] bx1 by1 bx2 by2
+        set dx [dict get $geometry dx]
+        set dy [dict get $geometry dy]
+        set last [lindex $groups end]
+        if {$last ne "" && [lindex $last 0] eq $side && [lindex $last 1] eq $body} {
+            lassign $last - - x1 - low
+            set groups [lreplace $groups end end [list $side $body $x1 [expr {$bx2 + $dx}] [expr {min($low, $by1 + $dy)}] [dict get $geometry hv]]]
+        } else {
+            lappend groups [list $side $body [expr {$bx1 + $dx}] [expr {$bx2 + $dx}] [expr {$by1 + $dy}] [dict get $geometry hv]]
+        }
+    }
+    foreach group $groups {
+        lassign $group side body x1 x2 low hv
+        set prefix [expr {$hv ? "hv" : ""}]
+        set y $tap_y($side)
+        set kind [expr {$side eq "p" ? "nsubdiff" : "psubdiff"}]
+        paint_rect $prefix$kind $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+        paint_rect ${prefix}${kind}cont [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+        paint_rect metal1 [expr {$x1 + 0.02}] [expr {$y - 0.15}] [expr {$x2 - 0.02}] [expr {$y + 0.15}]
+        set track $track_y(${side}gate,$body)
+        for {set x [expr {$x1 + 0.4}]} {$x < $x2 - 0.3} {set x [expr {$x + 2.0}]} {
+            via 1 $x $y
+            paint_rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $track
+            via 2 $x $track
+            dict lappend spans ${side}gate,$body $x
+        }
+        if {$side eq "p"} {
+            set margin [expr {$hv ? 0.62 : 0.31}]
+            paint_rect nwell [expr {$x1 - $margin}] $low [expr {$x2 + $margin}] [expr {$y + 0.25 + $margin}]
+        }
+    }
+
+    # Place the capacitors to the right of the rows, above the inner channels
+    set link_x [expr {$right + 0.6}]
+    set link_count [expr {[llength $nets(pinner)] + [llength $nets(ninner)] + [llength $ports]}]
+    set cap_x [expr {$link_x + $link_count * $link_pitch + 1.0}]
+    set cap_top $tap_y(p)
+    foreach {name w l top bottom} $caps {
+        set geometry [generate cap_cmim [list w $w l $l]]
+        lassign [dict get $geometry bounds] bx1 by1 bx2 by2
+        set plate_bottom [expr {$base(p) + 1.0}]
+        getcell [dict get $geometry name] child 0 0 parent [um [expr {$cap_x - $bx1}]] [um [expr {$plate_bottom - $by1}]]
+        identify X$name
+        set cap_top [expr {max($cap_top, $plate_bottom + $by2 - $by1)}]
+
+        # Bottom plate: a Metal5 tab, since Via4 must keep 0.81 um from the MIM
+        set x [expr {$cap_x + 0.3}]
+        paint_rect metal5 $cap_x [expr {$plate_bottom - 1.0}] [expr {$cap_x + 0.6}] [expr {$plate_bottom + 0.6}]
+        via 4 $x [expr {$plate_bottom - 0.6}]
+        set y $track_y(ninner,$bottom)
+        paint_rect metal4 [expr {$x - 0.15}] [expr {$plate_bottom - 0.6}] [expr {$x + 0.15}] [expr {$y - 0.15}]
+        via 3 $x $y
+        dict lappend spans ninner,$bottom $x
+
+        # Top plate: a TopMetal1 tab down to a via island clear of the bottom plate
+        set x [expr {$cap_x + 0.6 + $w / 2}]
+        set pad_y [expr {$plate_bottom - 1.7}]
+        paint_rect metal6 [expr {$x - 0.82}] [expr {$pad_y - 0.82}] [expr {$x + 0.82}] [expr {$plate_bottom + 0.9}]
+        paint_rect metal5 [expr {$x - 0.41}] [expr {$pad_y - 1.0}] [expr {$x + 0.41}] [expr {$pad_y + 0.41}]
+        paint_rect via5 [expr {$x - 0.31}] [expr {$pad_y - 0.31}] [expr {$x + 0.31}] [expr {$pad_y + 0.31}]
+        via 4 $x [expr {$pad_y - 0.75}]
+        set y $track_y(ninner,$top)
+        paint_rect metal4 [expr {$x - 0.15}] [expr {$pad_y - 0.75}] [expr {$x + 0.15}] [expr {$y - 0.15}]
+        via 3 $x $y
+        dict lappend spans ninner,$top $x
+        set cap_x [expr {$cap_x + $bx2 - $bx1 + 2.5}]
+    }
+
+    # Join the channels and bring the ports out on Metal4
+    set cell_top [expr {max($tap_y(p) + 1.0, $cap_top + 0.5)}]
+    set cell_bottom [expr {$tap_y(n) - 1.0}]
+    set all_nets {}
+    dict for {key xs} $spans {add_net all_nets [lindex [split $key ,] 1]}
+    set index 0
+    set pins [dict create]
+    foreach net [lsort $all_nets] {
+        set keys [dict keys $spans *,$net]
+        if {[llength $keys] < 2 && $net ni $ports} continue
+        set x [expr {$link_x + $index * $link_pitch}]
+        incr index
+        set low 1e9
+        set high -1e9
+        foreach key $keys {
+            set y $track_y($key)
+            via 3 $x $y
+            dict lappend spans $key $x
+            set low [expr {min($low, $y)}]
+            set high [expr {max($high, $y)}]
+        }
+        if {$net in $ports} {
+            set low [expr {$cell_bottom + 0.15}]
+            set high [expr {$cell_top - 0.15}]
+            label_net metal4 $x [expr {$cell_top - 0.3}] $net
+            dict set pins $net $x
+        }
+        paint_rect metal4 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
+    }
+
+    # Draw the tracks
+    dict for {key xs} $spans {
+        set y $track_y($key)
+        set xs [lsort -real $xs]
+        paint_rect metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$y - $track_width / 2}] \
+            [expr {[lindex $xs end] + 0.15}] [expr {$y + $track_width / 2}]
+    }
+
+    return [dict create pins $pins top $cell_top bottom $cell_bottom width $cap_x]
+}
+
+# Cell procedures
+proc lower_stage {} {
+    global lower_devices lower_caps lower_ports
+    return [draw_leaf lower_stage $lower_devices $lower_caps $lower_ports]
+}
+
+proc upper_stage {} {
+    global upper_devices upper_caps upper_ports
+    return [draw_leaf upper_stage $upper_devices $upper_caps $upper_ports]
+}
+
+proc phase_inverter {} {
+    global phase_devices phase_caps phase_ports
+    return [draw_leaf phase_inverter $phase_devices $phase_caps $phase_ports]
+}
+
+# Write the leaf cells
+set cells [expr {[info exists env(LAYOUT_CELLS)] ? $env(LAYOUT_CELLS) : ""}]
+if {$cells eq ""} {set cells {lower_stage upper_stage phase_inverter}}
+foreach cell $cells {
+    puts "layout: drawing $cell"
+    set info($cell) [$cell]
+    select top cell
+    drc check
+    drc catchup
+    set errors [drc listall why]
+    puts "layout: $cell has [expr {[llength $errors] / 2}] kinds of Magic DRC error"
+    foreach {why places} $errors {puts "layout:   $why ([llength $places] places, first [lindex $places 0])"}
+    gds write $out_dir/$cell.gds
+}
+quit -noprompt
