@@ -272,7 +272,7 @@ proc draw_leaf {cell devices caps ports} {
             # Lift the gate via clear of the drain and source vias
             paint_rect metal1 [expr {$x - 0.1}] $edge [expr {$x + 0.1}] $from
             via 1 $x $from
-            paint_rect metal2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] [expr {$y + ($side eq "p" ? 0.15 : -0.15)}]
+            paint_rect metal2 [expr {$x - 0.15}] $from [expr {$x + 0.15}] [expr {$y + ($side eq "p" ? 0.15 : -0.15)}]
             via 2 $x $y
             dict lappend spans ${side}gate,$gate $x
         }
