@@ -97,6 +97,9 @@ proc label_net {layer x y name} {
 
 # Generate one kit device and read back its geometry
 proc generate {gencell parameters} {
+    global generated
+    set key "$gencell $parameters"
+    if {[info exists generated($key)]} {return $generated($key)}
     set parameters [magic::gencell_defaults $gencell sg13g2 $parameters]
     set parameters [sg13g2::${gencell}_check $parameters]
     set name [magic::gencell_makecell sg13g2::$gencell {*}$parameters]
@@ -120,8 +123,35 @@ proc generate {gencell parameters} {
         if {$section eq "polycont"} {lappend gates $rect}
     }
     close $handle
-    return [dict create name $name bounds $bounds \
+    set generated($key) [dict create name $name bounds $bounds \
         contacts [lsort -real -index 0 $contacts] gates [lsort -real -index 0 $gates]]
+    return $generated($key)
+}
+
+# Place a MIM capacitor by its Metal5 plate's lower left corner
+# Both plates come down to Metal4 pads below the plate, at the given offsets from its left edge:
+# the bottom plate through a Metal5 tab, the top plate through a TopMetal1 tab and TopVia1.
+# The offsets must differ by 0.6 um or more, or the two Metal4 drops would touch.
+proc place_cap {instance w l x plate_bottom bottom_offset top_offset} {
+    set geometry [generate cap_cmim [list w $w l $l wmax 75 lmax 75]]
+    lassign [dict get $geometry bounds] bx1 by1 bx2 by2
+    getcell [dict get $geometry name] child 0 0 parent [um [expr {$x - $bx1}]] [um [expr {$plate_bottom - $by1}]]
+    identify $instance
+
+    # Keep Via4 0.81 um from the MIM
+    set bottom_x [expr {$x + $bottom_offset}]
+    set bottom_y [expr {$plate_bottom - 0.6}]
+    paint_rect metal5 [expr {$bottom_x - 0.3}] [expr {$plate_bottom - 1.0}] [expr {$bottom_x + 0.3}] [expr {$plate_bottom + 0.6}]
+    via 4 $bottom_x $bottom_y
+
+    set top_x [expr {$x + $top_offset}]
+    set pad_y [expr {$plate_bottom - 1.7}]
+    set top_y [expr {$pad_y - 0.75}]
+    paint_rect metal6 [expr {$top_x - 0.82}] [expr {$pad_y - 0.82}] [expr {$top_x + 0.82}] [expr {$plate_bottom + 0.9}]
+    paint_rect metal5 [expr {$top_x - 0.41}] [expr {$pad_y - 1.0}] [expr {$top_x + 0.41}] [expr {$pad_y + 0.41}]
+    paint_rect via5 [expr {$top_x - 0.31}] [expr {$pad_y - 0.31}] [expr {$top_x + 0.31}] [expr {$pad_y + 0.31}]
+    via 4 $top_x $top_y
+    return [list $bottom_x $bottom_y $top_x $top_y [expr {$x + $bx2 - $bx1}] [expr {$plate_bottom + $by2 - $by1}]]
 }
 
 # Leaf cell drawing
@@ -323,41 +353,23 @@ proc draw_leaf {cell devices caps ports} {
         }
     }
 
-    # Place the capacitors to the right of the rows, above the inner channels
-    set link_x [expr {$right + 0.6}]
-    set link_count [expr {[llength $nets(pinner)] + [llength $nets(ninner)] + [llength $ports]}]
-    set cap_x [expr {$link_x + $link_count * $link_pitch + 1.0}]
+    # Place the capacitors above the PMOS taps and drop their plates to the inner tracks
+    set cap_x 0.0
     set cap_top $tap_y(p)
     foreach {name w l top bottom} $caps {
-        set geometry [generate cap_cmim [list w $w l $l]]
-        lassign [dict get $geometry bounds] bx1 by1 bx2 by2
-        set plate_bottom [expr {$base(p) + 1.0}]
-        getcell [dict get $geometry name] child 0 0 parent [um [expr {$cap_x - $bx1}]] [um [expr {$plate_bottom - $by1}]]
-        identify X$name
-        set cap_top [expr {max($cap_top, $plate_bottom + $by2 - $by1)}]
-
-        # Bottom plate: a Metal5 tab, since Via4 must keep 0.81 um from the MIM
-        set x [expr {$cap_x + 0.3}]
-        paint_rect metal5 $cap_x [expr {$plate_bottom - 1.0}] [expr {$cap_x + 0.6}] [expr {$plate_bottom + 0.6}]
-        via 4 $x [expr {$plate_bottom - 0.6}]
-        set y $track_y(ninner,$bottom)
-        paint_rect metal4 [expr {$x - 0.15}] [expr {$plate_bottom - 0.6}] [expr {$x + 0.15}] [expr {$y - 0.15}]
-        via 3 $x $y
-        dict lappend spans ninner,$bottom $x
-
-        # Top plate: a TopMetal1 tab down to a via island clear of the bottom plate
-        set x [expr {$cap_x + 0.6 + $w / 2}]
-        set pad_y [expr {$plate_bottom - 1.7}]
-        paint_rect metal6 [expr {$x - 0.82}] [expr {$pad_y - 0.82}] [expr {$x + 0.82}] [expr {$plate_bottom + 0.9}]
-        paint_rect metal5 [expr {$x - 0.41}] [expr {$pad_y - 1.0}] [expr {$x + 0.41}] [expr {$pad_y + 0.41}]
-        paint_rect via5 [expr {$x - 0.31}] [expr {$pad_y - 0.31}] [expr {$x + 0.31}] [expr {$pad_y + 0.31}]
-        via 4 $x [expr {$pad_y - 0.75}]
-        set y $track_y(ninner,$top)
-        paint_rect metal4 [expr {$x - 0.15}] [expr {$pad_y - 0.75}] [expr {$x + 0.15}] [expr {$y - 0.15}]
-        via 3 $x $y
-        dict lappend spans ninner,$top $x
-        set cap_x [expr {$cap_x + $bx2 - $bx1 + 2.5}]
+        set plate_bottom [expr {$tap_y(p) + 3.2}]
+        lassign [place_cap X$name $w $l $cap_x $plate_bottom 0.3 [expr {0.6 + $w / 2}]] bottom_x bottom_y top_x top_y plate_right plate_top
+        set cap_top [expr {max($cap_top, $plate_top)}]
+        foreach net [list $bottom $top] x [list $bottom_x $top_x] y [list $bottom_y $top_y] {
+            set track $track_y(ninner,$net)
+            paint_rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$track - 0.15}]
+            via 3 $x $track
+            dict lappend spans ninner,$net $x
+        }
+        set cap_x [expr {$plate_right + 2.5}]
     }
+    set width [expr {max($right, $cap_x)}]
+    set link_x -1.0
 
     # Join the channels and bring the ports out on Metal4
     set cell_top [expr {max($tap_y(p) + 1.0, $cap_top + 0.5)}]
@@ -369,7 +381,7 @@ proc draw_leaf {cell devices caps ports} {
     foreach net [lsort $all_nets] {
         set keys [dict keys $spans *,$net]
         if {[llength $keys] < 2 && $net ni $ports} continue
-        set x [expr {$link_x + $index * $link_pitch}]
+        set x [expr {$link_x - $index * $link_pitch}]
         incr index
         set low 1e9
         set high -1e9
@@ -397,7 +409,8 @@ proc draw_leaf {cell devices caps ports} {
             [expr {[lindex $xs end] + 0.15}] [expr {$y + $track_width / 2}]
     }
 
-    return [dict create pins $pins top $cell_top bottom $cell_bottom width $cap_x]
+    return [dict create pins $pins top $cell_top bottom $cell_bottom \
+        left [expr {$link_x - $index * $link_pitch}] right $width]
 }
 
 # Cell procedures
@@ -416,12 +429,151 @@ proc phase_inverter {} {
     return [draw_leaf phase_inverter $phase_devices $phase_caps $phase_ports]
 }
 
-# Write the leaf cells
+# Half cell
+# The stages stand in columns: lower stage at the bottom, then a bus of Metal3 tracks, then the
+# phase inverter and the upper stage, then the flying capacitor, with the decaps on top. Leaf
+# ports reach the bus on Metal4. Every port of the half has a track across its whole width, so
+# it can be reached from either side once the half is mirrored.
+proc node {k} {
+    return [expr {$k == 0 ? "clk" : "ring$k"}]
+}
+
+proc bus_attach {net x edge} {
+    global bus
+    dict lappend bus $net [list $x $edge]
+}
+
+proc doubler_half {leaves} {
+    global flying_size decap_size
+    set ports {vin vout vctr vss clk sync_in0 sync_in1 sync_in2 sync_in3 sync_in4
+        sync_out0 sync_out1 sync_out2 sync_out3 sync_out4}
+    cellname create doubler_half
+    load doubler_half
+    global bus
+    set bus [dict create]
+
+    set lower [dict get $leaves lower_stage]
+    set upper [dict get $leaves upper_stage]
+    set phase [dict get $leaves phase_inverter]
+    set phase_x 14.0
+    set lane_x [expr {$phase_x + [dict get $phase right] - [dict get $phase left] + 1.2}]
+    set upper_x [expr {$lane_x + 1.3}]
+    set pitch [expr {max($upper_x + [dict get $upper right] - [dict get $upper left], \
+        4.0 + [dict get $lower right] - [dict get $lower left]) + 1.5}]
+
+    # Bus tracks, bottom up, with their widths
+    set levels {vss 1.0 vin 1.0 vout 1.0 vctr 0.3 clk 0.3 ring1 0.3 ring2 0.3 ring3 0.3 ring4 0.3
+        bot 0.3 ndrv 0.3 pdrv 0.3 sync_in0 0.3 sync_in1 0.3 sync_in2 0.3 sync_in3 0.3 sync_in4 0.3
+        sync_out0 0.3 sync_out1 0.3 sync_out2 0.3 sync_out3 0.3 sync_out4 0.3}
+    set y 1.0
+    set previous 0
+    foreach {level width} $levels {
+        set y [expr {$y + $previous / 2 + 0.45 + $width / 2}]
+        set level_y($level) $y
+        set level_width($level) $width
+        set previous $width
+    }
+    set bus_top [expr {$y + $previous / 2 + 1.0}]
+    set upper_y [expr {$bus_top - [dict get $upper bottom]}]
+    set phase_y [expr {$bus_top - [dict get $phase bottom]}]
+    set row_top [expr {max($upper_y + [dict get $upper top], $phase_y + [dict get $phase top])}]
+
+    # Place the stages
+    for {set k 0} {$k < 5} {incr k} {
+        set column [expr {$k * $pitch}]
+        set x [expr {$column + 4.0 - [dict get $lower left]}]
+        getcell lower_stage child 0 0 parent [um $x] [um [expr {-[dict get $lower top]}]]
+        identify xlower$k
+        set nets [dict create in [node [expr {($k + 4) % 5}]] out [node $k] lat sync_in$k \
+            bot bot$k ndrv ndrv$k pdrv pdrv$k vctr vctr vin vin vss vss]
+        dict for {pin net} $nets {bus_attach $net [expr {$x + [dict get $lower pins $pin]}] 0.0}
+
+        set x [expr {$column + $phase_x - [dict get $phase left]}]
+        getcell phase_inverter child 0 0 parent [um $x] [um $phase_y]
+        identify xphase$k
+        set nets [dict create in [node $k] out sync_out$k vin vin vss vss]
+        dict for {pin net} $nets {bus_attach $net [expr {$x + [dict get $phase pins $pin]}] $bus_top}
+
+        set x [expr {$column + $upper_x - [dict get $upper left]}]
+        getcell upper_stage child 0 0 parent [um $x] [um $upper_y]
+        identify xupper$k
+        set nets [dict create ndrv ndrv$k ndrvb bot$k pdrv pdrv$k pdrvb bot$k vin vin vout vout vss vss]
+        dict for {pin net} $nets {bus_attach $net [expr {$x + [dict get $upper pins $pin]}] $bus_top}
+
+        # Flying capacitor: top plate straight up from the switch, bottom plate up its own lane
+        set top_x [expr {$x + [dict get $upper pins top]}]
+        set bottom_x [expr {$column + $lane_x}]
+        set plate_x [expr {$column + 5.0}]
+        set plate_bottom [expr {$row_top + 3.5}]
+        lassign [place_cap xfly$k $flying_size $flying_size $plate_x $plate_bottom \
+            [expr {$bottom_x - $plate_x}] [expr {$top_x - $plate_x}]] - bottom_y - top_y - fly_top
+        paint_rect metal4 [expr {$top_x - 0.15}] [expr {$upper_y + [dict get $upper top] - 0.3}] [expr {$top_x + 0.15}] $top_y
+        paint_rect metal4 [expr {$bottom_x - 0.15}] $bus_top [expr {$bottom_x + 0.15}] $bottom_y
+        bus_attach bot$k $bottom_x $bus_top
+    }
+    set right [expr {5 * $pitch}]
+
+    # Output decaps, fed up lanes in the gaps between the columns
+    set plate_bottom [expr {$fly_top + 3.5}]
+    for {set k 0} {$k < 4} {incr k} {
+        set column [expr {$k * $pitch}]
+        lassign [place_cap xdecap$k $decap_size $decap_size [expr {$column + 0.2}] $plate_bottom 0.3 2.3] \
+            bottom_x bottom_y top_x top_y - decap_top
+        paint_rect metal4 [expr {$bottom_x - 0.15}] $bus_top [expr {$bottom_x + 0.15}] $bottom_y
+        paint_rect metal4 [expr {$top_x - 0.15}] $bus_top [expr {$top_x + 0.15}] $top_y
+        bus_attach vss $bottom_x $bus_top
+        bus_attach vout $top_x $bus_top
+    }
+
+    # Drop every attachment onto its track
+    set verticals {}
+    dict for {net items} $bus {
+        set level [expr {[regexp {^(bot|ndrv|pdrv)\d$} $net -> base] ? $base : $net}]
+        set y $level_y($level)
+        set xs {}
+        foreach item $items {
+            lassign $item x edge
+            paint_rect metal4 [expr {$x - 0.15}] $edge [expr {$x + 0.15}] [expr {$y + ($edge > $y ? -0.15 : 0.15)}]
+            via 3 $x $y
+            lappend verticals [list $x [expr {min($edge, $y)}] [expr {max($edge, $y)}] $net]
+            lappend xs $x
+        }
+        set xs [lsort -real $xs]
+        set x1 [expr {[lindex $xs 0] - 0.15}]
+        set x2 [expr {[lindex $xs end] + 0.15}]
+        if {$net in $ports} {
+            set x1 -1.0
+            set x2 [expr {$right + 1.0}]
+            label_net metal3 [expr {$x1 + 0.3}] $y $net
+        }
+        set half [expr {$level_width($level) / 2}]
+        paint_rect metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    }
+
+    # Refuse Metal4 drops of different nets that would touch
+    foreach first $verticals {
+        foreach second $verticals {
+            lassign $first x1 low1 high1 net1
+            lassign $second x2 low2 high2 net2
+            if {$net1 ne $net2 && abs($x1 - $x2) < 0.6 && $low1 < $high2 && $low2 < $high1} {
+                error "Metal4 drops of $net1 and $net2 touch at x = $x1"
+            }
+        }
+    }
+    puts "layout: doubler_half is [format %.1f $right] um wide and [format %.1f [expr {$decap_top + [dict get $lower top] - [dict get $lower bottom]}]] um high"
+}
+
+# Write the cells
 set cells [expr {[info exists env(LAYOUT_CELLS)] ? $env(LAYOUT_CELLS) : ""}]
-if {$cells eq ""} {set cells {lower_stage upper_stage phase_inverter}}
+if {$cells eq ""} {set cells {lower_stage upper_stage phase_inverter doubler_half}}
+set leaves [dict create]
 foreach cell $cells {
     puts "layout: drawing $cell"
-    set info($cell) [$cell]
+    if {$cell eq "doubler_half"} {
+        doubler_half $leaves
+    } else {
+        dict set leaves $cell [$cell]
+    }
     select top cell
     drc check
     drc catchup
