@@ -6,10 +6,10 @@ cd $out_dir/mag
 
 # Device sizes
 # Each leaf cell keeps its sizes here, one row a device: name, model, w, l, fingers,
-# drain, gate, source, body. The schematics in xschem/ are the reference.
+# drain, gate, source, body. The schematics in xschem/ are the reference. Devices are placed
+# left to right in this order, so Mfloor, 30 um long, goes last to keep the other nets short.
 set lower_devices {
     Mstarve   lv_pmos 1.2  4    1 lat   vctr  a     vin
-    Mfloor    lv_pmos 0.15 30   1 lat   vss   a     vin
     Mcharge   lv_pmos 1    0.13 1 a     in    vin   vin
     Mkeep     lv_pmos 0.3  0.13 1 lat   latb  vin   vin
     Msense_p  lv_pmos 0.5  0.3  1 latb  lat   vin   vin
@@ -19,6 +19,7 @@ set lower_devices {
     Mnor_p2   lv_pmos 4    0.13 2 ndrv  bot   nor1  vin
     Mnand_p1  lv_pmos 2    0.13 1 pdrv  in    vin   vin
     Mnand_p2  lv_pmos 1    0.13 1 pdrv  bot   vin   vin
+    Mfloor    lv_pmos 0.15 30   1 lat   vss   a     vin
     Mreset    lv_nmos 1    0.13 1 lat   in    vss   vss
     Msense_n  lv_nmos 0.3  0.3  1 latb  lat   vss   vss
     Mring_n   lv_nmos 2    0.13 1 out   latb  vss   vss
@@ -432,8 +433,11 @@ proc phase_inverter {} {
 # Half cell
 # The stages stand in columns: lower stage at the bottom, then a bus of Metal3 tracks, then the
 # phase inverter and the upper stage, then the flying capacitor, with the decaps on top. Leaf
-# ports reach the bus on Metal4. Every port of the half has a track across its whole width, so
-# it can be reached from either side once the half is mirrored.
+# ports reach the bus on Metal4. The supplies and VCTR cross the whole width, so either side can
+# reach them once the half is mirrored. The synchronizer ports and clk leave by the bottom edge in
+# their own stage's column, where the mirrored half's partners face them.
+set stage_order {0 4 1 3 2}
+
 proc node {k} {
     return [expr {$k == 0 ? "clk" : "ring$k"}]
 }
@@ -444,12 +448,10 @@ proc bus_attach {net x edge} {
 }
 
 proc doubler_half {leaves} {
-    global flying_size decap_size
-    set ports {vin vout vctr vss clk sync_in0 sync_in1 sync_in2 sync_in3 sync_in4
-        sync_out0 sync_out1 sync_out2 sync_out3 sync_out4}
+    global flying_size decap_size stage_order bus
+    set wide_ports {vin vout vctr vss}
     cellname create doubler_half
     load doubler_half
-    global bus
     set bus [dict create]
 
     set lower [dict get $leaves lower_stage]
@@ -462,13 +464,13 @@ proc doubler_half {leaves} {
         4.0 + [dict get $lower right] - [dict get $lower left]) + 1.5}]
 
     # Bus tracks, bottom up, with their widths
-    set levels {vss 1.0 vin 1.0 vout 1.0 vctr 0.3 clk 0.3 ring1 0.3 ring2 0.3 ring3 0.3 ring4 0.3
-        bot 0.3 ndrv 0.3 pdrv 0.3 sync_in0 0.3 sync_in1 0.3 sync_in2 0.3 sync_in3 0.3 sync_in4 0.3
-        sync_out0 0.3 sync_out1 0.3 sync_out2 0.3 sync_out3 0.3 sync_out4 0.3}
+    # Ring node tracks keep 1.5 um apart, because their coupling sets much of the ring's speed
+    set levels {vss 1.0 0.45 vin 1.0 0.45 vout 1.0 0.45 vctr 0.3 0.45 clk 0.3 1.5 ring1 0.3 1.5
+        ring2 0.3 1.5 ring3 0.3 1.5 ring4 0.3 1.5 bot 0.3 1.5 ndrv 0.3 0.45 pdrv 0.3 0.45 sync_out 0.3 0.45}
     set y 1.0
     set previous 0
-    foreach {level width} $levels {
-        set y [expr {$y + $previous / 2 + 0.45 + $width / 2}]
+    foreach {level width space} $levels {
+        set y [expr {$y + $previous / 2 + $space + $width / 2}]
         set level_y($level) $y
         set level_width($level) $width
         set previous $width
@@ -477,22 +479,37 @@ proc doubler_half {leaves} {
     set upper_y [expr {$bus_top - [dict get $upper bottom]}]
     set phase_y [expr {$bus_top - [dict get $phase bottom]}]
     set row_top [expr {max($upper_y + [dict get $upper top], $phase_y + [dict get $phase top])}]
+    set lower_y [expr {-[dict get $lower top]}]
+    set bottom [expr {$lower_y + [dict get $lower bottom]}]
 
-    # Place the stages
+    # Place the stages in folded order, so no ring node spans more than two columns
+    set ring_lanes {}
     for {set k 0} {$k < 5} {incr k} {
-        set column [expr {$k * $pitch}]
+        set column [expr {[lsearch $stage_order $k] * $pitch}]
         set x [expr {$column + 4.0 - [dict get $lower left]}]
-        getcell lower_stage child 0 0 parent [um $x] [um [expr {-[dict get $lower top]}]]
+        getcell lower_stage child 0 0 parent [um $x] [um $lower_y]
         identify xlower$k
-        set nets [dict create in [node [expr {($k + 4) % 5}]] out [node $k] lat sync_in$k \
+        set nets [dict create in [node [expr {($k + 4) % 5}]] out [node $k] \
             bot bot$k ndrv ndrv$k pdrv pdrv$k vctr vctr vin vin vss vss]
         dict for {pin net} $nets {bus_attach $net [expr {$x + [dict get $lower pins $pin]}] 0.0}
+
+        # The latch node is a port at the bottom end of its pin
+        set pin_x [expr {$x + [dict get $lower pins lat]}]
+        paint_rect metal4 [expr {$pin_x - 0.15}] $bottom [expr {$pin_x + 0.15}] [expr {$bottom + 1.0}]
+        label_net metal4 $pin_x [expr {$bottom + 0.3}] sync_in$k
 
         set x [expr {$column + $phase_x - [dict get $phase left]}]
         getcell phase_inverter child 0 0 parent [um $x] [um $phase_y]
         identify xphase$k
         set nets [dict create in [node $k] out sync_out$k vin vin vss vss]
         dict for {pin net} $nets {bus_attach $net [expr {$x + [dict get $phase pins $pin]}] $bus_top}
+
+        # Synchronizer output and ring node down to the bottom edge beside the lower stage.
+        # Every ring node gets the same lane, though only clk is a port, to keep the nodes alike.
+        bus_attach sync_out$k [expr {$column + 1.5}] $bottom
+        label_net metal4 [expr {$column + 1.5}] [expr {$bottom + 0.3}] sync_out$k
+        bus_attach [node $k] [expr {$column + 3.3}] $bottom
+        if {$k == 0} {label_net metal4 [expr {$column + 3.3}] [expr {$bottom + 0.3}] clk}
 
         set x [expr {$column + $upper_x - [dict get $upper left]}]
         getcell upper_stage child 0 0 parent [um $x] [um $upper_y]
@@ -525,10 +542,17 @@ proc doubler_half {leaves} {
         bus_attach vout $top_x $bus_top
     }
 
+    # Give every ring node track the length of the longest
+    set ring_length 0
+    for {set k 0} {$k < 5} {incr k} {
+        set xs [lsort -real [lmap item [dict get $bus [node $k]] {lindex $item 0}]]
+        set ring_length [expr {max($ring_length, [lindex $xs end] - [lindex $xs 0])}]
+    }
+
     # Drop every attachment onto its track
     set verticals {}
     dict for {net items} $bus {
-        set level [expr {[regexp {^(bot|ndrv|pdrv)\d$} $net -> base] ? $base : $net}]
+        set level [expr {[regexp {^(bot|ndrv|pdrv|sync_out)\d$} $net -> base] ? $base : $net}]
         set y $level_y($level)
         set xs {}
         foreach item $items {
@@ -541,7 +565,14 @@ proc doubler_half {leaves} {
         set xs [lsort -real $xs]
         set x1 [expr {[lindex $xs 0] - 0.15}]
         set x2 [expr {[lindex $xs end] + 0.15}]
-        if {$net in $ports} {
+        if {$level in {clk ring1 ring2 ring3 ring4}} {
+            set x2 [expr {$x1 + $ring_length + 0.3}]
+            if {$x2 > $right} {
+                set x1 [expr {$x1 - ($x2 - $right)}]
+                set x2 $right
+            }
+        }
+        if {$net in $wide_ports} {
             set x1 -1.0
             set x2 [expr {$right + 1.0}]
             label_net metal3 [expr {$x1 + 0.3}] $y $net
@@ -560,7 +591,7 @@ proc doubler_half {leaves} {
             }
         }
     }
-    puts "layout: doubler_half is [format %.1f $right] um wide and [format %.1f [expr {$decap_top + [dict get $lower top] - [dict get $lower bottom]}]] um high"
+    puts "layout: doubler_half is [format %.1f $right] um wide and [format %.1f [expr {$decap_top - $bottom}]] um high"
 }
 
 # Write the cells
