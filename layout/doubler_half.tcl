@@ -7,8 +7,10 @@ cd $out_dir/mag
 # Device sizes
 # Each leaf cell keeps its sizes here, one row a device: name, model, w, l, fingers,
 # drain, gate, source, body. The schematics in xschem/ are the reference. Devices are placed
-# left to right in this order, so Mfloor, 30 um long, goes last to keep the other nets short.
+# left to right in this order, with the first-named terminal of each on the left, so Mfloor
+# (30 um long) ends with its latch side next to the rest of the stage.
 set lower_devices {
+    Mfloor    lv_pmos 0.15 30   1 a     vss   lat   vin
     Mstarve   lv_pmos 1.2  4    1 lat   vctr  a     vin
     Mcharge   lv_pmos 1    0.13 1 a     in    vin   vin
     Mkeep     lv_pmos 0.3  0.13 1 lat   latb  vin   vin
@@ -19,7 +21,6 @@ set lower_devices {
     Mnor_p2   lv_pmos 4    0.13 2 ndrv  bot   nor1  vin
     Mnand_p1  lv_pmos 2    0.13 1 pdrv  in    vin   vin
     Mnand_p2  lv_pmos 1    0.13 1 pdrv  bot   vin   vin
-    Mfloor    lv_pmos 0.15 30   1 lat   vss   a     vin
     Mreset    lv_nmos 1    0.13 1 lat   in    vss   vss
     Msense_n  lv_nmos 0.3  0.3  1 latb  lat   vss   vss
     Mring_n   lv_nmos 2    0.13 1 out   latb  vss   vss
@@ -165,8 +166,9 @@ proc add_net {name net} {
     if {$net ni $nets} {lappend nets $net}
 }
 
-proc draw_leaf {cell devices caps ports} {
+proc draw_leaf {cell devices caps ports {settings {}}} {
     global track_pitch track_width link_pitch
+    set settings [dict merge {start_after "" link_order {} exits {} clearance {}} $settings]
     cellname create $cell
     load $cell
     select top cell
@@ -194,10 +196,6 @@ proc draw_leaf {cell devices caps ports} {
         add_net nets(${side}gate) $gate
         add_net bodies($side) $body
     }
-    foreach {name w l top bottom} $caps {
-        add_net nets(ninner) $top
-        add_net nets(ninner) $bottom
-    }
     foreach side {p n} {
         set gates {}
         foreach net $nets(${side}gate) {
@@ -207,25 +205,60 @@ proc draw_leaf {cell devices caps ports} {
         set nets(${side}gate) [concat $gates [lreverse $bodies($side)]]
     }
 
-    # Track heights
-    set base(p) 0.0
-    set y [expr {$base(p) - 0.6}]
-    foreach channel {pinner ninner} {
-        foreach net $nets($channel) {
-            set track_y($channel,$net) $y
-            set y [expr {$y - $track_pitch}]
+    # A capacitor plate drops onto the nearest channel that has its net
+    set cap_channels {}
+    foreach {name w l top bottom} $caps {
+        foreach net [list $bottom $top] {
+            set found ninner
+            foreach channel {pgate pinner ninner ngate} {
+                if {$net in $nets($channel)} {set found $channel; break}
+            }
+            add_net nets($found) $net
+            lappend cap_channels $found
         }
-        set y [expr {$y - 0.3}]
     }
-    set base(n) [expr {$y + $track_pitch + 0.3 - 0.6}]
 
-    # Place the rows
+    # Track offsets from the row, with extra clearance beside quiet-sensitive nets
+    proc track_offsets {nets clearance} {
+        global track_pitch
+        set offsets {}
+        set offset 0.6
+        set previous ""
+        foreach net $nets {
+            if {$previous ne ""} {
+                set space $track_pitch
+                foreach neighbour [list $previous $net] {
+                    if {[dict exists $clearance $neighbour]} {
+                        set space [expr {max($space, [dict get $clearance $neighbour])}]
+                    }
+                }
+                set offset [expr {$offset + $space}]
+            }
+            lappend offsets $offset
+            set previous $net
+        }
+        return $offsets
+    }
+    set clearance [dict get $settings clearance]
+    set base(p) 0.0
+    foreach net $nets(pinner) offset [track_offsets $nets(pinner) $clearance] {
+        set track_y(pinner,$net) [expr {$base(p) - $offset}]
+        set low [expr {$base(p) - $offset}]
+    }
+    set offsets [track_offsets $nets(ninner) $clearance]
+    set base(n) [expr {$low - 0.9 - [lindex $offsets end]}]
+    foreach net $nets(ninner) offset $offsets {
+        set track_y(ninner,$net) [expr {$base(n) + [lindex $offsets end] + 0.6 - $offset}]
+    }
+
+    # Place the rows; the NMOS row and the links may start after a given PMOS device
     set placed {}
     set right 0
     set extent(p) -1e9
     set extent(n) 1e9
+    set start 0.0
     foreach side {p n} {
-        set x 0
+        set x [expr {$side eq "p" ? 0.0 : $start}]
         set previous_body ""
         foreach geometry [dict get $rows $side] {
             lassign [dict get $geometry bounds] bx1 by1 bx2 by2
@@ -248,21 +281,20 @@ proc draw_leaf {cell devices caps ports} {
                 set extent(n) [expr {min($extent(n), $by1 + $origin_y)}]
             }
             set x [expr {$x + $bx2 - $bx1 + $gap}]
+            if {[dict get $geometry instance] eq "X[dict get $settings start_after]"} {
+                set start $x
+            }
         }
         set right [expr {max($right, $x)}]
     }
-    set index 0
-    foreach net $nets(pgate) {
-        set track_y(pgate,$net) [expr {$extent(p) + 0.6 + $index * $track_pitch}]
-        incr index
+    foreach net $nets(pgate) offset [track_offsets $nets(pgate) $clearance] {
+        set track_y(pgate,$net) [expr {$extent(p) + $offset}]
+        set tap_y(p) [expr {$extent(p) + $offset + 1.0}]
     }
-    set tap_y(p) [expr {$extent(p) + 0.6 + ($index - 1) * $track_pitch + 1.0}]
-    set index 0
-    foreach net $nets(ngate) {
-        set track_y(ngate,$net) [expr {$extent(n) - 0.6 - $index * $track_pitch}]
-        incr index
+    foreach net $nets(ngate) offset [track_offsets $nets(ngate) $clearance] {
+        set track_y(ngate,$net) [expr {$extent(n) - $offset}]
+        set tap_y(n) [expr {$extent(n) - $offset - 1.0}]
     }
-    set tap_y(n) [expr {$extent(n) - 0.6 - ($index - 1) * $track_pitch - 1.0}]
 
     # Draw the stubs from the terminals
     set spans [dict create]
@@ -354,35 +386,55 @@ proc draw_leaf {cell devices caps ports} {
         }
     }
 
-    # Place the capacitors above the PMOS taps and drop their plates to the inner tracks
+    # Link slots: a column left of the cell, or one starting after a given device
+    set named_links [dict get $settings link_order]
+    if {[dict get $settings start_after] ne ""} {
+        set link_x [expr {$start + 0.3}]
+        set link_step $link_pitch
+    } else {
+        set link_x -1.0
+        set link_step [expr {-$link_pitch}]
+    }
+
+    # Place the capacitors above the PMOS taps, ending left of the links when those start inside
     set cap_x 0.0
+    if {$link_step > 0} {
+        set cap_x [expr {$link_x - 0.8 + 0.45}]
+        foreach {name w l top bottom} $caps {set cap_x [expr {$cap_x - $w - 1.2 - 2.5}]}
+        set cap_x [expr {$cap_x + 1.2 + 2.5}]
+    }
     set cap_top $tap_y(p)
+    set index 0
     foreach {name w l top bottom} $caps {
         set plate_bottom [expr {$tap_y(p) + 3.2}]
-        lassign [place_cap X$name $w $l $cap_x $plate_bottom 0.3 [expr {0.6 + $w / 2}]] bottom_x bottom_y top_x top_y plate_right plate_top
+        set top_offset [expr {0.6 + $w / 2}]
+        if {$link_step > 0} {set top_offset [expr {$w - 0.45}]}
+        lassign [place_cap X$name $w $l $cap_x $plate_bottom 0.3 $top_offset] bottom_x bottom_y top_x top_y plate_right plate_top
         set cap_top [expr {max($cap_top, $plate_top)}]
-        foreach net [list $bottom $top] x [list $bottom_x $top_x] y [list $bottom_y $top_y] {
-            set track $track_y(ninner,$net)
-            paint_rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$track - 0.15}]
+        foreach net [list $bottom $top] x [list $bottom_x $top_x] y [list $bottom_y $top_y] \
+            channel [lrange $cap_channels $index [expr {$index + 1}]] {
+            set track $track_y($channel,$net)
+            paint_rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$track + ($track < $y ? -0.15 : 0.15)}]
             via 3 $x $track
-            dict lappend spans ninner,$net $x
+            dict lappend spans $channel,$net $x
         }
+        incr index 2
         set cap_x [expr {$plate_right + 2.5}]
     }
-    set width [expr {max($right, $cap_x)}]
-    set link_x -1.0
+    set right [expr {max($right, $cap_x)}]
 
     # Join the channels and bring the ports out on Metal4
     set cell_top [expr {max($tap_y(p) + 1.0, $cap_top + 0.5)}]
     set cell_bottom [expr {$tap_y(n) - 1.0}]
-    set all_nets {}
-    dict for {key xs} $spans {add_net all_nets [lindex [split $key ,] 1]}
+    set all_nets $named_links
+    foreach key [lsort [dict keys $spans]] {add_net all_nets [lindex [split $key ,] 1]}
+    set exits [dict get $settings exits]
     set index 0
     set pins [dict create]
-    foreach net [lsort $all_nets] {
+    foreach net $all_nets {
         set keys [dict keys $spans *,$net]
         if {[llength $keys] < 2 && $net ni $ports} continue
-        set x [expr {$link_x - $index * $link_pitch}]
+        set x [expr {$link_x + $index * $link_step}]
         incr index
         set low 1e9
         set high -1e9
@@ -394,9 +446,10 @@ proc draw_leaf {cell devices caps ports} {
             set high [expr {max($high, $y)}]
         }
         if {$net in $ports} {
-            set low [expr {$cell_bottom + 0.15}]
-            set high [expr {$cell_top - 0.15}]
-            label_net metal4 $x [expr {$cell_top - 0.3}] $net
+            set edges [expr {[dict exists $exits $net] ? [dict get $exits $net] : {top bottom}}]
+            if {"top" in $edges} {set high [expr {$cell_top - 0.15}]}
+            if {"bottom" in $edges} {set low [expr {$cell_bottom + 0.15}]}
+            label_net metal4 $x [expr {"top" in $edges ? $cell_top - 0.3 : $cell_bottom + 0.3}] $net
             dict set pins $net $x
         }
         paint_rect metal4 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
@@ -406,28 +459,39 @@ proc draw_leaf {cell devices caps ports} {
     dict for {key xs} $spans {
         set y $track_y($key)
         set xs [lsort -real $xs]
-        paint_rect metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$y - $track_width / 2}] \
-            [expr {[lindex $xs end] + 0.15}] [expr {$y + $track_width / 2}]
+        set x1 [expr {[lindex $xs 0] - 0.15}]
+        set x2 [expr {max([lindex $xs end] + 0.15, $x1 + 0.6)}]
+        paint_rect metal3 $x1 [expr {$y - $track_width / 2}] $x2 [expr {$y + $track_width / 2}]
     }
 
-    return [dict create pins $pins top $cell_top bottom $cell_bottom \
-        left [expr {$link_x - $index * $link_pitch}] right $width]
+    select top cell
+    lassign [select bbox] left bottom right top
+    return [dict create pins $pins top $cell_top bottom $cell_bottom left $left right $right]
 }
 
 # Cell procedures
 proc lower_stage {} {
     global lower_devices lower_caps lower_ports
-    return [draw_leaf lower_stage $lower_devices $lower_caps $lower_ports]
+    # The latch node sets the ring's timing, so its tracks are short and kept clear of others
+    set settings {
+        start_after Mfloor
+        link_order {lat vss a latb in out vctr bot ndrv pdrv vin}
+        exits {lat bottom}
+        clearance {lat 1.5}
+    }
+    return [draw_leaf lower_stage $lower_devices $lower_caps $lower_ports $settings]
 }
 
 proc upper_stage {} {
     global upper_devices upper_caps upper_ports
-    return [draw_leaf upper_stage $upper_devices $upper_caps $upper_ports]
+    set settings {exits {top top ndrv bottom ndrvb bottom pdrv bottom pdrvb bottom vin bottom vout bottom vss bottom}}
+    return [draw_leaf upper_stage $upper_devices $upper_caps $upper_ports $settings]
 }
 
 proc phase_inverter {} {
     global phase_devices phase_caps phase_ports
-    return [draw_leaf phase_inverter $phase_devices $phase_caps $phase_ports]
+    set settings {exits {in bottom out bottom vin bottom vss bottom}}
+    return [draw_leaf phase_inverter $phase_devices $phase_caps $phase_ports $settings]
 }
 
 # Half cell
