@@ -10,8 +10,8 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim states loop layout test pytest signoff clean
-all: netlists cosim states
+.PHONY: all netlists cosim states loop layout layout-picture test pytest signoff clean
+all: netlists cosim states layout
 
 STATES := build/states/antiphase.inc build/states/offset.inc
 states: $(STATES)
@@ -55,6 +55,7 @@ layout: build/layout/doubler_half.gds build/lvs/doubler_half.spice
 
 build/layout/doubler_half.gds: layout/doubler_half.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) layout/doubler_half.tcl >build/layout/magic.log 2>&1 </dev/null
 	@grep '^layout:' build/layout/magic.log
 	@test -f $@ || { echo "Magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
@@ -66,6 +67,10 @@ build/lvs/doubler_half.spice: spice/doubler_half.spice $(LAYOUT_CELLS:%=build/ne
 	  for file in $(LAYOUT_CELLS:%=build/netlists/%.spice) spice/doubler_half.spice; do \
 	    sed -e '/cparasitic/d' -e '/^\*\* sch_path/d' -e '/^\.end$$/d' -e 's/^\*\*\.\(subckt\|ends\)/.\1/' $$file; \
 	  done; } >$@
+
+# Redraw the committed picture of the layout
+layout-picture: build/layout/doubler_half.gds
+	$(PYTHON_EXE) layout/render.py $< doc/blocks/layout.png 1000
 
 # Run the closed loop at typical, 50 uA, showing the bench's progress
 # The command fails only when the run gave no figures; rows missed at this corner are printed by signoff.

@@ -1,4 +1,5 @@
 # Layout picture
+import os
 import sys
 import klayout.db as db
 import klayout.lay as lay
@@ -11,11 +12,7 @@ window = [float(v) for v in sys.argv[4].split(",")] if len(sys.argv) > 4 else No
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.load_layout(gds)
-props = "/opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-try:
-    view.load_layer_props(props)
-except Exception:
-    pass
+view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 view.max_hier()
 if window:
     view.zoom_box(db.DBox(*window))
