@@ -1,0 +1,100 @@
+# Layout of doubler_half
+
+`layout/doubler_half.tcl` draws `doubler_half` in Magic with the kit's device generators and its own wires. It writes the leaf cells `lower_stage`, `upper_stage` and `phase_inverter` first and then places them, five of each, in the half. The ports are arranged for a top level that places the half twice, the second copy mirrored about a horizontal axis, so that the two halves face each other across their bottom edges.
+
+![doubler_half](layout.png)
+
+The picture comes from `make layout-picture` (KLayout in batch, kit colours).
+
+## Floorplan
+
+The half is 408.5 um wide and 245.8 um high. Stages stand in five columns of 81.7 um. From the bottom up, a column holds:
+
+1. The lower stage, with its PMOS and NMOS rows and the 84 fF timing capacitor above them.
+2. A bus of horizontal Metal3 tracks that every leaf reaches on Metal4.
+3. The phase inverter, the flying capacitor's bottom-plate lane and the upper stage with its four bootstrap capacitors.
+4. The 6 pF flying capacitor (63.2 um square), its top plate dropped straight onto the upper stage's `top` pin.
+5. The output decaps (four 5 pF plates, 57.7 um square), fed by VOUT and vss lanes in the gaps between the columns.
+
+The stages are placed in the folded order 0, 4, 1, 3, 2 from left to right, so no ring node spans more than two columns.
+
+Inside a leaf cell every device comes from the kit's generator. Each terminal leaves its device on Metal2 and lands on a Metal3 track of a channel beside its row: gates and body taps on the outer side, drains and sources on the inner side. Nets that appear in more than one channel, and every port, are joined by a vertical Metal4 link. Capacitor plates are brought down to Metal4 below the plate (the bottom plate through a Metal5 tab, the top plate through a TopMetal1 tab and TopVia1) and dropped onto the nearest track of their net.
+
+## Ports
+
+| Port | Layer | Where |
+|---|---|---|
+| vin, vss, vout | Metal3, 1 um | Bus tracks across the whole width, labelled at the left end |
+| vctr | Metal3 | Bus track across the whole width |
+| clk | Metal4 | Bottom edge, in the column of stage 0 |
+| sync_in0..4 | Metal4 | Bottom edge, on the latch pin of lower stage k |
+| sync_out0..4 | Metal4 | Bottom edge, in the column of stage k |
+
+Because the mirrored half faces this one across the bottom edge, `sync_out<k>` of one half lies opposite `sync_in<k>` of the other, since a mirror about a horizontal axis keeps every column in place. The supplies and VCTR can be reached from either side.
+
+## Matching
+
+The five stages of each kind are one cell placed five times, so their devices, timing capacitors and internal wiring are identical. Every ring node gets the same lane to the bottom edge, although only `clk` is a port, and every ring node's bus track is made as long as the longest. The latch node's tracks keep 1.5 um from their neighbours, and Mfloor (0.15/30 um) is placed first in the PMOS row with its latch-side terminal next to the rest of the stage, so that the latch wiring stays short.
+
+The extracted wiring capacitance per node, from `signoff extract signoff/doubler_half.toml` (extracted layout, capacitance only):
+
+| Node | Stage 0 | Stages 1 to 4 |
+|---|---|---|
+| Ring node (clk, ring1..4) | 66.9 fF | 66.6 to 68.2 fF |
+| Latch node (sync_in) | 13.7 fF | 13.7 fF |
+| Sense output (latb) | 13.4 fF | 13.4 fF |
+| Bottom plate (bot), with the flying capacitor's plate | 107.9 fF | 107.7 to 108.1 fF |
+| ndrv, pdrv | 35.5, 36.8 fF | 35.5 to 35.6, 36.8 fF |
+| sync_out | 10.6 fF | 9.3 to 10.6 fF |
+
+Note that Magic's extraction counts part of each MIM capacitor twice. A lone 7.5 um cap_cmim, extracted in Magic with `ext2spice cthresh 0`, gives 0.71 fF between its plates and 1.0 fF from its shielded top plate to the substrate, in addition to the device itself.
+
+## Changing the sizes
+
+The device sizes are tables at the top of the script, one per leaf cell (`lower_devices`, `upper_devices`, `phase_devices` and the matching `*_caps`). A row gives name, model, total width, length, fingers and the drain, gate, source and body nets, and the cell is drawn from the table alone. To widen XMstarve or change the length of XMfloor, you edit its row. A second DC block in the phase inverter is one more row in `phase_caps`. Moving the phase inverter's input to the latch node changes the `nets` dictionary of the phase inverter in `doubler_half`, and the latch node then needs a bus track of its own.
+
+## Building and checking
+
+```
+make layout                                   # build/layout/*.gds and build/lvs/doubler_half.spice
+signoff extract signoff/doubler_half.toml     # LVS and build/extracted/doubler_half.spice, in seconds
+signoff run signoff/doubler_half.toml         # DRC, LVS, extraction, the ring row and the planted fault
+```
+
+`make layout` also prints Magic's own DRC count for each cell. The LVS schematic `build/lvs/doubler_half.spice` is the half and its leaf cells without the estimated wire loads (the `cparasitic` elements and `xfly_bottom*`).
+
+## Results
+
+From `signoff run signoff/doubler_half.toml` on the layout of this commit:
+
+| Check | Result |
+|---|---|
+| DRC, kit KLayout deck (one thread, density and antenna rules not run) | no violation |
+| LVS, Magic and netgen | match |
+| Area | 100,889 um² (doubler_half.area_um2) |
+| Wiring capacitance | 1,901 fF (doubler_half.wiring_fF) |
+| Planted fault `flying_plates_swapped` | caught by LVS |
+
+The row `ring_full_speed` (ring frequency of one half at VCTR = 0, at least 12 MHz) from `benches/blocks/half_ring_frequency.sp`, which runs one half from a settled state into its own decap and a 52.5 kohm load, with the other half's DC blocks on the latch nodes:
+
+| Corner | Extracted layout | Schematic without wire loads |
+|---|---|---|
+| typical | 15.59 MHz | 18.52 MHz |
+| slow_cold | 11.10 MHz (missed) | 13.38 MHz |
+| fast_hot | 20.06 MHz | 23.52 MHz |
+
+The schematic column comes from `signoff sim signoff/doubler_half.toml half_ring --corner CORNER --schematic`. The row is missed at slow_cold on the extracted layout.
+
+## Design notes
+
+**Full-width synchronizer tracks.** The first floorplan ran every port, the latch nodes included, across the whole width of the bus. The extracted ring then ran at 8.9 MHz at typical. Scratch copies of the bench, run on the schematic at slow_cold with `signoff sim ... --schematic`, showed why: 25 fF added to each latch node slowed the ring from 13.4 to 11.6 MHz, while 60 fF on each ring node cost only 2%. Fix: the synchronizer ports leave by the bottom edge in their own column, the stages are folded, and the latch tracks are short and spaced.
+
+**Latch wiring across Mfloor.** With the link column at the cell's left edge, the tracks of the lower stage crossed the 30 um of Mfloor. Fix: Mfloor goes first in the PMOS row, and the links and the NMOS row start after it. The latch node fell from 25.6 to 13.7 fF and the extracted ring rose from 9.67 to 11.10 MHz at slow_cold.
+
+**Gate vias on narrow devices.** The generator's via on the gate contact came within 0.21 um of the drain and source vias on devices 0.3 um wide (V1.b, M2.b). Fix: the devices are generated with `viagate 0`, and the script lifts each gate via 0.45 um clear of the contact.
+
+**Mfloor's contacts.** At 0.15 um wide, the generator draws dog-bone drain and source pads whose Metal1 is below the minimum area (M1.d) and 0.13 um from a gate contact that runs the whole 30 um length (M1.b). Fix: `polycov 50` keeps the gate contact to the middle half, and the script widens small pads away from the gate.
+
+**Via4 under a MIM.** A Via4 on the bottom plate's Metal5 margin must keep 0.81 um from the MIM (MIM.i). Fix: the bottom plate is reached through a Metal5 tab below the plate.
+
+**Remaining.** The row `ring_full_speed` is missed at slow_cold by 7.5% on the extracted layout, and the schematic without wire loads has only 11.5% margin over it, so the layout leaves the latch and ring nodes too little room. The supply wiring in the leaf cells is 0.3 um Metal3 and Metal4, which has not been checked against the drivers' current peaks.
