@@ -11,11 +11,11 @@ cd $out_dir/mag
 # (30 um long) ends with its latch side next to the rest of the stage.
 set lower_devices {
     Mfloor    lv_pmos 0.15 30   1 a     vss   lat   vin
-    Mstarve   lv_pmos 1.2  4    1 lat   vctr  a     vin
-    Mcharge   lv_pmos 1    0.13 1 a     in    vin   vin
     Mkeep     lv_pmos 0.3  0.13 1 lat   latb  vin   vin
     Msense_p  lv_pmos 0.5  0.3  1 latb  lat   vin   vin
     Mring_p   lv_pmos 4    0.13 2 out   latb  vin   vin
+    Mstarve   lv_pmos 1.2  4    1 lat   vctr  a     vin
+    Mcharge   lv_pmos 1    0.13 1 a     in    vin   vin
     Mdrv_p    lv_pmos 16   0.13 8 bot   out   vin   vin
     Mnor_p1   lv_pmos 4    0.13 2 nor1  in    vin   vin
     Mnor_p2   lv_pmos 4    0.13 2 ndrv  bot   nor1  vin
@@ -168,7 +168,7 @@ proc add_net {name net} {
 
 proc draw_leaf {cell devices caps ports {settings {}}} {
     global track_pitch track_width link_pitch
-    set settings [dict merge {start_after "" link_order {} exits {} clearance {}} $settings]
+    set settings [dict merge {start_after "" link_order {} exits {} clearance {} near {}} $settings]
     cellname create $cell
     load $cell
     select top cell
@@ -196,12 +196,21 @@ proc draw_leaf {cell devices caps ports {settings {}}} {
         add_net nets(${side}gate) $gate
         add_net bodies($side) $body
     }
+    # Track 0 is nearest the row: the nets named near come first, the body tracks last, by the taps
+    set near [dict get $settings near]
+    foreach channel {pinner ninner pgate ngate} {
+        set first {}
+        set rest {}
+        foreach net $nets($channel) {
+            if {$net in $near} {lappend first $net} else {lappend rest $net}
+        }
+        set nets($channel) [concat [lsort -command {apply {{a b} {upvar near near; expr {[lsearch $near $a] - [lsearch $near $b]}}}} $first] $rest]
+    }
     foreach side {p n} {
         set gates {}
         foreach net $nets(${side}gate) {
             if {$net ni $bodies($side)} {lappend gates $net}
         }
-        # Track 0 is nearest the row, so the body tracks lie next to the taps
         set nets(${side}gate) [concat $gates [lreverse $bodies($side)]]
     }
 
@@ -475,9 +484,10 @@ proc lower_stage {} {
     # The latch node sets the ring's timing, so its tracks are short and kept clear of others
     set settings {
         start_after Mfloor
-        link_order {lat vss a latb in out vctr bot ndrv pdrv vin}
+        link_order {lat latb vss a in out vctr bot ndrv pdrv vin}
         exits {lat bottom}
         clearance {lat 1.5}
+        near {latb lat}
     }
     return [draw_leaf lower_stage $lower_devices $lower_caps $lower_ports $settings]
 }
