@@ -67,7 +67,7 @@ set flying_size 63.2
 set decap_size 57.7
 
 # Wiring pitches in um
-set track_pitch 0.7
+set track_pitch 0.6
 set track_width 0.3
 set link_pitch 0.8
 
@@ -166,6 +166,28 @@ proc add_net {name net} {
     if {$net ni $nets} {lappend nets $net}
 }
 
+# Offsets of a channel's tracks from its row, with extra clearance beside sensitive nets
+proc track_offsets {nets clearance} {
+    global track_pitch
+    set offsets {}
+    set offset 0.6
+    set previous ""
+    foreach net $nets {
+        if {$previous ne ""} {
+            set space $track_pitch
+            foreach neighbour [list $previous $net] {
+                if {[dict exists $clearance $neighbour]} {
+                    set space [expr {max($space, [dict get $clearance $neighbour])}]
+                }
+            }
+            set offset [expr {$offset + $space}]
+        }
+        lappend offsets $offset
+        set previous $net
+    }
+    return $offsets
+}
+
 proc draw_leaf {cell devices caps ports {settings {}}} {
     global track_pitch track_width link_pitch
     set settings [dict merge {start_after "" link_order {} exits {} clearance {} near {}} $settings]
@@ -199,12 +221,11 @@ proc draw_leaf {cell devices caps ports {settings {}}} {
     # Track 0 is nearest the row: the nets named near come first, the body tracks last, by the taps
     set near [dict get $settings near]
     foreach channel {pinner ninner pgate ngate} {
-        set first {}
-        set rest {}
-        foreach net $nets($channel) {
-            if {$net in $near} {lappend first $net} else {lappend rest $net}
+        set ordered {}
+        foreach net [concat $near $nets($channel)] {
+            if {$net in $nets($channel)} {add_net ordered $net}
         }
-        set nets($channel) [concat [lsort -command {apply {{a b} {upvar near near; expr {[lsearch $near $a] - [lsearch $near $b]}}}} $first] $rest]
+        set nets($channel) $ordered
     }
     foreach side {p n} {
         set gates {}
@@ -227,27 +248,6 @@ proc draw_leaf {cell devices caps ports {settings {}}} {
         }
     }
 
-    # Track offsets from the row, with extra clearance beside quiet-sensitive nets
-    proc track_offsets {nets clearance} {
-        global track_pitch
-        set offsets {}
-        set offset 0.6
-        set previous ""
-        foreach net $nets {
-            if {$previous ne ""} {
-                set space $track_pitch
-                foreach neighbour [list $previous $net] {
-                    if {[dict exists $clearance $neighbour]} {
-                        set space [expr {max($space, [dict get $clearance $neighbour])}]
-                    }
-                }
-                set offset [expr {$offset + $space}]
-            }
-            lappend offsets $offset
-            set previous $net
-        }
-        return $offsets
-    }
     set clearance [dict get $settings clearance]
     set base(p) 0.0
     foreach net $nets(pinner) offset [track_offsets $nets(pinner) $clearance] {
@@ -257,7 +257,7 @@ proc draw_leaf {cell devices caps ports {settings {}}} {
     set offsets [track_offsets $nets(ninner) $clearance]
     set base(n) [expr {$low - 0.9 - [lindex $offsets end]}]
     foreach net $nets(ninner) offset $offsets {
-        set track_y(ninner,$net) [expr {$base(n) + [lindex $offsets end] + 0.6 - $offset}]
+        set track_y(ninner,$net) [expr {$base(n) + $offset}]
     }
 
     # Place the rows; the NMOS row and the links may start after a given PMOS device
