@@ -8,7 +8,7 @@ The picture comes from `make layout-picture` (KLayout in batch, kit colours).
 
 ## Floorplan
 
-The half is 408.5 um wide and 245.8 um high. Stages stand in five columns of 81.7 um. From the bottom up, a column holds:
+The half is 408.5 um wide and 243.0 um high. Stages stand in five columns of 81.7 um. From the bottom up, a column holds:
 
 1. The lower stage, with its PMOS and NMOS rows and the 84 fF timing capacitor above them.
 2. A bus of horizontal Metal3 tracks that every leaf reaches on Metal4.
@@ -34,18 +34,18 @@ Because the mirrored half faces this one across the bottom edge, `sync_out<k>` o
 
 ## Matching
 
-The five stages of each kind are one cell placed five times, so their devices, timing capacitors and internal wiring are identical. Every ring node gets the same lane to the bottom edge, although only `clk` is a port, and every ring node's bus track is made as long as the longest. The latch node's tracks keep 1.5 um from their neighbours, and Mfloor (0.15/30 um) is placed first in the PMOS row with its latch-side terminal next to the rest of the stage, so that the latch wiring stays short.
+The five stages of each kind are one cell placed five times, so their devices, timing capacitors and internal wiring are identical. Every ring node gets the same lane to the bottom edge, although only `clk` is a port, and every ring node's bus track is made as long as the longest. The latch node and the sense inverter's output `latb` take the tracks nearest the rows, the latch node's tracks keep 1.5 um from their neighbours, and the devices on these two nets stand side by side. Mfloor (0.15/30 um) is placed first in the PMOS row with its latch-side terminal next to the rest of the stage, and the NMOS row and the Metal4 links start after it.
 
 The extracted wiring capacitance per node, from `signoff extract signoff/doubler_half.toml` (extracted layout, capacitance only):
 
 | Node | Stage 0 | Stages 1 to 4 |
 |---|---|---|
-| Ring node (clk, ring1..4) | 66.9 fF | 66.6 to 68.2 fF |
-| Latch node (sync_in) | 13.7 fF | 13.7 fF |
-| Sense output (latb) | 13.4 fF | 13.4 fF |
-| Bottom plate (bot), with the flying capacitor's plate | 107.9 fF | 107.7 to 108.1 fF |
-| ndrv, pdrv | 35.5, 36.8 fF | 35.5 to 35.6, 36.8 fF |
-| sync_out | 10.6 fF | 9.3 to 10.6 fF |
+| Ring node (clk, ring1..4) | 73.1 fF | 72.8 to 74.3 fF |
+| Latch node (sync_in) | 11.4 fF | 11.4 fF |
+| Sense output (latb) | 7.6 fF | 7.6 fF |
+| Bottom plate (bot), with the flying capacitor's plate | 114.6 fF | 114.3 to 114.8 fF |
+| ndrv, pdrv | 37.0, 40.5 fF | 37.0 to 37.1, 40.4 to 40.5 fF |
+| sync_out | 11.0 fF | 9.6 to 11.0 fF |
 
 Note that Magic's extraction counts part of each MIM capacitor twice. A lone 7.5 um cap_cmim, extracted in Magic with `ext2spice cthresh 0`, gives 0.71 fF between its plates and 1.0 fF from its shielded top plate to the substrate, in addition to the device itself.
 
@@ -71,17 +71,17 @@ From `signoff run signoff/doubler_half.toml` on the layout of this commit:
 |---|---|
 | DRC, kit KLayout deck (one thread, density and antenna rules not run) | no violation |
 | LVS, Magic and netgen | match |
-| Area | 100,889 um² (doubler_half.area_um2) |
-| Wiring capacitance | 1,901 fF (doubler_half.wiring_fF) |
+| Area | 99,739 um² (doubler_half.area_um2) |
+| Wiring capacitance | 1,978 fF (doubler_half.wiring_fF) |
 | Planted fault `flying_plates_swapped` | caught by LVS |
 
 The row `ring_full_speed` (ring frequency of one half at VCTR = 0, at least 12 MHz) from `benches/blocks/half_ring_frequency.sp`, which runs one half from a settled state into its own decap and a 52.5 kohm load, with the other half's DC blocks on the latch nodes:
 
 | Corner | Extracted layout | Schematic without wire loads |
 |---|---|---|
-| typical | 15.59 MHz | 18.52 MHz |
-| slow_cold | 11.10 MHz (missed) | 13.38 MHz |
-| fast_hot | 20.06 MHz | 23.52 MHz |
+| typical | 16.21 MHz | 18.52 MHz |
+| slow_cold | 11.61 MHz (missed) | 13.38 MHz |
+| fast_hot | 20.74 MHz | 23.52 MHz |
 
 The schematic column comes from `signoff sim signoff/doubler_half.toml half_ring --corner CORNER --schematic`. The row is missed at slow_cold on the extracted layout.
 
@@ -91,10 +91,12 @@ The schematic column comes from `signoff sim signoff/doubler_half.toml half_ring
 
 **Latch wiring across Mfloor.** With the link column at the cell's left edge, the tracks of the lower stage crossed the 30 um of Mfloor. Fix: Mfloor goes first in the PMOS row, and the links and the NMOS row start after it. The latch node fell from 25.6 to 13.7 fF and the extracted ring rose from 9.67 to 11.10 MHz at slow_cold.
 
+**Sense output.** A scratch copy of the bench with 13 fF added to each `latb` slowed the schematic from 13.38 to 12.12 MHz at slow_cold, so `latb` weighs as much as the latch node, since the sense inverter is small. Fix: `latb` and the latch node take the tracks nearest each row, and their devices stand together. `latb` fell from 13.4 to 7.6 fF, the latch node to 11.4 fF, and the ring rose to 11.61 MHz at slow_cold.
+
 **Gate vias on narrow devices.** The generator's via on the gate contact came within 0.21 um of the drain and source vias on devices 0.3 um wide (V1.b, M2.b). Fix: the devices are generated with `viagate 0`, and the script lifts each gate via 0.45 um clear of the contact.
 
 **Mfloor's contacts.** At 0.15 um wide, the generator draws dog-bone drain and source pads whose Metal1 is below the minimum area (M1.d) and 0.13 um from a gate contact that runs the whole 30 um length (M1.b). Fix: `polycov 50` keeps the gate contact to the middle half, and the script widens small pads away from the gate.
 
 **Via4 under a MIM.** A Via4 on the bottom plate's Metal5 margin must keep 0.81 um from the MIM (MIM.i). Fix: the bottom plate is reached through a Metal5 tab below the plate.
 
-**Remaining.** The row `ring_full_speed` is missed at slow_cold by 7.5% on the extracted layout, and the schematic without wire loads has only 11.5% margin over it, so the layout leaves the latch and ring nodes too little room. The supply wiring in the leaf cells is 0.3 um Metal3 and Metal4, which has not been checked against the drivers' current peaks.
+**Remaining.** The row `ring_full_speed` is missed at slow_cold by 3.3% on the extracted layout. The schematic without wire loads has only 11.5% margin over it, and the Metal4 link that joins the latch node's four channels (about 36 um) is now its largest part, so the channel scheme of the lower stage cannot give back much more. The supply wiring in the leaf cells is 0.3 um Metal3 and Metal4, which has not been checked against the drivers' current peaks.
