@@ -405,10 +405,11 @@ proc draw_leaf {cell devices caps ports {settings {}}} {
         set link_step [expr {-$link_pitch}]
     }
 
-    # Place the capacitors above the PMOS taps, ending left of the links when those start inside
+    # Place the capacitors above the PMOS taps. When the links start inside the cell, the
+    # capacitors end left of them, the last top-plate drop one link pitch from the first link.
     set cap_x 0.0
     if {$link_step > 0} {
-        set cap_x [expr {$link_x - 0.8 + 0.45}]
+        set cap_x [expr {$link_x - $link_pitch + 0.45}]
         foreach {name w l top bottom} $caps {set cap_x [expr {$cap_x - $w - 1.2 - 2.5}]}
         set cap_x [expr {$cap_x + 1.2 + 2.5}]
     }
@@ -537,8 +538,8 @@ proc doubler_half {leaves} {
     set pitch [expr {max($upper_x + [dict get $upper right] - [dict get $upper left], \
         4.0 + [dict get $lower right] - [dict get $lower left]) + 1.5}]
 
-    # Bus tracks, bottom up, with their widths
-    # Ring node tracks keep 1.5 um apart, because their coupling sets much of the ring's speed
+    # Bus tracks, bottom up, each with its width and the space below it
+    # Ring node tracks keep 1.5 um apart to keep the switching nodes' coupling low
     set levels {vss 1.0 0.45 vin 1.0 0.45 vout 1.0 0.45 vctr 0.3 0.45 clk 0.3 1.5 ring1 0.3 1.5
         ring2 0.3 1.5 ring3 0.3 1.5 ring4 0.3 1.5 bot 0.3 1.5 ndrv 0.3 0.45 pdrv 0.3 0.45 sync_out 0.3 0.45}
     set y 1.0
@@ -557,7 +558,6 @@ proc doubler_half {leaves} {
     set bottom [expr {$lower_y + [dict get $lower bottom]}]
 
     # Place the stages in folded order, so no ring node spans more than two columns
-    set ring_lanes {}
     for {set k 0} {$k < 5} {incr k} {
         set column [expr {[lsearch $stage_order $k] * $pitch}]
         set x [expr {$column + 4.0 - [dict get $lower left]}]
