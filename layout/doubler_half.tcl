@@ -616,6 +616,11 @@ proc doubler_half {leaves} {
         bus_attach vout $top_x $bus_top
     }
 
+    # Repeat the lanes' stubs inside the bus in the last column, so every synchronizer lane
+    # has the same neighbours
+    bus_attach vss [expr {4 * $pitch + 0.5}] $bus_top
+    bus_attach vout [expr {4 * $pitch + 2.5}] $bus_top
+
     # Give every ring node track the length of the longest
     set ring_length 0
     for {set k 0} {$k < 5} {incr k} {

@@ -34,18 +34,18 @@ Because the mirrored half faces this one across the bottom edge, `sync_out<k>` o
 
 ## Matching
 
-The five stages of each kind are one cell placed five times, so their devices, timing capacitors and internal wiring are identical. Every ring node gets the same lane to the bottom edge, although only `clk` is a port, and every ring node's bus track is made as long as the longest. The latch node and the sense inverter's output `latb` take the tracks nearest the rows, the latch node's tracks keep 1.5 um from their neighbours, and the devices on these two nets stand side by side. Mfloor (0.15/30 um) is placed first in the PMOS row with its latch-side terminal next to the rest of the stage, and the NMOS row and the Metal4 links start after it.
+The five stages of each kind are one cell placed five times, so their devices, timing capacitors and internal wiring are identical. Every ring node gets the same lane to the bottom edge, although only `clk` is a port, and every ring node's bus track is made as long as the longest. The last column repeats, inside the bus, the decap lanes of the other columns, which run beside the synchronizer lanes. The latch node and the sense inverter's output `latb` take the tracks nearest the rows, the latch node's tracks keep 1.5 um from their neighbours, and the devices on these two nets stand side by side. Mfloor (0.15/30 um) is placed first in the PMOS row with its latch-side terminal next to the rest of the stage, and the NMOS row and the Metal4 links start after it.
 
 The extracted wiring capacitance per node, from `signoff extract signoff/doubler_half.toml` (extracted layout, capacitance only):
 
 | Node | Stage 0 | Stages 1 to 4 |
 |---|---|---|
-| Ring node (clk, ring1..4) | 73.1 fF | 72.8 to 74.3 fF |
+| Ring node (clk, ring1..4) | 73.1 fF | 72.9 to 74.3 fF |
 | Latch node (sync_in) | 11.4 fF | 11.4 fF |
 | Sense output (latb) | 7.6 fF | 7.6 fF |
 | Bottom plate (bot), with the flying capacitor's plate | 114.6 fF | 114.3 to 114.8 fF |
 | ndrv, pdrv | 37.0, 40.5 fF | 37.0 to 37.1, 40.4 to 40.5 fF |
-| sync_out | 11.0 fF | 9.6 to 11.0 fF |
+| sync_out | 11.0 fF | 10.9 to 11.0 fF |
 
 Note that Magic's extraction counts part of each MIM capacitor twice. A lone 7.5 um cap_cmim, extracted in Magic with `ext2spice cthresh 0`, gives 0.71 fF between its plates and 1.0 fF from its shielded top plate to the substrate, in addition to the device itself.
 
