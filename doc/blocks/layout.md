@@ -47,7 +47,7 @@ The extracted wiring capacitance per node, from `signoff extract signoff/doubler
 | ndrv, pdrv | 37.0, 40.5 fF | 37.0 to 37.1, 40.4 to 40.5 fF |
 | sync_out | 11.0 fF | 10.9 to 11.0 fF |
 
-Note that Magic's extraction counts part of each MIM capacitor twice. A lone 7.5 um cap_cmim, extracted in Magic with `ext2spice cthresh 0`, gives 0.71 fF between its plates and 1.0 fF from its shielded top plate to the substrate, in addition to the device itself.
+Note that Magic's extraction adds capacitance around each MIM capacitor. A lone 7.5 um cap_cmim, extracted in Magic with `ext2spice cthresh 0`, gives 0.71 fF between its plates and 1.0 fF from its top plate to the substrate besides the device itself. The kit's cap_cmim model has a perimeter term of its own, so part of this may be counted twice.
 
 ## Changing the sizes
 
