@@ -72,7 +72,7 @@ From `signoff run signoff/doubler_half.toml` on the layout of this commit:
 | DRC, kit KLayout deck (one thread, density and antenna rules not run) | no violation |
 | LVS, Magic and netgen | match |
 | Area | 99,739 um² (doubler_half.area_um2) |
-| Wiring capacitance | 1,978 fF (doubler_half.wiring_fF) |
+| Wiring capacitance | 1,981 fF (doubler_half.wiring_fF) |
 | Planted fault `flying_plates_swapped` | caught by LVS |
 
 The row `ring_full_speed` (ring frequency of one half at VCTR = 0, at least 12 MHz) from `benches/blocks/half_ring_frequency.sp`, which runs one half from a settled state into its own decap and a 52.5 kohm load, with the other half's DC blocks on the latch nodes:
@@ -81,7 +81,7 @@ The row `ring_full_speed` (ring frequency of one half at VCTR = 0, at least 12 M
 |---|---|---|
 | typical | 16.21 MHz | 18.52 MHz |
 | slow_cold | 11.61 MHz (missed) | 13.38 MHz |
-| fast_hot | 20.74 MHz | 23.52 MHz |
+| fast_hot | 20.75 MHz | 23.52 MHz |
 
 The schematic column comes from `signoff sim signoff/doubler_half.toml half_ring --corner CORNER --schematic`. The row is missed at slow_cold on the extracted layout.
 
