@@ -74,11 +74,12 @@ layout-picture: build/layout/doubler_half.gds
 
 # Run the closed loop at typical, 50 uA, showing the bench's progress
 # The command fails only when the run gave no figures; rows missed at this corner are printed by signoff.
-LOOP_RUN := build/signoff/records.sim.loop/spec/loop/typical_iload_5e-05_vdd_1.2
+LOOP_OUT := build/loop
+LOOP_RUN := $(LOOP_OUT)/spec/loop/typical_iload_5e-05_vdd_1.2
 loop: all
 	@rm -rf $(LOOP_RUN) build/loop.log
 	@echo "loop: closed loop at typical, 1.2 V, 50 uA; each line is half a decision of simulated time"
-	@signoff sim benches/records.toml loop --corner typical --samples 0 --at iload=50e-6 --at vdd=1.2 \
+	@signoff sim benches/records.toml loop --corner typical --samples 0 --at iload=50e-6 --at vdd=1.2 --out $(LOOP_OUT) \
 	  >build/loop.log 2>&1 & pid=$$!; shown=0; \
 	while kill -0 $$pid 2>/dev/null; do \
 	  sleep 5; \

@@ -45,56 +45,115 @@ save v(vin) v(vout) v(xdut.clk_a) v(xdut.vctr)
 * VOUT settles with a time constant of about 2.6 ring periods (140 pF against the pump's 1/(k Cfly f)),
 * so after 8 periods it is within 5% of its settled value for that VCTR.
 let load = @iref[dc]
-let trials = vector(4)
-let errors = vector(4)
+let trials = vector(5)
+let errors = vector(5)
+let bracketed = 0
+let low = 0
+let error_low = 0
+let high = 0
+let error_high = 0
 let index = 0
-while index < 4
-  * Start from a rough point of the corner, step 10 mV towards the target, then take secants
+while index < 5
+  * Start from a rough point of the corner and step 50 mV towards the target
   if index = 0
     let trial = 0.631 - 0.15 * ln(load / 50e-6)
     if $temp < 0
-      let trial = 0.30 - 0.15 * ln(load / 50e-6)
+      let trial = 0.48 - 0.15 * ln(load / 50e-6)
     end
     if $temp > 50
       let trial = 0.75 - 0.15 * ln(load / 50e-6)
     end
   end
   if index = 1
-    let trial = trials[0] - 0.01
+    let trial = trials[0] - 0.05
     if errors[0] > 0
-      let trial = trials[0] + 0.01
+      let trial = trials[0] + 0.05
     end
   end
+
+  * Then interpolate inside the bracket, or extrapolate by at most 100 mV until there is one
   if index > 1
-    let rise = errors[index - 1] - errors[index - 2]
-    let trial = trials[index - 1]
-    if rise ne 0
-      let trial = trials[index - 1] - errors[index - 1] * (trials[index - 1] - trials[index - 2]) / rise
-    end
-    if trial < 0
-      let trial = 0
+    if bracketed = 1
+      let trial = low - error_low * (high - low) / (error_high - error_low)
+    else
+      let rise = errors[index - 1] - errors[index - 2]
+      let jump = 0.1
+      if errors[index - 1] < 0
+        let jump = -0.1
+      end
+      if rise ne 0
+        let jump = -errors[index - 1] * (trials[index - 1] - trials[index - 2]) / rise
+      end
+      if jump > 0.1
+        let jump = 0.1
+      end
+      if jump < -0.1
+        let jump = -0.1
+      end
+      let trial = trials[index - 1] + jump
     end
   end
+  if trial < 0
+    let trial = 0
+  end
+
   alterparam vctr_trial = $&trial
   reset
   run
   let half = v(vin)[0] / 2
   let target = 1.75 * v(vin)[length(time) - 1]
+  let t_first = 0
+  let t_last = 0
   meas tran t_first when v(xdut.clk_a)=$&half rise=8
   meas tran t_last when v(xdut.clk_a)=$&half rise=12
-  meas tran vout_mean avg v(vout) from=$&t_first to=$&t_last
-  let error = vout_mean - target
+
+  * Count a ring too slow for 12 periods in the run as VOUT 0.5 V low, so the search moves on
+  let error = -0.5
+  if t_last > 0
+    meas tran vout_mean avg v(vout) from=$&t_first to=$&t_last
+    let error = vout_mean - target
+  end
   let trials[index] = trial
   let errors[index] = error
   let error_mv = error * 1e3
   echo lock_point: vctr $&trial V settles VOUT $&error_mv mV from target
   destroy all
+
+  * Keep the bracket: VOUT high means the ring is too fast, so the lock point lies at a higher VCTR
+  if bracketed = 1
+    if error > 0
+      let low = trial
+      let error_low = error
+    else
+      let high = trial
+      let error_high = error
+    end
+  end
+  if bracketed = 0 & index > 0
+    if errors[index - 1] * error < 0
+      let bracketed = 1
+      let low = trials[index - 1]
+      let error_low = errors[index - 1]
+      let high = trial
+      let error_high = error
+      if error > 0
+        let low = trial
+        let error_low = error
+        let high = trials[index - 1]
+        let error_high = errors[index - 1]
+      end
+    end
+  end
   let index = index + 1
 end
 
-let vctr_lock = trials[3] - errors[3] * (trials[3] - trials[2]) / (errors[3] - errors[2])
-let vout_error_mv = errors[3] * 1e3
-print vctr_lock vout_error_mv
+* Interpolate once more between the last two trials, or inside the bracket
+let vctr_lock = trials[4] - errors[4] * (trials[4] - trials[3]) / (errors[4] - errors[3])
+if bracketed = 1
+  let vctr_lock = low - error_low * (high - low) / (error_high - error_low)
+end
+let vout_error_mv = errors[4] * 1e3
+print vctr_lock vout_error_mv bracketed
 rusage time
 .endc
 

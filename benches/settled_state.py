@@ -1,7 +1,8 @@
 """Initial conditions of the doubler at a settled operating point
 
 Writes .ic cards for every node of both halves of the doubler instance xdut, from a ring state of each
-half, with VOUT on target. The cards hold expressions of {vdd}, so one file serves every corner.
+half, with VOUT on target, for the extracted doubler_half. The cards hold expressions of {vdd}, so one file
+serves every corner.
 """
 
 import argparse
@@ -26,6 +27,7 @@ def half_cards(instance, latch_prefix, clock, state):
         high = state[stage]
         previous = state[(stage - 1) % 5]
         ring = clock if stage == 0 else f"xdut.{instance}.ring{stage}"
+        # Nets inside the stage cells carry the extracted netlist's flat names (xlower0/latb is xlower0_latb)
         lower = f"xdut.{instance}.xlower{stage}"
         upper = f"xdut.{instance}.xupper{stage}"
         bottom = 1 - high
@@ -33,7 +35,7 @@ def half_cards(instance, latch_prefix, clock, state):
         # Ring node, latch node and the bottom plate, which is driven from the ring node
         nodes[ring] = level(high)
         nodes[f"xdut.{latch_prefix}{stage}"] = level(high)
-        nodes[f"{lower}.latb"] = level(bottom)
+        nodes[f"{lower}_latb"] = level(bottom)
         nodes[f"xdut.{instance}.bot{stage}"] = level(bottom)
 
         # Switch drives from the stage input and the bottom plate
@@ -44,11 +46,11 @@ def half_cards(instance, latch_prefix, clock, state):
 
         # Top plate at VOUT while its bottom plate is high, and bootstrapped gates
         nodes[f"xdut.{instance}.top{stage}"] = level(0, 1) if bottom else level(1)
-        nodes[f"{upper}.gn"] = level(2 if n_drive else 1)
-        nodes[f"{upper}.gnb"] = level(2 if bottom else 1)
-        nodes[f"{upper}.gp"] = level(-1, 1) if p_drive == 0 else level(0, 1)
-        nodes[f"{upper}.gpb"] = level(0, 1) if (p_drive == 0 or bottom) else level(-1, 1)
-        nodes[f"{upper}.well"] = level(0, 1)
+        nodes[f"{upper}_gn"] = level(2 if n_drive else 1)
+        nodes[f"{upper}_gnb"] = level(2 if bottom else 1)
+        nodes[f"{upper}_gp"] = level(-1, 1) if p_drive == 0 else level(0, 1)
+        nodes[f"{upper}_gpb"] = level(0, 1) if (p_drive == 0 or bottom) else level(-1, 1)
+        nodes[f"{upper}_well"] = level(0, 1)
     return nodes
 
 
