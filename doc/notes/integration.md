@@ -72,4 +72,16 @@ Not fixed yet: a settled idle state needs a run long enough for the loop to reac
 
 In the CI run of commit afbc514 two loop cases stopped with "timestep too small, cause unrecorded" even at the 0.5 ns step: typical at 1.32 V and 50 uA (at 6.8 us) and fast_hot at 80 uA (at 6.1 us). The cause is the latch flip described under the longer steps above, which the 0.5 ns step does not always avoid. The bench's chunk loop then resumes a simulation that has already aborted, and ngspice starts the transient again, so such a run spends its CPU time to no use before it ends with no figure.
 
-Not fixed yet: the chunk loop should stop when a chunk ends short of its stop time. The rows of those cases stand in `signoff/pending`.
+Fix: the chunk loops of the loop, acquisition and in-phase benches now stop as soon as a chunk ends short of its stop time, and print the time at which the transient stopped. The step failure itself is not cured, so such a case still gives no figure.
+
+## Starting VCTR at every corner, VIN and load
+
+The loop bench started slow_cold and fast_hot at fixed points (0.30 V and 0.75 V) and every VIN at its corner's point, so those runs never reached two reversals within 20 decisions. One unit is about 1 mV of VCTR, so a start must lie within a few millivolts of the lock point.
+
+Fix: `benches/lock_point.sp` holds the logic in reset (the pump idle), settles VOUT for eight ring periods at a trial VCTR, averages it over the next four, and brackets the VCTR at which it sits on target (five trials). `make lock-points` runs it at the thirteen corner, VIN and load cases of the loop rows and writes `benches/lock_points.inc`, which the loop bench reads. The closed loop settles below that idle point: at typical and 50 uA on the schematic the idle point was 0.6369 V and the loop's mean VCTR 0.6310 V, because the limit cycle's pulses and VCTR's droop between them lower the mean. The table therefore moves every point by 3.9 mV, the start that opened the window soonest at typical (13.1 us). At slow_cold and 50 uA on the schematic that start (0.4393 V) opened the window at 13.1 us too, with VOUT +0.03%, efficiency 74.2% and ripple 13.1 mV (`signoff sim benches/records.toml loop --corner slow_cold --at iload=50e-6 --at vdd=1.08`, before the half was drawn).
+
+The extracted half runs slower at the same VCTR than the schematic, so the table must be made again on the extracted core whenever the half changes: a typical run started at the schematic's point was still 15 mV above lock after 13 decisions.
+
+## Initial conditions on the extracted half
+
+The extracted doubler_half is flat, and nets inside its stage cells carry names such as `xlower0_latb`. ngspice warns about an `.ic` on a node that does not exist when the value is a number, but stops with ".ic syntax error" when the value is an expression such as `{1*vdd}`, so one state file cannot name both the schematic's and the extraction's nets. `benches/settled_state.py` writes the extraction's names, because every deck that includes its states simulates the drawn half.
