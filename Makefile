@@ -10,7 +10,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim states loop test pytest signoff clean
+.PHONY: all netlists cosim states loop sync-record test pytest signoff clean
 all: netlists cosim states
 
 STATES := build/states/antiphase.inc build/states/offset.inc
@@ -64,6 +64,17 @@ loop: all
 	if grep -q '^vout_error_pct = [-0-9]' $(LOOP_RUN)/post.log 2>/dev/null; then \
 	  echo "loop: the run gave its figures (rows marked missed are not met at this corner)"; \
 	else echo "loop: the run gave no figures (see $(LOOP_RUN)/run.log and post.log)"; exit 1; fi
+
+# Record the synchronizer's pull-in from ten starts, with the skew on either half, at typical and slow_cold
+# Every case stays in the table, and the command fails when any case misses.
+SYNC_RUN := build/signoff/sync_record
+SYNC_STARTS := 0,1,2,3,4,5,6,7,8,9
+sync-record: netlists
+	@rm -rf $(SYNC_RUN)
+	@echo "sync-record: 40 cases of sync_settle, two at a time"
+	signoff sim benches/blocks.toml sync_settle --corner typical,slow_cold --at start=$(SYNC_STARTS) \
+	  --at skew_half=0,1 -j 2 --out $(SYNC_RUN); \
+	python3 benches/sync_record.py $(SYNC_RUN) build/records/sync_settle.md
 
 # Run the measurement tests and the whole sign-off
 test: pytest signoff

@@ -32,11 +32,14 @@ xfly_bottom3 bot3 vss cparasitic C=40f
 xfly_bottom4 bot4 vss cparasitic C=40f
 
 * synchronizer into the other half
-xphase0 clk sync_out0 vin vss phase_inverter
-xphase1 ring1 sync_out1 vin vss phase_inverter
-xphase2 ring2 sync_out2 vin vss phase_inverter
-xphase3 ring3 sync_out3 vin vss phase_inverter
-xphase4 ring4 sync_out4 vin vss phase_inverter
+* Each phase inverter starts its half-slot ramp with its own stage's latch, on ring node k-1, and kicks
+* latch nodes k+1 and k+3 of the other half, whose ramps start at the kick and one slot after it
+* in antiphase.
+xphase0 ring4 vctr sync_out1 sync_out3 vin vss phase_inverter
+xphase1 clk vctr sync_out2 sync_out4 vin vss phase_inverter
+xphase2 ring1 vctr sync_out3 sync_out0 vin vss phase_inverter
+xphase3 ring2 vctr sync_out4 sync_out1 vin vss phase_inverter
+xphase4 ring3 vctr sync_out0 sync_out2 vin vss phase_inverter
 
 * output decap, 20 pF in four 5 pF plates
 xdecap0 vout vss cap_cmim w=57.7e-6 l=57.7e-6 m=1

@@ -8,7 +8,7 @@ rbattery battery vin 0.5
 vcontrol control 0 0
 rcontrol control vctr 10k
 
-* five stages, each with its flying capacitor and own sync inverter
+* five stages, each with its flying capacitor and own phase inverter
 x0 r4 vctr r0 l0 b0 n0 p0 vin 0 lower_stage
 x1 r0 vctr r1 l1 b1 n1 p1 vin 0 lower_stage
 x2 r1 vctr r2 l2 b2 n2 p2 vin 0 lower_stage
@@ -19,23 +19,30 @@ xfly1 vin b1 cap_cmim w=63.2e-6 l=63.2e-6 m=1
 xfly2 vin b2 cap_cmim w=63.2e-6 l=63.2e-6 m=1
 xfly3 vin b3 cap_cmim w=63.2e-6 l=63.2e-6 m=1
 xfly4 vin b4 cap_cmim w=63.2e-6 l=63.2e-6 m=1
-xsync0 r0 so0 vin 0 phase_inverter
-xsync1 r1 so1 vin 0 phase_inverter
-xsync2 r2 so2 vin 0 phase_inverter
-xsync3 r3 so3 vin 0 phase_inverter
-xsync4 r4 so4 vin 0 phase_inverter
-rsync0 so0 0 1g
-rsync1 so1 0 1g
-rsync2 so2 0 1g
-rsync3 so3 0 1g
-rsync4 so4 0 1g
+xsync0 r4 vctr so1 so3 vin 0 phase_inverter
+xsync1 r0 vctr so2 so4 vin 0 phase_inverter
+xsync2 r1 vctr so3 so0 vin 0 phase_inverter
+xsync3 r2 vctr so4 so1 vin 0 phase_inverter
+xsync4 r3 vctr so0 so2 vin 0 phase_inverter
 
-* the other half's sync inverters, held still, load the latch nodes
-xother0 0 l0 vin 0 phase_inverter
-xother1 0 l1 vin 0 phase_inverter
-xother2 0 l2 vin 0 phase_inverter
-xother3 0 l3 vin 0 phase_inverter
-xother4 0 l4 vin 0 phase_inverter
+* the other half's latch nodes, which the kicks land on
+xtarget0 so0 0 cparasitic C=100f
+xtarget1 so1 0 cparasitic C=100f
+xtarget2 so2 0 cparasitic C=100f
+xtarget3 so3 0 cparasitic C=100f
+xtarget4 so4 0 cparasitic C=100f
+rtarget0 so0 0 1g
+rtarget1 so1 0 1g
+rtarget2 so2 0 1g
+rtarget3 so3 0 1g
+rtarget4 so4 0 1g
+
+* the other half's phase inverters, held still, load the latch nodes through their DC blocks
+xother0 vin vctr l1 l3 vin 0 phase_inverter
+xother1 vin vctr l2 l4 vin 0 phase_inverter
+xother2 vin vctr l3 l0 vin 0 phase_inverter
+xother3 vin vctr l4 l1 vin 0 phase_inverter
+xother4 vin vctr l0 l2 vin 0 phase_inverter
 
 .ic v(r0)=0 v(r1)={vdd} v(r2)=0 v(r3)={vdd} v(r4)={vdd} v(l0)=0 v(l1)={vdd} v(l2)=0 v(l3)={vdd} v(l4)={vdd}
 
@@ -45,31 +52,42 @@ op
 * keep the sweep's vectors in the constants plot, because every tran makes a new current plot
 setplot const
 let vdd = op1.v(battery)
-save v(r0)
+let half = vdd/2
+save v(r0) v(r4) v(xsync0.drive)
 compose points values 0 0.2 0.3 0.4 0.5 0.55 0.6 0.65 0.7 0.8 1
 let points[10] = vdd
 let freqs = points*0
+let kicks = points*0
 let n = length(points)
+let stops = points*0 + 1.5e-6
 let i = 0
 while i < n
   let v = points[i]
   alter vcontrol dc = $&v
 
-  * keep at least 500 steps a period; the floor point runs slowest
-  if v < 0.45
-    tran 1n 1.5u 0 1n
-  else
-    if v < 0.85
-      tran 1n 6u 0 2n
-    else
-      tran 1n 80u 0 20n
-    end
+  * run ten periods of the frequency extrapolated from the two points before, at least seven of this one
+  if i > 1
+    let growth = ln(freqs[i-1]/freqs[i-2])/(points[i-1] - points[i-2])
+    let stops[i] = 10/(freqs[i-1]*exp(growth*(points[i] - points[i-1])))
   end
-  meas tran t_first when v(r0)=0.5 rise=3
-  meas tran t_last when v(r0)=0.5 rise=6
+  if i = 1
+    let stops[i] = 20/freqs[i-1]
+  end
+  let stop = stops[i]
+
+  * hold the step at 0.5 ns, since longer steps stop at a latch flip
+  tran 0.1n $&stop 0 0.5n
+  meas tran t_first when v(r0)=$&half rise=3
+  meas tran t_last when v(r0)=$&half rise=6
   let freqs[i] = 3/(t_last - t_first)
+
+  * kick of phase inverter 0 against the ramp start of its own stage, in slots of a fifth of a period
+  meas tran t_start when v(r4)=$&half fall=3
+  meas tran t_kick when v(xsync0.drive)=$&half fall=1 from=$&t_start
+  let kicks[i] = 5*(t_kick - t_start)*freqs[i]
   let f_mhz = freqs[i]*1e-6
-  echo "ring: $&f_mhz MHz at vctr $&v V"
+  let kick_slots = kicks[i]
+  echo "ring: $&f_mhz MHz, kick at $&kick_slots slot, at vctr $&v V"
   destroy all
   let i = i + 1
 end
@@ -89,6 +107,8 @@ end
 let f_full_mhz = freqs[0]*1e-6
 let f_floor_khz = freqs[n-1]*1e-3
 let dlnf_dv_max = slope_max
-print f_full_mhz f_floor_khz dlnf_dv_max
+let kick_full_slot = kicks[0]
+let kick_mid_slot = kicks[6]
+print f_full_mhz f_floor_khz dlnf_dv_max kick_full_slot kick_mid_slot
 .endc
 .end
