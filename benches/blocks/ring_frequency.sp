@@ -82,9 +82,14 @@ while i < n
   let freqs[i] = 3/(t_last - t_first)
 
   * kick of phase inverter 0 against the ramp start of its own stage, in slots of a fifth of a period
+  * Near the floor the half-slot ramp may not reach the threshold before its reset, and the kick is then -1.
   meas tran t_start when v(r4)=$&half fall=3
+  let t_kick = 0
   meas tran t_kick when v(xsync0.drive)=$&half fall=1 from=$&t_start
-  let kicks[i] = 5*(t_kick - t_start)*freqs[i]
+  let kicks[i] = -1
+  if t_kick > t_start
+    let kicks[i] = 5*(t_kick - t_start)*freqs[i]
+  end
   let f_mhz = freqs[i]*1e-6
   let kick_slots = kicks[i]
   echo "ring: $&f_mhz MHz, kick at $&kick_slots slot, at vctr $&v V"

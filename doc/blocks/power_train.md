@@ -1,6 +1,6 @@
 # Power train
 
-Each `doubler_half` is a five-stage ring of latched delay cells (`lower_stage`) on VIN. Ring node k drives a tapered inverter chain onto the bottom plate of flying capacitor k (6 pF cap_cmim), and `upper_stage` k ties top plate k to VIN while that bottom plate is low and to VOUT while it is high. A `phase_inverter` on every ring node kicks the matching latch node of the other half through a 10 fF DC-block capacitor, which pulls the two halves into antiphase. Each half carries 20 pF of decap on vout.
+Each `doubler_half` is a five-stage ring of latched delay cells (`lower_stage`) on VIN. Ring node k drives a tapered inverter chain onto the bottom plate of flying capacitor k (6 pF cap_cmim), and `upper_stage` k ties top plate k to VIN while that bottom plate is low and to VOUT while it is high. A `phase_inverter` for every stage kicks two latch nodes of the other half through 5 fF DC-block capacitors, which pulls the two halves into antiphase. Each half carries 20 pF of decap on vout.
 
 ## Lower stage
 
@@ -19,16 +19,120 @@ The clamp capacitors of the upper stage (its `ndrvb` and `pdrvb` inputs) are dri
 
 The NMOS switch (hv, 16/0.45 um) has its source at VIN and bulk at vss. Its gate `gn` swings from VIN to about 2·VIN through a 200 fF bootstrap capacitor, and a cross-coupled hv NMOS pair clamps the low level to VIN. The PMOS switch (hv, 20/0.45 um) has its gate `gp` swing from VOUT down to about VOUT − VIN through a 250 fF capacitor, with a cross-coupled hv PMOS pair clamping the high level to VOUT. Two small hv PMOS tie the switch's n-well to whichever of top plate and VOUT is higher.
 
+## Synchronizer
+
+A slot is a fifth of the ring period, the time one latch node takes to ramp. Stage k of a half ramps for one slot from the fall of ring node k−1, is high for two slots and is held in reset for two, and stage k+1 starts its ramp three slots after stage k. In antiphase the other half lags by 2.5 slots.
+
+Each half has five phase inverters. Phase inverter k has a ramp of its own that ring node k−1 starts and resets, exactly as it does the latch of stage k. Its starve PMOS, under VCTR, is half as wide as the delay cell's and charges about a quarter of the latch node's capacitance, so the ramp reaches the sense threshold half way through the slot. The inverter behind it is the sense inverter doubled in width, with the same threshold on every corner, so its output `drive` falls close to mid-slot wherever the starve device carries most of the latch current. That falling edge kicks latch nodes k+1 and k+3 of the other half through two 5 fF cap_cmim DC blocks, which sit at the far end of the wire so that the latch nodes carry no long wire. `drive` rises again when ring node k−1 rises and resets the ramp, three slots after the ramp started.
+
+In antiphase, latch k+1 of the other half starts its ramp at the falling edge. If that half is early, the kick lands on a latch that is already ramping, pulls it down by about 55 mV and delays it by about a tenth of a slot. If it is late, the latch is still held by its reset device, which absorbs the kick. The kicks go both ways, so the restoring force changes sign at 180 degrees. The only dead band is the error of the kick's timing: with the falling edge at a share θ of the slot, the halves can rest anywhere between 144 + 72·θ and 216 − 72·θ degrees, and θ is measured below. The block into latch k+1 alone leaves two gaps, from 72 to 105 degrees and from 255 to 288 degrees, where no edge of either half lands on a ramp. A skewed pair drifts to the edge of such a gap and is held there by a rising edge, at 72 degrees with half A slower or 288 degrees with half B slower, where the pump events of the halves coincide. The block into latch k+3 lands one slot earlier in the target's cycle, pushes the offsets from 33 to 105 degrees (and 255 to 327) towards 180, and closes both gaps. The rising edges land on target ramps only at lags from 216 to 360 degrees, where they advance the target, which is again towards 180 degrees.
+
+### Kick map
+
+The table gives, for each lag of half B behind half A in quarter-slot steps, how far the kicks move that lag in one ring period. A positive figure means half B falls further behind. It comes from hand analysis with a linear ramp: each kick that lands on a ramping latch moves it by 5 fF × VIN over the latch node's capacitance (about 110 fF), a tenth of a slot or 7.2 degrees, so one DC block's five kicks a period move the lag by 36 degrees. A kick on a latch held in reset or high does nothing. The falling edge is taken at θ = 0.46 of a slot, from `ring_frequency.sp`. The 3 fF skew slows the half that carries it by 2.8%, 10 degrees a period.
+
+| Lag (deg) | Lag (slots) | A's kicks on B | B's kicks on A | Both | Both, A slowed | Both, B slowed |
+|---|---|---|---|---|---|---|
+| 0 | 0.00 | -36 | +36 | 0 | -10 | +10 |
+| 18 | 0.25 | 0 | +36 | +36 | +26 | +46 |
+| 36 | 0.50 | +36 | +36 | +72 | +62 | +82 |
+| 54 | 0.75 | +36 | +36 | +72 | +62 | +82 |
+| 72 | 1.00 | +36 | +36 | +72 | +62 | +82 |
+| 90 | 1.25 | +36 | +36 | +72 | +62 | +82 |
+| 108 | 1.50 | +36 | +36 | +72 | +62 | +82 |
+| 126 | 1.75 | +36 | +36 | +72 | +62 | +82 |
+| 144 | 2.00 | +36 | 0 | +36 | +26 | +46 |
+| 162 | 2.25 | +36 | 0 | +36 | +26 | +46 |
+| 180 | 2.50 | 0 | 0 | 0 | -10 | +10 |
+| 198 | 2.75 | 0 | -36 | -36 | -46 | -26 |
+| 216 | 3.00 | 0 | -36 | -36 | -46 | -26 |
+| 234 | 3.25 | -36 | -36 | -72 | -82 | -62 |
+| 252 | 3.50 | -36 | -36 | -72 | -82 | -62 |
+| 270 | 3.75 | -36 | -36 | -72 | -82 | -62 |
+| 288 | 4.00 | -36 | -36 | -72 | -82 | -62 |
+| 306 | 4.25 | -36 | -36 | -72 | -82 | -62 |
+| 324 | 4.50 | -36 | -36 | -72 | -82 | -62 |
+| 342 | 4.75 | -36 | 0 | -36 | -46 | -26 |
+
+Every lag except 0 and 180 degrees is pushed towards 180 by at least 26 degrees a period with the skew on either half, against 10 degrees of skew. In phase (0 degrees) is the one unstable point, and any skew or noise moves the halves off it.
+
+![Kick map](sync_map.png)
+
+The lines in the plot are the hand analysis. The points are the phase steps from one period to the next in the 40 runs of `make sync-record` (schematic), drawn by `python3 benches/sync_record.py build/signoff/sync_record build/records/sync_settle.md --plot doc/blocks/sync_map.png`. The runs pull in so fast that few points lie far from 180 degrees, and those lie a little below the hand figures, which take the whole of each kick as delay.
+
+### Pull-in
+
+`benches/blocks/sync_settle.sp` runs two halves with their load (100 pF and a 50 uA sink) at the corner's 50 uA lock point of VCTR (0.633 V typical, 0.30 V slow_cold), with 3 fF more on every latch node of one half. `start` (0 to 9) puts half B 36·start degrees behind half A, each half a quarter slot off an edge, and `skew_half` puts the skew on half A (0) or half B (1). The bench counts 20 periods of half A and prints the phase of half B in each, the final phase error from 180 degrees, the interleave error (the distance of the phase modulo 72 degrees from 36), and the last period outside 18 degrees. You run one case with:
+
+```
+signoff sim benches/blocks.toml sync_settle --corner typical --at start=3 --at skew_half=1
+```
+
+`make sync-record` runs all 40 cases, two at a time, and writes `build/records/sync_settle.md`. A case passes when half B lies within 18 degrees of antiphase in the 20th period. A case that gives no figure stays in the table as a miss. The table below was made by `make sync-record` at commit 54672cc, from the schematic. The first-period column is the phase in the first whole period of half A, after the first kicks have acted, so it already differs from the start.
+
+| Corner | Skewed half | Start (deg) | First period (deg) | Final phase (deg) | Error (deg) | Interleave error (deg) | Last period outside 18 deg | Ring (MHz) | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | A | 0 | 267.5 | 179.2 | 0.8 | 0.8 | 2 | 2.43 | met |
+| typical | A | 36 | 71.9 | 179.2 | 0.8 | 0.8 | 2 | 2.43 | met |
+| typical | A | 72 | 127.7 | 179.2 | 0.8 | 0.8 | 1 | 2.43 | met |
+| typical | A | 108 | 152.8 | 179.2 | 0.8 | 0.8 | 1 | 2.43 | met |
+| typical | A | 144 | 171.7 | 179.2 | 0.8 | 0.8 | 0 | 2.43 | met |
+| typical | A | 180 | 179.6 | 179.2 | 0.8 | 0.8 | 0 | 2.43 | met |
+| typical | A | 216 | 179.9 | 179.2 | 0.8 | 0.8 | 0 | 2.43 | met |
+| typical | A | 252 | 180.3 | 179.2 | 0.8 | 0.8 | 0 | 2.43 | met |
+| typical | A | 288 | 194.4 | 179.2 | 0.8 | 0.8 | 0 | 2.43 | met |
+| typical | A | 324 | 211.1 | 179.2 | 0.8 | 0.8 | 1 | 2.43 | met |
+| typical | B | 0 | 37.2 | 180.8 | 0.8 | 0.8 | 2 | 2.43 | met |
+| typical | B | 36 | 90.3 | 180.8 | 0.8 | 0.8 | 2 | 2.43 | met |
+| typical | B | 72 | 149.6 | 180.8 | 0.8 | 0.8 | 1 | 2.43 | met |
+| typical | B | 108 | 167.1 | 180.8 | 0.8 | 0.8 | 0 | 2.43 | met |
+| typical | B | 144 | 179.4 | 180.9 | 0.9 | 0.9 | 0 | 2.43 | met |
+| typical | B | 180 | 181.8 | 180.8 | 0.8 | 0.8 | 0 | 2.43 | met |
+| typical | B | 216 | 186.2 | 180.8 | 0.8 | 0.8 | 0 | 2.43 | met |
+| typical | B | 252 | 193.8 | 180.8 | 0.8 | 0.8 | 0 | 2.43 | met |
+| typical | B | 288 | 212.5 | 180.8 | 0.8 | 0.8 | 1 | 2.43 | met |
+| typical | B | 324 | 227.7 | 180.9 | 0.9 | 0.9 | 2 | 2.43 | met |
+| slow_cold | A | 0 | 285.9 | 178.1 | 1.9 | 1.9 | 2 | 5.38 | met |
+| slow_cold | A | 36 | 50.4 | 178.2 | 1.8 | 1.8 | 4 | 5.38 | met |
+| slow_cold | A | 72 | 117.9 | 178.2 | 1.8 | 1.8 | 2 | 5.38 | met |
+| slow_cold | A | 108 | 141.7 | 178.2 | 1.8 | 1.8 | 1 | 5.38 | met |
+| slow_cold | A | 144 | 167.4 | 178.2 | 1.8 | 1.8 | 0 | 5.38 | met |
+| slow_cold | A | 180 | 178.2 | 178.1 | 1.9 | 1.9 | 0 | 5.38 | met |
+| slow_cold | A | 216 | 180.5 | 178.2 | 1.8 | 1.8 | 0 | 5.38 | met |
+| slow_cold | A | 252 | 185.8 | 178.2 | 1.8 | 1.8 | 0 | 5.38 | met |
+| slow_cold | A | 288 | 206.4 | 178.2 | 1.8 | 1.8 | 1 | 5.38 | met |
+| slow_cold | A | 324 | 216.7 | 178.1 | 1.9 | 1.9 | 1 | 5.38 | met |
+| slow_cold | B | 0 | 28.6 | 181.9 | 1.9 | 1.9 | 3 | 5.38 | met |
+| slow_cold | B | 36 | 76.1 | 181.8 | 1.8 | 1.8 | 2 | 5.38 | met |
+| slow_cold | B | 72 | 134.5 | 181.8 | 1.8 | 1.8 | 1 | 5.38 | met |
+| slow_cold | B | 108 | 156.8 | 181.8 | 1.8 | 1.8 | 1 | 5.38 | met |
+| slow_cold | B | 144 | 180.1 | 181.8 | 1.8 | 1.8 | 0 | 5.38 | met |
+| slow_cold | B | 180 | 182.0 | 181.8 | 1.8 | 1.8 | 0 | 5.38 | met |
+| slow_cold | B | 216 | 190.9 | 181.8 | 1.8 | 1.8 | 0 | 5.38 | met |
+| slow_cold | B | 252 | 198.9 | 181.8 | 1.8 | 1.8 | 1 | 5.38 | met |
+| slow_cold | B | 288 | 221.6 | 181.8 | 1.8 | 1.8 | 2 | 5.38 | met |
+| slow_cold | B | 324 | 238.0 | 181.8 | 1.8 | 1.8 | 2 | 5.38 | met |
+
+### Ring speed and kick timing
+
+RING_TEXT
+
+### Design notes
+
+- The first synchronizer drove each phase inverter from ring node k into latch node k of the other half. Every ring-node edge falls at a whole slot, and in antiphase every target ramp starts half way between, so each kick landed in the middle of a ramp and advanced it by the same amount wherever it landed. The coupling had no restoring force within 36 degrees of antiphase, and the halves drifted to where the kicks hit ramp boundaries, which is where the pump events coincide. Started 108 degrees short of antiphase with 3 fF of skew, half B stayed between 280 and 288 degrees for seven periods at typical, and the closed loop ended 32.8 degrees from antiphase. Fix: the mid-slot kick described above.
+- A kick at mid-slot needs an edge at half the sense threshold when it is taken from the latch node. `benches/blocks/phase_threshold.sp` shows that no inverter gets there in SG13G2. A strong NMOS (1/0.13 um) against a weak long PMOS (0.15/2 um) switches at 0.402, 0.454 and 0.341 V against the sense inverter's 0.532, 0.504 and 0.565 V (typical, slow_cold, fast_hot), 76%, 90% and 60% of it, because its threshold follows the NMOS threshold and the sense threshold does not. At 90% the kick comes at about 0.85 of a slot, and the halves could rest anywhere within 25 degrees of antiphase. Fix: the phase inverter times its own half-slot ramp from the same ring node and senses it with a copy of the sense inverter, whose threshold matches within 1% on all three corners.
+- A version of `sync_settle.sp` that ran its transient in chunks of 1 us with `stop when` and `resume` stopped with "timestep too small" at node vin 0.75 ns after the first chunk, every time, and at the same distance after a chunk of 0.7 us. The same deck run once to its stop time finished. The bench therefore runs once to a stop time that leaves 21 periods with a quarter to spare, and still counts the periods it measures.
+
 ## Ports
 
 | Cell | Ports (in order) |
 |---|---|
 | lower_stage | in vctr out lat bot ndrv pdrv vin vss |
 | upper_stage | top ndrv ndrvb pdrv pdrvb vin vout vss |
-| phase_inverter | in out vin vss |
+| phase_inverter | in vctr out_next out_third vin vss |
 | doubler_half | vin vout vctr vss clk sync_in0..4 sync_out0..4 |
 
-The lower stage has lost its `ndrvb` and `pdrvb` ports. In `doubler_half`, `bot<k>` feeds both of them on upper stage k, so the nets `ndrvb<k>` and `pdrvb<k>` no longer exist, nor do `outb` and `bsense` inside the lower stage. `clk` is ring node 0, `sync_in<k>` is the latch node of stage k, and `sync_out<k>` is the DC-blocked output of this half's phase inverter k. Tie each half's `sync_out<k>` to the other half's `sync_in<k>`.
+The lower stage has lost its `ndrvb` and `pdrvb` ports. In `doubler_half`, `bot<k>` feeds both of them on upper stage k, so the nets `ndrvb<k>` and `pdrvb<k>` no longer exist, nor do `outb` and `bsense` inside the lower stage. `clk` is ring node 0, `sync_in<k>` is the latch node of stage k, and `sync_out<k>` carries the DC-blocked kicks meant for latch node k of the other half (from this half's phase inverters k−1 and k−3). Tie each half's `sync_out<k>` to the other half's `sync_in<k>`.
 
 ## Running the benches
 
@@ -73,12 +177,9 @@ All figures are from the schematic. Decks named `power_speed/...` are scratch co
 | Ring frequency at VCTR = 0, 0.3, 0.5 V | 12.35, 5.19, 1.61 MHz | `power_records/rf_sc.sp`, slow_cold, schematic |
 | Ring frequency at VCTR = 0.6 and 0.7 V | below about 1 MHz (fewer than six rising edges in 6 us) | same |
 | Floor frequency, VCTR = VIN = 1.08 V | none, the run stopped at 7.7 us | same |
-| Phase of half B, started 108 degrees short of antiphase with 3 fF skew, periods 1 to 7 | 287, 283, 288, 287, 283, 283, 280 degrees | `power_records/sync_b.sp` (`sync_settle.sp`, start=1), typical, schematic |
-| Periods to stay within 18 degrees of 180 | not reached, the run stopped at 2.55 us | same |
 | Open loop, 80 uA, VCTR = 0.49 V: VOUT, VOUT/VIN | 2.172 V, 1.810 | `power_records/ol_80u_tr40.sp` (`power_train_open_loop.sp`, ring periods 12 to 22), typical, schematic |
 | Same run: efficiency, ripple | 73.8% (177 uW out of 240 uW), 9.2 mV | same |
 | Same run: ring frequency, phase of half B | 6.08 MHz, 208 degrees | same |
-| Phase of half B, started in phase with no skew, periods 1 and 2 | 0.01, 51 degrees | `power_records/sync_a.sp` (start=0, cskew=0), typical, schematic |
 
 The open-loop run at 50 uA and VCTR = 0.59 V (`power_speed/ol/ol_tt_50u.sp`, a copy of `power_train_open_loop.sp`) stopped with "timestep too small" at node vin after 1.96 us, before its measurement window. Efficiency, ripple and phase for the new stage have not been measured yet.
 
@@ -99,5 +200,4 @@ The ring sweep counts three periods a point from the third rising edge of ring n
 - The floor device (0.15/30 um PMOS with its gate at vss) sets a floor of 544 kHz at typical and 738 kHz at fast_hot, so the ring never slows to the 500 kHz limit at VCTR = VIN. The floor current must drop by at least a third at fast_hot, for example with a longer device, while the slow_cold floor stays above 50 kHz. That floor is not yet known.
 - The vin convergence failure is not confined to the two-half benches. The single ring of `ring_frequency.sp` stopped with "timestep too small" at node vin at fast_hot, VCTR = 0.7 V (0.17 us), and at slow_cold, VCTR = VIN (7.7 us). Each VCTR point must be checked for an aborted run before its frequency is trusted, because a failed `meas` leaves no new value.
 - A bench decap of 100 pF cap_cmim on vin did not cure the failure. It made it come earlier, at 0.60 us instead of 0.90 us for the in-phase start of `sync_settle.sp` and at 0.69 us instead of 1.96 us for the 50 uA open-loop run at VCTR = 0.59 V. The decap is therefore not kept in the benches.
-- In the in-phase start with no skew, half B came out 51 degrees from half A in the second period, so the simulator did break the symmetry without an added skew.
 - The sweep loop of `ring_frequency.sp` now keeps its vectors in the constants plot (`setplot const` after `op`), so every point is measured and printed in one run.

@@ -40,7 +40,7 @@ The loop bench first started half B 108 degrees from antiphase, with 3 fF more o
 
 The loop bench now starts in antiphase with the same 3 fF of skew, and pull-in from far starts is left to the synchronizer's own bench. In the closed loop at typical and 50 uA half B still ends 32.8 degrees from antiphase, where the pump events of the halves nearly coincide (interleave error 32.8 degrees). The coupling has no restoring force within 36 degrees of antiphase, because every kick lands in the middle of a ramp of the other half.
 
-Not fixed yet: the coupling must act on the target ramp where it starts, with a single stable point. The antiphase row stands in `signoff/pending`.
+Fix: each phase inverter now kicks the other half at mid-slot, where a target ramp starts in antiphase, into two latch nodes, so the coupling has a single stable point at 180 degrees (see the synchronizer in `doc/blocks/power_train.md`). From ten starts 36 degrees apart, with the skew on either half, half B ends within 2 degrees of antiphase after 20 periods at typical and slow_cold (`make sync-record`, schematic). The settled state of the loop bench also starts half B half way up a ramp, 180 degrees behind half A, where it used to start 216 degrees behind.
 
 ## Resampled waveforms padded with zeros
 
