@@ -1,17 +1,24 @@
 * ostinato-doubler no-load input current
 
 .include ../spice/doubler.spice
-.include ../spice/ctrl_cosim.spice
+.include ctrl_settled.spice
 
 .param vdd=1.2
-* VCTR starts at the top of its range, where the loop leaves it with no load
-.param vctr_start={vdd*0.95}
+
+* Settled no-load VCTR, below VIN by the drop that the ring needs to carry the ladder and the detector
+.param vctr_drop=0.285
+
+* Four rising edges of ring node 0, three whole periods after the first, at the no-load frequency
+* (about 60 kHz at typical in the closed loop)
+.param f_noload=60k
+.param tstop={3.8/f_noload}
 
 vsupply supply 0 {vdd}
 rsource supply vin_meter 0.5
 vmeter_in vin_meter vin 0
 
-vreset reset_src 0 pwl(0 0 20n 0 21n {vdd})
+* Reset released from the start, because the logic starts settled
+vreset reset_src 0 {vdd}
 rreset reset_src rst_n 1k
 
 xdut vin vout 0 rst_n doubler
@@ -19,36 +26,32 @@ xdut vin vout 0 rst_n doubler
 * No load but the 100 pF of cap_cmim
 xcload vout 0 cap_cmim w=258e-6 l=258e-6
 
+* Settled no-load state with VOUT on target and the halves in antiphase
 .include ../build/states/antiphase.inc
-.ic v(xdut.vctr)={vctr_start}
+.ic v(xdut.vctr)={vdd-vctr_drop}
 
-* At most 8 periods of the slowest floor frequency, 50 kHz; the step stays at 0.5 ns because
-* longer steps stop with 'timestep too small' at vin
-.tran 0.5n 160u
+* The step stays at 0.5 ns because longer steps stop with 'timestep too small' at a latch flip
+.options klu
+.tran 0.5n {tstop}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vin) i(vmeter_in) v(vout) v(xdut.clk_a)
+save v(vin) i(vmeter_in) v(vout) v(xdut.clk_a) v(xdut.vctr)
 
-* Run in chunks of 5 us until ring node 0 has risen 5 times, one period to settle and three to measure
-let t_next = 5u
-stop when time > 5u
+* Run in one piece, because a run resumed after a stop has failed at the resumed point with
+* 'timestep too small'
 run
-let chunk = 0
-while chunk < 40
-  let chunk = chunk + 1
-  let half = v(vin)[0] / 2
-  let t_fifth = 0
-  meas tran t_fifth when v(xdut.clk_a)=$&half rise=5
-  if t_fifth > 0
-    break
-  end
-  let t_next = t_next + 5u
-  delete all
-  stop when time > $&t_next
-  resume
-end
+
+* VOUT and VCTR at the start and the end show that the state does not move
+let last = length(time) - 1
+let vout_start = v(vout)[0]
+let vout_end = v(vout)[last]
+let vctr_start = v(xdut.vctr)[0]
+let vctr_end = v(xdut.vctr)[last]
+let time_points = length(time)
+let simulated_us = time[last] * 1e6
+print vout_start vout_end vctr_start vctr_end time_points simulated_us
 
 let qin = integ(i(vmeter_in))
 let vin = v(vin)

@@ -44,4 +44,7 @@ xbuf_s2 step2 step2_dig vin vss sg13g2_buf_1
 * Control voltage
 xpump pull_up pull_down step0 step1 step2 vctr vin vss vctr_pump
 
+* Clears VCTR while VOUT is too low for the comparator
+xcollapse vout vctr vin vss collapse_detector
+
 .ends doubler

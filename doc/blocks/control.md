@@ -1,6 +1,6 @@
-# Control: doubler_ctrl and vctr_pump
+# Control: doubler_ctrl, vctr_pump and collapse_detector
 
-The loop control has two parts. doubler_ctrl is synthesisable SystemVerilog on VIN that divides ring node 0 of half A by five, clocks the comparator and issues one pull_up or pull_down pulse per decision. vctr_pump turns each pulse into a fixed charge on the 2 pF hold capacitor that sets VCTR. A pull_up pulse raises VCTR, which slows the ring.
+The loop control has three parts. doubler_ctrl is synthesisable SystemVerilog on VIN that divides ring node 0 of half A by five, clocks the comparator and issues one pull_up or pull_down pulse per decision. vctr_pump turns each pulse into a fixed charge on the 2 pF hold capacitor that sets VCTR. A pull_up pulse raises VCTR, which slows the ring. collapse_detector clears VCTR whenever VOUT falls too low for the comparator, so the loop never waits for a decision that cannot resolve.
 
 ## doubler_ctrl
 
@@ -97,7 +97,7 @@ The kick drivers have L = 1 um, which spreads the kick over several nanoseconds.
 
 The hv legs with L = 1 um also isolate the hold capacitor between pulses. An lv device at zero gate voltage leaks about 3 nA at fast_hot, while the hv leg leaks well under 1 pA. Before each kick the reset of the meter node is released one gate delay earlier, and at the end of the pulse the reset returns first, so the return edge of the bottom plate moves no charge into VCTR.
 
-VCTR has no path to VIN other than the off legs, so it powers up at 0 V (full ring speed). No collapse detector has been added yet, so there is no vout port.
+VCTR has no path to VIN other than the off legs, so it powers up at 0 V (full ring speed). The pump has no vout port, because collapse_detector is a cell of its own on the same hold capacitor.
 
 The pump has 24 MOS devices (the previous version with a thermometer decoder and switched legs had 74), and the typical run of `benches/blocks/vctr_pump.sp` takes 20 s instead of 45 s.
 
@@ -114,7 +114,13 @@ The pump has 24 MOS devices (the previous version with a thermometer decoder and
 
 ### Results
 
-All figures are from the schematic, with wire loads, from `benches/blocks/vctr_pump.sp` with 267 ns pulses through kit buffers. The fast_hot run is the same deck with mos_ff, cap_bcs, res_bcs, 1.32 V and 70 C. The limits are 0.6 to 1.5 mV per unit and a droop below 0.1 unit in 4 us at fast_hot.
+All figures are from the schematic, with wire loads, from `benches/blocks/vctr_pump.sp` with 267 ns pulses through kit buffers. Run it at any corner with
+
+```
+signoff sim benches/blocks.toml vctr_pump --corner typical
+```
+
+The typical rows below were remade with that command (20 CPU-seconds) and agree with the earlier run to the last digit shown. The fast_hot rows come from an earlier copy of the deck with the corner's models written into it. The limits are 0.6 to 1.5 mV per unit and a droop below 0.1 unit in 4 us at fast_hot.
 
 | Corner | VCTR | Up, code 0 | Down, code 0 | Up, code 5 per unit | Down, code 5 per unit | Drift in 4 us at code 5 |
 |---|---|---|---|---|---|---|
@@ -134,8 +140,59 @@ At power-up (VIN ramped from 0 to 1.2 V in 1 us, pulses and step bits held low, 
 - At fast_hot the unit reaches 1.82 mV, above 1.5 mV, because VIN, the diode threshold and the kick all move the same way. The slow_cold corner has not been run.
 - Up and down differ by up to 1.28 to 1 (fast_hot, code 0, 0.2 V). The down legs lose charge at low VCTR, where their drain voltage is small, and the up legs at high VCTR.
 - Codes 1, 3 and 4 have not been simulated on their own. They use the same diode halves and legs as codes 0, 2 and 5.
-- The pulse width has only been tested at 267 ns. The charge of a mirror grows slowly with the pulse width, by about 15% from 130 to 800 ns in an early test of one leg.
+- In the closed loop at typical a pull_up pulse moves VCTR by about 0.35 mV net and a pull_down pulse by about 1.35 mV. The pump alone does not show this. With VCTR at the typical lock point (0.63 V) and pulses of one ring period at lock (344 ns) the same deck gives 1.148 mV up and 1.127 mV down at code 0. The loop figures fit both steps scaled by about 0.75, which the gate capacitance of the ten starve devices on VCTR would explain, and a loss of about 0.5 mV in every decision whatever its direction, which is a drift of about 0.8 nA out of the hold node. The gate current of the starve devices is too small and of the wrong sign for that (about 9 pA each into VCTR, typical, from the operating point of one device). Resizing the pump would have to make the up unit larger than the down unit by more than a whole unit, so the drift must be traced first, by recording VCTR in the closed loop over a few decisions with the pulses held off.
+- The pulse width has only been tested at 267 and 344 ns. The charge of a mirror grows slowly with the pulse width, by about 15% from 130 to 800 ns in an early test of one leg.
 - The logic estimate is five times the 1 uW budget. Gating the clock of the 13 flops that change only once per decision would remove most of it.
+
+## collapse_detector
+
+```
+.subckt collapse_detector vout vctr vin vss
+```
+
+The detector clears VCTR whenever VOUT is too low for the loop to work, whatever the logic does. It is powered from VIN and needs no clock and no comparison, so it also acts when no decision can resolve. With VCTR at 0 the ring runs at full speed, and VOUT recovers as it does at power-up.
+
+A wide sg13_hv PMOS with its source on VOUT and its gate on VIN feeds the node `sense` against a sink of about 40 nA. While VOUT is more than about 0.45 V above VIN (0.33 to 0.55 V over the corners) the PMOS wins and `sense` sits at VOUT. Below that the sink pulls `sense` to 0, an inverter on VIN raises `fire`, and an sg13_hv NMOS empties the 2 pF hold capacitor. Because the trip follows VOUT − VIN, it lies between the comparator's working range (which reaches down to VOUT = VIN) and the lowest VOUT in lock at every corner.
+
+At power-up VOUT starts below the trip, so the detector holds VCTR at 0, where it starts anyway. It lets go once VOUT passes the trip on its way up, well before VOUT reaches its target.
+
+### Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vout | input | output rail, sensed against VIN; the detector draws its sink current from it |
+| vctr | output | pulled to vss while VOUT is low |
+| vin | supply | 1.08 to 1.32 V |
+| vss | ground | |
+
+### Devices
+
+| Device | Type | Size (W/L, um) | Reason |
+|---|---|---|---|
+| Msense | sg13_hv_pmos | 20/0.5, 4 fingers | wide, so it outruns the sink in subthreshold and trips about 0.45 V above VIN |
+| Mbias | sg13_hv_nmos | 0.3/100 | about 40 nA, a few percent of the ladder current from VOUT |
+| Mfire_p, Mfire_n | sg13_hv | 0.3/0.45 | minimum; their gates see VOUT |
+| Mclear | sg13_hv_nmos | 2/1 | empties the hold capacitor within a microsecond at slow_cold, and leaks about a picoampere at fast_hot |
+
+Every device has a terminal that sees VOUT or a gate driven from `sense`, which swings to VOUT, so all of them are sg13_hv.
+
+### Results
+
+Figures from the schematic, with wire loads, from
+
+```
+signoff sim benches/blocks.toml collapse_detector --corner typical
+```
+
+and the same at slow_cold and fast_hot (a DC sweep of VOUT, about a second each). The trip is the VOUT at which `fire` crosses VIN/2. The lowest VOUT in lock is taken as the lowest that the rows allow, 3% below 1.75·VIN and 30 mV of ripple below that, because the loop bench has no locked figure at slow_cold and fast_hot yet. At typical the loop bench measured 2.101 V mean with 18.1 mV of ripple at 50 uA, which lies 85 mV above that bound.
+
+| Corner | Trip (V) | Trip above VIN (V) | Lowest VOUT in lock (V) | Margin (mV) | Sink from VOUT (nA) | Leakage into VCTR (pA) | Clearing current (uA) |
+|---|---|---|---|---|---|---|---|
+| typical | 1.641 | 0.441 | 2.007 | 366 | 42.6 | 0.016 | 38.6 |
+| slow_cold | 1.629 | 0.549 | 1.803 | 174 | 17.7 | 0.001 | 19.7 |
+| fast_hot | 1.651 | 0.331 | 2.211 | 560 | 76.3 | 1.1 | 60.4 |
+
+The trip is set by the sink, so it moves when VOUT falls fast. In a collapse VOUT falls by about 0.5 V/us and the 18 to 76 nA sink needs about a microsecond to pull `sense` down from the trip, so the detector fires lower than its static trip (see the load step below).
 
 ## Design notes
 
@@ -147,3 +204,7 @@ At power-up (VIN ramped from 0 to 1.2 V in 1 us, pulses and step bits held low, 
 - A first pump sketch used lv devices on VCTR. At fast_hot an lv NMOS with its gate at 0 V leaks about 3 nA, which would droop VCTR by 6 mV in 4 us. The legs that touch VCTR are now hv with L = 1 um.
 - In the first pump, the sources of unselected legs floated near VIN and dumped their charge into VCTR at each kick. The code 0 up step was 1.36 mV against 0.83 mV down (typical, VCTR at 0.2 V). An idle leg now has its source tied to its gate, and the two became 0.67 and 0.59 mV before the charge capacitors were resized.
 - In the first version of the slim pump the kick drivers were minimum lv inverters. At fast_hot the down step at code 0 and 0.2 V was 0.87 mV against 1.96 mV up, because the fast kick raised the meter node enough to turn on the idle 15-unit leg from its source line into VCTR. The kick drivers now have L = 1 um, and the down step became 1.53 mV before the kick capacitors were reduced from 74 to 65 fF.
+- The collapse detector first fired far below its static trip. Its sink of 18 nA at slow_cold pulls `sense` down from the trip only slowly, so in the load step at slow_cold VOUT fell to 1.24 V before `fire` rose, against a static trip of 1.63 V. VIN is 1.08 V there, so the detector still acts while the comparator works. A stronger sink would fire sooner but draws more from VOUT at every corner. The design keeps the 40 nA sink, because the recovery time is set by the logic (next note), not by the detector.
+- After a collapse the loop takes about 20 us to settle. The detector clears VCTR within about 0.3 us of firing, and VOUT is back above 97% of its target within about 2 us, as at power-up. The full-speed ring then overshoots to about 8% above target at slow_cold and 10% at fast_hot, because the logic still stands at single-unit steps and climbs 16 decisions at one unit before it returns to 32 units. Counting to the point where VOUT stays within 3%, the step at slow_cold took 22.9 us, above the 20 us allowed. The fix lies in the logic, for example restarting the binary search at 32 units when the detector has fired, which needs `fire` as an input of doubler_ctrl.
+- Benches that run in chunks with `stop when` and `resume` sometimes stop with 'timestep too small' at the point where they resume (the idle bench at 10 us and the step bench at 9 us, typical, with "trouble with node vin_meter"), and the resumed run then starts again from zero. The idle and step benches now run their transient in one piece, to a stop time set by the number of ring periods or by the time that the record needs.
+- The ring in the whole doubler runs faster near its floor than the ring alone in `ring_floor.sp`. With VCTR 0.29 V below VIN at typical the idle bench saw 71.4 kHz, against about 57 kHz for the same VCTR in the block bench, because each kick of the other half's phase inverters adds charge to a latch node while its ramp is only some nanoamperes. The block bench therefore gives the floor of the ring alone, and the no-load state of the doubler must be checked in the idle bench.
