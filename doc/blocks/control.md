@@ -194,6 +194,56 @@ and the same at slow_cold and fast_hot (a DC sweep of VOUT, about a second each)
 
 The trip is set by the sink, so it moves when VOUT falls fast. In a collapse VOUT falls by about 0.5 V/us and the 18 to 76 nA sink needs about a microsecond to pull `sense` down from the trip, so the detector fires lower than its static trip (see the load step below).
 
+## No load and load steps
+
+With no load the loop must still regulate, so the ring must be able to pump less than the ladder and the detector draw from VOUT. The floor device of `lower_stage` (an sg13_hv PMOS of 0.3/125 um, gate at vss, beside the starve device) keeps the ring running with VCTR at VIN and sets that floor. Check it with
+
+```
+signoff sim benches/blocks.toml ring_floor --corner typical
+```
+
+which runs one five-stage ring with its flying capacitors and phase inverters until ring node 0 has risen four times, and prints `f_floor_khz` over the last two periods. The option `--at vctr_drop=0.25` sets VCTR that far below VIN.
+
+| Corner | Floor (kHz) | No-load limit (kHz) | CPU (s) |
+|---|---|---|---|
+| typical | 30.4 | 56 | 256 |
+| slow_cold | 14.8 | 36 | 471 |
+| fast_hot | 61.8 | 91 | 144 |
+
+The thick-oxide floor device spreads more over the corners than a thin-oxide one would, so the floor was placed below the fast_hot limit with a third to spare, and it lies lower at the other corners. The ring still runs at slow_cold. Note that in the whole doubler the ring runs faster near its floor than in this bench (see the design notes), so the idle bench is the check that the loop regulates with no load.
+
+### Settled no-load state
+
+`benches/idle.sp` starts from the state that the loop holds with no load. VOUT is on target, the halves are in antiphase, the logic is preset at single-unit steps with reset released (`benches/ctrl_settled.spice`), and VCTR starts 0.285 V below VIN, where the ring carries the ladder and the detector. The run lasts 3.8 periods of 60 kHz, so that ring node 0 rises four times, and the measurement averages the input current over the last three whole periods. Run it with
+
+```
+signoff sim benches/records.toml idle --corner typical
+```
+
+| Figure | Value |
+|---|---|
+| VIN current with the logic estimate | 4.40 uA (limit 30 uA) |
+| VIN current of the circuit alone | 4.34 uA |
+| Ring frequency | 56.7 kHz |
+| Mean VOUT in the window | 2.1025 V (target 2.100 V) |
+| VOUT at the start and the end | 2.100 V and 2.1056 V |
+| VCTR at the start and the end | 0.915 V and 0.9134 V |
+| Cost | 127,300 time points, 497 CPU-seconds for 63.3 us |
+
+The figures are from the schematic at typical, 1.2 V and 27 C. The starting VCTR was found from the drift of VOUT in earlier runs of the same bench. If the starve device changes, VCTR must be found again, because its leakage sets most of the difference between the floor and the no-load frequency. Note that `signoff/doubler.toml` gives the idle bench an 8-minute budget, which this run (8.3 CPU-minutes) can exceed on a loaded machine.
+
+### Step from no load to 80 uA
+
+`benches/step.sp` starts from the settled no-load state, steps the load sink from 0 to 80 uA in 10 ns at 1 us, and runs 25 us past the step. It prints the lowest VOUT (`vout_min`, `droop_mv`), the VOUT at which the detector fired and let go, the lowest VCTR, the highest VOUT after the droop, and `t_back_us`, the time from the step until VOUT stays within 3% of 1.75·VIN to the end of the run. The recovery must take at most 20 us. The starting VCTR at slow_cold (0.37 V below VIN) and fast_hot (0.22 V below VIN) is estimated from the typical point, not found by an idle run at those corners, and it only sets how slow the ring is when the load arrives. Record both corners with
+
+```
+make step-record
+```
+
+which writes `build/records/step.md`. A run that does not recover in time stays in the record as a failure.
+
+STEP_TABLE
+
 ## Design notes
 
 - vlnggen names its output after the first `.v` argument and ignores `.sv` files for this purpose, so with only `.sv` sources it wrote `.so` into the working directory. The wrapper is now passed through a `.v` link.
@@ -205,6 +255,6 @@ The trip is set by the sink, so it moves when VOUT falls fast. In a collapse VOU
 - In the first pump, the sources of unselected legs floated near VIN and dumped their charge into VCTR at each kick. The code 0 up step was 1.36 mV against 0.83 mV down (typical, VCTR at 0.2 V). An idle leg now has its source tied to its gate, and the two became 0.67 and 0.59 mV before the charge capacitors were resized.
 - In the first version of the slim pump the kick drivers were minimum lv inverters. At fast_hot the down step at code 0 and 0.2 V was 0.87 mV against 1.96 mV up, because the fast kick raised the meter node enough to turn on the idle 15-unit leg from its source line into VCTR. The kick drivers now have L = 1 um, and the down step became 1.53 mV before the kick capacitors were reduced from 74 to 65 fF.
 - The collapse detector first fired far below its static trip. Its sink of 18 nA at slow_cold pulls `sense` down from the trip only slowly, so in the load step at slow_cold VOUT fell to 1.24 V before `fire` rose, against a static trip of 1.63 V. VIN is 1.08 V there, so the detector still acts while the comparator works. A stronger sink would fire sooner but draws more from VOUT at every corner. The design keeps the 40 nA sink, because the recovery time is set by the logic (next note), not by the detector.
-- After a collapse the loop takes about 20 us to settle. The detector clears VCTR within about 0.3 us of firing, and VOUT is back above 97% of its target within about 2 us, as at power-up. The full-speed ring then overshoots to about 8% above target at slow_cold and 10% at fast_hot, because the logic still stands at single-unit steps and climbs 16 decisions at one unit before it returns to 32 units. Counting to the point where VOUT stays within 3%, the step at slow_cold took 22.9 us, above the 20 us allowed. The fix lies in the logic, for example restarting the binary search at 32 units when the detector has fired, which needs `fire` as an input of doubler_ctrl.
+- After a collapse the loop takes about 20 us to settle. The detector clears VCTR within a fraction of a microsecond of firing, and VOUT is back above 97% of its target within about 2 us, as at power-up. The full-speed ring then overshoots to about 8% above target at slow_cold and 10% at fast_hot, because the logic still stands at single-unit steps and climbs 16 decisions at one unit before it returns to 32 units. Counting to the point where VOUT stays within 3%, the step at slow_cold took 22.9 us, above the 20 us allowed. The fix lies in the logic, for example restarting the binary search at 32 units when the detector has fired, which needs `fire` as an input of doubler_ctrl.
 - Benches that run in chunks with `stop when` and `resume` sometimes stop with 'timestep too small' at the point where they resume (the idle bench at 10 us and the step bench at 9 us, typical, with "trouble with node vin_meter"), and the resumed run then starts again from zero. The idle and step benches now run their transient in one piece, to a stop time set by the number of ring periods or by the time that the record needs.
-- The ring in the whole doubler runs faster near its floor than the ring alone in `ring_floor.sp`. With VCTR 0.29 V below VIN at typical the idle bench saw 71.4 kHz, against about 57 kHz for the same VCTR in the block bench, because each kick of the other half's phase inverters adds charge to a latch node while its ramp is only some nanoamperes. The block bench therefore gives the floor of the ring alone, and the no-load state of the doubler must be checked in the idle bench.
+- The ring in the whole doubler runs faster near its floor than the ring alone in `ring_floor.sp`. With VCTR 0.29 V below VIN at typical the idle bench saw 71.4 kHz with the earlier floor device (0.3/100 um), against about 60 kHz for the same VCTR in the block bench, most likely because each kick of the other half's phase inverters adds charge to a latch node whose ramp current is only some nanoamperes. The block bench therefore gives the floor of the ring alone, and the no-load state of the doubler must be checked in the idle bench.
