@@ -4,7 +4,8 @@
 
 * VCTR at the start of the low and the high run
 .param vctr_low=0.2 vctr_high=1.0 run_high=0
-.param vctr_start={run_high ? vctr_high : vctr_low}
+.param low_start={vctr_low}
+.param high_start={vctr_high}
 .options klu
 
 * Supply
@@ -31,7 +32,7 @@ Xb_s1 step1 zero_in vin 0 sg13g2_buf_1
 Xb_s2 step2 code_in vin 0 sg13g2_buf_1
 
 Xpump pull_up pull_down step0 step1 step2 vctr vin 0 vctr_pump
-.ic v(vctr)={vctr_start}
+.ic v(vctr)={run_high ? high_start : low_start}
 
 .control
 save vctr

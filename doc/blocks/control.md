@@ -120,7 +120,7 @@ All figures are from the schematic, with wire loads, from `benches/blocks/vctr_p
 signoff sim benches/blocks.toml vctr_pump --corner typical
 ```
 
-The typical rows below were remade with that command (20 CPU-seconds) and agree with the earlier run to the last digit shown. The fast_hot rows come from an earlier copy of the deck with the corner's models written into it. The limits are 0.6 to 1.5 mV per unit and a droop below 0.1 unit in 4 us at fast_hot.
+Every row below comes from that command (about 20 CPU-seconds a corner). The limits are 0.6 to 1.5 mV per unit and a droop below 0.1 unit in 4 us at fast_hot.
 
 | Corner | VCTR | Up, code 0 | Down, code 0 | Up, code 5 per unit | Down, code 5 per unit | Drift in 4 us at code 5 |
 |---|---|---|---|---|---|---|
@@ -128,8 +128,12 @@ The typical rows below were remade with that command (20 CPU-seconds) and agree 
 | typical | 1.0 V | 1.04 mV | 1.21 mV | 0.96 mV | 1.10 mV | 0.0002 unit |
 | fast_hot | 0.2 V | 1.72 mV | 1.34 mV | 1.54 mV | 1.34 mV | 0.013 unit |
 | fast_hot | 1.0 V | 1.67 mV | 1.82 mV | 1.50 mV | 1.67 mV | 0.011 unit |
+| slow_cold | 0.2 V | 0.56 mV | 0.48 mV | 0.47 mV | 0.42 mV | 0.0002 unit |
+| slow_cold | 1.0 V | 0.09 mV | 0.63 mV | 0.43 mV | 0.56 mV | 0 unit |
 
-The same typical deck with step1 driven instead of step0 and step2 gives 1.12 mV up and 0.93 mV down per unit at code 2 and 0.2 V, and 1.08 mV up and 1.20 mV down at 1.0 V.
+To run the pump at the typical lock point with pulses of one ring period at lock, use `--at vctr_low=0.63 --at vctr_high=0.63 --at tring=344e-9`. It gives 1.148 mV up and 1.127 mV down at code 0, and 1.017 and 1.032 mV per unit at code 5.
+
+An earlier copy of the typical deck with step1 driven instead of step0 and step2 gave 1.12 mV up and 0.93 mV down per unit at code 2 and 0.2 V, and 1.08 mV up and 1.20 mV down at 1.0 V.
 
 At power-up (VIN ramped from 0 to 1.2 V in 1 us, pulses and step bits held low, typical) VCTR stays below 1.5 mV for 5 us.
 
@@ -137,7 +141,8 @@ At power-up (VIN ramped from 0 to 1.2 V in 1 us, pulses and step bits held low, 
 
 ### Known limits
 
-- At fast_hot the unit reaches 1.82 mV, above 1.5 mV, because VIN, the diode threshold and the kick all move the same way. The slow_cold corner has not been run.
+- At fast_hot the unit reaches 1.82 mV, above 1.5 mV, because VIN, the diode threshold and the kick all move the same way.
+- At slow_cold the unit is 0.42 to 0.63 mV, below 0.6 mV for most codes, and with VCTR at 1.0 V (80 mV below VIN) the up step at code 0 falls to 0.09 mV, because the up legs have almost no drain voltage left. Pull_up decisions therefore barely move VCTR near the top of its range at that corner.
 - Up and down differ by up to 1.28 to 1 (fast_hot, code 0, 0.2 V). The down legs lose charge at low VCTR, where their drain voltage is small, and the up legs at high VCTR.
 - Codes 1, 3 and 4 have not been simulated on their own. They use the same diode halves and legs as codes 0, 2 and 5.
 - In the closed loop at typical a pull_up pulse moves VCTR by about 0.35 mV net and a pull_down pulse by about 1.35 mV. The pump alone does not show this. With VCTR at the typical lock point (0.63 V) and pulses of one ring period at lock (344 ns) the same deck gives 1.148 mV up and 1.127 mV down at code 0. The loop figures fit both steps scaled by about 0.75, which the gate capacitance of the ten starve devices on VCTR would explain, and a loss of about 0.5 mV in every decision whatever its direction, which is a drift of about 0.8 nA out of the hold node. The gate current of the starve devices is too small and of the wrong sign for that (about 9 pA each into VCTR, typical, from the operating point of one device). Resizing the pump would have to make the up unit larger than the down unit by more than a whole unit, so the drift must be traced first, by recording VCTR in the closed loop over a few decisions with the pulses held off.
@@ -240,9 +245,14 @@ The figures are from the schematic at typical, 1.2 V and 27 C. The starting VCTR
 make step-record
 ```
 
-which writes `build/records/step.md`. A run that does not recover in time stays in the record as a failure.
+which writes `build/records/step.md`. A run that does not recover in time stays in the record as a failure. The figures below are from the schematic, from that command.
 
-STEP_TABLE
+| Corner | Lowest VOUT (V) | Droop (mV) | VOUT at firing (V) | VOUT at release (V) | Lowest VCTR (V) | Peak VOUT after (V) | Recovery (us) | CPU (s) | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | 1.196 | 694 | 1.239 | 1.739 | −0.006 | 2.039 | 22.7 | 957 | failed, above 20 us |
+| fast_hot | | | | | | | | 172 | failed, the transient stopped with 'timestep too small' at 3.94 us |
+
+At slow_cold the detector fired 1.41 us after the step and VOUT was above 97% of its target about 2 us after it, but the loop then held VOUT up to 8% high until 22.7 us (see the design notes). The fast_hot run stopped before the recovery could be judged, so it gives no figure. Its log shows the detector firing 1.49 us after the step at 1.53 V, VOUT at its lowest at 1.51 V, VCTR cleared to 6 mV and VOUT back up to 2.55 V (10% high) by 3.8 us. The same case stopped at 10.45 us in an earlier run that resumed in chunks. Neither corner meets the 20 us recovery.
 
 ## Design notes
 
