@@ -10,7 +10,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim states loop blocks lock-points acquire-record inphase-record sync-record layout layout-picture test pytest signoff clean
+.PHONY: all netlists cosim states loop blocks lock-points acquire-record inphase-record sync-record step-record layout layout-picture test pytest signoff clean
 all: netlists cosim states layout
 
 STATES := build/states/antiphase.inc build/states/inphase.inc
@@ -157,6 +157,39 @@ sync-record: netlists
 	signoff sim benches/blocks.toml sync_settle --corner typical,slow_cold --at start=$(SYNC_STARTS) \
 	  --at skew_half=0,1 -j 2 --out $(SYNC_RUN); \
 	python3 benches/sync_record.py $(SYNC_RUN) build/records/sync_settle.md
+
+# Record the step from settled no load to 80 uA at the slow and fast corners, two runs at once
+# A case with no recovery time, or one above 20 us, is written as a failure; the command fails
+# only when a run gave no figures.
+STEP_CORNERS := slow_cold fast_hot
+step-record: all
+	@mkdir -p build/records
+	@rm -f build/records/step.md
+	@echo "step-record: settled no load to 80 uA at $(STEP_CORNERS), about 20 CPU-minutes each"
+	@for corner in $(STEP_CORNERS); do \
+	  rm -rf build/signoff/step_$$corner; \
+	  signoff sim benches/records.toml step --corner $$corner --samples 0 --out build/signoff/step_$$corner \
+	    >build/records/step_$$corner.log 2>&1 & \
+	done; wait
+	@{ echo "# Load step from no load to 80 uA"; echo; \
+	  echo "Schematic netlists, from \`make step-record\`, which runs \`signoff sim benches/records.toml step --corner CORNER\`."; \
+	  echo "The recovery time runs from the step until VOUT stays within 3% of 1.75·VIN, and it must be at most 20 us."; \
+	  echo; \
+	  echo "| Corner | Lowest VOUT (V) | Droop (mV) | VOUT at firing (V) | VOUT at release (V) | Lowest VCTR (V) | Peak VOUT after (V) | Recovery (us) | CPU (s) | Result |"; \
+	  echo "|---|---|---|---|---|---|---|---|---|---|"; } >build/records/step.md
+	@status=0; for corner in $(STEP_CORNERS); do \
+	  log=build/signoff/step_$$corner/spec/step/$$corner/run.log; \
+	  line=$$(grep "^step $$corner:" build/records/step_$$corner.log | head -n 1); \
+	  value() { echo "$$line" | tr ',' '\n' | sed -n "s/^ *$$1=\(.*\)$$/\1/p" | head -n 1; }; \
+	  cpu=$$(sed -n 's/^Total analysis time (seconds) = *//p' $$log | tail -n 1); \
+	  stopped=$$(sed -n 's/^step: the transient stopped at \(.*\)$$/, the transient stopped at \1/p' $$log | head -n 1); \
+	  back=$$(value t_back_us); \
+	  if [ -z "$$(value vout_min)" ]; then result="failed: the run gave no figures$$stopped"; back=-; status=1; \
+	  elif [ -z "$$back" ] || [ "$$back" = none ]; then result="failed: VOUT not back within 3%$$stopped"; back=-; \
+	  elif awk "BEGIN { exit !($$back > 20) }"; then result="failed: above 20 us"; \
+	  else result="met"; fi; \
+	  echo "| $$corner | $$(value vout_min) | $$(value droop_mv) | $$(value fire_vout_v) | $$(value release_vout_v) | $$(value vctr_min) | $$(value vout_peak) | $$back | $${cpu:--} | $$result |" >>build/records/step.md; \
+	done; cat build/records/step.md; exit $$status
 
 # Run the measurement tests and the whole sign-off
 test: pytest signoff
