@@ -10,7 +10,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim states loop blocks lock-points acquire-record inphase-record test pytest signoff clean
+.PHONY: all netlists cosim states loop blocks lock-points acquire-record inphase-record crossings-record crossing-runs test pytest signoff clean
 all: netlists cosim states
 
 STATES := build/states/antiphase.inc build/states/inphase.inc
@@ -120,6 +120,74 @@ inphase-record: all
 	    build/records/inphase/$$corner/spec/inphase/*/run.log build/records/inphase/$$corner/spec/inphase/*/post.log 2>/dev/null | tr '\n' ' '); \
 	  echo "| $$corner | $${figures:-no figures (see build/records/inphase/$$corner.log)} |" >>build/records/inphase.md; \
 	done; cat build/records/inphase.md
+
+# Run every block's shortest bench at the crossings of the specification's ranges, two runs at once
+# slow_cold is itself the crossing of slow devices, cold and 1.08 V. Narrow a rerun with CROSSING_BENCHES
+# or CROSSING_CORNERS: the table is written from every run folder present.
+CROSSING_ALL_CORNERS := slow_cold fast_hot_low_vin fast_hot_wcs_passives slow_cold_bcs_passives
+CROSSING_ALL_BENCHES := sensing_decisions upper_stage_switch ctrl_cosim ring_frequency sync_settle
+CROSSING_CORNERS := $(CROSSING_ALL_CORNERS)
+CROSSING_BENCHES := $(CROSSING_ALL_BENCHES)
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/records/crossings/$(bench).%.log))
+
+CROSSING_FIGURES_sensing_decisions := wrong_decisions res_ns_max e_cmp_pj_max kick_diff_mv_max filter_tau_ns ladder_ua
+CROSSING_FIGURES_upper_stage_switch := r_on_n_ohm r_on_p_ohm reverse_pct q_forward_out_pc
+CROSSING_FIGURES_ctrl_cosim := decision_mismatches vin_level
+CROSSING_FIGURES_ring_frequency := f_full_mhz f_floor_khz dlnf_dv_max
+CROSSING_FIGURES_sync_settle := settle_periods periods_run
+
+CROSSING_BUDGET_sensing_decisions := 0 wrong, 100 ns at 1 mV, 0.5 pJ, 2 mV kick, 120 ns
+CROSSING_BUDGET_upper_stage_switch := none set on the page
+CROSSING_BUDGET_ctrl_cosim := 0 mismatches
+CROSSING_BUDGET_ring_frequency := full speed 12 MHz at slow_cold, floor below the no-load limit (36, 56, 91 kHz)
+CROSSING_BUDGET_sync_settle := within 18 degrees of antiphase within 20 periods
+
+crossings-record: all
+	@$(MAKE) --no-print-directory -j2 crossing-runs
+	@echo "crossings: writing build/records/crossings.md"
+	@{ echo "Made by \`make crossings-record\` at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice benches || echo ' with local changes'), schematic with wire loads."; \
+	  echo "A void run is one that signoff rejects for an ngspice error; its figures are not given."; \
+	  echo; echo "| Bench | Crossing | Run | Figures | Budget |"; echo "|---|---|---|---|---|"; \
+	  for bench in $(CROSSING_ALL_BENCHES); do for corner in $(CROSSING_ALL_CORNERS); do \
+	    log=build/records/crossings/$$bench.$$corner.log; \
+	    runlog=$$(ls build/records/crossings/$$bench.$$corner/spec/$$bench/*/run.log 2>/dev/null | head -n 1); \
+	    case $$bench in \
+	      sensing_decisions) figures="$(CROSSING_FIGURES_sensing_decisions)"; budget="$(CROSSING_BUDGET_sensing_decisions)";; \
+	      upper_stage_switch) figures="$(CROSSING_FIGURES_upper_stage_switch)"; budget="$(CROSSING_BUDGET_upper_stage_switch)";; \
+	      ctrl_cosim) figures="$(CROSSING_FIGURES_ctrl_cosim)"; budget="$(CROSSING_BUDGET_ctrl_cosim)";; \
+	      ring_frequency) figures="$(CROSSING_FIGURES_ring_frequency)"; budget="$(CROSSING_BUDGET_ring_frequency)";; \
+	      sync_settle) figures="$(CROSSING_FIGURES_sync_settle)"; budget="$(CROSSING_BUDGET_sync_settle)";; \
+	    esac; \
+	    if [ ! -f $$log ]; then echo "| $$bench | $$corner | not run | | $$budget |"; continue; fi; \
+	    status=$$(sed -n 's/^exit = //p' $$log); \
+	    stops=$$(grep -c 'Timestep too small' $${runlog:-/dev/null}); \
+	    if [ "$$status" = 0 ]; then run="ran"; \
+	    else run="void (exit $$status): $$(head -n 1 $$log | sed 's/^[^:]*: //' | cut -c1-90 | tr '|' '/')"; figures=""; fi; \
+	    [ "$$stops" -gt 0 ] && run="$$run; timestep stops: $$stops"; \
+	    values=""; for figure in $$figures; do \
+	      value=$$(awk -v name=$$figure '$$1 == name && $$2 == "=" { value = $$3 } END { if (value != "") printf "%.4g", value }' $${runlog:-/dev/null}); \
+	      values="$$values$$figure $${value:-none}, "; done; \
+	    points=$$(awk '$$1 == "ring:" { printf "%s V %s, ", $$6, ($$2 > 0 ? sprintf("%.4g MHz", $$2) : "none") }' $${runlog:-/dev/null}); \
+	    [ -n "$$points" ] && values="$${values}frequency at VCTR: $$points"; \
+	    echo "| $$bench | $$corner | $$run | $${values%, } | $$budget |"; \
+	  done; done; \
+	  echo; echo "vctr_pump is not run here: its deck is not on benches/blocks.toml, names the PDK's models and sets its own supply and temperature."; \
+	} >build/records/crossings.md
+	@cat build/records/crossings.md
+
+crossing-runs: $(CROSSING_RUNS)
+
+# Run one bench at one crossing into its own folder; a failed run is kept for the table
+build/records/crossings/%.log: all
+	@mkdir -p $(@D)
+	@rm -rf $(@D)/$*
+	@echo "crossings: signoff sim benches/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) $(CROSSING_AT_$*)"
+	@signoff sim benches/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 $(CROSSING_AT_$*) \
+	  --out $(@D)/$* >$@.part 2>&1; echo "exit = $$?" >>$@.part
+	@mv $@.part $@
+
+# The locked slow_cold corner sets no vin_nom, which ctrl_cosim takes as its supply
+CROSSING_AT_ctrl_cosim.slow_cold := --at vin_nom=1.08
 
 # Run the measurement tests and the whole sign-off
 test: pytest signoff
