@@ -4,6 +4,10 @@ sensing_decisions: ladder, comparator and level shifters over six decisions
 .param period=1.25u width=250n start=2u
 .options klu
 
+* Tie every node to ground through 1e12 ohm. Without it, at -20 C, KLU finds the matrix
+* singular at the inner nodes of the rhigh resistors and the operating point diverges.
+.options rshunt=1e12
+
 * supplies behind their source impedance
 vbattery battery 0 {vdd}
 rbattery battery vin 0.5
@@ -37,7 +41,9 @@ xload_n load_n dec_n vin 0 sg13g2_buf_1
 .control
 save v(vin) v(vout) v(vdiv) v(xcmp.gn) v(xcmp.outa) v(xcmp.outb) v(clock) v(cmp_p) v(cmp_n) v(dec_p) v(dec_n)
 + i(vmeter_cmp) i(vmeter_up) i(vmeter_down) i(vmeter_ladder)
-tran 0.5n 9.6u
+
+* Hold the step to 0.1 ns, because a 0.5 ns step misses the peak of the differential kick by up to 0.8 mV
+tran 0.1n 9.6u 0 0.1n
 let vdd = v(vin)[0]
 let half = vdd/2
 let decided = v(dec_p) + v(dec_n)
