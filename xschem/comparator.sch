@@ -82,11 +82,11 @@ C {devices/lab_pin.sym} 20 550 0 0 {name=l50 lab=outn}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l51 lab=outb}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l52 lab=vout}
 T {matches M10} -40 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 520 0 0 {name=C1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 520 0 0 {name=C1 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 490 0 0 {name=l53 lab=inp}
 C {devices/lab_pin.sym} 300 550 0 0 {name=l54 lab=vss}
-T {about 40 fF, keeps tau under 120 ns at slow_cold} 260 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 520 0 0 {name=C2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+T {about 65 fF, holds the kick under 2 mV at slow_cold with tau under 120 ns} 260 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 520 0 0 {name=C2 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 490 0 0 {name=l55 lab=gn}
 C {devices/lab_pin.sym} 600 550 0 0 {name=l56 lab=vss}
 T {matches C1 so kick is common mode} 560 570 0 0 0.2 0.2 {}

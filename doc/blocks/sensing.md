@@ -123,3 +123,38 @@ The energy of the comparator, `level_up` and `level_down` together is 0.42 pJ a 
 - The differential kick depends on the capacitance of `inp` and `gn` matching to about 1%. A layout that adds wire on one side only will shift the offset, so extraction must check both nets.
 - The offset was estimated from 20 samples at typical only.
 - The P and Q nodes precharge to one threshold below VOUT, so the latch NMOS conducts from the first instant of a decision. This makes the latch mismatch count more in the offset than in a fully reset StrongARM.
+
+## Crossings
+
+The sensing chain was run with `sensing_decisions.sp` at the crossings of the specification's ranges, which `doc/notes/crossings.md` defines. Slow devices with bcs passives are taken at -20 C and 1.08 V, where the comparator resolves slowest and the smaller filter capacitors take the largest kick. Fast devices with wcs passives are taken at 70 C and 1.32 V, where the comparator's energy is highest. Make the table with:
+
+```
+make crossings-record CROSSING_BENCHES=sensing_decisions
+```
+
+All figures are from the schematic with estimated wire loads. The last four rows are the current cell, with C1 and C2 of 6.5 by 6.5 um (about 65 fF each).
+
+| Crossing | Bench and cell | Wrong decisions | Resolution at 1 mV, ns | Comparator energy, pJ | Differential kick, mV | VDIV time constant, ns | Ladder current, uA |
+|---|---|---|---|---|---|---|---|
+| slow_cold | first bench, 5 um caps | void | void | void | void | void | void |
+| slow_cold_bcs_passives | first bench, 5 um caps | void | void | void | void | void | void |
+| fast_hot_low_vin | first bench, 5 um caps | 0 | 18.9 | 0.24 | 1.83 | 40 | 1.25 |
+| fast_hot_wcs_passives | first bench, 5 um caps | 0 | 14.5 | 0.40 | 1.26 | 71 | 0.92 |
+| slow_cold | mended bench, 5 um caps | 0 | 21.1 | 0.18 | **2.15** | 88 | 0.61 |
+| fast_hot_low_vin | mended bench, 5 um caps | 0 | 19.0 | 0.24 | 1.97 | 40 | 1.25 |
+| fast_hot_wcs_passives | mended bench, 5 um caps | 0 | 14.7 | 0.41 | 1.41 | 71 | 0.92 |
+| slow_cold_bcs_passives | mended bench, 5 um caps | 0 | 20.4 | 0.18 | **2.24** | 49 | 1.02 |
+| slow_cold | mended bench, 6.5 um caps | 0 | 20.6 | 0.18 | 1.74 | 109 | 0.61 |
+| fast_hot_low_vin | mended bench, 6.5 um caps | 0 | 18.7 | 0.23 | 1.54 | 48 | 1.25 |
+| fast_hot_wcs_passives | mended bench, 6.5 um caps | 0 | 14.3 | 0.40 | 1.25 | 88 | 0.92 |
+| slow_cold_bcs_passives | mended bench, 6.5 um caps | 0 | 20.0 | 0.18 | 1.88 | 59 | 1.02 |
+| Limit | | 0 | 100 | 0.5 | 2 | 120 | |
+
+The first bench gave no figures at -20 C, because its operating point diverged under KLU. With that fixed and the step held to 0.1 ns, the differential kick came out at 2.15 mV at slow_cold and 2.24 mV at slow_cold_bcs_passives, above 2 mV. The 0.5 ns step had sampled past its peak. Larger filter capacitors brought the kick under 2 mV at every crossing and left the VDIV time constant at 109 ns at slow_cold. The causes and the runs are in `doc/notes/crossings.md`.
+
+The same bench and cell at the specification's other corners (`signoff sim benches/blocks.toml sensing_decisions --corner typical`, and `fast_hot`) gave these figures, which replace the kick and time constant of the Results table above for the current cell:
+
+| Corner | Resolution at 1 mV, ns | Comparator energy, pJ | Differential kick, mV | VDIV time constant, ns |
+|---|---|---|---|---|
+| typical | 15.8 | 0.27 | 1.64 | 75 |
+| fast_hot | 14.1 | 0.40 | 1.30 | 48 |
