@@ -147,3 +147,22 @@ At power-up (VIN ramped from 0 to 1.2 V in 1 us, pulses and step bits held low, 
 - A first pump sketch used lv devices on VCTR. At fast_hot an lv NMOS with its gate at 0 V leaks about 3 nA, which would droop VCTR by 6 mV in 4 us. The legs that touch VCTR are now hv with L = 1 um.
 - In the first pump, the sources of unselected legs floated near VIN and dumped their charge into VCTR at each kick. The code 0 up step was 1.36 mV against 0.83 mV down (typical, VCTR at 0.2 V). An idle leg now has its source tied to its gate, and the two became 0.67 and 0.59 mV before the charge capacitors were resized.
 - In the first version of the slim pump the kick drivers were minimum lv inverters. At fast_hot the down step at code 0 and 0.2 V was 0.87 mV against 1.96 mV up, because the fast kick raised the meter node enough to turn on the idle 15-unit leg from its source line into VCTR. The kick drivers now have L = 1 um, and the down step became 1.53 mV before the kick capacitors were reduced from 74 to 65 fF.
+
+## Crossings
+
+The logic between kit buffers was run with `ctrl_cosim.sp` at the crossings of the specification's ranges, which `doc/notes/crossings.md` defines. The bench has no kit passives, so the passive crossings change only the buffers' devices. Fast devices are taken at 70 C and 1.32 V, and slow devices at -20 C and 1.08 V. The bench takes its supply from the parameter `vin_nom`, not from `vdd`, so the added corners set `vin_nom` to their VIN and the make target passes `--at vin_nom=1.08` at slow_cold. Make the table with:
+
+```
+make crossings-record CROSSING_BENCHES=ctrl_cosim
+```
+
+| Crossing | VIN in the run | Decision mismatches out of 30 |
+|---|---|---|
+| slow_cold | 1.08 V | 0 |
+| fast_hot_low_vin | 1.08 V | 0 |
+| fast_hot_wcs_passives | 1.32 V | 0 |
+| slow_cold_bcs_passives | 1.08 V | 0 |
+
+The figures are from the schematic of the kit buffers with the RTL in d_cosim. Every decision matched the step rule at every crossing.
+
+`vctr_pump.sp` was not run at the crossings. It is not on `benches/blocks.toml`, and it names the PDK's models and sets its own supply and temperature, so it cannot run through `signoff sim` as it is.

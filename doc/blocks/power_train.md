@@ -101,3 +101,53 @@ The ring sweep counts three periods a point from the third rising edge of ring n
 - A bench decap of 100 pF cap_cmim on vin did not cure the failure. It made it come earlier, at 0.60 us instead of 0.90 us for the in-phase start of `sync_settle.sp` and at 0.69 us instead of 1.96 us for the 50 uA open-loop run at VCTR = 0.59 V. The decap is therefore not kept in the benches.
 - In the in-phase start with no skew, half B came out 51 degrees from half A in the second period, so the simulator did break the symmetry without an added skew.
 - The sweep loop of `ring_frequency.sp` now keeps its vectors in the constants plot (`setplot const` after `op`), so every point is measured and printed in one run.
+
+## Crossings
+
+The upper stage and the ring were run with their shortest benches at the crossings of the specification's ranges, which `doc/notes/crossings.md` defines. Make the table with:
+
+```
+make crossings-record CROSSING_BENCHES="upper_stage_switch ring_frequency"
+```
+
+All figures are from the schematic with estimated wire loads, from the cells of commit e929ff2.
+
+### Upper stage
+
+Slow devices with bcs passives are taken at -20 C and 1.08 V, where the bootstrap capacitors are smallest and the NMOS switch has the least overdrive. Fast devices with wcs passives are taken at 70 C and 1.32 V, where VOUT is highest and the fastest switches drive the heaviest plates, which is where reverse charge would grow.
+
+| Crossing | NMOS on-resistance, ohm | PMOS on-resistance, ohm | Reverse charge from VOUT | Forward charge per event, pC |
+|---|---|---|---|---|
+| slow_cold | 1401 | 1209 | 0.64% | 1.70 |
+| fast_hot_low_vin | 887 | 977 | 0.65% | 1.43 |
+| fast_hot_wcs_passives | 473 | 685 | 0.53% | 2.14 |
+| slow_cold_bcs_passives | 1700 | 1293 | 0.78% | 1.39 |
+
+Every run completed. This page sets no number for the switch, so nothing was mended. The highest on-resistance, 1.70 kohm with slow devices and bcs passives, gives a time constant of about 9 ns with the flying capacitor at bcs, against a half period of 67 ns in the bench.
+
+### Ring
+
+These figures are of the lower stage and phase inverter before the change of the ring floor and synchronizer. Fast devices with wcs passives are taken at 70 C and 1.32 V, where the devices hold the floor high while the wcs resistors lower the ladder current that sets the no-load limit. Slow devices with bcs passives are taken at -20 C and 1.08 V, where full speed is lowest.
+
+Each entry is the ring frequency in MHz. "stop" marks a point whose run stopped with "timestep too small" before its sixth rising edge, and "slow" a point with fewer than six rising edges in its run (1.5 us below 0.45 V, 6 us up to 0.8 V).
+
+| VCTR | slow_cold | fast_hot_low_vin | fast_hot_wcs_passives | slow_cold_bcs_passives |
+|---|---|---|---|---|
+| 0 V | 12.44 | 17.06 | 19.47 | 14.19 |
+| 0.2 V | 7.51 | 11.91 | 14.99 | stop |
+| 0.3 V | 5.20 | 9.19 | stop | 6.06 |
+| 0.4 V | slow | stop | 10.35 | 3.72 |
+| 0.5 V | 1.61 | 4.40 | 8.08 | 1.90 |
+| 0.55 V | stop | 3.41 | 6.99 | stop |
+| 0.6 V | stop | 2.55 | stop | stop |
+| 0.65 V | slow | 1.83 | 4.99 | slow |
+| 0.7 V | slow | 1.29 | stop | slow |
+| 0.8 V | slow | slow | stop | slow |
+| VIN (floor) | stop, at 1 V | stop | stop | 0.458 |
+| Timestep stops in the run | 4 | 3 | 11 | 4 |
+
+signoff voids every one of these runs, because each has at least one "timestep too small" stop at node vin, the convergence failure described under Design notes. Some points stopped after their sixth rising edge and still gave a frequency. At slow_cold the operating point itself failed, so the bench's floor point ran at VCTR = 1 V instead of VIN. The bench's 1.5 us run at 0.4 V is also too short for slow_cold. Full speed stays above 12 MHz at every crossing. The one floor figure, 458 kHz with slow devices and bcs passives, is far above the 36 kHz no-load limit at slow_cold, as the floor is at every corner. The ring is not changed here, because its floor and the synchronizer are being reworked.
+
+### Synchronizer
+
+`sync_settle.sp` is part of `make crossings-record`, but it was not run at the crossings. The deck still names the PDK's models and includes scratch copies of the cells, so it does not run through `signoff sim` yet.
