@@ -158,3 +158,5 @@ The same bench and cell at the specification's other corners (`signoff sim bench
 |---|---|---|---|---|
 | typical | 15.8 | 0.27 | 1.64 | 75 |
 | fast_hot | 14.1 | 0.40 | 1.30 | 48 |
+
+The larger capacitors do not move the offset. `signoff sim benches/blocks.toml sensing_offset --corner typical --samples 20` gave a sigma of 3.28 mV (samples from -6.14 to +6.84 mV) with the 6.5 um capacitors and 3.32 mV (-6.32 to +6.65 mV) with the 5 um ones, on signoff's mismatch seeds 1 to 20. These seeds give a larger sigma than the 2.7 mV above, which came from other seeds, and both stay under 4 mV.
