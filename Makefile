@@ -145,8 +145,8 @@ CROSSING_BUDGET_sync_settle := within 18 degrees of antiphase within 20 periods
 crossings-record: all
 	@$(MAKE) --no-print-directory -j2 crossing-runs
 	@echo "crossings: writing build/records/crossings.md"
-	@{ echo "Made by \`make crossings-record\` at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice benches || echo ' with local changes'), schematic with wire loads."; \
-	  echo "A void run is one that signoff rejects for an ngspice error; its figures are not given."; \
+	@{ echo "Made by \`make crossings-record\` from the schematic with wire loads. Each run names the commit of its cells and benches, with + for local changes."; \
+	  echo "A void run is one that signoff rejects for an ngspice error, and its figures are left out."; \
 	  echo; echo "| Bench | Crossing | Run | Figures | Budget |"; echo "|---|---|---|---|---|"; \
 	  for bench in $(CROSSING_ALL_BENCHES); do for corner in $(CROSSING_ALL_CORNERS); do \
 	    log=build/records/crossings/$$bench.$$corner.log; \
@@ -159,10 +159,10 @@ crossings-record: all
 	      sync_settle) figures="$(CROSSING_FIGURES_sync_settle)"; budget="$(CROSSING_BUDGET_sync_settle)";; \
 	    esac; \
 	    if [ ! -f $$log ]; then echo "| $$bench | $$corner | not run | | $$budget |"; continue; fi; \
-	    status=$$(sed -n 's/^exit = //p' $$log); \
+	    status=$$(sed -n 's/^exit = //p' $$log); commit=$$(sed -n 's/^commit = //p' $$log); \
 	    stops=$$(grep -c 'Timestep too small' $${runlog:-/dev/null}); \
-	    if [ "$$status" = 0 ]; then run="ran"; \
-	    else run="void (exit $$status): $$(head -n 1 $$log | sed 's/^[^:]*: //' | cut -c1-90 | tr '|' '/')"; figures=""; fi; \
+	    if [ "$$status" = 0 ]; then run="ran at $$commit"; \
+	    else run="void at $$commit (exit $$status): $$(head -n 1 $$log | sed 's/^[^:]*: //' | cut -c1-90 | tr '|' '/')"; figures=""; fi; \
 	    [ "$$stops" -gt 0 ] && run="$$run; timestep stops: $$stops"; \
 	    values=""; for figure in $$figures; do \
 	      value=$$(awk -v name=$$figure '$$1 == name && $$2 == "=" { value = $$3 } END { if (value != "") printf "%.4g", value }' $${runlog:-/dev/null}); \
@@ -184,6 +184,7 @@ build/records/crossings/%.log: all
 	@echo "crossings: signoff sim benches/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) $(CROSSING_AT_$*)"
 	@signoff sim benches/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 $(CROSSING_AT_$*) \
 	  --out $(@D)/$* >$@.part 2>&1; echo "exit = $$?" >>$@.part
+	@echo "commit = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice benches || echo +)" >>$@.part
 	@mv $@.part $@
 
 # The locked slow_cold corner sets no vin_nom, which ctrl_cosim takes as its supply
