@@ -163,6 +163,6 @@ make crossings-record CROSSING_BENCHES=ctrl_cosim
 | fast_hot_wcs_passives | 1.32 V | 0 |
 | slow_cold_bcs_passives | 1.08 V | 0 |
 
-The figures are from the schematic of the kit buffers with the RTL in d_cosim. Every decision matched the step rule at every crossing.
+The figures are from the schematic of the kit buffers with the RTL in d_cosim, at commit 7dc4293. Every decision matched the step rule at every crossing.
 
 `vctr_pump.sp` was not run at the crossings. It is not on `benches/blocks.toml`, and it names the PDK's models and sets its own supply and temperature, so it cannot run through `signoff sim` as it is.

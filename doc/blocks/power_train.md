@@ -110,7 +110,7 @@ The upper stage and the ring were run with their shortest benches at the crossin
 make crossings-record CROSSING_BENCHES="upper_stage_switch ring_frequency"
 ```
 
-All figures are from the schematic with estimated wire loads, from the cells of commit e929ff2.
+All figures are from the schematic with estimated wire loads, from commit 7dc4293, whose power-train cells are those of e929ff2.
 
 ### Upper stage
 

@@ -126,13 +126,13 @@ The energy of the comparator, `level_up` and `level_down` together is 0.42 pJ a 
 
 ## Crossings
 
-The sensing chain was run with `sensing_decisions.sp` at the crossings of the specification's ranges, which `doc/notes/crossings.md` defines. Slow devices with bcs passives are taken at -20 C and 1.08 V, where the comparator resolves slowest and the smaller filter capacitors take the largest kick. Fast devices with wcs passives are taken at 70 C and 1.32 V, where the comparator's energy is highest. Make the table with:
+The sensing chain was run with `sensing_decisions.sp` at the crossings of the specification's ranges, which `doc/notes/crossings.md` defines. Slow devices with bcs passives are taken at -20 C and 1.08 V, where the comparator is slow and the smaller filter capacitors take the largest kick. Fast devices with wcs passives are taken at 70 C and 1.32 V, where the comparator's energy is highest. Make the table with:
 
 ```
 make crossings-record CROSSING_BENCHES=sensing_decisions
 ```
 
-All figures are from the schematic with estimated wire loads. The last four rows are the current cell, with C1 and C2 of 6.5 by 6.5 um (about 65 fF each).
+All figures are from the schematic with estimated wire loads. The first-bench rows come from the decks of commit 3f8b1e2, the mended bench with 5 um capacitors from commit c84fe77, and the rows with 6.5 um capacitors, the current cell (C1 and C2 of 6.5 by 6.5 um, about 65 fF each), from commit 7dc4293.
 
 | Crossing | Bench and cell | Wrong decisions | Resolution at 1 mV, ns | Comparator energy, pJ | Differential kick, mV | VDIV time constant, ns | Ladder current, uA |
 |---|---|---|---|---|---|---|---|
