@@ -33,7 +33,7 @@ The target runs each bench of `CROSSING_BENCHES` at each corner of `CROSSING_COR
 
 ### Sensing bench void at -20 C
 
-`sensing_decisions.sp` gave no figures at slow_cold and slow_cold_bcs_passives. The operating point diverged, gmin and source stepping failed, and KLU reported a singular matrix at the inner nodes of rhigh resistors (`xcmp.xr3`, `xladder.xr6`, `xladder.xr7`). The same deck with Sparse 1.3 found the operating point after dynamic gmin stepping. The 70 C crossings ran. The slow_cold run of `make blocks` uses the same deck, corner and options.
+`sensing_decisions.sp` gave no figures at slow_cold and slow_cold_bcs_passives. The operating point diverged, gmin and source stepping failed, and KLU reported a singular matrix at the inner nodes of rhigh resistors (`xcmp.xr3`, `xladder.xr6`, `xladder.xr7`). The same deck with Sparse 1.3 found the operating point after dynamic gmin stepping. The 70 C crossings ran. `signoff sim benches/blocks.toml sensing_decisions --corner slow_cold`, which `make blocks` runs, was void in the same way with the deck of commit e929ff2, and runs with the mended deck.
 
 Fix: `.options rshunt=1e12` in the deck, which ties every node to ground through 1e12 ohm. KLU stays, and the ladder current moves by less than 0.01%.
 
