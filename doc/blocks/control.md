@@ -268,3 +268,22 @@ At slow_cold the detector fired 1.41 us after the step and VOUT was above 97% of
 - After a collapse the loop takes about 20 us to settle. The detector clears VCTR within a fraction of a microsecond of firing, and VOUT is back above 97% of its target within about 2 us, as at power-up. The full-speed ring then overshoots to about 8% above target at slow_cold and 10% at fast_hot, because the logic still stands at single-unit steps and climbs 16 decisions at one unit before it returns to 32 units. Counting to the point where VOUT stays within 3%, the step at slow_cold took 22.9 us, above the 20 us allowed. The fix lies in the logic, for example restarting the binary search at 32 units when the detector has fired, which needs `fire` as an input of doubler_ctrl.
 - Benches that run in chunks with `stop when` and `resume` sometimes stop with 'timestep too small' at the point where they resume (the idle bench at 10 us and the step bench at 9 us, typical, with "trouble with node vin_meter"), and the resumed run then starts again from zero. The idle and step benches now run their transient in one piece, to a stop time set by the number of ring periods or by the time that the record needs.
 - The ring in the whole doubler runs faster near its floor than the ring alone in `ring_floor.sp`. With VCTR 0.29 V below VIN at typical the idle bench saw 71.4 kHz with the earlier floor device (0.3/100 um), against about 60 kHz for the same VCTR in the block bench, most likely because each kick of the other half's phase inverters adds charge to a latch node whose ramp current is only some nanoamperes. The block bench therefore gives the floor of the ring alone, and the no-load state of the doubler must be checked in the idle bench.
+
+## Crossings
+
+The logic between kit buffers was run with `ctrl_cosim.sp` at the crossings of the specification's ranges, which `doc/notes/crossings.md` defines. The bench has no kit passives, so the passive crossings change only the buffers' devices. Fast devices are taken at 70 C and 1.32 V, and slow devices at -20 C and 1.08 V. The bench takes its supply from the parameter `vin_nom`, not from `vdd`, so the added corners set `vin_nom` to their VIN and the make target passes `--at vin_nom=1.08` at slow_cold. Make the table with:
+
+```
+make crossings-record CROSSING_BENCHES=ctrl_cosim
+```
+
+| Crossing | VIN in the run | Decision mismatches out of 30 |
+|---|---|---|
+| slow_cold | 1.08 V | 0 |
+| fast_hot_low_vin | 1.08 V | 0 |
+| fast_hot_wcs_passives | 1.32 V | 0 |
+| slow_cold_bcs_passives | 1.08 V | 0 |
+
+The figures are from the schematic of the kit buffers with the RTL in d_cosim, at commit 7dc4293. Every decision matched the step rule at every crossing.
+
+`vctr_pump.sp` and the collapse detector's bench were not run at the crossings.
