@@ -107,7 +107,7 @@ xmsink vout nref 0 0 sg13_hv_nmos w=10u l=2u ng=2
 + v(xb.xupper4.gp)={vdd*(0.75+(1-b3*(1-b4)))} v(xb.xupper4.gpb)={vdd*(1.75-(1-b3*(1-b4))*b4)} v(xb.xupper4.well)={1.75*vdd}
 .ic v(vout)={1.75*vdd} v(vin)={vdd} v(vctr)={vctr_lock}
 
-* 21 periods of half A with a quarter to spare at the corner's lock point (2.3 MHz typical, 5.5 MHz cold)
+* 21 periods of half A with a quarter to spare at the corner's lock point (2.4 MHz typical, 5.4 MHz cold)
 .param tstop=11.5u
 .tran 0.5n {tstop}
 
