@@ -47,11 +47,12 @@ xother4 vin vctr l0 l2 vin 0 phase_inverter
 .ic v(r0)=0 v(r1)={vdd} v(r2)=0 v(r3)={vdd} v(r4)={vdd} v(l0)=0 v(l1)={vdd} v(l2)=0 v(l3)={vdd} v(l4)={vdd}
 
 .control
-op
+* read VIN from a short transient, because the ring has no operating point that Newton finds at fast_hot
+tran 0.1n 1n
 
 * keep the sweep's vectors in the constants plot, because every tran makes a new current plot
 setplot const
-let vdd = op1.v(battery)
+let vdd = tran1.v(battery)[0]
 let half = vdd/2
 save v(r0) v(r4) v(xsync0.drive)
 compose points values 0 0.2 0.3 0.4 0.5 0.55 0.6 0.65 0.7 0.8 1

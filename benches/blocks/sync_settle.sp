@@ -11,7 +11,7 @@
 vbattery battery 0 {vdd}
 rbattery battery vin 0.5
 
-* control voltage behind the pump's hold capacitor, at the 50 uA lock point of the corner
+* control voltage behind the pump's hold capacitor, at the loop bench's starting point of the corner
 .param vctr_lock=0.633
 vcontrol control 0 {vctr_lock}
 rcontrol control vctr 10k

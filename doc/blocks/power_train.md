@@ -62,7 +62,7 @@ The lines in the plot are the hand analysis. The points are the phase steps from
 
 ### Pull-in
 
-`benches/blocks/sync_settle.sp` runs two halves with their load (100 pF and a 50 uA sink) at the corner's 50 uA lock point of VCTR (0.633 V typical, 0.30 V slow_cold), with 3 fF more on every latch node of one half. `start` (0 to 9) puts half B 36·start degrees behind half A, each half a quarter slot off an edge, and `skew_half` puts the skew on half A (0) or half B (1). The bench counts 20 periods of half A and prints the phase of half B in each, the final phase error from 180 degrees, the interleave error (the distance of the phase modulo 72 degrees from 36), and the last period outside 18 degrees. You run one case with:
+`benches/blocks/sync_settle.sp` runs two halves with their load (100 pF and a 50 uA sink) at the loop bench's starting VCTR for the corner (0.633 V typical, 0.30 V slow_cold, where the pair runs at 2.43 and 5.38 MHz), with 3 fF more on every latch node of one half. `start` (0 to 9) puts half B 36·start degrees behind half A, each half a quarter slot off an edge, and `skew_half` puts the skew on half A (0) or half B (1). The bench counts 20 periods of half A and prints the phase of half B in each, the final phase error from 180 degrees, the interleave error (the distance of the phase modulo 72 degrees from 36), and the last period outside 18 degrees. You run one case with:
 
 ```
 signoff sim benches/blocks.toml sync_settle --corner typical --at start=3 --at skew_half=1
@@ -143,6 +143,7 @@ One closed-loop run was made from the settled state with the new coupling: `sign
 
 - The first synchronizer drove each phase inverter from ring node k into latch node k of the other half. Every ring-node edge falls at a whole slot, and in antiphase every target ramp starts half way between, so each kick landed in the middle of a ramp and advanced it by the same amount wherever it landed. The coupling had no restoring force within 36 degrees of antiphase, and the halves drifted to where the kicks hit ramp boundaries, which is where the pump events coincide. Started 108 degrees short of antiphase with 3 fF of skew, half B stayed between 280 and 288 degrees for seven periods at typical, and the closed loop ended 32.8 degrees from antiphase. Fix: the mid-slot kick described above.
 - A kick at mid-slot needs an edge at half the sense threshold when it is taken from the latch node. `benches/blocks/phase_threshold.sp` shows that no inverter gets there in SG13G2. A strong NMOS (1/0.13 um) against a weak long PMOS (0.15/2 um) switches at 0.402, 0.454 and 0.341 V against the sense inverter's 0.532, 0.504 and 0.565 V (typical, slow_cold, fast_hot), 76%, 90% and 60% of it, because its threshold follows the NMOS threshold and the sense threshold does not. At 90% the kick comes at about 0.85 of a slot, and the halves could rest anywhere within 25 degrees of antiphase. Fix: the phase inverter times its own half-slot ramp from the same ring node and senses it with a copy of the sense inverter, whose threshold matches within 1% on all three corners.
+- At fast_hot the `op` that `ring_frequency.sp` used to read VIN found no operating point (gmin and source stepping failed, then 'timestep too small' at vin), so every point of that run printed 0 MHz. The bench now reads VIN from a 1 ns transient, which starts from the initial conditions.
 - A version of `sync_settle.sp` that ran its transient in chunks of 1 us with `stop when` and `resume` stopped with "timestep too small" at node vin 0.75 ns after the first chunk, every time, and at the same distance after a chunk of 0.7 us. The same deck run once to its stop time finished. The bench therefore runs once to a stop time that leaves 21 periods with a quarter to spare, and still counts the periods it measures.
 
 ## Ports
