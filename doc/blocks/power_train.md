@@ -115,25 +115,25 @@ signoff sim benches/blocks.toml sync_settle --corner typical --at start=3 --at s
 
 ### Ring speed and kick timing
 
-`benches/blocks/ring_frequency.sp` runs one ring with its five phase inverters, which kick 100 fF stand-ins for the other half's latch nodes. The other half's five phase inverters, held still, load this ring's latch nodes through their DC blocks, which is the whole load that the coupling puts on a latch node (two 5 fF blocks and two 1 fF stubs, and no gate). Every point runs with a 0.5 ns maximum step under the block configuration's options (trtol=100), and every point gave a figure at typical and slow_cold. The kick column is the fall of phase inverter 0's output in slots after ring node 4 falls, which is θ above, and −1 means that the half-slot ramp did not reach the threshold before its reset. The figures come from the schematic, by `signoff sim benches/blocks.toml ring_frequency --corner typical` and `--corner slow_cold` at commit d2d7842.
+`benches/blocks/ring_frequency.sp` runs one ring with its five phase inverters, which kick 100 fF stand-ins for the other half's latch nodes. The other half's five phase inverters, held still, load this ring's latch nodes through their DC blocks, which is the whole load that the coupling puts on a latch node (two 5 fF blocks and two 1 fF stubs, and no gate). Every point runs with a 0.5 ns maximum step under the block configuration's options (trtol=100), and every point gave a figure at all three corners. The kick column is the fall of phase inverter 0's output in slots after ring node 4 falls, which is θ above, and −1 means that the half-slot ramp did not reach the threshold before its reset. The figures come from the schematic, by `signoff sim benches/blocks.toml ring_frequency --corner typical` and `--corner slow_cold` at commit d2d7842, and `--corner fast_hot` at commit c9ad388.
 
-| VCTR (V) | typical (MHz) | kick (slot) | slow_cold (MHz) | kick (slot) |
-|---|---|---|---|---|
-| 0 | 18.00 | 0.468 | 12.98 | 0.446 |
-| 0.2 | 12.77 | 0.472 | 7.91 | 0.455 |
-| 0.3 | 10.09 | 0.477 | 5.50 | 0.464 |
-| 0.4 | 7.52 | 0.482 | 3.37 | 0.480 |
-| 0.5 | 5.16 | 0.492 | 1.71 | 0.536 |
-| 0.55 | 4.09 | 0.502 | 1.13 | 0.625 |
-| 0.6 | 3.14 | 0.518 | 0.740 | 0.873 |
-| 0.65 | 2.33 | 0.549 | 0.519 | 1.805 |
-| 0.7 | 1.67 | 0.614 | 0.432 | −1 |
-| 0.8 | 0.851 | 1.159 | 0.408 | −1 |
-| VIN | 0.568 | −1 | 0.408 | −1 |
+| VCTR (V) | typical (MHz) | kick (slot) | slow_cold (MHz) | kick (slot) | fast_hot (MHz) | kick (slot) |
+|---|---|---|---|---|---|---|
+| 0 | 18.00 | 0.468 | 12.98 | 0.446 | 22.96 | 0.481 |
+| 0.2 | 12.77 | 0.472 | 7.91 | 0.455 | 17.92 | 0.482 |
+| 0.3 | 10.09 | 0.477 | 5.50 | 0.464 | 15.25 | 0.486 |
+| 0.4 | 7.52 | 0.482 | 3.37 | 0.480 | 12.53 | 0.491 |
+| 0.5 | 5.16 | 0.492 | 1.71 | 0.536 | 9.89 | 0.496 |
+| 0.55 | 4.09 | 0.502 | 1.13 | 0.625 | 8.60 | 0.498 |
+| 0.6 | 3.14 | 0.518 | 0.740 | 0.873 | 7.36 | 0.504 |
+| 0.65 | 2.33 | 0.549 | 0.519 | 1.805 | 6.17 | 0.510 |
+| 0.7 | 1.67 | 0.614 | 0.432 | −1 | 5.06 | 0.519 |
+| 0.8 | 0.851 | 1.159 | 0.408 | −1 | 3.14 | 0.559 |
+| VIN | 0.568 | −1 | 0.408 | −1 | 0.751 | −1 |
 
-Full speed at slow_cold is 12.98 MHz with the new coupling, above the 12 MHz that start-up needs, so `XMstarve` keeps its width. A latch node now carries two 5 fF blocks and 2 fF of stub, where it carried a 10 fF block and 10 fF of wire, and the phase inverter puts no gate on it. The steepest d ln f / d VCTR between 2 and 8.5 MHz is 6.0 per V at typical and 4.9 per V at slow_cold, and the floor (VCTR = VIN) is 568 kHz at typical and 408 kHz at slow_cold.
+Full speed at slow_cold is 12.98 MHz with the new coupling, above the 12 MHz that start-up needs, so `XMstarve` keeps its width. A latch node now carries two 5 fF blocks and 2 fF of stub, where it carried a 10 fF block and 10 fF of wire, and the phase inverter puts no gate on it. The steepest d ln f / d VCTR between 2 and 8.5 MHz is 6.0 per V at typical, 4.9 per V at slow_cold and 4.8 per V at fast_hot, and the floor (VCTR = VIN) is 568 kHz at typical, 408 kHz at slow_cold and 751 kHz at fast_hot.
 
-The kick stays between 0.45 and 0.55 of a slot from full speed down to about 2.3 MHz at typical and 1.7 MHz at slow_cold, which covers the 50 and 80 uA lock points. Below that it comes later, because the delay cell's floor device (`XMfloor`) adds a share to the latch current that grows as the starve device turns off, and the half-slot ramp has no floor device. At 0.61 of a slot (typical, 1.67 MHz) the halves can rest within 8 degrees of antiphase, and beyond 0.75 of a slot the band would pass 18 degrees. Near the floor the ramp does not trip at all and the halves run free, which matters only with no load. A floor device of its own at half of `XMfloor`'s current would put twice that device's gate area on a node a quarter the size of `lat`, so the half-slot ramp relies on the much lower floor current that the no-load limit needs anyway.
+The kick stays between 0.45 and 0.56 of a slot from full speed down to about 2.3 MHz at typical, 1.7 MHz at slow_cold and 3.1 MHz at fast_hot, which covers the 50 and 80 uA lock points. The 20 uA lock point at fast_hot (about 1.25 MHz, below 0.8 V) was not swept and is the case most at risk. Below that it comes later, because the delay cell's floor device (`XMfloor`) adds a share to the latch current that grows as the starve device turns off, and the half-slot ramp has no floor device. At 0.61 of a slot (typical, 1.67 MHz) the halves can rest within 8 degrees of antiphase, and beyond 0.75 of a slot the band would pass 18 degrees. Near the floor the ramp does not trip at all and the halves run free, which matters only with no load. A floor device of its own at half of `XMfloor`'s current would put twice that device's gate area on a node a quarter the size of `lat`, so the half-slot ramp relies on the much lower floor current that the no-load limit needs anyway.
 
 ### Closed loop
 
