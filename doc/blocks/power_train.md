@@ -62,7 +62,7 @@ The lines in the plot are the hand analysis. The points are the phase steps from
 
 ### Pull-in
 
-`benches/blocks/sync_settle.sp` runs two halves with their load (100 pF and a 50 uA sink) at the corner's 50 uA lock point of VCTR (0.633 V typical, 0.30 V slow_cold), with 3 fF more on every latch node of one half. `start` (0 to 9) puts half B 36·start degrees behind half A, each half a quarter slot off an edge, and `skew_half` puts the skew on half A (0) or half B (1). The bench counts 20 periods of half A and prints the phase of half B in each, the final phase error from 180 degrees, the interleave error (the distance of the phase modulo 72 degrees from 36), and the last period outside 18 degrees. You run one case with:
+`benches/blocks/sync_settle.sp` runs two halves with their load (100 pF and a 50 uA sink) at the loop bench's starting VCTR for the corner (0.633 V typical, 0.30 V slow_cold, where the pair runs at 2.43 and 5.38 MHz), with 3 fF more on every latch node of one half. `start` (0 to 9) puts half B 36·start degrees behind half A, each half a quarter slot off an edge, and `skew_half` puts the skew on half A (0) or half B (1). The bench counts 20 periods of half A and prints the phase of half B in each, the final phase error from 180 degrees, the interleave error (the distance of the phase modulo 72 degrees from 36), and the last period outside 18 degrees. You run one case with:
 
 ```
 signoff sim benches/blocks.toml sync_settle --corner typical --at start=3 --at skew_half=1
@@ -115,12 +115,35 @@ signoff sim benches/blocks.toml sync_settle --corner typical --at start=3 --at s
 
 ### Ring speed and kick timing
 
-RING_TEXT
+`benches/blocks/ring_frequency.sp` runs one ring with its five phase inverters, which kick 100 fF stand-ins for the other half's latch nodes. The other half's five phase inverters, held still, load this ring's latch nodes through their DC blocks, which is the whole load that the coupling puts on a latch node (two 5 fF blocks and two 1 fF stubs, and no gate). Every point runs with a 0.5 ns maximum step under the block configuration's options (trtol=100), and every point gave a figure at all three corners. The kick column is the fall of phase inverter 0's output in slots after ring node 4 falls, which is θ above, and −1 means that the half-slot ramp did not reach the threshold before its reset. The figures come from the schematic, by `signoff sim benches/blocks.toml ring_frequency --corner typical` and `--corner slow_cold` at commit d2d7842, and `--corner fast_hot` at commit c9ad388.
+
+| VCTR (V) | typical (MHz) | kick (slot) | slow_cold (MHz) | kick (slot) | fast_hot (MHz) | kick (slot) |
+|---|---|---|---|---|---|---|
+| 0 | 18.00 | 0.468 | 12.98 | 0.446 | 22.96 | 0.481 |
+| 0.2 | 12.77 | 0.472 | 7.91 | 0.455 | 17.92 | 0.482 |
+| 0.3 | 10.09 | 0.477 | 5.50 | 0.464 | 15.25 | 0.486 |
+| 0.4 | 7.52 | 0.482 | 3.37 | 0.480 | 12.53 | 0.491 |
+| 0.5 | 5.16 | 0.492 | 1.71 | 0.536 | 9.89 | 0.496 |
+| 0.55 | 4.09 | 0.502 | 1.13 | 0.625 | 8.60 | 0.498 |
+| 0.6 | 3.14 | 0.518 | 0.740 | 0.873 | 7.36 | 0.504 |
+| 0.65 | 2.33 | 0.549 | 0.519 | 1.805 | 6.17 | 0.510 |
+| 0.7 | 1.67 | 0.614 | 0.432 | −1 | 5.06 | 0.519 |
+| 0.8 | 0.851 | 1.159 | 0.408 | −1 | 3.14 | 0.559 |
+| VIN | 0.568 | −1 | 0.408 | −1 | 0.751 | −1 |
+
+Full speed at slow_cold is 12.98 MHz with the new coupling, above the 12 MHz that start-up needs, so `XMstarve` keeps its width. A latch node now carries two 5 fF blocks and 2 fF of stub, where it carried a 10 fF block and 10 fF of wire, and the phase inverter puts no gate on it. The steepest d ln f / d VCTR between 2 and 8.5 MHz is 6.0 per V at typical, 4.9 per V at slow_cold and 4.8 per V at fast_hot, and the floor (VCTR = VIN) is 568 kHz at typical, 408 kHz at slow_cold and 751 kHz at fast_hot.
+
+The kick stays between 0.45 and 0.56 of a slot from full speed down to about 2.3 MHz at typical, 1.7 MHz at slow_cold and 3.1 MHz at fast_hot, which covers the 50 and 80 uA lock points. The 20 uA lock point at fast_hot (about 1.25 MHz, below 0.8 V) was not swept and is the case most at risk. Below that it comes later, because the delay cell's floor device (`XMfloor`) adds a share to the latch current that grows as the starve device turns off, and the half-slot ramp has no floor device. At 0.61 of a slot (typical, 1.67 MHz) the halves can rest within 8 degrees of antiphase, and beyond 0.75 of a slot the band would pass 18 degrees. Near the floor the ramp does not trip at all and the halves run free, which matters only with no load. A floor device of its own at half of `XMfloor`'s current would put twice that device's gate area on a node a quarter the size of `lat`, so the half-slot ramp relies on the much lower floor current that the no-load limit needs anyway.
+
+### Closed loop
+
+One closed-loop run was made from the settled state with the new coupling: `signoff sim benches/records.toml loop --corner typical --samples 0 --at iload=50e-6 --at vdd=1.2` (schematic, commit d2d7842, 630 CPU-seconds for 32.4 us). Half B stayed between 179.9 and 182.1 degrees behind half A in all 80 periods of the run, 180.8 degrees over the last ten, so the interleave error stayed below 2.1 degrees (read from the run's `loop.dat` at the mid-rail crossings of `clk_a` and `clk_b`). The loop itself found no lock within its 40 chunks, so the bench printed no figures. At the bench's starting VCTR of 0.633 V the pair now runs at 2.42 MHz, where the first circuit locked at 2.92 MHz, because the first coupling's kicks advanced every ramp they hit while the new ones only hold back the faster half. VOUT therefore started 3% low, and at single-unit steps the logic had moved VCTR only to 0.623 V (2.58 MHz) after 20 decisions. The starting VCTR of the loop bench must move to the new lock point, about 0.60 V at typical by extrapolation, and the cold and hot points with it.
 
 ### Design notes
 
 - The first synchronizer drove each phase inverter from ring node k into latch node k of the other half. Every ring-node edge falls at a whole slot, and in antiphase every target ramp starts half way between, so each kick landed in the middle of a ramp and advanced it by the same amount wherever it landed. The coupling had no restoring force within 36 degrees of antiphase, and the halves drifted to where the kicks hit ramp boundaries, which is where the pump events coincide. Started 108 degrees short of antiphase with 3 fF of skew, half B stayed between 280 and 288 degrees for seven periods at typical, and the closed loop ended 32.8 degrees from antiphase. Fix: the mid-slot kick described above.
 - A kick at mid-slot needs an edge at half the sense threshold when it is taken from the latch node. `benches/blocks/phase_threshold.sp` shows that no inverter gets there in SG13G2. A strong NMOS (1/0.13 um) against a weak long PMOS (0.15/2 um) switches at 0.402, 0.454 and 0.341 V against the sense inverter's 0.532, 0.504 and 0.565 V (typical, slow_cold, fast_hot), 76%, 90% and 60% of it, because its threshold follows the NMOS threshold and the sense threshold does not. At 90% the kick comes at about 0.85 of a slot, and the halves could rest anywhere within 25 degrees of antiphase. Fix: the phase inverter times its own half-slot ramp from the same ring node and senses it with a copy of the sense inverter, whose threshold matches within 1% on all three corners.
+- At fast_hot the `op` that `ring_frequency.sp` used to read VIN found no operating point (gmin and source stepping failed, then 'timestep too small' at vin), so every point of that run printed 0 MHz. The bench now reads VIN from a 1 ns transient, which starts from the initial conditions.
 - A version of `sync_settle.sp` that ran its transient in chunks of 1 us with `stop when` and `resume` stopped with "timestep too small" at node vin 0.75 ns after the first chunk, every time, and at the same distance after a chunk of 0.7 us. The same deck run once to its stop time finished. The bench therefore runs once to a stop time that leaves 21 periods with a quarter to spare, and still counts the periods it measures.
 
 ## Ports
