@@ -19,12 +19,12 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=vctr}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l3 lab=a}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=vin}
 T {Long L keeps it in strong inversion; W gives 12 MHz at VCTR = 0, slow_cold} 240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=Mfloor l=125u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=Mfloor l=160u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l5 lab=lat}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l7 lab=vin}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l8 lab=vin}
-T {About 12 nA puts the floor below the no-load limit with margin at fast_hot; source on vin keeps its large gate off a, which would slow full speed} 560 40 0 0 0.2 0.2 {}
+T {About 9 nA puts the floor below the no-load limit with margin at fast_hot; source on vin keeps its large gate off a, which would slow full speed} 560 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=Mcharge l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 30 0 0 {name=l9 lab=a}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=in}
