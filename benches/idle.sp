@@ -6,7 +6,7 @@
 .param vdd=1.2
 
 * Settled no-load VCTR, below VIN by the drop that the ring needs to carry the ladder and the detector
-.param vctr_drop=0.295
+.param vctr_drop=0.27
 
 * Four rising edges of ring node 0, three whole periods after the first, at the no-load frequency
 * (about 60 kHz at typical in the closed loop)

@@ -7,7 +7,7 @@
 
 * Settled no-load VCTR, below VIN by the drop that the ring needs to carry the ladder and the detector
 * The typical drop is written here, and the control section moves it for the cold and hot corners.
-.param vctr_drop=0.295
+.param vctr_drop=0.27
 .param vctr_start={vdd-vctr_drop}
 
 * Step a microsecond in, with a 10 ns edge

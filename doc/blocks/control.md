@@ -219,7 +219,7 @@ The thick-oxide floor device spreads more over the corners than a thin-oxide one
 
 ### Settled no-load state
 
-`benches/idle.sp` starts from the state that the loop holds with no load. VOUT is on target, the halves are in antiphase, the logic is preset at single-unit steps with reset released (`benches/ctrl_settled.spice`), and VCTR starts 0.295 V below VIN, where the ring carries the ladder and the detector. The run lasts 3.8 periods of 60 kHz, so that ring node 0 rises four times, and the measurement averages the input current over the last three whole periods. Run it with
+`benches/idle.sp` starts from the state that the loop holds with no load. VOUT is on target, the halves are in antiphase, the logic is preset at single-unit steps with reset released (`benches/ctrl_settled.spice`), and VCTR starts 0.27 V below VIN, where the ring carries the ladder and the detector. The run lasts 3.8 periods of 60 kHz, so that ring node 0 rises four times, and the measurement averages the input current over the last three whole periods. Run it with
 
 ```
 signoff sim benches/records.toml idle --corner typical
@@ -249,10 +249,10 @@ which writes `build/records/step.md`. A run that does not recover in time stays 
 
 | Corner | Lowest VOUT (V) | Droop (mV) | VOUT at firing (V) | VOUT at release (V) | Lowest VCTR (V) | Peak VOUT after (V) | Recovery (us) | CPU (s) | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| slow_cold | 1.196 | 694 | 1.239 | 1.739 | −0.006 | 2.039 | 22.7 | 957 | failed, above 20 us |
-| fast_hot | | | | | | | | 172 | failed, the transient stopped with 'timestep too small' at 3.94 us |
+| slow_cold | 1.195 | 695 | 1.239 | 1.742 | −0.005 | 2.048 | 23.1 | 929 | failed, above 20 us |
+| fast_hot | | | | | | | | 285 | failed, the transient stopped with 'timestep too small' at 4.65 us |
 
-At slow_cold the detector fired 1.41 us after the step and VOUT was above 97% of its target about 2 us after it, but the loop then held VOUT up to 8% high until 22.7 us (see the design notes). The fast_hot run stopped before the recovery could be judged, so it gives no figure. Its log shows the detector firing 1.49 us after the step at 1.53 V, VOUT at its lowest at 1.51 V, VCTR cleared to 6 mV and VOUT back up to 2.55 V (10% high) by 3.8 us. The same case stopped at 10.45 us in an earlier run that resumed in chunks. Neither corner meets the 20 us recovery.
+At slow_cold the detector fired 1.41 us after the step and VOUT was above 97% of its target about 2 us after it, but the loop then held VOUT up to 8% high until 23.1 us (see the design notes). The fast_hot run stopped before the recovery could be judged, so it gives no figure. Its log shows the detector firing 1.48 us after the step at 1.53 V, VOUT at its lowest at 1.51 V, VCTR down to 32 mV and VOUT back up to 2.57 V (11% high) by 4.6 us. The same case stopped at 3.9 us and at 10.45 us in earlier runs with the previous floor device, the latter resumed in chunks. Neither corner meets the 20 us recovery.
 
 ## Design notes
 
@@ -265,7 +265,7 @@ At slow_cold the detector fired 1.41 us after the step and VOUT was above 97% of
 - In the first pump, the sources of unselected legs floated near VIN and dumped their charge into VCTR at each kick. The code 0 up step was 1.36 mV against 0.83 mV down (typical, VCTR at 0.2 V). An idle leg now has its source tied to its gate, and the two became 0.67 and 0.59 mV before the charge capacitors were resized.
 - In the first version of the slim pump the kick drivers were minimum lv inverters. At fast_hot the down step at code 0 and 0.2 V was 0.87 mV against 1.96 mV up, because the fast kick raised the meter node enough to turn on the idle 15-unit leg from its source line into VCTR. The kick drivers now have L = 1 um, and the down step became 1.53 mV before the kick capacitors were reduced from 74 to 65 fF.
 - The collapse detector first fired far below its static trip. Its sink of 18 nA at slow_cold pulls `sense` down from the trip only slowly, so in the load step at slow_cold VOUT fell to 1.24 V before `fire` rose, against a static trip of 1.63 V. VIN is 1.08 V there, so the detector still acts while the comparator works. A stronger sink would fire sooner but draws more from VOUT at every corner. The design keeps the 40 nA sink, because the recovery time is set by the logic (next note), not by the detector.
-- After a collapse the loop takes about 20 us to settle. The detector clears VCTR within a fraction of a microsecond of firing, and VOUT is back above 97% of its target within about 2 us, as at power-up. The full-speed ring then overshoots to about 8% above target at slow_cold and 10% at fast_hot, because the logic still stands at single-unit steps and climbs 16 decisions at one unit before it returns to 32 units. Counting to the point where VOUT stays within 3%, the step at slow_cold took 22.9 us, above the 20 us allowed. The fix lies in the logic, which must restart its binary search at 32 units after a collapse. One way is to hold doubler_ctrl in reset while the detector fires, through a kit inverter and AND gate on `rst_n` ahead of its buffer, so that recovery replays the start-up search. A copy of the step bench with that change (not part of the design) recovered in 17.0 us at slow_cold, with the same droop.
-- The first thick-oxide floor device sat beside the starve device, from node `a` to the latch node. Its gate of 37 um2 then loaded `a`, and the ring at VCTR = 0 and slow_cold fell from 12.36 to 11.57 MHz, below the 12 MHz that start-up needs (`ring_floor.sp` with `--at vctr_drop=1.08`, the earlier figure from a copy of the netlist with the thin-oxide floor). With its source on vin the gate charge goes to the supply, and the same run gives 13.06 MHz (0.3/125 um). Note that this move also raised the floor by about a third (40.0 kHz typical and 78.7 kHz fast_hot with 0.3/125 um), so the device was lengthened to 160 um. The floor current now also flows while the latch is held in reset, which costs about 60 nA from VIN for the ten stages.
+- After a collapse the loop takes more than 20 us to settle. The detector clears VCTR within a fraction of a microsecond of firing, and VOUT is back above 97% of its target within about 2 us, as at power-up. The full-speed ring then overshoots to about 8% above target at slow_cold and 10% at fast_hot, because the logic still stands at single-unit steps and climbs 16 decisions at one unit before it returns to 32 units. Counting to the point where VOUT stays within 3%, the step at slow_cold took 23.1 us, above the 20 us allowed. The fix lies in the logic, which must restart its binary search at 32 units after a collapse. One way is to hold doubler_ctrl in reset while the detector fires, through a kit inverter and AND gate on `rst_n` ahead of its buffer, so that recovery replays the start-up search. A run of the step bench on a copy of `doubler.spice` with that change, made with the earlier floor device of 0.3/125 um from `a` (not part of the design), recovered in 17.0 us at slow_cold with the same droop, against 22.7 us for the same floor without it.
+- The first thick-oxide floor device sat beside the starve device, from node `a` to the latch node. Its gate of 37 um2 then loaded `a`, and the ring at VCTR = 0 and slow_cold fell from 12.36 to 11.57 MHz, below the 12 MHz that start-up needs (`ring_floor.sp` with `--at vctr_drop=1.08`, the earlier figure from a copy of the netlist with the thin-oxide floor). With its source on vin the gate charge goes to the supply, and the same run gives 13.06 MHz (0.3/125 um) and 13.05 MHz with the final 0.3/160 um. Note that this move also raised the floor by about a third (40.0 kHz typical and 78.7 kHz fast_hot with 0.3/125 um), so the device was lengthened to 160 um. The floor current now also flows while the latch is held in reset, which costs about 60 nA from VIN for the ten stages.
 - Benches that run in chunks with `stop when` and `resume` sometimes stop with 'timestep too small' at the point where they resume (the idle bench at 10 us and the step bench at 9 us, typical, with "trouble with node vin_meter"), and the resumed run then starts again from zero. The idle and step benches now run their transient in one piece, to a stop time set by the number of ring periods or by the time that the record needs.
 - The ring in the whole doubler runs faster near its floor than the ring alone in `ring_floor.sp`. With VCTR 0.29 V below VIN at typical the idle bench saw 71.4 kHz with the earlier floor device (0.3/100 um), against about 60 kHz for the same VCTR in the block bench, most likely because each kick of the other half's phase inverters adds charge to a latch node whose ramp current is only some nanoamperes. The block bench therefore gives the floor of the ring alone, and the no-load state of the doubler must be checked in the idle bench.
