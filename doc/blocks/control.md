@@ -227,15 +227,15 @@ signoff sim benches/records.toml idle --corner typical
 
 | Figure | Value |
 |---|---|
-| VIN current with the logic estimate | 4.40 uA (limit 30 uA) |
-| VIN current of the circuit alone | 4.34 uA |
+| VIN current with the logic estimate | 4.26 uA (limit 30 uA) |
+| VIN current of the circuit alone | 4.19 uA |
 | Ring frequency | 56.7 kHz |
-| Mean VOUT in the window | 2.1025 V (target 2.100 V) |
-| VOUT at the start and the end | 2.100 V and 2.1056 V |
-| VCTR at the start and the end | 0.915 V and 0.9134 V |
-| Cost | 127,300 time points, 497 CPU-seconds for 63.3 us |
+| Mean VOUT in the window | 2.1021 V (target 2.100 V) |
+| VOUT at the start and the end | 2.100 V and 2.1064 V |
+| VCTR at the start and the end | 0.930 V and 0.9283 V |
+| Cost | 127,320 time points, 424 CPU-seconds for 63.3 us |
 
-The figures are from the schematic at typical, 1.2 V and 27 C. The starting VCTR was found from the drift of VOUT in earlier runs of the same bench. If the starve device changes, VCTR must be found again, because its leakage sets most of the difference between the floor and the no-load frequency. Note that `signoff/doubler.toml` gives the idle bench an 8-minute budget, which this run (8.3 CPU-minutes) can exceed on a loaded machine.
+The figures are from the schematic at typical, 1.2 V and 27 C. The starting VCTR was found from the drift of VOUT in earlier runs of the same bench. In this run VOUT moved by 6.4 mV (0.3%) over 63 us while one decision moved VCTR by 1.7 mV, so the state is settled to that extent but not exactly. If the starve device changes, VCTR must be found again, because its leakage sets most of the difference between the floor and the no-load frequency. Note that `signoff/doubler.toml` gives the idle bench an 8-minute budget, which this run (7.1 CPU-minutes) leaves little room for on a loaded machine.
 
 ### Step from no load to 80 uA
 
