@@ -49,7 +49,7 @@ if $temp > 50
 end
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vout) v(xdut.vctr) v(xdut.xcollapse.fire) v(xdut.clk_a)
+save v(vin) v(vout) v(xdut.vctr) v(xdut.fire) v(xdut.clk_a)
 
 * Run 25 us past the step in one piece, because a run resumed after a stop has failed at the
 * resumed point with 'timestep too small'
@@ -88,10 +88,10 @@ meas tran vout_min min v(vout) from=1u
 let target = 1.75 * v(vin)[length(time) - 1]
 let droop_mv = (target - vout_min) * 1e3
 let t_fire = 0
-meas tran t_fire when v(xdut.xcollapse.fire)=$&half rise=1
+meas tran t_fire when v(xdut.fire)=$&half rise=1
 meas tran fire_vout_v find v(vout) at=$&t_fire
 let t_release = 0
-meas tran t_release when v(xdut.xcollapse.fire)=$&half fall=1 from=$&t_fire
+meas tran t_release when v(xdut.fire)=$&half fall=1 from=$&t_fire
 meas tran release_vout_v find v(vout) at=$&t_release
 let fire_us = (t_fire - 1u) * 1e6
 meas tran vctr_min min v(xdut.vctr) from=1u

@@ -17,8 +17,11 @@ xcmp vout_clk vdiv vin cmp_p_hv cmp_n_hv vout vss comparator
 xdown cmp_p_hv cmp_n_hv cmp_p cmp_n vin vss level_down
 
 * Logic inputs through kit buffers
+* The logic is held in reset while the collapse detector fires, so that it restarts at 32 units
+* once VOUT is back and does not climb back from full speed at single units.
 xbuf_clk clk_buf clk_a vin vss sg13g2_buf_1
-xbuf_rst rst_buf rst_n vin vss sg13g2_buf_1
+xhold rst_held fire rst_n vin vss sg13g2_nor2b_1
+xbuf_rst rst_buf rst_held vin vss sg13g2_buf_1
 xbuf_p cmp_p_buf cmp_p vin vss sg13g2_buf_1
 xbuf_n cmp_n_buf cmp_n vin vss sg13g2_buf_1
 
@@ -45,6 +48,6 @@ xbuf_s2 step2 step2_dig vin vss sg13g2_buf_1
 xpump pull_up pull_down step0 step1 step2 vctr vin vss vctr_pump
 
 * Clears VCTR while VOUT is too low for the comparator
-xcollapse vout vctr vin vss collapse_detector
+xcollapse vout vctr vin vss fire collapse_detector
 
 .ends doubler

@@ -8,6 +8,7 @@ C {devices/iopin.sym} -300 -400 0 0 {name=p1 lab=vout}
 C {devices/iopin.sym} -300 -380 0 0 {name=p2 lab=vctr}
 C {devices/iopin.sym} -300 -360 0 0 {name=p3 lab=vin}
 C {devices/iopin.sym} -300 -340 0 0 {name=p4 lab=vss}
+C {devices/opin.sym} -300 -320 0 0 {name=p5 lab=fire}
 T {VOUT against VIN} 0 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=Msense l=0.5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 lab=vout}

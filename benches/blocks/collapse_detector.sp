@@ -10,7 +10,7 @@ vmeter_out vout vout_cell 0
 * VCTR held near the top of its range through a meter, to read the clearing current
 vhold vctr 0 {0.9*vdd}
 
-xdut vout_cell vctr vin 0 collapse_detector
+xdut vout_cell vctr vin 0 fire collapse_detector
 
 .control
 * Sweep VOUT from 0 to 2 VIN
@@ -22,7 +22,7 @@ let target = 1.75 * vin_now
 let stop = 2 * vin_now
 dc vout 0 $&stop 2m
 let half = vin_now / 2
-meas dc trip_v find v(vout) when v(xdut.fire)=$&half cross=last
+meas dc trip_v find v(vout) when v(fire)=$&half cross=last
 
 * Lowest VOUT that the rows allow in lock: 3% below target and 30 mV of ripple below that
 let lock_low_v = 0.97 * target - 0.03
