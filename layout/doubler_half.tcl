@@ -8,9 +8,9 @@ cd $out_dir/mag
 # Each leaf cell keeps its sizes here, one row a device: name, model, w, l, fingers,
 # drain, gate, source, body. The schematics in xschem/ are the reference. Devices are placed
 # left to right in this order, with the first-named terminal of each on the left, so Mfloor
-# (30 um long) ends with its latch side next to the rest of the stage.
+# (125 um long) ends with its latch side next to the rest of the stage.
 set lower_devices {
-    Mfloor    lv_pmos 0.15 30   1 a     vss   lat   vin
+    Mfloor    hv_pmos 0.3  125  1 a     vss   lat   vin
     Mkeep     lv_pmos 0.3  0.13 1 lat   latb  vin   vin
     Msense_p  lv_pmos 0.5  0.3  1 latb  lat   vin   vin
     Mring_p   lv_pmos 4    0.13 2 out   latb  vin   vin
@@ -55,13 +55,20 @@ set upper_caps {
 set upper_ports {top ndrv ndrvb pdrv pdrvb vin vout vss}
 
 set phase_devices {
-    Mphase_p lv_pmos 1   0.13 1 inj in vin vin
-    Mphase_n lv_nmos 0.5 0.13 1 inj in vss vss
+    Mcharge  lv_pmos 1   0.13 1 vin   in    a     vin
+    Mstarve  lv_pmos 0.6 4    1 a     vctr  ramp  vin
+    Mphase_p lv_pmos 1   0.3  1 drive ramp  vin   vin
+    Mreset   lv_nmos 0.5 0.13 1 vss   in    ramp  vss
+    Mphase_n lv_nmos 0.6 0.3  1 drive ramp  vss   vss
 }
 set phase_caps {
-    Cblock 2.6 2.6 out inj
+    Cramp 3.4 3.4 ramp vss
 }
-set phase_ports {in out vin vss}
+set phase_ports {in vctr drive vin vss}
+
+# The DC blocks stand apart from their phase inverter, at the latch node they kick:
+# each column holds the next-stage block of phase k-1 and the third-stage block of phase k+2.
+set block_size 1.84
 
 set flying_size 63.2
 set decap_size 57.7
@@ -135,7 +142,7 @@ proc generate {gencell parameters} {
 # the bottom plate through a Metal5 tab, the top plate through a TopMetal1 tab and TopVia1.
 # The offsets must differ by 0.6 um or more, or the two Metal4 drops would touch.
 proc place_cap {instance w l x plate_bottom bottom_offset top_offset} {
-    set geometry [generate cap_cmim [list w $w l $l wmax 75 lmax 75]]
+    set geometry [generate cap_cmim [list w $w l $l wmin 1.14 lmin 1.14 wmax 75 lmax 75]]
     lassign [dict get $geometry bounds] bx1 by1 bx2 by2
     getcell [dict get $geometry name] child 0 0 parent [um [expr {$x - $bx1}]] [um [expr {$plate_bottom - $by1}]]
     identify $instance
@@ -271,7 +278,7 @@ proc draw_leaf {cell devices caps ports {settings {}}} {
         set previous_body ""
         foreach geometry [dict get $rows $side] {
             lassign [dict get $geometry bounds] bx1 by1 bx2 by2
-            set body [lindex [dict get $geometry nets] 3]
+            set body "[lindex [dict get $geometry nets] 3] [dict get $geometry hv]"
             if {$previous_body ne "" && $body ne $previous_body} {
                 set x [expr {$x + 2.0}]
             }
@@ -367,7 +374,8 @@ proc draw_leaf {cell devices caps ports {settings {}}} {
         set dx [dict get $geometry dx]
         set dy [dict get $geometry dy]
         set last [lindex $groups end]
-        if {$last ne "" && [lindex $last 0] eq $side && [lindex $last 1] eq $body} {
+        if {$last ne "" && [lindex $last 0] eq $side && [lindex $last 1] eq $body
+            && [lindex $last 5] == [dict get $geometry hv]} {
             lassign $last - - x1 - low
             set groups [lreplace $groups end end [list $side $body $x1 [expr {$bx2 + $dx}] [expr {min($low, $by1 + $dy)}] [dict get $geometry hv]]]
         } else {
@@ -501,7 +509,12 @@ proc upper_stage {} {
 
 proc phase_inverter {} {
     global phase_devices phase_caps phase_ports
-    set settings {exits {in bottom out bottom vin bottom vss bottom}}
+    # The ramp's capacitance sets when the kick lands, so its tracks are nearest the rows
+    set settings {
+        link_order {ramp drive in vctr a vin vss}
+        exits {in bottom vctr bottom drive bottom vin bottom vss bottom}
+        near {ramp}
+    }
     return [draw_leaf phase_inverter $phase_devices $phase_caps $phase_ports $settings]
 }
 
@@ -523,7 +536,7 @@ proc bus_attach {net x edge} {
 }
 
 proc doubler_half {leaves} {
-    global flying_size decap_size stage_order bus
+    global flying_size decap_size block_size stage_order bus
     set wide_ports {vin vout vctr vss}
     cellname create doubler_half
     load doubler_half
@@ -539,9 +552,12 @@ proc doubler_half {leaves} {
         4.0 + [dict get $lower right] - [dict get $lower left]) + 1.5}]
 
     # Bus tracks, bottom up, each with its width and the space below it
-    # Ring node tracks keep 1.5 um apart to keep the switching nodes' coupling low
-    set levels {vss 1.0 0.45 vin 1.0 0.45 vout 1.0 0.45 vctr 0.3 0.45 clk 0.3 1.5 ring1 0.3 1.5
-        ring2 0.3 1.5 ring3 0.3 1.5 ring4 0.3 1.5 bot 0.3 1.5 ndrv 0.3 0.45 pdrv 0.3 0.45 sync_out 0.3 0.45}
+    # The synchronizer outputs are the other half's latch nodes, so their track is lowest,
+    # nearest the bottom edge and shielded by vss. Ring node tracks keep 1.5 um apart to keep
+    # the switching nodes' coupling low.
+    set levels {sync_out 0.3 0.45 vss 1.0 0.6 vin 1.0 0.45 vout 1.0 0.45 vctr 0.3 0.45 clk 0.3 1.5
+        ring1 0.3 1.5 ring2 0.3 1.5 ring3 0.3 1.5 ring4 0.3 1.5 bot 0.3 1.5 ndrv 0.3 0.45 pdrv 0.3 0.45
+        drive0 0.3 0.6 drive1 0.3 0.6 drive2 0.3 0.6 drive3 0.3 0.6 drive4 0.3 0.6}
     set y 1.0
     set previous 0
     foreach {level width space} $levels {
@@ -551,6 +567,7 @@ proc doubler_half {leaves} {
         set previous $width
     }
     set bus_top [expr {$y + $previous / 2 + 1.0}]
+    set block_bottom [expr {$level_y(vss) + 3.0}]
     set upper_y [expr {$bus_top - [dict get $upper bottom]}]
     set phase_y [expr {$bus_top - [dict get $phase bottom]}]
     set row_top [expr {max($upper_y + [dict get $upper top], $phase_y + [dict get $phase top])}]
@@ -575,8 +592,18 @@ proc doubler_half {leaves} {
         set x [expr {$column + $phase_x - [dict get $phase left]}]
         getcell phase_inverter child 0 0 parent [um $x] [um $phase_y]
         identify xphase$k
-        set nets [dict create in [node $k] out sync_out$k vin vin vss vss]
+        set nets [dict create in [node [expr {($k + 4) % 5}]] vctr vctr drive drive$k vin vin vss vss]
         dict for {pin net} $nets {bus_attach $net [expr {$x + [dict get $phase pins $pin]}] $bus_top}
+
+        # DC blocks into latch k of the other half, from phases k-1 and k+2, over the bus
+        set block_x [expr {$column + 5.0}]
+        foreach {name source} [list next [expr {($k + 4) % 5}] third [expr {($k + 2) % 5}]] {
+            lassign [place_cap xblock_${name}$k $block_size $block_size $block_x $block_bottom \
+                0.3 [expr {0.6 + $block_size / 2}]] bottom_x bottom_y top_x top_y block_right
+            bus_attach drive$source $bottom_x $bottom_y
+            bus_attach sync_out$k $top_x $top_y
+            set block_x [expr {$block_right + 2.5}]
+        }
 
         # Synchronizer output and ring node down to the bottom edge beside the lower stage.
         # Every ring node gets the same lane, though only clk is a port, to keep the nodes alike.

@@ -12,12 +12,17 @@ rcontrol control vctr 10k
 xdut vin vout vctr 0 r0 l0 l1 l2 l3 l4 so0 so1 so2 so3 so4 doubler_half
 rload vout 0 52.5k
 
-* the other half's DC blocks on the latch nodes, its inverters held still
-xblock0 l0 0 cap_cmim w=2.6e-6 l=2.6e-6 m=1
-xblock1 l1 0 cap_cmim w=2.6e-6 l=2.6e-6 m=1
-xblock2 l2 0 cap_cmim w=2.6e-6 l=2.6e-6 m=1
-xblock3 l3 0 cap_cmim w=2.6e-6 l=2.6e-6 m=1
-xblock4 l4 0 cap_cmim w=2.6e-6 l=2.6e-6 m=1
+* the other half's DC blocks on the latch nodes, two on each, its inverters held still
+xnext0 l0 0 cap_cmim w=1.84e-6 l=1.84e-6 m=1
+xthird0 l0 0 cap_cmim w=1.84e-6 l=1.84e-6 m=1
+xnext1 l1 0 cap_cmim w=1.84e-6 l=1.84e-6 m=1
+xthird1 l1 0 cap_cmim w=1.84e-6 l=1.84e-6 m=1
+xnext2 l2 0 cap_cmim w=1.84e-6 l=1.84e-6 m=1
+xthird2 l2 0 cap_cmim w=1.84e-6 l=1.84e-6 m=1
+xnext3 l3 0 cap_cmim w=1.84e-6 l=1.84e-6 m=1
+xthird3 l3 0 cap_cmim w=1.84e-6 l=1.84e-6 m=1
+xnext4 l4 0 cap_cmim w=1.84e-6 l=1.84e-6 m=1
+xthird4 l4 0 cap_cmim w=1.84e-6 l=1.84e-6 m=1
 rsync0 so0 0 1g
 rsync1 so1 0 1g
 rsync2 so2 0 1g
