@@ -14,7 +14,7 @@ set lower_devices {
     Mkeep     lv_pmos 0.3  0.13 1 lat   latb  vin   vin
     Msense_p  lv_pmos 0.5  0.3  1 latb  lat   vin   vin
     Mring_p   lv_pmos 4    0.13 2 out   latb  vin   vin
-    Mstarve   lv_pmos 1.2  4    1 lat   vctr  a     vin
+    Mstarve   lv_pmos 1.32 4    1 lat   vctr  a     vin
     Mcharge   lv_pmos 1    0.13 1 a     in    vin   vin
     Mdrv_p    lv_pmos 16   0.13 8 bot   out   vin   vin
     Mnor_p1   lv_pmos 4    0.13 2 nor1  in    vin   vin
@@ -22,7 +22,7 @@ set lower_devices {
     Mnand_p1  lv_pmos 2    0.13 1 pdrv  in    vin   vin
     Mnand_p2  lv_pmos 1    0.13 1 pdrv  bot   vin   vin
     Mreset    lv_nmos 1    0.13 1 lat   in    vss   vss
-    Msense_n  lv_nmos 0.3  0.3  1 latb  lat   vss   vss
+    Msense_n  lv_nmos 0.6  0.3  1 latb  lat   vss   vss
     Mring_n   lv_nmos 2    0.13 1 out   latb  vss   vss
     Mdrv_n    lv_nmos 8    0.13 4 bot   out   vss   vss
     Mnor_n1   lv_nmos 2    0.13 1 ndrv  in    vss   vss
@@ -56,10 +56,10 @@ set upper_ports {top ndrv ndrvb pdrv pdrvb vin vout vss}
 
 set phase_devices {
     Mcharge  lv_pmos 1   0.13 1 vin   in    a     vin
-    Mstarve  lv_pmos 0.6 4    1 a     vctr  ramp  vin
+    Mstarve  lv_pmos 0.66 4   1 a     vctr  ramp  vin
     Mphase_p lv_pmos 1   0.3  1 drive ramp  vin   vin
     Mreset   lv_nmos 0.5 0.13 1 vss   in    ramp  vss
-    Mphase_n lv_nmos 0.6 0.3  1 drive ramp  vss   vss
+    Mphase_n lv_nmos 1.2 0.3  1 drive ramp  vss   vss
 }
 set phase_caps {
     Cramp 3.4 3.4 ramp vss
@@ -493,7 +493,7 @@ proc lower_stage {} {
     # The latch node sets the ring's timing, so its tracks are short and kept clear of others
     set settings {
         start_after Mfloor
-        link_order {lat latb vss a in out vctr bot ndrv pdrv vin}
+        link_order {lat vss latb a in out vctr bot ndrv pdrv vin}
         exits {lat bottom}
         clearance {lat 1.5}
         near {latb lat}

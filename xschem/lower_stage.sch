@@ -13,12 +13,12 @@ C {devices/opin.sym} -300 -300 0 0 {name=p6 lab=ndrv}
 C {devices/opin.sym} -300 -280 0 0 {name=p7 lab=pdrv}
 C {devices/iopin.sym} -300 -260 0 0 {name=p8 lab=vin}
 C {devices/iopin.sym} -300 -240 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Mstarve l=4u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Mstarve l=4u w=1.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l1 lab=lat}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=vctr}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l3 lab=a}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=vin}
-T {Long L keeps it in strong inversion; W gives 12 MHz at VCTR = 0, slow_cold} 240 40 0 0 0.2 0.2 {}
+T {Long L keeps it in strong inversion; W, a tenth over the first sizing, gives 12 MHz at VCTR = 0, slow_cold, on the extracted half} 240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=Mfloor l=125u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l5 lab=lat}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l6 lab=vss}
@@ -53,12 +53,12 @@ C {devices/lab_pin.sym} 180 200 0 0 {name=l24 lab=lat}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l25 lab=vin}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l26 lab=vin}
 T {Small, long L limits crowbar on the slow lat ramp} 240 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=Msense_n l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=Msense_n l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 170 0 0 {name=l27 lab=latb}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l28 lab=lat}
 C {devices/lab_pin.sym} 540 230 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l30 lab=vss}
-T {Small, long L limits crowbar on the slow lat ramp} 560 240 0 0 0.2 0.2 {}
+T {Long L limits crowbar on the slow lat ramp; twice the width of the first sizing lowers the threshold and speeds the latb fall, so the extracted half keeps 12 MHz at slow_cold} 560 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 200 0 0 {name=Mring_p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 230 0 0 {name=l31 lab=out}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l32 lab=latb}
