@@ -648,11 +648,14 @@ proc doubler_half {leaves} {
     bus_attach vss [expr {4 * $pitch + 0.5}] $bus_top
     bus_attach vout [expr {4 * $pitch + 2.5}] $bus_top
 
-    # Give every ring node track the length of the longest
+    # Give every ring node track, and every phase drive track, the length of the longest
     set ring_length 0
+    set drive_length 0
     for {set k 0} {$k < 5} {incr k} {
         set xs [lsort -real [lmap item [dict get $bus [node $k]] {lindex $item 0}]]
         set ring_length [expr {max($ring_length, [lindex $xs end] - [lindex $xs 0])}]
+        set xs [lsort -real [lmap item [dict get $bus drive$k] {lindex $item 0}]]
+        set drive_length [expr {max($drive_length, [lindex $xs end] - [lindex $xs 0])}]
     }
 
     # Drop every attachment onto its track
@@ -671,8 +674,9 @@ proc doubler_half {leaves} {
         set xs [lsort -real $xs]
         set x1 [expr {[lindex $xs 0] - 0.15}]
         set x2 [expr {[lindex $xs end] + 0.15}]
-        if {$level in {clk ring1 ring2 ring3 ring4}} {
-            set x2 [expr {$x1 + $ring_length + 0.3}]
+        if {$level in {clk ring1 ring2 ring3 ring4 drive0 drive1 drive2 drive3 drive4}} {
+            set length [expr {[string match drive* $level] ? $drive_length : $ring_length}]
+            set x2 [expr {$x1 + $length + 0.3}]
             if {$x2 > $right} {
                 set x1 [expr {$x1 - ($x2 - $right)}]
                 set x2 $right
