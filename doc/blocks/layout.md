@@ -8,17 +8,19 @@ The picture comes from `make layout-picture` (KLayout in batch, kit colours).
 
 ## Floorplan
 
-The half is 408.5 um wide and 243.0 um high. Stages stand in five columns of 81.7 um. From the bottom up, a column holds:
+The half is 823.9 um wide and 247.6 um high. Stages stand in five columns of 164.8 um. From the bottom up, a column holds:
 
-1. The lower stage, with its PMOS and NMOS rows and the 84 fF timing capacitor above them.
-2. A bus of horizontal Metal3 tracks that every leaf reaches on Metal4.
+1. The lower stage, with its PMOS and NMOS rows and the 84 fF timing capacitor above them. Its PMOS row begins with Mfloor (thick oxide, 0.3/125 um), which sets the column's width.
+2. A bus of horizontal Metal3 tracks that every leaf reaches on Metal4. Over the bus, at the column's left, stand the two 5 fF DC blocks that kick latch node k of the other half.
 3. The phase inverter, the flying capacitor's bottom-plate lane and the upper stage with its four bootstrap capacitors.
 4. The 6 pF flying capacitor (63.2 um square), its top plate dropped straight onto the upper stage's `top` pin.
 5. The output decaps (four 5 pF plates, 57.7 um square), fed by VOUT and vss lanes in the gaps between the columns.
 
 The stages are placed in the folded order 0, 4, 1, 3, 2 from left to right, so no ring node spans more than two columns.
 
-Inside a leaf cell every device comes from the kit's generator. Each terminal leaves its device on Metal2 and lands on a Metal3 track of a channel beside its row: gates and body taps on the outer side, drains and sources on the inner side. Nets that appear in more than one channel, and every port, are joined by a vertical Metal4 link. Capacitor plates are brought down to Metal4 below the plate (the bottom plate through a Metal5 tab, the top plate through a TopMetal1 tab and TopVia1) and dropped onto the nearest track of their net.
+Inside a leaf cell every device comes from the kit's generator. Each terminal leaves its device on Metal2 and lands on a Metal3 track of a channel beside its row: gates and body taps on the outer side, drains and sources on the inner side. Nets that appear in more than one channel, and every port, are joined by a vertical Metal4 link. Capacitor plates are brought down to Metal4 below the plate (the bottom plate through a Metal5 tab, the top plate through a TopMetal1 tab and TopVia1) and dropped onto the nearest track of their net. Thick-oxide devices get a well and tap of their own, 2 um from the thin-oxide devices beside them.
+
+The bus holds, from the bottom up, the `sync_out` track, vss, vin, VOUT, VCTR, the five ring nodes, `bot`, `ndrv`, `pdrv` and the five phase drive tracks. The phase inverter contains the half-slot ramp and its inverter only. Its output `drive` runs along its own bus track to the DC blocks in columns k+1 and k+3, where each block's top plate drops onto that column's short `sync_out` track. The `sync_out` nets are the other half's latch nodes, so they are kept short and lowest in the bus, shielded by vss, and the long wire is on the driven side.
 
 ## Ports
 
@@ -28,30 +30,34 @@ Inside a leaf cell every device comes from the kit's generator. Each terminal le
 | vctr | Metal3 | Bus track across the whole width |
 | clk | Metal4 | Bottom edge, in the column of stage 0 |
 | sync_in0..4 | Metal4 | Bottom edge, on the latch pin of lower stage k |
-| sync_out0..4 | Metal4 | Bottom edge, in the column of stage k |
+| sync_out0..4 | Metal4 | Bottom edge, in the column of stage k, from the DC blocks of phases k-1 and k+2 |
 
 Because the mirrored half faces this one across the bottom edge, `sync_out<k>` of one half lies opposite `sync_in<k>` of the other, since a mirror about a horizontal axis keeps every column in place. The supplies and VCTR can be reached from either side.
 
 ## Matching
 
-The five stages of each kind are one cell placed five times, so their devices, timing capacitors and internal wiring are identical. Every ring node gets the same lane to the bottom edge, although only `clk` is a port, and every ring node's bus track is made as long as the longest. The last column repeats, inside the bus, the decap lanes of the other columns, which run beside the synchronizer lanes. The latch node and the sense inverter's output `latb` take the tracks nearest the rows, the latch node's tracks keep 1.5 um from their neighbours, and the devices on these two nets stand side by side. Mfloor (0.15/30 um) is placed first in the PMOS row with its latch-side terminal next to the rest of the stage, and the NMOS row and the Metal4 links start after it.
+The five stages of each kind are one cell placed five times, so their devices, timing capacitors, ramp capacitors and internal wiring are identical. The ramp capacitor Cramp is a cap_cmim like the latch node's Ctime, and the ramp takes the tracks nearest the rows of the phase inverter. Every column holds the same pair of DC blocks at the same place. Every ring node gets the same lane to the bottom edge, although only `clk` is a port, and every ring node's bus track, like every phase drive track, is made as long as the longest of its kind. The last column repeats, inside the bus, the decap lanes of the other columns. The latch node and the sense inverter's output `latb` take the tracks nearest the rows, the latch node's tracks keep 1.5 um from their neighbours, and the devices on these two nets stand side by side. The Metal4 links of `lat` and `latb` have the vss link between them. Mfloor is placed first in the PMOS row with its latch-side terminal next to the rest of the stage, and the NMOS row and the Metal4 links start after it.
 
-The extracted wiring capacitance per node, from `signoff extract signoff/doubler_half.toml` (extracted layout, capacitance only):
+The extracted wiring capacitance per node, from `signoff extract signoff/doubler_half.toml` (extracted layout, capacitance only, summed over every coupling of the net):
 
-| Node | Stage 0 | Stages 1 to 4 |
-|---|---|---|
-| Ring node (clk, ring1..4) | 73.1 fF | 72.9 to 74.3 fF |
-| Latch node (sync_in) | 11.4 fF | 11.4 fF |
-| Sense output (latb) | 7.6 fF | 7.6 fF |
-| Bottom plate (bot), with the flying capacitor's plate | 114.6 fF | 114.3 to 114.8 fF |
-| ndrv, pdrv | 37.0, 40.5 fF | 37.0 to 37.1, 40.4 to 40.5 fF |
-| sync_out | 11.0 fF | 10.9 to 11.0 fF |
+| Node | Stage 0 | Stages 1 to 4 | Estimate in the schematic |
+|---|---|---|---|
+| Ring node (clk, ring1..4) | 95.0 fF | 94.4 to 96.1 fF | 8 fF |
+| Latch node (sync_in) | 12.4 fF | 12.4 fF | 2 fF |
+| Sense output (latb) | 7.8 fF | 7.8 fF | none |
+| Bottom plate (bot), with the flying capacitor's plate | 129.3 fF | 128.2 to 129.6 fF | 45 fF |
+| ndrv, pdrv | 55.6, 57.5 fF | 55.5 to 55.7, 53.6 to 57.6 fF | 3, 3 fF |
+| Phase inverter ramp | 7.4 fF | 7.4 fF | 1 fF |
+| Phase inverter drive | 91.0 fF | 75.7 to 96.6 fF | 14 fF |
+| sync_out, with one plate edge of each DC block | 6.8 fF | 6.8 fF | 2 fF |
+
+The ramp node's wiring adds 7.4 fF to the 17.3 fF of Cramp's plate. The drive track of phase inverter 4 is the top track of the bus and has a neighbour on one side only, so it carries 20 fF less than the others.
 
 Note that Magic's extraction adds capacitance around each MIM capacitor. A lone 7.5 um cap_cmim, extracted in Magic with `ext2spice cthresh 0`, gives 0.71 fF between its plates and 1.0 fF from its top plate to the substrate besides the device itself. The kit's cap_cmim model has a perimeter term of its own, so part of this may be counted twice.
 
 ## Changing the sizes
 
-The device sizes are tables at the top of the script, one per leaf cell (`lower_devices`, `upper_devices`, `phase_devices` and the matching `*_caps`). A row gives name, model, total width, length, fingers and the drain, gate, source and body nets, and the cell is drawn from the table alone. To widen XMstarve or change the length of XMfloor, you edit its row. A second DC block in the phase inverter is one more row in `phase_caps`. Moving the phase inverter's input to the latch node changes the `nets` dictionary of the phase inverter in `doubler_half`, and the latch node then needs a bus track of its own.
+The device sizes are tables at the top of the script, one per leaf cell (`lower_devices`, `upper_devices`, `phase_devices` and the matching `*_caps`). A row gives name, model, total width, length, fingers and the drain, gate, source and body nets, and the cell is drawn from the table alone. To widen XMstarve or change the length of XMfloor, you edit its row. The DC blocks are drawn by `doubler_half` itself at `block_size`, and the phases that feed each column are set in its loop over the stages. Magic's cap_cmim generator refuses plates under 2 um by default, so the script lowers its minimum to draw the 1.84 um blocks at their size.
 
 ## Building and checking
 
@@ -71,19 +77,19 @@ From `signoff run signoff/doubler_half.toml` on the layout of this commit:
 |---|---|
 | DRC, kit KLayout deck (one thread, density and antenna rules not run) | no violation |
 | LVS, Magic and netgen | match |
-| Area | 99,739 um² (doubler_half.area_um2) |
-| Wiring capacitance | 1,981 fF (doubler_half.wiring_fF) |
+| Area | 204,522 um² (doubler_half.area_um2) |
+| Wiring capacitance | 2,814 fF (doubler_half.wiring_fF) |
 | Planted fault `flying_plates_swapped` | caught by LVS |
 
-The row `ring_full_speed` (ring frequency of one half at VCTR = 0, at least 12 MHz) from `benches/blocks/half_ring_frequency.sp`, which runs one half from a settled state into its own decap and a 52.5 kohm load, with the other half's DC blocks on the latch nodes:
+The row `ring_full_speed` (ring frequency of one half at VCTR = 0, at least 12 MHz) from `benches/blocks/half_ring_frequency.sp`, which runs one half from a settled state into its own decap and a 52.5 kohm load, with the other half's two DC blocks on each latch node:
 
 | Corner | Extracted layout | Schematic without wire loads |
 |---|---|---|
-| typical | 16.21 MHz | 18.52 MHz |
-| slow_cold | 11.61 MHz (missed) | 13.38 MHz |
-| fast_hot | 20.75 MHz | 23.52 MHz |
+| typical | 16.20 MHz | 17.98 MHz |
+| slow_cold | 12.32 MHz | 13.95 MHz |
+| fast_hot | 20.03 MHz | 22.19 MHz |
 
-The schematic column comes from `signoff sim signoff/doubler_half.toml half_ring --corner CORNER --schematic`. The row is missed at slow_cold on the extracted layout.
+The schematic column comes from `signoff sim signoff/doubler_half.toml half_ring --corner CORNER --schematic`. The bench does not see the other half's `sync_out` wiring (6.8 fF a node, extracted), which the full doubler adds to every latch node.
 
 ## Design notes
 
@@ -95,8 +101,12 @@ The schematic column comes from `signoff sim signoff/doubler_half.toml half_ring
 
 **Gate vias on narrow devices.** The generator's via on the gate contact came within 0.21 um of the drain and source vias on devices 0.3 um wide (V1.b, M2.b). Fix: the devices are generated with `viagate 0`, and the script lifts each gate via 0.45 um clear of the contact.
 
-**Mfloor's contacts.** At 0.15 um wide, the generator draws dog-bone drain and source pads whose Metal1 is below the minimum area (M1.d) and 0.13 um from a gate contact that runs the whole 30 um length (M1.b). Fix: `polycov 50` keeps the gate contact to the middle half, and the script widens small pads away from the gate.
+**Mfloor's contacts.** At 0.15 um wide, as it was in the first cells, the generator draws dog-bone drain and source pads whose Metal1 is below the minimum area (M1.d) and 0.13 um from a gate contact that runs the whole 30 um length (M1.b). Fix: `polycov 50` keeps the gate contact to the middle half, and the script widens small pads away from the gate.
 
 **Via4 under a MIM.** A Via4 on the bottom plate's Metal5 margin must keep 0.81 um from the MIM (MIM.i). Fix: the bottom plate is reached through a Metal5 tab below the plate.
 
-**Remaining.** The row `ring_full_speed` is missed at slow_cold by 3.3% on the extracted layout. The schematic without wire loads has only 11.5% margin over it, and the Metal4 link that joins the latch node's four channels (about 36 um) is now its largest part, so the channel scheme of the lower stage cannot give back much more. The supply wiring in the leaf cells is 0.3 um Metal3 and Metal4, which has not been checked against the drivers' current peaks.
+**Slow ring with the thick-oxide Mfloor.** With Mfloor at 0.3/125 um (thick oxide) and the half-slot phase inverter, the extracted ring ran at 10.76 MHz at slow_cold, against 12.41 MHz on the schematic without wire loads, so the layout alone could not reach 12 MHz. The runs were `signoff sim signoff/doubler_half.toml half_ring --corner slow_cold`, with `--schematic` for the second. Fix, step by step on the extracted layout at slow_cold: XMstarve widened by a tenth to 1.32 um (11.37 MHz), the vss link placed between the Metal4 links of `lat` and `latb`, which cut their coupling from 2.74 to 0.56 fF (11.53 MHz), and XMsense_n widened from 0.3 to 0.6 um, which lowers the sense threshold and speeds the fall of `latb` (12.00 MHz at 0.45 um, 12.32 MHz at 0.6 um). The phase inverter follows both, with Mstarve at 0.66 um and Mphase_n at 1.2 um. `signoff sim benches/blocks.toml sync_settle --corner typical --at start=4 --at skew_half=1` then gave a final phase error of 4.99 degrees, and the same with `--at start=0` gave 5.01 degrees (schematic, limit 18 degrees).
+
+**DC blocks in the other half's latch wiring.** Inside the phase inverter, the DC blocks would have put a `sync_out` track across three columns on each of the other half's latch nodes. Fix: the blocks stand over the bus in the column of the latch node they kick, and the long wire is the phase drive, which no latch sees.
+
+**Remaining.** Mfloor is 125 um long and lies in the lower stage's PMOS row, so each column is 164.8 um wide instead of 81.7 um. The area doubled (99,739 to 204,522 um²), and the ring node tracks grew from 73 to 95 fF. Standing Mfloor upright beside the lower stage, or beneath the bus, where only Metal3 and Metal4 run, would bring the columns back. The ramp and drive nodes of the phase inverter carry more wiring than the schematic's estimates (7.4 fF against 1 fF, and 76 to 97 fF against 14 fF), so the kick lands later than in the schematic runs of `sync_settle`. The supply wiring in the leaf cells is 0.3 um Metal3 and Metal4, which has not been checked against the drivers' current peaks.
