@@ -105,7 +105,7 @@ The schematic column comes from `signoff sim signoff/doubler_half.toml half_ring
 
 **Via4 under a MIM.** A Via4 on the bottom plate's Metal5 margin must keep 0.81 um from the MIM (MIM.i). Fix: the bottom plate is reached through a Metal5 tab below the plate.
 
-**Slow ring with the thick-oxide Mfloor.** With Mfloor at 0.3/125 um (thick oxide) and the half-slot phase inverter, the extracted ring ran at 10.76 MHz at slow_cold, against 12.41 MHz on the schematic without wire loads, so the layout alone could not reach 12 MHz. The runs were `signoff sim signoff/doubler_half.toml half_ring --corner slow_cold`, with `--schematic` for the second. Fix, step by step on the extracted layout at slow_cold: XMstarve widened by a tenth to 1.32 um (11.37 MHz), the vss link placed between the Metal4 links of `lat` and `latb`, which cut their coupling from 2.74 to 0.56 fF (11.53 MHz), and XMsense_n widened from 0.3 to 0.6 um, which lowers the sense threshold and speeds the fall of `latb` (12.00 MHz at 0.45 um, 12.32 MHz at 0.6 um). The phase inverter follows both, with Mstarve at 0.66 um and Mphase_n at 1.2 um. `signoff sim benches/blocks.toml sync_settle --corner typical --at start=4 --at skew_half=1` then gave a final phase error of 4.99 degrees, and the same with `--at start=0` gave 5.01 degrees (schematic, limit 18 degrees).
+**Slow ring with the thick-oxide Mfloor.** With Mfloor at 0.3/125 um (thick oxide) and the half-slot phase inverter, the extracted ring ran at 10.76 MHz at slow_cold, against 12.41 MHz on the schematic without wire loads, so the layout alone could not reach 12 MHz. The runs were `signoff sim signoff/doubler_half.toml half_ring --corner slow_cold`, with `--schematic` for the second. Fix, step by step on the extracted layout at slow_cold: XMstarve widened by a tenth to 1.32 um (11.37 MHz), the vss link placed between the Metal4 links of `lat` and `latb`, which cut their coupling from 2.74 to 0.56 fF (11.53 MHz), and XMsense_n widened from 0.3 to 0.6 um, which lowers the sense threshold and speeds the fall of `latb` (12.00 MHz at 0.45 um, 12.32 MHz at 0.6 um). The phase inverter follows both, with Mstarve at 0.66 um and Mphase_n at 1.2 um. `signoff sim benches/blocks.toml sync_settle --corner typical --at start=4 --at skew_half=1` then gave a final phase error of 4.99 degrees, and the same with `--at start=0` gave 5.01 degrees (schematic, limit 18 degrees). The previous sizes gave 6.30 degrees at `start=0`, from the same command at commit 5846496.
 
 **DC blocks in the other half's latch wiring.** Inside the phase inverter, the DC blocks would have put a `sync_out` track across three columns on each of the other half's latch nodes. Fix: the blocks stand over the bus in the column of the latch node they kick, and the long wire is the phase drive, which no latch sees.
 
