@@ -22,7 +22,7 @@ set lower_devices {
     Mnand_p1  lv_pmos 2    0.13 1 pdrv  in    vin   vin
     Mnand_p2  lv_pmos 1    0.13 1 pdrv  bot   vin   vin
     Mreset    lv_nmos 1    0.13 1 lat   in    vss   vss
-    Msense_n  lv_nmos 0.8  0.3  1 latb  lat   vss   vss
+    Msense_n  lv_nmos 0.7  0.3  1 latb  lat   vss   vss
     Mring_n   lv_nmos 2    0.13 1 out   latb  vss   vss
     Mdrv_n    lv_nmos 8    0.13 4 bot   out   vss   vss
     Mnor_n1   lv_nmos 2    0.13 1 ndrv  in    vss   vss
@@ -59,7 +59,7 @@ set phase_devices {
     Mstarve  lv_pmos 0.66 4   1 a     vctr  ramp  vin
     Mphase_p lv_pmos 1   0.3  1 drive ramp  vin   vin
     Mreset   lv_nmos 0.5 0.13 1 vss   in    ramp  vss
-    Mphase_n lv_nmos 1.6 0.3  1 drive ramp  vss   vss
+    Mphase_n lv_nmos 1.4 0.3  1 drive ramp  vss   vss
 }
 set phase_caps {
     Cramp 3.4 3.4 ramp vss

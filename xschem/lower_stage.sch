@@ -53,12 +53,12 @@ C {devices/lab_pin.sym} 180 200 0 0 {name=l24 lab=lat}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l25 lab=vin}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l26 lab=vin}
 T {Small, long L limits crowbar on the slow lat ramp} 240 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=Msense_n l=0.3u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=Msense_n l=0.3u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 170 0 0 {name=l27 lab=latb}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l28 lab=lat}
 C {devices/lab_pin.sym} 540 230 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l30 lab=vss}
-T {Long L limits crowbar on the slow lat ramp; 0.8 um, well over the first 0.3 um, lowers the threshold and speeds the latb fall, so the extracted half keeps 12 MHz at slow_cold} 560 240 0 0 0.2 0.2 {}
+T {Long L limits crowbar on the slow lat ramp; 0.7 um, well over the first 0.3 um, lowers the threshold and speeds the latb fall, so the extracted half keeps 12 MHz at slow_cold} 560 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 200 0 0 {name=Mring_p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 230 0 0 {name=l31 lab=out}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l32 lab=latb}

@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 180 200 0 0 {name=l16 lab=ramp}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l17 lab=vin}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l18 lab=vin}
 T {Twice the sense inverter, same ratio and length, so both switch at one threshold} 240 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=Mphase_n l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=Mphase_n l=0.3u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 170 0 0 {name=l19 lab=drive}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l20 lab=ramp}
 C {devices/lab_pin.sym} 540 230 0 0 {name=l21 lab=vss}
