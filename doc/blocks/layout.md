@@ -42,13 +42,13 @@ The extracted wiring capacitance per node, from `signoff extract signoff/doubler
 
 | Node | Stage 0 | Stages 1 to 4 | Estimate in the schematic |
 |---|---|---|---|
-| Ring node (clk, ring1..4) | 95.0 fF | 94.4 to 96.1 fF | 8 fF |
-| Latch node (sync_in) | 12.4 fF | 12.4 fF | 2 fF |
-| Sense output (latb) | 7.8 fF | 7.8 fF | none |
+| Ring node (clk, ring1..4) | 95.0 fF | 94.5 to 96.1 fF | 8 fF |
+| Latch node (sync_in) | 12.3 fF | 12.3 fF | 2 fF |
+| Sense output (latb) | 7.9 fF | 7.9 fF | none |
 | Bottom plate (bot), with the flying capacitor's plate | 129.3 fF | 128.2 to 129.6 fF | 45 fF |
 | ndrv, pdrv | 55.6, 57.5 fF | 55.5 to 55.7, 53.6 to 57.6 fF | 3, 3 fF |
 | Phase inverter ramp | 7.4 fF | 7.4 fF | 1 fF |
-| Phase inverter drive | 91.0 fF | 75.7 to 96.6 fF | 14 fF |
+| Phase inverter drive | 91.1 fF | 75.8 to 96.7 fF | 14 fF |
 | sync_out, with one plate edge of each DC block | 6.8 fF | 6.8 fF | 2 fF |
 
 The ramp node's wiring adds 7.4 fF to the 17.3 fF of Cramp's plate. The drive track of phase inverter 4 is the top track of the bus and has a neighbour on one side only, so it carries 20 fF less than the others.
@@ -78,18 +78,18 @@ From `signoff run signoff/doubler_half.toml` on the layout of this commit:
 | DRC, kit KLayout deck (one thread, density and antenna rules not run) | no violation |
 | LVS, Magic and netgen | match |
 | Area | 204,522 um² (doubler_half.area_um2) |
-| Wiring capacitance | 2,814 fF (doubler_half.wiring_fF) |
+| Wiring capacitance | 2,816 fF (doubler_half.wiring_fF) |
 | Planted fault `flying_plates_swapped` | caught by LVS |
 
-The row `ring_full_speed` (ring frequency of one half at VCTR = 0, at least 12 MHz) from `benches/blocks/half_ring_frequency.sp`, which runs one half from a settled state into its own decap and a 52.5 kohm load, with the other half's two DC blocks on each latch node:
+The row `ring_full_speed` (ring frequency of one half at VCTR = 0, at least 12 MHz) from `benches/blocks/half_ring_frequency.sp`, which runs one half from a settled state into its own decap and a 52.5 kohm load. Each latch node carries the other half's two DC blocks and 6.8 fF for the other half's `sync_out` wiring, the extracted figure of this layout.
 
 | Corner | Extracted layout | Schematic without wire loads |
 |---|---|---|
-| typical | 16.20 MHz | 17.98 MHz |
-| slow_cold | 12.32 MHz | 13.95 MHz |
-| fast_hot | 20.03 MHz | 22.19 MHz |
+| typical | 15.89 MHz | 17.59 MHz |
+| slow_cold | 12.06 MHz | 13.59 MHz |
+| fast_hot | 19.61 MHz | 21.71 MHz |
 
-The schematic column comes from `signoff sim signoff/doubler_half.toml half_ring --corner CORNER --schematic`. The bench does not see the other half's `sync_out` wiring (6.8 fF a node, extracted), which the full doubler adds to every latch node.
+The schematic column comes from `signoff sim signoff/doubler_half.toml half_ring --corner CORNER --schematic`.
 
 ## Design notes
 
@@ -105,8 +105,8 @@ The schematic column comes from `signoff sim signoff/doubler_half.toml half_ring
 
 **Via4 under a MIM.** A Via4 on the bottom plate's Metal5 margin must keep 0.81 um from the MIM (MIM.i). Fix: the bottom plate is reached through a Metal5 tab below the plate.
 
-**Slow ring with the thick-oxide Mfloor.** With Mfloor at 0.3/125 um (thick oxide) and the half-slot phase inverter, the extracted ring ran at 10.76 MHz at slow_cold, against 12.41 MHz on the schematic without wire loads, so the layout alone could not reach 12 MHz. The runs were `signoff sim signoff/doubler_half.toml half_ring --corner slow_cold`, with `--schematic` for the second. Fix, step by step on the extracted layout at slow_cold: XMstarve widened by a tenth to 1.32 um (11.37 MHz), the vss link placed between the Metal4 links of `lat` and `latb`, which cut their coupling from 2.74 to 0.56 fF (11.53 MHz), and XMsense_n widened from 0.3 to 0.6 um, which lowers the sense threshold and speeds the fall of `latb` (12.00 MHz at 0.45 um, 12.32 MHz at 0.6 um). The phase inverter follows both, with Mstarve at 0.66 um and Mphase_n at 1.2 um. `signoff sim benches/blocks.toml sync_settle --corner typical --at start=4 --at skew_half=1` then gave a final phase error of 4.99 degrees, and the same with `--at start=0` gave 5.01 degrees (schematic, limit 18 degrees). The previous sizes gave 6.30 degrees at `start=0`, from the same command at commit 5846496.
+**Slow ring with the thick-oxide Mfloor.** With Mfloor at 0.3/125 um (thick oxide) and the half-slot phase inverter, the extracted ring ran at 10.76 MHz at slow_cold, against 12.41 MHz on the schematic without wire loads, so the layout alone could not reach 12 MHz. The runs were `signoff sim signoff/doubler_half.toml half_ring --corner slow_cold`, with `--schematic` for the second. Fix, step by step on the extracted layout at slow_cold: XMstarve widened by a tenth to 1.32 um (11.37 MHz), the vss link placed between the Metal4 links of `lat` and `latb`, which cut their coupling from 2.74 to 0.56 fF (11.53 MHz), and XMsense_n widened from 0.3 to 0.6 um, which lowers the sense threshold and speeds the fall of `latb` (12.00 MHz at 0.45 um, 12.32 MHz at 0.6 um). The bench then gained the other half's `sync_out` wiring on each latch node, which the full doubler adds, and the ring fell to 11.91 MHz. XMsense_n at 0.7 um brought it back to 12.06 MHz (12.20 MHz at 0.8 um). The phase inverter follows both, with Mstarve at 0.66 um and Mphase_n at twice XMsense_n. `signoff sim benches/blocks.toml sync_settle --corner typical --at start=0 --at skew_half=1` (schematic, limit 18 degrees) gave a final phase error of 6.30 degrees with the sizes of commit 5846496, 5.01 degrees with XMsense_n at 0.6 um and 4.58 degrees at 0.7 um. With `--at start=4` it gave 4.99 degrees at 0.6 um, but at 0.7 um ngspice stopped at 3.77 us with a time step too small on `vin`, so that case has no figure (at 0.8 um the `start=0` case stopped the same way).
 
 **DC blocks in the other half's latch wiring.** Inside the phase inverter, the DC blocks would have put a `sync_out` track across three columns on each of the other half's latch nodes. Fix: the blocks stand over the bus in the column of the latch node they kick, and the long wire is the phase drive, which no latch sees.
 
-**Remaining.** Mfloor is 125 um long and lies in the lower stage's PMOS row, so each column is 164.8 um wide instead of 81.7 um. The area doubled (99,739 to 204,522 um²), and the ring node tracks grew from 73 to 95 fF. Standing Mfloor upright beside the lower stage, or beneath the bus, where only Metal3 and Metal4 run, would bring the columns back. The ramp and drive nodes of the phase inverter carry more wiring than the schematic's estimates (7.4 fF against 1 fF, and 76 to 97 fF against 14 fF), so the kick lands later than in the schematic runs of `sync_settle`. The supply wiring in the leaf cells is 0.3 um Metal3 and Metal4, which has not been checked against the drivers' current peaks.
+**Remaining.** The extracted ring has only 0.5% of margin at slow_cold, and the `sync_settle` case `start=4` gives no figure at the final sizes until the cause of the stopped run is found. Mfloor is 125 um long and lies in the lower stage's PMOS row, so each column is 164.8 um wide instead of 81.7 um. The area doubled (99,739 to 204,522 um²), and the ring node tracks grew from 73 to 95 fF. Standing Mfloor upright beside the lower stage, or beneath the bus, where only Metal3 and Metal4 run, would bring the columns back. The ramp and drive nodes of the phase inverter carry more wiring than the schematic's estimates (7.4 fF against 1 fF, and 76 to 97 fF against 14 fF), so the kick lands later than in the schematic runs of `sync_settle`. The supply wiring in the leaf cells is 0.3 um Metal3 and Metal4, which has not been checked against the drivers' current peaks.
