@@ -6,9 +6,10 @@
 .param vdd=1.2 iload=50u
 .param vctr_trial=0.633
 
-* Ring frequency that carries the load at the fast switching limit; the run lasts at least 13 periods
+* Ring frequency that carries the load at the fast switching limit; the run is 22 of its periods long, so that
+* a ring down to 0.6 of it still completes the 12 periods measured
 .param f_low={iload/(0.9*60p*0.25*vdd)}
-.param tstop={14/f_low}
+.param tstop={22/f_low}
 
 vsupply supply 0 {vdd}
 rsource supply vin 0.5
@@ -41,27 +42,28 @@ let t_last = 0
 let vout_mean = 0
 save v(vin) v(vout) v(xdut.clk_a) v(xdut.vctr)
 
-* Settle VOUT at one trial VCTR and average it over ring periods 8 to 12
+* Settle VOUT at one trial VCTR and average it over ring periods 8 to 12, four trials in all
 * VOUT settles with a time constant of about 2.6 ring periods (140 pF against the pump's 1/(k Cfly f)),
 * so after 8 periods it is within 5% of its settled value for that VCTR.
 let load = @iref[dc]
-let trials = vector(5)
-let errors = vector(5)
+let count = 4
+let trials = vector(count)
+let errors = vector(count)
 let bracketed = 0
 let low = 0
 let error_low = 0
 let high = 0
 let error_high = 0
 let index = 0
-while index < 5
+while index < count
   * Start from a rough point of the corner and step 50 mV towards the target
   if index = 0
-    let trial = 0.631 - 0.15 * ln(load / 50e-6)
+    let trial = 0.60 - 0.15 * ln(load / 50e-6)
     if $temp < 0
-      let trial = 0.48 - 0.15 * ln(load / 50e-6)
+      let trial = 0.40 - 0.15 * ln(load / 50e-6)
     end
     if $temp > 50
-      let trial = 0.75 - 0.15 * ln(load / 50e-6)
+      let trial = 0.72 - 0.15 * ln(load / 50e-6)
     end
   end
   if index = 1
@@ -74,7 +76,11 @@ while index < 5
   * Then interpolate inside the bracket, or extrapolate by at most 100 mV until there is one
   if index > 1
     if bracketed = 1
+      * Halve the bracket while one end is a stalled ring, whose error is no measure
       let trial = low - error_low * (high - low) / (error_high - error_low)
+      if error_high < -0.4
+        let trial = (low + high) / 2
+      end
     else
       let rise = errors[index - 1] - errors[index - 2]
       let jump = 0.1
@@ -148,11 +154,16 @@ while index < 5
 end
 
 * Interpolate once more between the last two trials, or inside the bracket
-let vctr_lock = trials[4] - errors[4] * (trials[4] - trials[3]) / (errors[4] - errors[3])
+let last = count - 1
+let before = count - 2
+let vctr_lock = trials[last] - errors[last] * (trials[last] - trials[before]) / (errors[last] - errors[before])
 if bracketed = 1
   let vctr_lock = low - error_low * (high - low) / (error_high - error_low)
+  if error_high < -0.4
+    let vctr_lock = (low + high) / 2
+  end
 end
-let vout_error_mv = errors[4] * 1e3
+let vout_error_mv = errors[last] * 1e3
 print vctr_lock vout_error_mv bracketed
 rusage time
 .endc

@@ -56,6 +56,29 @@ def run(case, out_root):
     return value
 
 
+def harvest(case, out_root):
+    """The lock point from the trials that a search has logged so far: its own result when it finished,
+    else the interpolation between the nearest trials either side of the target, else the nearest trial."""
+    corner, vdd, iload = case
+    out = out_root / f"{corner}_{vdd:g}_{iload * 1e6:g}u"
+    logs = list(out.glob("spec/lock_point/*/run.log"))
+    text = logs[0].read_text(errors="replace") if logs else ""
+    done = re.search(r"^vctr_lock\s*=\s*([-+0-9.eE]+)", text, re.M)
+    if done:
+        return float(done.group(1))
+    trials = [(float(v), float(e)) for v, e in
+              re.findall(r"^lock_point: vctr ([-+0-9.eE]+) V settles VOUT ([-+0-9.eE]+) mV", text, re.M)]
+    trials = [(v, e) for v, e in trials if e > -400]
+    if not trials:
+        return None
+    above = [t for t in trials if t[1] > 0]
+    below = [t for t in trials if t[1] <= 0]
+    if above and below:
+        (v1, e1), (v2, e2) = min(above, key=lambda t: t[1]), max(below, key=lambda t: t[1])
+        return v1 - e1 * (v2 - v1) / (e2 - e1)
+    return min(trials, key=lambda t: abs(t[1]))[0]
+
+
 def table(points, offset):
     """The .param lines of the loop bench, one set a corner, each point moved by offset."""
     points = {case: value + offset for case, value in points.items()}
@@ -83,7 +106,21 @@ def main():
     parser.add_argument("--offset", type=float, default=OFFSET_V,
                         help="volts added to every point, for the closed loop's own shift")
     parser.add_argument("--runs", type=pathlib.Path, default=pathlib.Path("build/lock_points"))
+    parser.add_argument("--harvest", action="store_true",
+                        help="write the table from the trials already logged in --runs, running nothing")
     arguments = parser.parse_args()
+
+    if arguments.harvest:
+        found = {case: harvest(case, arguments.runs) for case in cases()}
+        for case, value in found.items():
+            print(f"lock_points: {case[0]} {case[1]:g} V {case[2] * 1e6:g} uA: "
+                  + (f"vctr {value:.4f} V" if value is not None else "no trial"), flush=True)
+        if any(value is None for value in found.values()):
+            print("lock_points: a case has no trial; the table is not written", file=sys.stderr)
+            return 1
+        arguments.output.write_text(table(found, arguments.offset))
+        print(f"lock_points: wrote {arguments.output} from logged trials")
+        return 0
 
     every = list(cases())
     print(f"lock_points: {len(every)} searches, {arguments.jobs} at once", flush=True)

@@ -145,10 +145,12 @@ Its findings and the revised plan's (D1 to D5) are below.
      - Every ring-node kick lands mid-ramp on the other half at antiphase, so the coupling has no
        restoring force within 36 degrees and holds the halves where their pump events coincide.
      - Serious
-     - A coupling whose effect depends on the phase at antiphase, with a single stable point (D1).
-       Not built yet.
-     - The antiphase row and the interleave error of the loop bench (32.8 degrees at typical, 50 uA,
-       from an antiphase start with 3 fF of skew); ``benches/blocks/sync_settle.sp``. Pending.
+     - Each phase inverter carries its own half-slot ramp, started by ring node k-1 with the source
+       latch, and kicks latches k+1 and k+3 of the other half through two 5 fF cap_cmim DC blocks,
+       so the kick lands at the start of a target ramp in antiphase (``doc/blocks/power_train.md``).
+     - ``make sync-record``: 40 of 40 starts within 18 degrees of antiphase within 20 periods at
+       typical and slow_cold (schematic). The antiphase row on the extracted core stands in
+       ``signoff/pending`` until the loop locks at every corner.
    * - C2
      - A loop run replayed the binary search from reset and cost 32 CPU-minutes, so no loop row was
        measured in CI.
@@ -162,8 +164,10 @@ Its findings and the revised plan's (D1 to D5) are below.
      - A step from no load to 80 uA collapses VOUT below the comparator's range, and no decision
        resolves again.
      - Serious
-     - A VIN-powered detector that discharges VCTR to 0 (D3). Not built yet.
-     - The recorded step from no load to 80 uA. Pending (collapse_detector).
+     - ``collapse_detector``: a VIN-powered detector that clears VCTR when VOUT falls below about
+       1.64 V, and holds the logic in reset while it fires, so the loop restarts at 32 units (D3).
+     - ``make step-record`` at slow_cold and fast_hot. Pending (collapse_recovery): 23.1 us at
+       slow_cold before the reset hold, and fast_hot stopped with 'timestep too small'.
    * - C4
      - The logic's estimate is five times its budget because every flop is clocked by the ring.
      - Minor
@@ -172,18 +176,23 @@ Its findings and the revised plan's (D1 to D5) are below.
    * - C5
      - The block benches include scratch copies of the cells and name the kit's path.
      - Minor
-     - Every block bench runs through ``signoff sim`` on a records configuration. Not built yet.
-     - Make targets. Pending (block_benches).
+     - Every block bench runs through ``signoff sim`` on ``benches/blocks.toml`` (no kit path, no
+       cell copies, no corner in the deck), and ``make blocks`` records them.
+     - ``make blocks``, ``make sync-record``, ``make step-record``, ``make crossings-record``.
+       Pending (block_benches) until every block page names these commands.
    * - C6
      - The idle bench measures while VOUT still climbs.
      - Minor
-     - Start from the settled no-load state and print VOUT there. Not built yet.
-     - The idle row. Pending (idle_settling).
+     - The idle bench starts from the no-load state with the logic preset and VCTR near its
+       no-load point, runs in one piece, and prints VOUT.
+     - The idle row (4.26 uA, VOUT 2.1021 V at typical on the schematic, ``signoff sim
+       benches/records.toml idle --corner typical``).
    * - C7
      - The ring floor (544 kHz typical, 738 kHz fast_hot) pumps ten times the ladder current.
      - Minor
-     - A weaker floor device, below each corner's no-load limit (D2). Not built yet.
-     - ``benches/blocks/ring_frequency.sp``. Pending (ring_floor).
+     - An sg13_hv PMOS floor device, 0.3/160 um with its gate at vss and its source on VIN (D2).
+     - ``benches/blocks/ring_floor.sp``: 31.3, 13.8 and 62.8 kHz at typical, slow_cold and fast_hot
+       (limits 56, 36 and 91 kHz), schematic.
    * - C8
      - ``make loop`` was silent for half an hour and ended in make's error when a row was missed.
      - Minor
@@ -193,27 +202,31 @@ Its findings and the revised plan's (D1 to D5) are below.
    * - D1
      - The mid-ramp kick alone also holds a false lock near 290 degrees through the reset edge.
      - Serious
-     - Show a single stable point, for example with a second DC block from ring node k-1 into latch
-       k+1. Not built yet.
-     - A map of the kicks' effect against offset, and ``sync_settle.sp`` from ten starts. Pending.
+     - The second DC block into latch k+3 restores the offsets that latch k+1 cannot see, which held
+       the false locks at 72 and 288 degrees.
+     - The kick map in ``doc/blocks/power_train.md`` and ``make sync-record`` (40 of 40 met).
    * - D2
      - No floor meets both 50 kHz at slow_cold and the no-load limit.
      - Serious
-     - Floor below each corner's no-load limit with margin. Not built yet.
-     - ``ring_frequency.sp`` at three corners, the idle bench's VOUT. Pending (ring_floor).
+     - Floor below each corner's no-load limit with margin (C7).
+     - ``ring_floor.sp`` at three corners, and the idle bench's VOUT.
    * - D3
      - Recovery at the decision rate after a collapse takes a millisecond.
      - Serious
-     - A VIN-powered detector that discharges VCTR at once. Not built yet.
-     - The recorded step at slow_cold and fast_hot. Pending (collapse_detector).
+     - The collapse detector (C3).
+     - ``make step-record``. Pending (collapse_recovery).
    * - D4
      - The CPU budget of the CI benches does not close at fifty periods a run.
      - Serious
      - Budget each case as simulated time times the cost of a time point, open the window after two
-       reversals, stop by count. The loop bench prints its time points and simulated time.
-     - The README's CPU figures. The corners' loop runs are not all within budget yet (pending).
+       reversals, stop by count. The loop, start-up, acquisition and in-phase benches print their
+       time points and simulated time, and every loop case starts at its own lock point
+       (``make lock-points``).
+     - The README's CPU figures. Pending (closed_loop_cpu_time).
    * - D5
      - The phase inverter's gate on the latch node takes full speed at slow_cold below 12 MHz.
      - Minor
-     - Widen the starve device by about a tenth. Not built yet.
-     - ``ring_frequency.sp`` at slow_cold. Pending (with C1).
+     - The phase inverter no longer loads the latch node with a gate. The starve device is a tenth
+       wider (1.32 um) and the sense inverter's NMOS 0.7 um, for the drawn half's wiring.
+     - ``signoff run signoff/doubler_half.toml``, row ring_full_speed: 13.54 MHz at slow_cold on the
+       extracted layout.

@@ -94,11 +94,10 @@ exactly, with 2 reversals in the window.
 Acquisition from reset (the binary search from 32 units) is not part of any CI run.
 
 ## Set-up and use
-## Set-up and use
 
 The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE and d_cosim, xschem,
-Verilator, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with pip, and `signoff`,
-the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+Verilator, Magic, netgen, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3
+with pip, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Run the closed loop at the typical corner and 50 uA (about 7 CPU-minutes). It prints the bench's
@@ -109,13 +108,28 @@ when the run gave no figures:
 python3 -m pip install -r requirements.txt && make loop
 ```
 
-Run every test (the measurement's known-answer cases, then `signoff run` on each configuration in `signoff/`):
+Run every test (the measurement's known-answer cases, then `signoff run` on each configuration in `signoff/`:
+`doubler_half.toml` checks the drawn half with DRC, LVS and its ring row, and `doubler.toml` runs every
+row of the specification on the whole doubler with the extracted half):
 
 ```
 python3 -m pip install -r requirements.txt && make test
 ```
 
 `.ci/run` does the same from a clean clone and with an empty HOME.
+
+Records that no CI run makes are make targets, each writing its table under `build/records/`:
+
+| Target | What it records |
+|---|---|
+| `make blocks` | Every block bench at its corners, through `signoff sim benches/blocks.toml` |
+| `make sync-record` | Synchronizer pull-in from ten starts, skew on either half, typical and slow_cold |
+| `make step-record` | Load step from settled no load to 80 uA at slow_cold and fast_hot |
+| `make crossings-record` | Block benches at the crossings of the specification's ranges |
+| `make acquire-record` | Start-up and acquisition from reset, with peak VOUT |
+| `make inphase-record` | A closed-loop start with the halves in phase |
+| `make lock-points` | The loop bench's starting VCTR at every corner, VIN and load (`benches/lock_points.inc`) |
+| `make layout`, `make layout-picture` | The drawn half from `layout/doubler_half.tcl`, and its picture |
 
 ## Layout of the repository
 
@@ -127,5 +141,6 @@ python3 -m pip install -r requirements.txt && make test
 | `benches/` | ngspice decks of the sign-off rows (`loop`, `startup`, `idle`), the settled-logic cosimulation wrapper of the loop bench in `benches/cosim/`, and block benches in `benches/blocks/` |
 | `ostinato/` | Measurement code that turns the loop and idle waveforms into figures |
 | `tests/` | pytest cases of the measurement, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `layout/` | The Magic script that draws `doubler_half`, and the script that draws its picture |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `doc/` | The design review table, block pages and design notes |
