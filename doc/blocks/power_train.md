@@ -159,25 +159,21 @@ The lower stage has lost its `ndrvb` and `pdrvb` ports. In `doubler_half`, `bot<
 
 ## Running the benches
 
-The leaf netlists that `make` writes have their `.subckt` line commented out, so the benches include subcircuit copies from `build/work/power_speed/cells/`. Make them with:
+Every block bench runs through `signoff sim` on `benches/blocks.toml`, which supplies the kit's models, the corner and the leaf netlists that `make netlists` writes. Run one bench at one corner with, for example:
 
 ```
-make netlists
-for c in lower_stage upper_stage phase_inverter; do
-  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$/d' \
-    build/netlists/$c.spice > build/work/power_speed/cells/$c.spice
-done
+signoff sim benches/blocks.toml ring_frequency --corner slow_cold
 ```
 
-Every bench sets `abstol=1e-10 vntol=1e-5`. With the default abstol, runs stopped with "timestep too small" at node vin.
+`make blocks` runs every block bench at its corners and keeps each log under `build/records/blocks/`.
 
 ## Simulator settings
 
-The benches run with `.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=40`. Raising trtol from its default of 7 loosens only the truncation-error control and leaves the Newton tolerance alone, which is what the runs with reltol=1e-3 could not do (they stopped with "timestep too small" at node vin). Against trtol=7, two halves at VCTR = 0.56 V moved the ring frequency by 0.45% (4.451 against 4.431 MHz) and VOUT by 0.02% (2.1615 against 2.1611 V). You should keep the maximum step at 1 ns.
+The benches take signoff's options (`method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=100 xtrtol=100`), KLU, and a maximum step of 0.5 ns, which is what the two-half decks need to converge. With the default abstol, runs stopped with "timestep too small" at node vin.
 
 ## Results
 
-All figures are from the schematic. Decks named `power_speed/...` are scratch copies of the benches under `build/work/`.
+All figures in this table are from the schematic of the first circuit. Decks named `power_speed/...` were copies of the benches, made before the benches ran through `signoff sim`; the figures of the revised ring and synchronizer are in their own sections.
 
 | Figure | Value | Deck, corner |
 |---|---|---|

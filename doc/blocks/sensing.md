@@ -42,7 +42,7 @@ The `gn` wire load is 5 fF, because it mirrors both the 2 fF of `inp` inside the
 | M5, M6 latch PMOS | 1/1 | long for matching |
 | M7, M8 reset | 0.3/0.4 | minimum, to keep the clock load small |
 | M9 to M12 output inverters | 0.3/1 | small and long, to limit crowbar current while the latch nodes fall slowly |
-| C1, C2 | cap_cmim 5 by 5 | about 40 fF each, so the VDIV time constant stays below 120 ns at slow_cold |
+| C1, C2 | cap_cmim 6.5 by 6.5 | about 65 fF each, so the kickback stays below 2 mV at the cold crossings and the VDIV time constant below 120 ns |
 | R1 to R7 | rhigh 0.8/168 | ladder units, 3 parallel 4 gives the ladder's source resistance |
 
 ### Level shifters
@@ -67,18 +67,7 @@ The definitions used in the results are the following:
 - The differential kick is the largest change of `inp` − `gn` from the clock edge until the latch nodes have split by 50 mV, which is where the decision is made. After that point the regeneration kicks the inputs apart, but the decision is already taken.
 - The residual is VDIV − 4/7·VOUT just before the next clock edge.
 
-The xschem netlists that `make` writes are top-level netlists with the `.subckt` line commented out. The decks include subcircuit copies of them from `build/work/sensing/cells/`, which you make by uncommenting those two lines:
-
-```
-make netlists
-mkdir -p build/work/sensing/cells
-for cell in ladder comparator level_up level_down; do
-  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$/d' \
-    build/netlists/$cell.spice > build/work/sensing/cells/$cell.spice
-done
-```
-
-For the other corners, change the four `.lib` sections, `.param vdd` and `.temp` in a copy of the deck. VOUT follows as 1.75·vdd. For the deep-droop case, set the factor 1.75 in the VOUT source to 1.0. The offset deck takes its seed from `set rndseed=N` in the `.spiceinit` of its run folder, one run a seed. Run each deck from a folder that holds the kit's `.spiceinit` with `set num_threads=1` added, and with `PDK_ROOT=/opt/pdk` exported.
+Every deck runs through `signoff sim benches/blocks.toml BENCH --corner CORNER`, which supplies the models, the corner and the cells (`make blocks` runs them all). The results table below comes from the cell with 5 by 5 um filter capacitors and a 0.5 ns step, and the Crossings section gives the figures of the present cell.
 
 ## Results
 
