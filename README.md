@@ -28,26 +28,26 @@ voltage VCTR, which sets the ring frequency and so the output impedance.
 
 ## Results
 
-Every figure below comes from the schematic netlists (leaf cells netlisted from xschem, with estimated
-wire loads) simulated in ngspice with the kit's models. No layout is drawn yet, so there is no extracted
-figure, and the Python model is not built yet. The sign-off rows come from `signoff run signoff/doubler.toml`
-in CI on a clean clone (commit afbc514); the block figures come from the block benches named in the
-last column, whose conditions are in the block pages.
+The sign-off rows simulate the whole doubler with `doubler_half` extracted from its drawn layout
+(capacitance only, `signoff run signoff/doubler.toml`) and the other blocks from their schematics with
+estimated wire loads. The closed-loop figures below come from the clean-clone CI run of commit bf74691
+(`.ci/run`); the block figures come from the block benches named in the last column, on the schematic.
+The Python model is not built yet.
 
-| Figure | Limit | Value | Condition | Run |
+| Figure | Limit | Value | Condition | Source, run |
 |---|---|---|---|---|
-| Mean VOUT error against 1.75·VIN | ±3% | +0.071% (VOUT 2.1014 V) | typical, 50 uA, closed loop | `loop` bench, CI |
-| Efficiency, logic estimate included | at least 60% (72% stretch) | 70.7% (107.4 uW out, 147.9 uW in, 4.0 uW logic) | typical, 50 uA, closed loop | `loop` bench, CI |
-| Peak-to-peak ripple over one limit cycle | at most 30 mV at 80 uA | 18.1 mV at 50 uA | typical, 50 uA, closed loop | `loop` bench, CI |
-| Phase of half B from antiphase, mean | at most 18 degrees | 32.8 degrees (interleave error 32.8 degrees) | typical, 50 uA, from antiphase with 3 fF of skew | `loop` bench, CI |
-| Ring frequency at lock | | 2.91 MHz, window opens 13.1 us in | typical, 50 uA, closed loop | `loop` bench, CI |
-| Time for VOUT to reach 90% of 1.75·VIN | at most 20 us | 1.12 us, 1.36 us, 1.01 us | typical, slow_cold, fast_hot, 50 uA | `startup` bench, CI |
-| No-load VIN current, logic estimate included | at most 30 uA | 12.9 uA, ring at 653 kHz, VOUT still climbing (2.317 V mean) | typical, 1.2 V, 27 C | `idle` bench, CI |
-| Ring frequency at VCTR = 0 | at least 12 MHz | 17.1 MHz, 12.35 MHz, 21.6 MHz | typical, slow_cold, fast_hot | `benches/blocks/ring_frequency.sp` |
-| Ring frequency with VCTR at VIN | below the no-load limit | 544 kHz, 738 kHz (both too high) | typical, fast_hot | `benches/blocks/ring_frequency.sp` |
-| Comparator resolution at 1 mV | at most 100 ns | 21.5 ns | slow_cold | `benches/blocks/sensing_decisions.sp` |
-| Comparator offset, sigma | at most 4 mV | 2.7 mV (20 seeds) | typical | `benches/blocks/sensing_offset.sp` |
-| VCTR step per unit | 0.6 to 1.5 mV | 0.86 to 1.21 mV | typical | `benches/blocks/vctr_pump.sp` |
+| Mean VOUT error against 1.75·VIN | ±3% | −0.024% (VOUT 2.0994 V) | typical, 50 uA, closed loop | extracted half, `loop`, CI |
+| Efficiency, logic estimate included | at least 60% (72% stretch) | 58.2% (107.4 uW out, 180.2 uW in, 4.1 uW logic), missed | typical, 50 uA | extracted half, `loop`, CI |
+| Efficiency at slow_cold | at least 60% | 64.3% | slow_cold, 50 uA | extracted half, `loop`, CI |
+| Peak-to-peak ripple over one limit cycle | at most 30 mV at 80 uA (15 mV stretch) | 6.7 mV (typical), 5.2 mV (slow_cold) | 80 uA | extracted half, `loop`, CI |
+| Phase of half B from antiphase, mean | at most 18 degrees | 1.25 degrees (interleave error 1.25 degrees) | typical, 50 uA, 3 fF of skew on half B | extracted half, `loop`, CI |
+| Synchronizer pull-in | within 18 degrees in 20 periods | 40 of 40 starts, every one within 4 periods | ten starts, skew on either half, typical and slow_cold | schematic, `make sync-record` (before the final resizing) |
+| Ring frequency of one half at VCTR = 0 | at least 12 MHz | 19.4, 13.5, 25.7 MHz | typical, slow_cold, fast_hot | extracted half, `signoff run signoff/doubler_half.toml` |
+| Ring floor with VCTR at VIN | below 56, 36, 91 kHz | 31.3, 13.8, 62.8 kHz | typical, slow_cold, fast_hot | schematic, `ring_floor` block bench |
+| Collapse detector trip | below the lowest VOUT in lock | 1.641, 1.629, 1.651 V | typical, slow_cold, fast_hot | schematic, `collapse_detector` block bench |
+| Comparator kickback at the crossings | at most 2 mV | 1.25 to 1.88 mV | four crossings | schematic, `make crossings-record` |
+| Comparator offset, sigma | at most 4 mV | 3.28 mV (20 seeds) | typical | schematic, `signoff sim benches/blocks.toml sensing_offset --samples 20` |
+| Layout of one half | | 998.9 by 247.6 um, DRC and LVS clean | | `signoff run signoff/doubler_half.toml` |
 
 The loop and idle figures count the logic as 5.2 uW at a 3.75 MHz ring clock, scaled with the ring
 frequency and VIN squared (`spice/logic_power.spice`), until OpenROAD's estimate replaces it. Rows not yet
@@ -56,7 +56,8 @@ met at every corner, and the parts not yet built, are listed with their reasons 
 ## Closed-loop runs
 
 The loop bench starts from a settled operating point: VOUT at 1.75·VIN, the halves in antiphase with half
-B slowed by 3 fF on each latch node, VCTR near the corner's lock point, and the logic preset at
+B slowed by 3 fF on each latch node, VCTR at its lock point from `benches/lock_points.inc` (`make
+lock-points`), and the logic preset at
 single-unit steps with reset released (`benches/cosim/doubler_ctrl_settled_cosim.sv`, a bench-only
 wrapper around the unchanged `doubler_ctrl`). The bench runs half a decision at a time and stops one
 ring period after the fourth reversal, or after 20 decisions. The measurement opens its window at the
@@ -64,34 +65,46 @@ second reversal at single-unit steps and closes it at the fourth, which is one w
 typical and 50 uA the cycle is one pull_down and about four pull_up decisions, because the pump's unit
 is not symmetric. A run with no such window gives no figure, so its rows are missed.
 
-A time point costs about 7 ms with KLU and the 0.5 ns maximum step (more at slow_cold), so the cost of a
-run follows its simulated time. The table gives every loop case of the last clean-clone CI run (commit
-afbc514, eight runs sharing the machine). A dash means that the run was cut off at the bench's
-12-minute time-out, and nan that it ended with no window of two reversals and one whole limit cycle.
+A loop run on the extracted half costs about 35 CPU-seconds per simulated microsecond at typical, so the
+cost of a run follows its simulated time. The table gives every loop case of the clean-clone CI run of
+commit bf74691 (eight runs sharing the machine, all on the extracted half). A dash means that the run was
+cut off at the bench's 16-minute time-out, and nan that it ended with no window of two reversals and one
+whole limit cycle.
 
 | Case | VOUT error | CPU-seconds | Simulated time |
 |---|---|---|---|
-| typical, 50 uA | +0.071% | 423 | 22.7 us |
-| typical, 50 uA, 1.08 V | nan | 364 | 29.2 us |
-| typical, 50 uA, 1.32 V | stopped with 'timestep too small' | 356 | 5.4 us |
-| typical, 80 uA | nan | 474 | 20.3 us |
-| typical, 20 uA | - | - | - |
-| slow_cold, 50 uA (and at 1.08 V) | nan, nan | 707, 702 | 29.2 us |
-| slow_cold, 50 uA, 1.32 V | - | - | - |
-| slow_cold, 80 uA | nan | 558 | 18.2 us |
-| slow_cold, 20 uA | - | - | - |
-| fast_hot, 50 uA (and at 1.32 V) | - | - | - |
-| fast_hot, 50 uA, 1.08 V | nan | 331 | 29.2 us |
-| fast_hot, 80 uA | stopped with 'timestep too small' | 429 | 6.1 us |
 | fast_hot, 20 uA | - | - | - |
-| typical, 80 uA, mismatch samples 1 to 6 | nan, +0.161%, nan, nan, -0.265%, -0.077% | 462 to 531 | 19.2 to 20.3 us |
-| typical, 20 uA, mismatch samples 1 to 6 | sample 4 +0.028% (661 CPU-s, 54.7 us), the others - | | |
+| fast_hot, 50 uA | stopped with 'timestep too small' | - | - |
+| fast_hot, 50 uA, 1.08 V | no window (nan) | 644 | 29.2 us |
+| fast_hot, 50 uA, 1.32 V | stopped with 'timestep too small' | - | - |
+| fast_hot, 80 uA | stopped with 'timestep too small' | 135 | 2.8 us |
+| slow_cold, 20 uA | - | - | - |
+| slow_cold, 50 uA | -0.013% | 838 | 25.5 us |
+| slow_cold, 50 uA, 1.08 V | -0.013% | 846 | 25.5 us |
+| slow_cold, 50 uA, 1.32 V | - | - | - |
+| slow_cold, 80 uA | -0.013% | 558 | 13.7 us |
+| typical, 20 uA | +0.023% | 767 | 32.4 us |
+| typical, 20 uA, sample 1 | - | - | - |
+| typical, 20 uA, sample 2 | +0.031% | 855 | 36.5 us |
+| typical, 20 uA, sample 3 | -0.074% | 895 | 36.5 us |
+| typical, 20 uA, sample 4 | - | - | - |
+| typical, 20 uA, sample 5 | - | - | - |
+| typical, 20 uA, sample 6 | - | - | - |
+| typical, 50 uA | -0.024% | 711 | 20.3 us |
+| typical, 50 uA, 1.08 V | -0.006% | 544 | 15.3 us |
+| typical, 50 uA, 1.32 V | +0.001% | 712 | 20.5 us |
+| typical, 80 uA | -0.009% | 485 | 10.6 us |
+| typical, 80 uA, sample 1 | - | - | - |
+| typical, 80 uA, sample 2 | -0.013% | 646 | 12.7 us |
+| typical, 80 uA, sample 3 | -0.123% | 811 | 15.2 us |
+| typical, 80 uA, sample 4 | - | - | - |
+| typical, 80 uA, sample 5 | -0.324% | 827 | 16.2 us |
+| typical, 80 uA, sample 6 | - | - | - |
 
-The whole CI run took 45 minutes: 2,145 s for the rows, 540 s for the planted fault, and the rest for
-installing, building and the tests. `make loop` on the same commit reproduced the typical figures
-exactly, with 2 reversals in the window.
-
-Acquisition from reset (the binary search from 32 units) is not part of any CI run.
+The fast_hot cases stop with 'timestep too small' or start far from lock, because the lock-point searches
+at fast_hot hit the same step failures (`doc/notes/integration.md`). Acquisition from reset, the load
+step from no load, and a start with the halves in phase are make targets (`make acquire-record`,
+`make step-record`, `make inphase-record`), not CI runs.
 
 ## Set-up and use
 

@@ -85,3 +85,11 @@ The extracted half runs slower at the same VCTR than the schematic, so the table
 ## Initial conditions on the extracted half
 
 The extracted doubler_half is flat, and nets inside its stage cells carry names such as `xlower0_latb`. ngspice warns about an `.ic` on a node that does not exist when the value is a number, but stops with ".ic syntax error" when the value is an expression such as `{1*vdd}`, so one state file cannot name both the schematic's and the extraction's nets. `benches/settled_state.py` writes the extraction's names, because every deck that includes its states simulates the drawn half.
+
+## Lock points on the extracted half
+
+`make lock-points` on the extracted half (the table now in `benches/lock_points.inc`) put the typical, 50 uA start at 0.5885 V, and the loop opened its window at 11.1 us (`make loop`, 648 CPU-s for 20.25 us). The searches are slow: each trial runs 22 ring periods at the fast switching limit, and a case at 20 uA takes about 8 minutes a trial. The table was therefore taken with `--harvest` from the trials logged before the searches were stopped. The slow_cold and typical cases at their own VIN had converged to within 1 mV of VOUT (20 uA within about 8 mV). The VIN ends and every fast_hot case had not: at fast_hot several trials stopped with 'timestep too small' and count as stalled rings, so the fast_hot entries are not lock points, and the 80 uA entry even lies above the 50 uA one.
+
+## Efficiency on the extracted half
+
+The same typical run gave 58.2% efficiency (107.4 uW out, 180.2 uW in), against 70.7% for the schematic of the first circuit. The drawn half carries more than the schematic's wire estimates: 129 fF on each bottom plate against 40 fF, 95 fF on each ring node, and 76 to 97 fF on each phase inverter's drive net against 14 fF, and the 160 um floor device doubles the width of each stage column. This is the first attempt at the efficiency rows on the extracted core. The next steps are the floor device stood upright or under the bus, which brings the columns and ring nodes back, and shorter drive nets.
