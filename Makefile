@@ -10,7 +10,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim states loop blocks lock-points acquire-record inphase-record sync-record step-record crossings-record crossing-runs layout layout-picture test pytest signoff clean
+.PHONY: all netlists cosim states loop blocks lock-points lock-points-from-loop acquire-record inphase-record sync-record step-record crossings-record crossing-runs layout layout-picture test pytest signoff clean
 all: netlists cosim states layout
 
 STATES := build/states/antiphase.inc build/states/inphase.inc
@@ -118,6 +118,11 @@ build/records/blocks/sensing_offset.mismatch.log: all
 # Search VCTR's lock point at every corner, VIN and load of the loop rows, and write the loop bench's table
 lock-points: all
 	python3 benches/lock_points.py benches/lock_points.inc --jobs 4
+
+# Take the lock points from the locked loop cases of a signoff run, keeping the table's point for the rest
+LOCK_RUN ?= build/signoff/doubler
+lock-points-from-loop:
+	python3 benches/lock_points.py benches/lock_points.inc --from-loop $(LOCK_RUN)
 
 # Record start-up and acquisition from reset, with peak VOUT (typical at 50 uA, fast_hot at 20 uA)
 ACQUIRE_CASES := typical:50e-6 fast_hot:20e-6

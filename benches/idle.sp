@@ -9,8 +9,8 @@
 .param vctr_drop=0.27
 
 * Four rising edges of ring node 0, three whole periods after the first, at the no-load frequency
-* (about 60 kHz at typical in the closed loop)
-.param f_noload=60k
+* (44 kHz on the extracted half at typical, so 40 kHz leaves room)
+.param f_noload=40k
 .param tstop={3.8/f_noload}
 
 vsupply supply 0 {vdd}

@@ -75,7 +75,9 @@ save v(vin) i(vmeter_in) v(vout) i(vmeter_out) v(xdut.clk_a) v(xdut.clk_b) v(xdu
 + v(xdut.step0) v(xdut.step1) v(xdut.step2) v(xdut.vctr) v(chunk_length)
 
 * Run half a decision at a time until the fourth reversal, which closes one whole limit cycle after
-* the second, or for at most 40 chunks (20 decisions), so that a run costs no more periods than the measurement needs
+* the second, or for at most 40 chunks (20 decisions), so that a run costs no more periods than the measurement needs.
+* Give up after 20 chunks (10 decisions) with no reversal at all: a start from the lock-point table reverses
+* within about five decisions, so such a loop is not regulating.
 stop when time > 100n
 run
 let t_chunk = v(chunk_length)[0]
@@ -131,6 +133,10 @@ while chunk < 40
   let vout_now = v(vout)[last]
   echo loop: chunk $&chunk at $&now_us us, vout $&vout_now V, vctr $&vctr_now V, $&turns reversals
   if t_done > 0
+    break
+  end
+  if chunk >= 20 & turns = 0
+    echo loop: no reversal in 10 decisions, so the loop is not regulating
     break
   end
   let t_next = t_next + t_chunk

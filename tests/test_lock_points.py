@@ -1,0 +1,47 @@
+"""Known-answer cases of the lock-point table"""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+spec = importlib.util.spec_from_file_location("lock_points", Path(__file__).parents[1] / "benches" / "lock_points.py")
+lock_points = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(lock_points)
+
+
+def points():
+    """A distinct point for every case, so that a swapped case shows."""
+    return {case: 0.3 + 0.01 * number for number, case in enumerate(lock_points.cases())}
+
+
+def test_table_reads_back(tmp_path):
+    table = tmp_path / "lock_points.inc"
+    table.write_text(lock_points.table(points(), 0.0))
+    read = lock_points.read_table(table)
+    for case, value in points().items():
+        assert read[case] == pytest.approx(value, abs=1e-4), case
+
+
+def test_offset_moves_every_point(tmp_path):
+    table = tmp_path / "lock_points.inc"
+    table.write_text(lock_points.table(points(), -0.0039))
+    read = lock_points.read_table(table)
+    for case, value in points().items():
+        assert read[case] == pytest.approx(value - 0.0039, abs=1e-4), case
+
+
+def test_loop_run_gives_its_mean(tmp_path):
+    case = ("typical", 1.2, 50e-6)
+    folder = tmp_path / "spec" / "loop" / "typical_iload_5e-05"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("eta_pct = 58\nvctr_mean_v = 0.5891\n")
+    assert lock_points.from_loop(case, tmp_path) == pytest.approx(0.5891)
+    assert lock_points.from_loop(("typical", 1.08, 50e-6), tmp_path) is None
+
+
+def test_run_without_figure_gives_none(tmp_path):
+    folder = tmp_path / "spec" / "loop" / "slow_cold_iload_5e-05_vdd_1.08"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("measure: no lock found\nvctr_mean_v = nan\n")
+    assert lock_points.from_loop(("slow_cold", 1.08, 50e-6), tmp_path) is None

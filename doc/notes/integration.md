@@ -32,7 +32,7 @@ Fix: the loop bench loads a bench-only cosimulation wrapper (`benches/cosim/doub
 
 At typical and 50 uA the loop's limit cycle is about five decisions long, not the two to four of the plan, so two whole cycles take about ten decisions (17 us). A pull_up pulse raises VCTR by about 0.6 mV net while a pull_down pulse lowers it by about 1.0 mV (the pump's unit is not symmetric), and VCTR carries about 5 mV peak-to-peak of ring-frequency ripple from the starve devices' gates. The loop therefore needs more pull_up than pull_down pulses in each cycle.
 
-Not fixed yet: a symmetric pump unit would shorten the cycle and the window. It is listed under the pump's unit in `signoff/pending`.
+On the extracted half at typical and 50 uA (`make loop`, the run of bf74691's tree), VCTR averaged over each interval between pulses moves +0.75 mV for a pull_up and -0.59 mV for a pull_down, and the cycle has two or three decisions each way. The larger asymmetry quoted before (0.35 and 1.35 mV) was read from single samples of VCTR, which carries about 7 mV peak-to-peak of ripple at the ring's event rate, so it measured the phase of the ripple rather than the pump. The unit in the loop is smaller than the pump's alone (1.15 and 1.13 mV at the lock point), which fits the extra gate capacitance of the extracted starve devices on VCTR; that cause was not traced further.
 
 ## Synchronizer pull-in
 
@@ -55,6 +55,26 @@ Runs with a maximum step of 1 or 2 ns stop with "timestep too small". The failin
 This was found with voltage probes that add nothing to the matrix (Verilog-A, compiled with OpenVAF) on every node of one half and of one stage with its upper stage and flying capacitor. Neither 2 fF on `latb`, 1 fF on the stack nodes, `maxord=1`, `pivrel=0.1` nor `rshunt` made a 2 ns step safe, and the solver is not the cause (Sparse stopped at 3.16 us, KLU at 0.17 us).
 
 The 0.5 ns step is also not exact. Against a 0.1 ns, trtol=1 run of the whole doubler (typical, 50 uA, six ring periods) it gives the ring frequency 0.56% low, mean VOUT 0.039% low and efficiency 0.21 points high. The error follows the step, not trtol: 0.2 ns with trtol=1 is 0.36% low. Mean VOUT and efficiency are well inside what the rows need, so the benches keep the 0.5 ns step.
+
+## Tolerance and step of the closed-loop decks
+
+With reltol=1e-4 a loop run on the extracted half spent most of its time in Newton iterations that did not converge: in 2 us at typical there were 22,651 iterations for 5,252 accepted and 898 rejected time points, and PSP evaluation took 89% of the CPU time. With reltol=1e-3 the same 2 us took 2 rejected points and 40% less CPU.
+
+Each setting was run for 4 us from the loop bench's settled state on the extracted half and compared with a 0.1 ns, trtol=1, reltol=1e-4 reference over the same window (1.0 to 3.9 us). Copies of the loop deck were run by hand for this, with the same netlist and models.
+
+| Setting | Corner | Mean VOUT | Input power | Ring edge after 11 periods | CPU for 4 us |
+|---|---|---|---|---|---|
+| 0.5 ns, reltol=1e-4 | typical | -0.071% | -0.36% | +22 ns | 139 s |
+| 0.5 ns, reltol=1e-3 | typical | -0.045% | +0.65% | +13 ns | 101 s |
+| 1 ns, reltol=1e-3 | typical | +0.041% | +0.66% | -15 ns | 83 s |
+| 1 ns, reltol=1e-3 | slow_cold | +0.100% | +0.69% | -33 ns | 70 s |
+| 2 ns, reltol=1e-3, looser abstol and vntol | typical | stopped at 1.9 us | | | |
+
+The closed loop corrects the ring's frequency through VCTR, so a ring error below 1% moves the lock point and not VOUT. Every setting with reltol=1e-3 reads the input power about 0.7% high, which makes the efficiency about 0.4 points pessimistic.
+
+The 1 ns step did not hold in whole runs: the idle bench stopped with 'timestep too small' at 76 us, and the loop bench 5 ns after its first resumed chunk. An attempt to end the loop run in one piece, with a bench-only reversal monitor as a second d_cosim instance, crashed ngspice at the first time point ("Duplicate value 1 in cm_irreversible()", then a segmentation fault), with the monitor built for Verilator and for Icarus alike, because ngspice places only one d_cosim instance correctly. The monitor was dropped.
+
+The decks therefore keep the 0.5 ns step, and the rows run with reltol=1e-3. The whole loop run at typical and 50 uA then took 40,799 time points for 20.25 us, against 52,966 before, and gave VOUT -0.001% and efficiency 57.7%, against -0.024% and 58.2% before (`signoff sim benches/records.toml loop --corner typical --at iload=50e-6 --at vdd=1.2`, extracted half). The efficiency moved by the amount that the comparison above predicts, and the reference lies between the two.
 
 ## Closed loop started at the typical lock point at slow_cold
 
