@@ -74,7 +74,11 @@ The closed loop corrects the ring's frequency through VCTR, so a ring error belo
 
 The 1 ns step did not hold in whole runs: the idle bench stopped with 'timestep too small' at 76 us, and the loop bench 5 ns after its first resumed chunk. An attempt to end the loop run in one piece, with a bench-only reversal monitor as a second d_cosim instance, crashed ngspice at the first time point ("Duplicate value 1 in cm_irreversible()", then a segmentation fault), with the monitor built for Verilator and for Icarus alike, because ngspice places only one d_cosim instance correctly. The monitor was dropped.
 
-The decks therefore keep the 0.5 ns step, and the rows run with reltol=1e-3. The whole loop run at typical and 50 uA then took 40,799 time points for 20.25 us, against 52,966 before, and gave VOUT -0.001% and efficiency 57.7%, against -0.024% and 58.2% before (`signoff sim benches/records.toml loop --corner typical --at iload=50e-6 --at vdd=1.2`, extracted half). The efficiency moved by the amount that the comparison above predicts, and the reference lies between the two.
+With reltol=1e-3 and the 0.5 ns step, the whole loop run at typical and 50 uA took 40,799 time points for 20.25 us, against 52,966 before, and gave VOUT -0.001% and efficiency 57.7%, against -0.024% and 58.2% (`signoff sim benches/records.toml loop --corner typical --at iload=50e-6 --at vdd=1.2`, extracted half). The same setting at slow_cold and 50 uA never reversed: every one of ten decisions was a pull_up, yet VCTR fell from 0.4004 to 0.3949 V and VOUT rose to 0.9% above target, where the run at reltol=1e-4 in CI had locked within 12 decisions. The pump's unit at slow_cold (about 0.4 mV up at 0.4 V) is small enough that a solver error of a few tenths of a millivolt a decision on VCTR decides whether the loop regulates.
+
+VCTR's drift depends on the setting when the logic runs, and not when it is held in reset. Over 3 us with the logic in reset, VCTR drifted +0.04 to +0.07 mV/us in every setting, including a 0.25 ns, trtol=1 run with abstol=1e-13. With the logic running, the 0.1 ns reference fell about 0.24 mV each ring period between pulses at typical, where the 0.5 ns, reltol=1e-4 run stayed flat, and a pull_up raised it 0.2 mV against 0.5 mV. The pump alone gives the same unit at a 1 ns and a 0.05 ns step (1.1306 and 1.1327 mV up at 0.2 V, typical), so the difference lies in the loop's context and is not traced yet.
+
+The rows therefore keep reltol=1e-4 and the 0.5 ns step, which the CI runs have been made with. The loop's VCTR integration is not shown to be independent of the solver setting, and this stands in `signoff/pending` (loop_vctr_numerics).
 
 ## Closed loop started at the typical lock point at slow_cold
 
