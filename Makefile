@@ -10,7 +10,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim states loop blocks lock-points lock-points-from-loop acquire-record inphase-record sync-record step-record crossings-record crossing-runs layout layout-picture test pytest signoff clean
+.PHONY: all netlists cosim states loop blocks lock-points lock-points-from-loop lock-points-sweep acquire-record inphase-record sync-record step-record crossings-record crossing-runs layout layout-picture test pytest signoff clean
 all: netlists cosim states layout
 
 STATES := build/states/antiphase.inc build/states/inphase.inc
@@ -123,6 +123,11 @@ lock-points: all
 LOCK_RUN ?= build/signoff/doubler
 lock-points-from-loop:
 	python3 benches/lock_points.py benches/lock_points.inc --from-loop $(LOCK_RUN)
+
+# Run the closed loop at every corner, VIN and load from the present table, and take the new table from it
+lock-points-sweep: all
+	rm -rf build/lock_sweep
+	python3 benches/lock_points.py benches/lock_points.inc --jobs 6 --sweep build/lock_sweep
 
 # Record start-up and acquisition from reset, with peak VOUT (typical at 50 uA, fast_hot at 20 uA)
 ACQUIRE_CASES := typical:50e-6 fast_hot:20e-6

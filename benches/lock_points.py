@@ -120,19 +120,32 @@ def read_table(path):
 
 
 def from_loop(case, run_root):
-    """The mean VCTR of a closed-loop run of the case in a signoff run folder, or None when it gave none."""
+    """The mean VCTR of a closed-loop run of the case in signoff run folders under run_root, or None when
+    none gave one."""
     corner, vdd, iload = case
     own = CORNERS[corner][1]
     names = [f"{corner}_iload_{iload:g}_vdd_{vdd:g}"]
     if vdd == own:
         names.append(f"{corner}_iload_{iload:g}")
     for name in names:
-        post = run_root / "spec" / "loop" / name / "post.log"
-        if post.exists():
+        for post in sorted(run_root.glob(f"**/spec/loop/{name}/post.log")):
             match = re.search(r"^vctr_mean_v\s*=\s*([-+0-9.eE]+)", post.read_text(errors="replace"), re.M)
             if match and math.isfinite(float(match.group(1))):
                 return float(match.group(1))
     return None
+
+
+def run_loop(case, out_root):
+    """Run the closed loop of one case through signoff sim; its mean VCTR is read afterwards."""
+    corner, vdd, iload = case
+    out = out_root / f"{corner}_{vdd:g}_{iload * 1e6:g}u"
+    command = ["signoff", "sim", "benches/records.toml", "loop", "--corner", corner,
+               "--samples", "0", "--at", f"iload={iload:g}", "--at", f"vdd={vdd:g}", "--out", str(out)]
+    print(f"lock_points: loop {corner} {vdd:g} V {iload * 1e6:g} uA", flush=True)
+    subprocess.run(command, capture_output=True, text=True)
+    value = from_loop(case, out)
+    print(f"lock_points: loop {corner} {vdd:g} V {iload * 1e6:g} uA: "
+          + (f"mean vctr {value:.4f} V" if value is not None else "no lock"), flush=True)
 
 
 def main():
@@ -147,7 +160,16 @@ def main():
     parser.add_argument("--from-loop", type=pathlib.Path, metavar="RUN",
                         help="write the table from the mean VCTR of the locked loop runs in a signoff run folder,"
                              " keeping the present table's point for every case that gave none")
+    parser.add_argument("--sweep", type=pathlib.Path, metavar="RUN",
+                        help="run the closed loop of every case into RUN first, then write the table from it")
     arguments = parser.parse_args()
+
+    if arguments.sweep:
+        every = list(cases())
+        print(f"lock_points: {len(every)} closed-loop runs, {arguments.jobs} at once", flush=True)
+        with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
+            list(pool.map(lambda case: run_loop(case, arguments.sweep), every))
+        arguments.from_loop = arguments.sweep
 
     if arguments.from_loop:
         kept = read_table(arguments.output)
