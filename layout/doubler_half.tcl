@@ -58,6 +58,7 @@ set phase_devices {
     Mcharge  lv_pmos 1   0.13 1 vin   in    a     vin
     Mstarve  lv_pmos 0.66 4   1 a     vctr  ramp  vin
     Mphase_p lv_pmos 1   0.3  1 drive ramp  vin   vin
+    Mkeep    lv_pmos 0.3 0.13 1 ramp  drive vin   vin
     Mreset   lv_nmos 0.5 0.13 1 vss   in    ramp  vss
     Mphase_n lv_nmos 1.4 0.3  1 drive ramp  vss   vss
 }

@@ -45,6 +45,12 @@ C {devices/lab_pin.sym} 500 200 0 0 {name=l20 lab=ramp}
 C {devices/lab_pin.sym} 540 230 0 0 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l22 lab=vss}
 T {Twice the sense inverter, same ratio and length, so both switch at one threshold} 560 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=Mkeep l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 630 0 0 {name=l35 lab=ramp}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l36 lab=drive}
+C {devices/lab_pin.sym} 220 570 0 0 {name=l37 lab=vin}
+C {devices/lab_pin.sym} 220 600 0 0 {name=l38 lab=vin}
+T {Snaps the ramp to vin once drive falls, so the inverter conducts through its threshold for a nanosecond, not for the slow tail of the starved ramp; the delay cell's keeper} 240 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 200 0 0 {name=Cnext model=cap_cmim w=1.84e-6 l=1.84e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 170 0 0 {name=l23 lab=out_next}
 C {devices/lab_pin.sym} 840 230 0 0 {name=l24 lab=drive}
