@@ -554,11 +554,11 @@ proc doubler_half {leaves} {
 
     # Bus tracks, bottom up, each with its width and the space below it
     # The synchronizer outputs are the other half's latch nodes, so their track is lowest,
-    # nearest the bottom edge and shielded by vss. Ring node tracks keep 1.5 um apart to keep
-    # the switching nodes' coupling low.
+    # nearest the bottom edge and shielded by vss. Ring node and phase drive tracks keep 1.5 um
+    # apart, because each pair switches at different times and its coupling is load on both.
     set levels {sync_out 0.3 0.45 vss 1.0 0.6 vin 1.0 0.45 vout 1.0 0.45 vctr 0.3 0.45 clk 0.3 1.5
         ring1 0.3 1.5 ring2 0.3 1.5 ring3 0.3 1.5 ring4 0.3 1.5 bot 0.3 1.5 ndrv 0.3 0.45 pdrv 0.3 0.45
-        drive0 0.3 0.6 drive1 0.3 0.6 drive2 0.3 0.6 drive3 0.3 0.6 drive4 0.3 0.6}
+        drive0 0.3 1.5 drive1 0.3 1.5 drive2 0.3 1.5 drive3 0.3 1.5 drive4 0.3 1.5}
     set y 1.0
     set previous 0
     foreach {level width space} $levels {
@@ -578,15 +578,19 @@ proc doubler_half {leaves} {
     # Place the stages in folded order, so no ring node spans more than two columns
     for {set k 0} {$k < 5} {incr k} {
         set column [expr {[lsearch $stage_order $k] * $pitch}]
+        # Mirror the lower stage, so that Mfloor runs to the right and the stage's pins stand at
+        # the column's left, under the upper stage and the phase inverter
         set x [expr {$column + 4.0 - [dict get $lower left]}]
         getcell lower_stage child 0 0 parent [um $x] [um $lower_y]
         identify xlower$k
+        sideways
+        set mirror [expr {$x + [dict get $lower left] + [dict get $lower right]}]
         set nets [dict create in [node [expr {($k + 4) % 5}]] out [node $k] \
             bot bot$k ndrv ndrv$k pdrv pdrv$k vctr vctr vin vin vss vss]
-        dict for {pin net} $nets {bus_attach $net [expr {$x + [dict get $lower pins $pin]}] 0.0}
+        dict for {pin net} $nets {bus_attach $net [expr {$mirror - [dict get $lower pins $pin]}] 0.0}
 
         # The latch node is a port at the bottom end of its pin
-        set pin_x [expr {$x + [dict get $lower pins lat]}]
+        set pin_x [expr {$mirror - [dict get $lower pins lat]}]
         paint_rect metal4 [expr {$pin_x - 0.15}] $bottom [expr {$pin_x + 0.15}] [expr {$bottom + 1.0}]
         label_net metal4 $pin_x [expr {$bottom + 0.3}] sync_in$k
 
