@@ -57,13 +57,17 @@ set upper_ports {top ndrv ndrvb pdrv pdrvb vin vout vss}
 set phase_devices {
     Mcharge  lv_pmos 1   0.13 1 vin   in    a     vin
     Mstarve  lv_pmos 0.66 4   1 a     vctr  ramp  vin
-    Mphase_p lv_pmos 1   0.3  1 drive ramp  vin   vin
-    Mkeep    lv_pmos 0.3 0.13 1 ramp  drive vin   vin
+    Msense_p lv_pmos 0.3 0.72 1 snap  ramp  vin   vin
+    Mkeep    lv_pmos 0.3 0.13 1 ramp  snap  a     vin
+    Mbuffer_p lv_pmos 0.6 0.13 1 snapb snap vin   vin
+    Mphase_p lv_pmos 1   0.13 1 drive snapb vin   vin
     Mreset   lv_nmos 0.5 0.13 1 vss   in    ramp  vss
-    Mphase_n lv_nmos 1.4 0.3  1 drive ramp  vss   vss
+    Msense_n lv_nmos 0.42 0.72 1 snap ramp  vss   vss
+    Mbuffer_n lv_nmos 0.3 0.13 1 snapb snap vss   vss
+    Mphase_n lv_nmos 1   0.13 1 drive snapb vss   vss
 }
 set phase_caps {
-    Cramp 3.4 3.4 ramp vss
+    Cramp 3.6 3.6 ramp vss
 }
 set phase_ports {in vctr drive vin vss}
 
