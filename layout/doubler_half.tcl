@@ -11,7 +11,7 @@ cd $out_dir/mag
 # (160 um long) ends with its latch side next to the rest of the stage.
 set lower_devices {
     Mfloor    hv_pmos 0.3  160  1 vin   vss   lat   vin
-    Mkeep     lv_pmos 0.3  0.13 1 lat   latb  vin   vin
+    Mkeep     lv_pmos 0.3  0.13 1 lat   latb  a     vin
     Msense_p  lv_pmos 0.5  0.3  1 latb  lat   vin   vin
     Mring_p   lv_pmos 4    0.13 2 out   latb  vin   vin
     Mstarve   lv_pmos 1.32 4    1 lat   vctr  a     vin

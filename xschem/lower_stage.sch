@@ -44,9 +44,9 @@ T {84 fF timing capacitor sets 12 MHz at VCTR=0, slow_cold} 1520 40 0 0 0.2 0.2 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=Mkeep l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l19 lab=lat}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l20 lab=latb}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l21 lab=vin}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l21 lab=a}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l22 lab=vin}
-T {Weak keeper, snaps lat high once latb falls} 1840 40 0 0 0.2 0.2 {}
+T {Weak keeper, snaps lat high once latb falls. It is fed through Mcharge, which cuts it off as soon as in rises, so Mreset never fights it} 1840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=Msense_p l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l23 lab=latb}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l24 lab=lat}
