@@ -8,9 +8,9 @@ The picture comes from `make layout-picture` (KLayout in batch, kit colours).
 
 ## Floorplan
 
-The half is 823.9 um wide and 247.6 um high. Stages stand in five columns of 164.8 um. From the bottom up, a column holds:
+The half is 998.9 um wide and 252.1 um high. Stages stand in five columns of 199.8 um. From the bottom up, a column holds:
 
-1. The lower stage, with its PMOS and NMOS rows and the 84 fF timing capacitor above them. Its PMOS row begins with Mfloor (thick oxide, 0.3/125 um), which sets the column's width.
+1. The lower stage, with its PMOS and NMOS rows and the 84 fF timing capacitor above them. Its PMOS row begins with Mfloor (thick oxide, 0.3/160 um), which sets the column's width. The stage is placed mirrored, so Mfloor runs to the column's right and the rest of the stage, with its pins, stands at the column's left under the phase inverter and the upper stage.
 2. A bus of horizontal Metal3 tracks that every leaf reaches on Metal4. Over the bus, at the column's left, stand the two 5 fF DC blocks that kick latch node k of the other half.
 3. The phase inverter, the flying capacitor's bottom-plate lane and the upper stage with its four bootstrap capacitors.
 4. The 6 pF flying capacitor (63.2 um square), its top plate dropped straight onto the upper stage's `top` pin.
@@ -20,7 +20,7 @@ The stages are placed in the folded order 0, 4, 1, 3, 2 from left to right, so n
 
 Inside a leaf cell every device comes from the kit's generator. Each terminal leaves its device on Metal2 and lands on a Metal3 track of a channel beside its row: gates and body taps on the outer side, drains and sources on the inner side. Nets that appear in more than one channel, and every port, are joined by a vertical Metal4 link. Capacitor plates are brought down to Metal4 below the plate (the bottom plate through a Metal5 tab, the top plate through a TopMetal1 tab and TopVia1) and dropped onto the nearest track of their net. Thick-oxide devices get a well and tap of their own, 2 um from the thin-oxide devices beside them.
 
-The bus holds, from the bottom up, the `sync_out` track, vss, vin, VOUT, VCTR, the five ring nodes, `bot`, `ndrv`, `pdrv` and the five phase drive tracks. The phase inverter contains the half-slot ramp and its inverter only. Its output `drive` runs along its own bus track to the DC blocks in columns k+1 and k+3, where each block's top plate drops onto that column's short `sync_out` track. The `sync_out` nets are the other half's latch nodes, so they are kept short and lowest in the bus, shielded by vss, and the long wire is on the driven side.
+The bus holds, from the bottom up, the `sync_out` track, vss, vin, VOUT, VCTR, the five ring nodes, `bot`, `ndrv`, `pdrv` and the five phase drive tracks. The ring node tracks and the phase drive tracks stand 1.5 um apart, because neighbours of either kind switch at different times, so their coupling loads both. The phase inverter contains the half-slot ramp, its sense inverter and keeper, and the buffer onto `drive`. Its output `drive` runs along its own bus track to the DC blocks in columns k+1 and k+3, where each block's top plate drops onto that column's short `sync_out` track. The `sync_out` nets are the other half's latch nodes, so they are kept short and lowest in the bus, shielded by vss, and the long wire is on the driven side.
 
 ## Ports
 
@@ -42,16 +42,17 @@ The extracted wiring capacitance per node, from `signoff extract signoff/doubler
 
 | Node | Stage 0 | Stages 1 to 4 | Estimate in the schematic |
 |---|---|---|---|
-| Ring node (clk, ring1..4) | 95.0 fF | 94.5 to 96.1 fF | 8 fF |
+| Ring node (clk, ring1..4) | 93.6 fF | 92.0 to 94.4 fF | 8 fF |
 | Latch node (sync_in) | 12.3 fF | 12.3 fF | 2 fF |
 | Sense output (latb) | 7.9 fF | 7.9 fF | none |
-| Bottom plate (bot), with the flying capacitor's plate | 129.3 fF | 128.2 to 129.6 fF | 45 fF |
-| ndrv, pdrv | 55.6, 57.5 fF | 55.5 to 55.7, 53.6 to 57.6 fF | 3, 3 fF |
-| Phase inverter ramp | 7.4 fF | 7.4 fF | 1 fF |
-| Phase inverter drive | 91.1 fF | 75.8 to 96.7 fF | 14 fF |
+| Bottom plate (bot), with the flying capacitor's plate | 119.3 fF | 118.8 to 119.6 fF | 45 fF |
+| ndrv, pdrv | 40.8, 43.5 fF | 40.8 to 41.0, 43.4 to 43.7 fF | 3, 3 fF |
+| Phase inverter ramp | 9.4 fF | 9.4 fF | 1 fF |
+| Phase inverter snap, snapb | 17.7, 21.0 fF | 17.7, 21.0 fF | none |
+| Phase inverter drive | 65.9 fF | 68.2 to 69.7 fF | 14 fF |
 | sync_out, with one plate edge of each DC block | 6.8 fF | 6.8 fF | 2 fF |
 
-The ramp node's wiring adds 7.4 fF to the 17.3 fF of Cramp's plate. The drive track of phase inverter 4 is the top track of the bus and has a neighbour on one side only, so it carries 20 fF less than the others.
+The ramp node's wiring adds 9.4 fF to the 19.4 fF of Cramp's plate. About 54 fF of each bottom plate's wiring is the flying capacitor's Metal5 plate over the substrate.
 
 Note that Magic's extraction adds capacitance around each MIM capacitor. A lone 7.5 um cap_cmim, extracted in Magic with `ext2spice cthresh 0`, gives 0.71 fF between its plates and 1.0 fF from its top plate to the substrate besides the device itself. The kit's cap_cmim model has a perimeter term of its own, so part of this may be counted twice.
 
@@ -77,19 +78,19 @@ From `signoff run signoff/doubler_half.toml` on the layout of this commit:
 |---|---|
 | DRC, kit KLayout deck (one thread, density and antenna rules not run) | no violation |
 | LVS, Magic and netgen | match |
-| Area | 204,522 um² (doubler_half.area_um2) |
-| Wiring capacitance | 2,816 fF (doubler_half.wiring_fF) |
+| Area | 252,360 um² (doubler_half.area_um2) |
+| Wiring capacitance | 2,946 fF (doubler_half.wiring_fF) |
 | Planted fault `flying_plates_swapped` | caught by LVS |
 
 The row `ring_full_speed` (ring frequency of one half at VCTR = 0, at least 12 MHz) from `benches/blocks/half_ring_frequency.sp`, which runs one half from a settled state into its own decap and a 52.5 kohm load. Each latch node carries the other half's two DC blocks and 6.8 fF for the other half's `sync_out` wiring, the extracted figure of this layout.
 
-| Corner | Extracted layout | Schematic without wire loads |
-|---|---|---|
-| typical | 15.89 MHz | 17.59 MHz |
-| slow_cold | 12.06 MHz | 13.59 MHz |
-| fast_hot | 19.61 MHz | 21.71 MHz |
+| Corner | Extracted layout |
+|---|---|
+| typical | 19.49 MHz |
+| slow_cold | 13.59 MHz |
+| fast_hot | 25.79 MHz |
 
-The schematic column comes from `signoff sim signoff/doubler_half.toml half_ring --corner CORNER --schematic`.
+The schematic of these cells was not run through this bench. You run it with `signoff sim signoff/doubler_half.toml half_ring --corner CORNER --schematic`.
 
 ## Design notes
 
@@ -109,4 +110,6 @@ The schematic column comes from `signoff sim signoff/doubler_half.toml half_ring
 
 **DC blocks in the other half's latch wiring.** Inside the phase inverter, the DC blocks would have put a `sync_out` track across three columns on each of the other half's latch nodes. Fix: the blocks stand over the bus in the column of the latch node they kick, and the long wire is the phase drive, which no latch sees.
 
-**Remaining.** The extracted ring has only 0.5% of margin at slow_cold, and the `sync_settle` case `start=4` gives no figure at the final sizes until the cause of the stopped run is found. Mfloor is 125 um long and lies in the lower stage's PMOS row, so each column is 164.8 um wide instead of 81.7 um. The area doubled (99,739 to 204,522 um²), and the ring node tracks grew from 73 to 95 fF. Standing Mfloor upright beside the lower stage, or beneath the bus, where only Metal3 and Metal4 run, would bring the columns back. The ramp and drive nodes of the phase inverter carry more wiring than the schematic's estimates (7.4 fF against 1 fF, and 76 to 97 fF against 14 fF), so the kick lands later than in the schematic runs of `sync_settle`. The supply wiring in the leaf cells is 0.3 um Metal3 and Metal4, which has not been checked against the drivers' current peaks.
+**Long wires on the switching nodes.** With Mfloor first in the PMOS row, the lower stage's pins stood 160 um to the right of the upper stage and the phase inverter, so the `bot`, `ndrv` and `pdrv` tracks crossed the column, and neighbouring phase drive tracks, 0.6 um apart and up to 800 um long, coupled 42 fF into each other. On the extracted half this wiring cost about 18 uW at typical and 50 uA (`doc/notes/integration.md`). Fix: the lower stage is placed mirrored, which puts its pins under the upper stage without moving a device inside it, and the drive tracks stand 1.5 um apart. `ndrv` and `pdrv` fell from 62 to 41 and 44 fF, `bot` from 133 to 119 fF, the ring nodes from 102 to 93 fF and the drive lines from 108 to 68 fF. Ring tracks 3 um apart were tried and gave nothing, because the Metal4 drops that cross the bus grow with it.
+
+**Remaining.** Mfloor is 160 um long and lies in the lower stage's PMOS row, so each column is 199.8 um wide where the rest of the stage needs about 90 um, and the ring and drive tracks span two to four such columns. Standing the floor devices in rows of their own below the lower stages, two columns to a row, would bring the pitch to about 90 um and halve those tracks. The latch ports and the other half's `sync_out` lanes would then grow by the height of the rows. `sync_settle` case `start=4` gave no figure at the earlier sizes, and the phase inverter has changed since. The supply wiring in the leaf cells is 0.3 um Metal3 and Metal4, which has not been checked against the drivers' current peaks.

@@ -92,4 +92,57 @@ The extracted doubler_half is flat, and nets inside its stage cells carry names 
 
 ## Efficiency on the extracted half
 
-The same typical run gave 58.2% efficiency (107.4 uW out, 180.2 uW in), against 70.7% for the schematic of the first circuit. The drawn half carries more than the schematic's wire estimates: 129 fF on each bottom plate against 40 fF, 95 fF on each ring node, and 76 to 97 fF on each phase inverter's drive net against 14 fF, and the 160 um floor device doubles the width of each stage column. This is the first attempt at the efficiency rows on the extracted core. The next steps are the floor device stood upright or under the bus, which brings the columns and ring nodes back, and shorter drive nets.
+The typical loop run at 50 uA gave 58.2% on the first drawn half (107.4 uW out, 180.2 uW in, 4.1 uW of logic, CI of bf74691), and 60.5% at 1.08 V and 55.3% at 1.32 V. An ideal doubler would take about 125 uW for the load and the ladder.
+
+### Loss breakdown
+
+The `losses` bench (`benches/losses.py`) runs the two halves, the ladder, the idle pump and the collapse detector open loop, with VCTR held where VOUT settles on target, and gives every device that draws from vin its own meter. It reads the half that signoff supplies (the extraction), or with `--at estimated=1` the schematic with its estimated wire loads. It averages over ring periods 3 to 7 and also prints each node's wiring capacitance and its CV²f over ten stages.
+
+```
+signoff sim benches/records.toml losses --corner typical --samples 0
+signoff sim benches/records.toml losses --corner typical --samples 0 --at estimated=1 --at vctr=0.615
+```
+
+Note that the comparator, the level shifters and the logic are not in this bench, so its input power is about 2 uW below the loop's. The table compares the first drawn half with its schematic at typical and 1.2 V, each at its own lock point (0.5924 V extracted, 0.615 V schematic).
+
+| Supply path | What it feeds | Schematic (uW) | Extracted (uW) |
+|---|---|---|---|
+| Bottom-plate drivers | pumped charge and the bottom plate with its wiring | 67.4 | 71.6 |
+| Top-plate NMOS switches | pumped charge into the top plates | 62.3 | 62.4 |
+| Phase inverters | the drive line, and crowbar current while the starved ramp passes the threshold | 11.2 | 14.1 |
+| Phase ramps | the half-slot ramp | 1.5 | 1.8 |
+| Ring inverters | ring nodes, with the drivers' gates | 4.5 | 7.6 |
+| NOR and NAND gates | ndrv and pdrv, with the bootstrap capacitors | 3.4 | 10.0 |
+| Keepers and starve branches | lat, with Ctime and Mfloor's channel | 6.6 | 7.5 |
+| Sense inverters | latb, and crowbar current on the starved ramp | 4.4 | 4.6 |
+| Floor devices, clamps, pump, detector | | 0.2 | 0.1 |
+| Total from vin | | 161.2 | 179.5 |
+| Load (VOUT) | | 107.6 (2.105 V) | 107.3 (2.100 V) |
+| Efficiency without the logic | | 66.8% | 59.8% |
+| Ring frequency | | 2.995 MHz | 2.968 MHz |
+
+Against the ideal 124.9 uW (51.1 uA of load and 1 uA of ladder at twice VIN), the extracted half loses 54.6 uW in the power train. The pump path (drivers and switches) takes 9.1 uW of it, mostly the bottom plate (133 fF of wiring, 5.7 uW). The phase inverters take 15.9 uW, of which the drive line's wiring is 4.6 uW and the rest is mostly crowbar current, because a full-size inverter senses a ramp that takes tens of nanoseconds to cross its threshold. The latch nodes and sense inverters take 12.0 uW, which the schematic shares: lat switches about 170 fF, half of it Ctime and much of the rest the channel of the 48 um² Mfloor, and the sense inverter sees the same slow ramp. The ring nodes take 7.6 uW and the NOR and NAND gates 10.0 uW. The extraction adds 18.3 uW at the same ring frequency: 4.2 uW on the bottom plates, 6.6 uW on ndrv and pdrv (62 fF each against 3 fF), 3.2 uW on the ring nodes (102 fF against 8 fF), 2.9 uW on the phase drive lines (108 fF against 14 fF), 0.3 uW on their ramps and 0.9 uW on the latch nodes. The floor device itself draws 0.1 uW, but its 160 um length makes each column about 200 um wide, and that width sets the length of every bus track. The logic's estimate adds 4.1 uW.
+
+### Attempts
+
+Each attempt was screened with the `losses` bench at 0.5924 V, and the ones marked with a loop figure were then run closed loop with `signoff sim benches/records.toml loop --corner typical --samples 0 --at iload=50e-6 --at vdd=1.2 --out build/eff/attemptN`. Every change is kept in the attempts that follow it. The loop starts from `benches/lock_points.inc` unchanged, because the lock point moved by less than 2 mV.
+
+| Attempt | Change | Losses bench: in, out, efficiency without logic | Closed loop at 1.2 V |
+|---|---|---|---|
+| 1 | First drawn half (commit 5e5a80e) | 179.5 uW, 107.3 uW, 59.8% | 58.2% (CI of bf74691) |
+| 2 | Keeper on the phase inverter's ramp, gated by drive | 176.9 uW, 107.0 uW, 60.5% | 58.7% (178.8 uW in, 107.4 uW out, 4.1 uW logic) |
+| 3 | Lower stage mirrored, so its pins stand under the upper stage, and phase drive tracks 1.5 um apart | 172.0 uW, 107.1 uW, 62.3% | 60.5% (173.4 uW in, 107.5 uW out, 4.1 uW logic) |
+| 4 | Phase inverter rebuilt as the delay cell's sense inverter and keeper, with a two-inverter buffer onto drive, Cramp 3.8 um | 170.1 uW, 106.6 uW, 62.7% | not run |
+| 5 | Sense inverter of the phase inverter at a quarter of the strength (0.3/0.72 and 0.42/0.72 um), Cramp 3.6 um | 170.0 uW, 106.6 uW, 62.7% | not run |
+| 6 | Phase inverter's keeper fed through Mcharge, so Mreset never fights it | 168.2 uW, 106.6 uW, 63.4% | not run |
+| 7 | Lower stage's keeper fed through Mcharge in the same way | 168.2 uW, 106.8 uW, 63.5% | 61.7% (170.1 uW in, 107.4 uW out, 4.1 uW logic) |
+
+Attempt 2 cut the phase inverter's crowbar by only 2 uW, because the keeper's gate is the heavily loaded drive line, which falls slowly, and the keeper then fought Mreset at every reset. Attempt 3 took ndrv and pdrv from 62 to 41 fF, the bottom plate from 133 to 119 fF, the ring nodes from 102 to 93 fF and the drive lines from 108 to 68 fF, where the coupling between neighbouring drive tracks had been 42 fF. Wider spacing of the ring tracks (3 um) did not help, because the Metal4 drops that cross the bus then grow. Attempt 4 alone gained 0.7 uW, and attempt 5 moved power from the sense inverter into the keeper, whose fight with Mreset lasts longer behind a weaker sense inverter. Attempt 6 removed that fight, and the phase inverters now take 9.5 uW against 15.9 uW. Attempt 7 saved 0.9 uW on the latch nodes and ran the ring 1% faster at the same VCTR.
+
+The closed loop of attempt 7 at typical, 1.2 V and 50 uA (`--out build/eff/attempt7`) gave 61.7% with VOUT 0.030% below target, 10.5 mV of ripple, half B 1.7 degrees from antiphase (3.5 degrees at most), the ring at 2.968 MHz and a mean VCTR of 0.5867 V. It ran 17.0 us in 927 CPU-seconds. The loops of attempts 2 and 3 gave ripple of 8.8 and 8.7 mV and phase errors of 1.7 and 1.5 degrees. At 1.32 V (`--at vdd=1.32 --out build/eff/attempt7_132`) it gave 60.2% (192.5 uW in, 118.6 uW out and 4.6 uW of logic), with VOUT 0.015% above target, 12.7 mV of ripple, half B 1.1 degrees from antiphase (3.6 degrees at most) and the ring at 2.718 MHz. It opened its window at 15.8 us and ran 24.1 us in 1417 CPU-seconds. `signoff run signoff/doubler_half.toml` on attempt 7 passed DRC, LVS and the planted fault, with the ring at full speed at 19.49, 13.59 and 25.79 MHz (typical, slow_cold, fast_hot), where the first drawn half gave 19.4, 13.5 and 25.7 MHz.
+
+At 1.32 V the `losses` bench (`--at vdd=1.32`, VCTR 0.7177 V) gave 196.3 uW in and 118.3 uW out on attempt 3 (60.3% without logic) and 190.2 uW in and 118.0 uW out on attempt 7 (62.1%). The sense inverters of the ring take 6.9 uW there against 4.4 uW at 1.2 V, because their crowbar current grows with VIN while the ring slows.
+
+### What is left
+
+The remaining losses at 1.2 V on attempt 7 are the pump path (about 8 uW, of which the bottom plate's wiring is 5 uW), the latch nodes (6.5 uW), the sense inverters of the ring (4.5 uW), the ring nodes (7.1 uW, 93 fF of wiring each), ndrv and pdrv (7.7 uW) and the phase inverters (9.5 uW). The sense inverter and Ctime also set the ring's speed. The columns are still about 200 um wide because Mfloor lies in the lower stage's PMOS row. Standing it in rows of its own below the lower stages, two columns per row, would bring the pitch to about 90 um and halve the ring and drive tracks, which is worth about 4 uW. Mfloor's channel also adds to the latch node's capacitance, which a floor device of smaller area would cut.
