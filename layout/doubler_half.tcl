@@ -12,7 +12,7 @@ cd $out_dir/mag
 set lower_devices {
     Mfloor    hv_pmos 0.3  160  1 vin   vss   lat   vin
     Mkeep     lv_pmos 0.3  0.13 1 lat   latb  a     vin
-    Msense_p  lv_pmos 0.5  0.3  1 latb  lat   vin   vin
+    Msense_p  lv_pmos 0.25 0.3  1 latb  lat   vin   vin
     Mring_p   lv_pmos 4    0.13 2 out   latb  vin   vin
     Mstarve   lv_pmos 1.32 4    1 lat   vctr  a     vin
     Mcharge   lv_pmos 1    0.13 1 a     in    vin   vin
@@ -22,7 +22,7 @@ set lower_devices {
     Mnand_p1  lv_pmos 2    0.13 1 pdrv  in    vin   vin
     Mnand_p2  lv_pmos 1    0.13 1 pdrv  bot   vin   vin
     Mreset    lv_nmos 1    0.13 1 lat   in    vss   vss
-    Msense_n  lv_nmos 0.7  0.3  1 latb  lat   vss   vss
+    Msense_n  lv_nmos 0.35 0.3  1 latb  lat   vss   vss
     Mring_n   lv_nmos 2    0.13 1 out   latb  vss   vss
     Mdrv_n    lv_nmos 8    0.13 4 bot   out   vss   vss
     Mnor_n1   lv_nmos 2    0.13 1 ndrv  in    vss   vss

@@ -47,18 +47,18 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l20 lab=latb}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l21 lab=a}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l22 lab=vin}
 T {Weak keeper, snaps lat high once latb falls. It is fed through Mcharge, which cuts it off as soon as in rises, so Mreset never fights it} 1840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=Msense_p l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=Msense_p l=0.3u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l23 lab=latb}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l24 lab=lat}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l25 lab=vin}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l26 lab=vin}
-T {Small, long L limits crowbar on the slow lat ramp} 240 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=Msense_n l=0.3u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Half the width that the ring speed once needed, which halves the crowbar current while the slow lat ramp passes the threshold} 240 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=Msense_n l=0.3u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 170 0 0 {name=l27 lab=latb}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l28 lab=lat}
 C {devices/lab_pin.sym} 540 230 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l30 lab=vss}
-T {Long L limits crowbar on the slow lat ramp; 0.7 um, well over the first 0.3 um, lowers the threshold and speeds the latb fall, so the extracted half keeps 12 MHz at slow_cold} 560 240 0 0 0.2 0.2 {}
+T {Long L limits crowbar on the slow lat ramp; 1.4 times the PMOS width lowers the threshold and speeds the latb fall, and half the earlier 0.7 um still keeps 12 MHz at slow_cold} 560 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 200 0 0 {name=Mring_p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 230 0 0 {name=l31 lab=out}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l32 lab=latb}

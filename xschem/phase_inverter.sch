@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 220 230 0 0 {name=l15 lab=snap}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l16 lab=ramp}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l17 lab=vin}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l18 lab=vin}
-T {The delay cell's sense inverter at a quarter of its strength and the same ratio, so both switch at one threshold while the slow ramp passes through it with a quarter of the crowbar current} 240 240 0 0 0.2 0.2 {}
+T {The delay cell's sense inverter at half its strength and the same ratio, so both switch at one threshold while the slow ramp passes through it with little crowbar current} 240 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=Msense_n l=0.72u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 170 0 0 {name=l19 lab=snap}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l20 lab=ramp}

@@ -38,18 +38,18 @@ The Python model is not built yet.
 | Figure | Limit | Value | Condition | Source, run |
 |---|---|---|---|---|
 | Mean VOUT error against 1.75·VIN | ±3% | −0.024% (VOUT 2.0994 V) | typical, 50 uA, closed loop | extracted half, `loop`, CI |
-| Efficiency, logic estimate included | at least 60% (72% stretch) | 61.7% (107.4 uW out, 170.1 uW in, 4.1 uW logic) | typical, 50 uA | extracted half, `signoff sim benches/records.toml loop --corner typical --at iload=50e-6 --at vdd=1.2` |
-| Efficiency at 1.32 V | at least 60% | 60.2% (118.6 uW out, 192.5 uW in, 4.6 uW logic) | typical, 50 uA | extracted half, the same with `--at vdd=1.32` |
+| Efficiency, logic estimate included | at least 60% (72% stretch) | 62.0% (107.5 uW out, 169.2 uW in, 4.1 uW logic) | typical, 50 uA | extracted half, `signoff sim benches/records.toml loop --corner typical --at iload=50e-6 --at vdd=1.2` |
+| Efficiency at 1.32 V | at least 60% | 60.8% (118.6 uW out, 190.5 uW in, 4.6 uW logic) | typical, 50 uA | extracted half, the same with `--at vdd=1.32` |
 | Efficiency at slow_cold | at least 60% | 64.3% | slow_cold, 50 uA | extracted half, `loop`, CI |
 | Peak-to-peak ripple over one limit cycle | at most 30 mV at 80 uA (15 mV stretch) | 6.7 mV (typical), 5.2 mV (slow_cold) | 80 uA | extracted half, `loop`, CI |
 | Phase of half B from antiphase, mean | at most 18 degrees | 1.25 degrees (interleave error 1.25 degrees) | typical, 50 uA, 3 fF of skew on half B | extracted half, `loop`, CI |
 | Synchronizer pull-in | within 18 degrees in 20 periods | 40 of 40 starts, every one within 4 periods | ten starts, skew on either half, typical and slow_cold | schematic, `make sync-record` (before the final resizing and the rebuilt phase inverter) |
-| Ring frequency of one half at VCTR = 0 | at least 12 MHz | 19.5, 13.6, 25.8 MHz | typical, slow_cold, fast_hot | extracted half, `signoff run signoff/doubler_half.toml` |
+| Ring frequency of one half at VCTR = 0 | at least 12 MHz | 18.1, 12.4, 24.3 MHz | typical, slow_cold, fast_hot | extracted half, `signoff run signoff/doubler_half.toml` |
 | Ring floor with VCTR at VIN | below 56, 36, 91 kHz | 31.3, 13.8, 62.8 kHz | typical, slow_cold, fast_hot | schematic, `ring_floor` block bench |
 | Collapse detector trip | below the lowest VOUT in lock | 1.641, 1.629, 1.651 V | typical, slow_cold, fast_hot | schematic, `collapse_detector` block bench |
 | Comparator kickback at the crossings | at most 2 mV | 1.25 to 1.88 mV | four crossings | schematic, `make crossings-record` |
 | Comparator offset, sigma | at most 4 mV | 3.28 mV (20 seeds) | typical | schematic, `signoff sim benches/blocks.toml sensing_offset --samples 20` |
-| Layout of one half | | 998.9 by 252.1 um, DRC and LVS clean | | `signoff run signoff/doubler_half.toml` |
+| Layout of one half | | 999.2 by 252.1 um, DRC and LVS clean | | `signoff run signoff/doubler_half.toml` |
 
 The loop and idle figures count the logic as 5.2 uW at a 3.75 MHz ring clock, scaled with the ring
 frequency and VIN squared (`spice/logic_power.spice`), until OpenROAD's estimate replaces it. Rows not yet

@@ -8,7 +8,7 @@ The picture comes from `make layout-picture` (KLayout in batch, kit colours).
 
 ## Floorplan
 
-The half is 998.9 um wide and 252.1 um high. Stages stand in five columns of 199.8 um. From the bottom up, a column holds:
+The half is 999.2 um wide and 252.1 um high. Stages stand in five columns of 199.8 um. From the bottom up, a column holds:
 
 1. The lower stage, with its PMOS and NMOS rows and the 84 fF timing capacitor above them. Its PMOS row begins with Mfloor (thick oxide, 0.3/160 um), which sets the column's width. The stage is placed mirrored, so Mfloor runs to the column's right and the rest of the stage, with its pins, stands at the column's left under the phase inverter and the upper stage.
 2. A bus of horizontal Metal3 tracks that every leaf reaches on Metal4. Over the bus, at the column's left, stand the two 5 fF DC blocks that kick latch node k of the other half.
@@ -42,10 +42,10 @@ The extracted wiring capacitance per node, from `signoff extract signoff/doubler
 
 | Node | Stage 0 | Stages 1 to 4 | Estimate in the schematic |
 |---|---|---|---|
-| Ring node (clk, ring1..4) | 93.6 fF | 92.0 to 94.4 fF | 8 fF |
-| Latch node (sync_in) | 12.3 fF | 12.3 fF | 2 fF |
-| Sense output (latb) | 7.9 fF | 7.9 fF | none |
-| Bottom plate (bot), with the flying capacitor's plate | 119.3 fF | 118.8 to 119.6 fF | 45 fF |
+| Ring node (clk, ring1..4) | 93.7 fF | 92.0 to 94.4 fF | 8 fF |
+| Latch node (sync_in) | 12.4 fF | 12.4 fF | 2 fF |
+| Sense output (latb) | 7.8 fF | 7.8 fF | none |
+| Bottom plate (bot), with the flying capacitor's plate | 119.3 fF | 118.9 to 119.6 fF | 45 fF |
 | ndrv, pdrv | 40.8, 43.5 fF | 40.8 to 41.0, 43.4 to 43.7 fF | 3, 3 fF |
 | Phase inverter ramp | 9.4 fF | 9.4 fF | 1 fF |
 | Phase inverter snap, snapb | 17.7, 21.0 fF | 17.7, 21.0 fF | none |
@@ -78,7 +78,7 @@ From `signoff run signoff/doubler_half.toml` on the layout of this commit:
 |---|---|
 | DRC, kit KLayout deck (one thread, density and antenna rules not run) | no violation |
 | LVS, Magic and netgen | match |
-| Area | 252,360 um² (doubler_half.area_um2) |
+| Area | 252,435 um² (doubler_half.area_um2) |
 | Wiring capacitance | 2,946 fF (doubler_half.wiring_fF) |
 | Planted fault `flying_plates_swapped` | caught by LVS |
 
@@ -86,9 +86,11 @@ The row `ring_full_speed` (ring frequency of one half at VCTR = 0, at least 12 M
 
 | Corner | Extracted layout |
 |---|---|
-| typical | 19.49 MHz |
-| slow_cold | 13.59 MHz |
-| fast_hot | 25.79 MHz |
+| typical | 18.12 MHz |
+| slow_cold | 12.43 MHz |
+| fast_hot | 24.28 MHz |
+
+The sense inverter was halved in width to cut its crowbar current, which took the ring from 13.59 to 12.43 MHz at slow_cold (`doc/notes/integration.md`, attempt 8).
 
 The schematic of these cells was not run through this bench. You run it with `signoff sim signoff/doubler_half.toml half_ring --corner CORNER --schematic`.
 

@@ -23,7 +23,7 @@ The NMOS switch (hv, 16/0.45 um) has its source at VIN and bulk at vss. Its gate
 
 A slot is a fifth of the ring period, the time one latch node takes to ramp. Stage k of a half ramps for one slot from the fall of ring node k−1, is high for two slots and is held in reset for two, and stage k+1 starts its ramp three slots after stage k. In antiphase the other half lags by 2.5 slots.
 
-Each half has five phase inverters. Phase inverter k has a ramp of its own that ring node k−1 starts and resets, exactly as it does the latch of stage k. Its starve PMOS, under VCTR, is half as wide as the delay cell's and charges about a quarter of the latch node's capacitance, so the ramp reaches the sense threshold half way through the slot. The ramp is sensed by a copy of the sense inverter at a quarter of its strength (the same ratio at twice the length and a little over half the width), which keeps the threshold of the delay cell on every corner, so its output `snap` falls close to mid-slot wherever the starve device carries most of the latch current. A keeper like the delay cell's, fed through the ramp's own charge switch, then snaps the ramp up, and two small inverters buffer `snap` onto `drive`. The falling edge of `drive` kicks latch nodes k+1 and k+3 of the other half through two 5 fF cap_cmim DC blocks, which sit at the far end of the wire so that the latch nodes carry no long wire. `drive` rises again when ring node k−1 rises and resets the ramp, three slots after the ramp started.
+Each half has five phase inverters. Phase inverter k has a ramp of its own that ring node k−1 starts and resets, exactly as it does the latch of stage k. Its starve PMOS, under VCTR, is half as wide as the delay cell's and charges about a quarter of the latch node's capacitance, so the ramp reaches the sense threshold half way through the slot. The ramp is sensed by a copy of the sense inverter at half its strength (the same ratio at 2.4 times the length and 1.2 times the width), which keeps the threshold of the delay cell on every corner, so its output `snap` falls close to mid-slot wherever the starve device carries most of the latch current. A keeper like the delay cell's, fed through the ramp's own charge switch, then snaps the ramp up, and two small inverters buffer `snap` onto `drive`. The falling edge of `drive` kicks latch nodes k+1 and k+3 of the other half through two 5 fF cap_cmim DC blocks, which sit at the far end of the wire so that the latch nodes carry no long wire. `drive` rises again when ring node k−1 rises and resets the ramp, three slots after the ramp started.
 
 In antiphase, latch k+1 of the other half starts its ramp at the falling edge. If that half is early, the kick lands on a latch that is already ramping, pulls it down by about 55 mV and delays it by about a tenth of a slot. If it is late, the latch is still held by its reset device, which absorbs the kick. The kicks go both ways, so the restoring force changes sign at 180 degrees. The only dead band is the error of the kick's timing: with the falling edge at a share θ of the slot, the halves can rest anywhere between 144 + 72·θ and 216 − 72·θ degrees, and θ is measured below. The block into latch k+1 alone leaves two gaps, from 72 to 105 degrees and from 255 to 288 degrees, where no edge of either half lands on a ramp. A skewed pair drifts to the edge of such a gap and is held there by a rising edge, at 72 degrees with half A slower or 288 degrees with half B slower, where the pump events of the halves coincide. The block into latch k+3 lands one slot earlier in the target's cycle, pushes the offsets from 33 to 105 degrees (and 255 to 327) towards 180, and closes both gaps. The rising edges land on target ramps only at lags from 216 to 360 degrees, where they advance the target, which is again towards 180 degrees.
 
@@ -144,7 +144,8 @@ One closed-loop run was made from the settled state with the new coupling: `sign
 ### Design notes
 
 - The first synchronizer drove each phase inverter from ring node k into latch node k of the other half. Every ring-node edge falls at a whole slot, and in antiphase every target ramp starts half way between, so each kick landed in the middle of a ramp and advanced it by the same amount wherever it landed. The coupling had no restoring force within 36 degrees of antiphase, and the halves drifted to where the kicks hit ramp boundaries, which is where the pump events coincide. Started 108 degrees short of antiphase with 3 fF of skew, half B stayed between 280 and 288 degrees for seven periods at typical, and the closed loop ended 32.8 degrees from antiphase. Fix: the mid-slot kick described above.
-- The phase inverter first sensed its ramp with the sense inverter doubled in width, which also drove the drive line, and had no keeper. The starved ramp takes tens of nanoseconds to pass the threshold, and the inverter conducted from vin to vss all that time. On the extracted half at typical, 50 uA, the phase inverters drew 15.9 uW, more than a tenth of the doubler's input, of which the drive lines' wiring was 4.6 uW (`signoff sim benches/records.toml losses --corner typical`). A keeper on the ramp gated by `drive` saved only 2 uW, because `drive` falls slowly under its load and the keeper then fought the reset device. Fix: the quarter-strength sense inverter, a keeper gated by the lightly loaded `snap` and fed through the charge switch, and a buffer onto `drive`. The phase inverters now draw 9.5 uW, with 3.9 uW of it in the drive lines (`doc/notes/integration.md`, attempts 2 to 6).
+- The phase inverter first sensed its ramp with the sense inverter doubled in width, which also drove the drive line, and had no keeper. The starved ramp takes tens of nanoseconds to pass the threshold, and the inverter conducted from vin to vss all that time. On the extracted half at typical, 50 uA, the phase inverters drew 15.9 uW, more than a tenth of the doubler's input, of which the drive lines' wiring was 4.6 uW (`signoff sim benches/records.toml losses --corner typical`). A keeper on the ramp gated by `drive` saved only 2 uW, because `drive` falls slowly under its load and the keeper then fought the reset device. Fix: a sense inverter at a quarter of the first one's strength, a keeper gated by the lightly loaded `snap` and fed through the charge switch, and a buffer onto `drive`. The phase inverters now draw 9.5 uW, with 3.9 uW of it in the drive lines (`doc/notes/integration.md`, attempts 2 to 6).
+- The delay cell's sense inverter (0.5/0.3 and 0.7/0.3 um) conducts from vin to vss while the starved latch ramp passes its threshold. On the extracted half at typical and 1.32 V the ten of them drew 6.9 uW, against 4.4 uW at 1.2 V. Fix: both widths halved, with the ratio and so the threshold kept (4.0 uW at 1.32 V). The ring at full speed fell from 13.59 to 12.43 MHz at slow_cold on the extraction, still above the 12 MHz that start-up needs.
 - A kick at mid-slot needs an edge at half the sense threshold when it is taken from the latch node. `benches/blocks/phase_threshold.sp` shows that no inverter gets there in SG13G2. A strong NMOS (1/0.13 um) against a weak long PMOS (0.15/2 um) switches at 0.402, 0.454 and 0.341 V against the sense inverter's 0.532, 0.504 and 0.565 V (typical, slow_cold, fast_hot), 76%, 90% and 60% of it, because its threshold follows the NMOS threshold and the sense threshold does not. At 90% the kick comes at about 0.85 of a slot, and the halves could rest anywhere within 25 degrees of antiphase. Fix: the phase inverter times its own half-slot ramp from the same ring node and senses it with a copy of the sense inverter, whose threshold matches within 1% on all three corners.
 - At fast_hot the `op` that `ring_frequency.sp` used to read VIN found no operating point (gmin and source stepping failed, then 'timestep too small' at vin), so every point of that run printed 0 MHz. The bench now reads VIN from a 1 ns transient, which starts from the initial conditions.
 - A version of `sync_settle.sp` that ran its transient in chunks of 1 us with `stop when` and `resume` stopped with "timestep too small" at node vin 0.75 ns after the first chunk, every time, and at the same distance after a chunk of 0.7 us. The same deck run once to its stop time finished. The bench therefore runs once to a stop time that leaves 21 periods with a quarter to spare, and still counts the periods it measures.

@@ -136,13 +136,16 @@ Each attempt was screened with the `losses` bench at 0.5924 V, and the ones mark
 | 5 | Sense inverter of the phase inverter at a quarter of the strength (0.3/0.72 and 0.42/0.72 um), Cramp 3.6 um | 170.0 uW, 106.6 uW, 62.7% | not run |
 | 6 | Phase inverter's keeper fed through Mcharge, so Mreset never fights it | 168.2 uW, 106.6 uW, 63.4% | not run |
 | 7 | Lower stage's keeper fed through Mcharge in the same way | 168.2 uW, 106.8 uW, 63.5% | 61.7% (170.1 uW in, 107.4 uW out, 4.1 uW logic) |
+| 8 | Sense inverter of the lower stage at half its width (0.25/0.3 and 0.35/0.3 um) | 187.5 uW, 117.7 uW, 62.8% at 1.32 V, against 190.2 uW, 118.0 uW, 62.1% for attempt 7 | 62.0% (169.2 uW in, 107.5 uW out, 4.1 uW logic) |
 
-Attempt 2 cut the phase inverter's crowbar by only 2 uW, because the keeper's gate is the heavily loaded drive line, which falls slowly, and the keeper then fought Mreset at every reset. Attempt 3 took ndrv and pdrv from 62 to 41 fF, the bottom plate from 133 to 119 fF, the ring nodes from 102 to 93 fF and the drive lines from 108 to 68 fF, where the coupling between neighbouring drive tracks had been 42 fF. Wider spacing of the ring tracks (3 um) did not help, because the Metal4 drops that cross the bus then grow. Attempt 4 alone gained 0.7 uW, and attempt 5 moved power from the sense inverter into the keeper, whose fight with Mreset lasts longer behind a weaker sense inverter. Attempt 6 removed that fight, and the phase inverters now take 9.5 uW against 15.9 uW. Attempt 7 saved 0.9 uW on the latch nodes and ran the ring 1% faster at the same VCTR.
+Attempt 2 cut the phase inverter's crowbar by only 2 uW, because the keeper's gate is the heavily loaded drive line, which falls slowly, and the keeper then fought Mreset at every reset. Attempt 3 took ndrv and pdrv from 62 to 41 fF, the bottom plate from 133 to 119 fF, the ring nodes from 102 to 93 fF and the drive lines from 108 to 68 fF, where the coupling between neighbouring drive tracks had been 42 fF. Wider spacing of the ring tracks (3 um) did not help, because the Metal4 drops that cross the bus then grow. Attempt 4 alone gained 0.7 uW, and attempt 5 moved power from the sense inverter into the keeper, whose fight with Mreset lasts longer behind a weaker sense inverter. Attempt 6 removed that fight, and the phase inverters now take 9.5 uW against 15.9 uW. Attempt 7 saved 0.9 uW on the latch nodes and ran the ring 1% faster at the same VCTR. Attempt 8 was screened at 1.32 V, where the sense inverters' crowbar current is largest: they fell from 6.9 to 4.0 uW, while the ring inverters, behind the slower `latb`, rose from 8.6 to 9.2 uW.
 
 The closed loop of attempt 7 at typical, 1.2 V and 50 uA (`--out build/eff/attempt7`) gave 61.7% with VOUT 0.030% below target, 10.5 mV of ripple, half B 1.7 degrees from antiphase (3.5 degrees at most), the ring at 2.968 MHz and a mean VCTR of 0.5867 V. It ran 17.0 us in 927 CPU-seconds. The loops of attempts 2 and 3 gave ripple of 8.8 and 8.7 mV and phase errors of 1.7 and 1.5 degrees. At 1.32 V (`--at vdd=1.32 --out build/eff/attempt7_132`) it gave 60.2% (192.5 uW in, 118.6 uW out and 4.6 uW of logic), with VOUT 0.015% above target, 12.7 mV of ripple, half B 1.1 degrees from antiphase (3.6 degrees at most) and the ring at 2.718 MHz. It opened its window at 15.8 us and ran 24.1 us in 1417 CPU-seconds. `signoff run signoff/doubler_half.toml` on attempt 7 passed DRC, LVS and the planted fault, with the ring at full speed at 19.49, 13.59 and 25.79 MHz (typical, slow_cold, fast_hot), where the first drawn half gave 19.4, 13.5 and 25.7 MHz.
+
+The loops of attempt 8 gave 62.0% at 1.2 V (`--out build/eff/attempt8`, VOUT 0.008% below target, 9.7 mV of ripple, half B 2.3 degrees from antiphase and 3.5 degrees at most, mean VCTR 0.5859 V, 13.8 us in 637 CPU-seconds) and 60.8% at 1.32 V (`--out build/eff/attempt8_132`, 190.5 uW in, 118.6 uW out, 4.6 uW of logic, VOUT 0.005% below target, 11.4 mV of ripple, 1.6 degrees from antiphase and 5.4 degrees at most, 15.1 us in 719 CPU-seconds). The narrower sense inverter costs ring speed: `signoff run signoff/doubler_half.toml` gave 18.12, 12.43 and 24.28 MHz (typical, slow_cold, fast_hot), which leaves 3.6% above the 12 MHz row at slow_cold, where attempt 7 left 13%. Attempt 8 is the present design.
 
 At 1.32 V the `losses` bench (`--at vdd=1.32`, VCTR 0.7177 V) gave 196.3 uW in and 118.3 uW out on attempt 3 (60.3% without logic) and 190.2 uW in and 118.0 uW out on attempt 7 (62.1%). The sense inverters of the ring take 6.9 uW there against 4.4 uW at 1.2 V, because their crowbar current grows with VIN while the ring slows.
 
 ### What is left
 
-The remaining losses at 1.2 V on attempt 7 are the pump path (about 8 uW, of which the bottom plate's wiring is 5 uW), the latch nodes (6.5 uW), the sense inverters of the ring (4.5 uW), the ring nodes (7.1 uW, 93 fF of wiring each), ndrv and pdrv (7.7 uW) and the phase inverters (9.5 uW). The sense inverter and Ctime also set the ring's speed. The columns are still about 200 um wide because Mfloor lies in the lower stage's PMOS row. Standing it in rows of its own below the lower stages, two columns per row, would bring the pitch to about 90 um and halve the ring and drive tracks, which is worth about 4 uW. Mfloor's channel also adds to the latch node's capacitance, which a floor device of smaller area would cut.
+The efficiency rows are met at typical with 2.0 points to spare at 1.2 V and 0.8 points at 1.32 V, in one loop run each. They have not been run at 1.08 V, at slow_cold or at fast_hot on these cells, and fast_hot, where the crowbar currents are largest, gave no loop figure before either. The losses bench on attempt 7 at 1.2 V leaves the pump path (about 8 uW, of which the bottom plate's wiring is 5 uW), the latch nodes (6.5 uW), the sense inverters (4.4 uW before attempt 8), the ring nodes (7.1 uW with 93 fF of wiring each), ndrv and pdrv (7.7 uW) and the phase inverters (9.5 uW). The columns are still about 200 um wide because Mfloor lies in the lower stage's PMOS row. Standing it in rows of its own below the lower stages, two columns to a row, would bring the pitch to about 90 um and halve the ring and drive tracks, which is worth about 4 uW. Mfloor's channel also adds to the latch node's capacitance, which a floor device of smaller area would cut.
