@@ -103,7 +103,7 @@ signoff sim benches/records.toml losses --corner typical --samples 0
 signoff sim benches/records.toml losses --corner typical --samples 0 --at estimated=1 --at vctr=0.615
 ```
 
-Note that the comparator, the level shifters and the logic are not in this bench, so its input power is about 2 uW below the loop's. The table compares the first drawn half with its schematic at typical and 1.2 V, each at its own lock point (0.5924 V extracted, 0.615 V schematic).
+Note that the comparator, the level shifters and the logic are not in this bench, so its input power is about 2 uW below the loop's. With the meters in place, KLU's operating point on the extraction sometimes fails (singular matrix). The bench then runs again with Sparse 1.3, and after a 'timestep too small' with a 0.4 ns step, and says so in its log. The first drawn half at 1.2 V and attempt 3 at 1.32 V ran with Sparse 1.3, and every other run with KLU. The table compares the first drawn half with its schematic at typical and 1.2 V, each at its own lock point (0.5924 V extracted, 0.615 V schematic).
 
 | Supply path | What it feeds | Schematic (uW) | Extracted (uW) |
 |---|---|---|---|
