@@ -146,6 +146,8 @@ The loops of attempt 8 gave 62.0% at 1.2 V (`--out build/eff/attempt8`, VOUT 0.0
 
 At 1.32 V the `losses` bench (`--at vdd=1.32`, VCTR 0.7177 V) gave 196.3 uW in and 118.3 uW out on attempt 3 (60.3% without logic) and 190.2 uW in and 118.0 uW out on attempt 7 (62.1%). The sense inverters of the ring take 6.9 uW there against 4.4 uW at 1.2 V, because their crowbar current grows with VIN while the ring slows.
 
+Two more loops of attempt 8 gave no figure. At typical and 1.08 V (`--at vdd=1.08 --out build/eff/attempt8_108`) VCTR fell from its start of 0.4645 V to 0.441 V in 40 chunks (28.4 us, 1227 CPU-seconds) with one reversal, and at slow_cold and 1.08 V (`--corner slow_cold --at vdd=1.08 --out build/eff/attempt8_sc`) it moved from 0.4034 V to 0.3975 V with one reversal, VOUT reaching target only in the last chunks. The changed cells move the lock points at 1.08 V, so `make lock-points` must be run again before these cases can give a figure.
+
 ### What is left
 
-The efficiency rows are met at typical with 2.0 points to spare at 1.2 V and 0.8 points at 1.32 V, in one loop run each. They have not been run at 1.08 V, at slow_cold or at fast_hot on these cells, and fast_hot, where the crowbar currents are largest, gave no loop figure before either. The losses bench on attempt 7 at 1.2 V leaves the pump path (about 8 uW, of which the bottom plate's wiring is 5 uW), the latch nodes (6.5 uW), the sense inverters (4.4 uW before attempt 8), the ring nodes (7.1 uW with 93 fF of wiring each), ndrv and pdrv (7.7 uW) and the phase inverters (9.5 uW). The columns are still about 200 um wide because Mfloor lies in the lower stage's PMOS row. Standing it in rows of its own below the lower stages, two columns to a row, would bring the pitch to about 90 um and halve the ring and drive tracks, which is worth about 4 uW. Mfloor's channel also adds to the latch node's capacitance, which a floor device of smaller area would cut.
+The efficiency rows are met at typical with 2.0 points to spare at 1.2 V and 0.8 points at 1.32 V, in one loop run each. The loops at 1.08 V and at slow_cold gave no figure on these cells, because their lock points have moved, and fast_hot, where the crowbar currents are largest, was not run and gave no loop figure before either. The losses bench on attempt 7 at 1.2 V leaves the pump path (about 8 uW, of which the bottom plate's wiring is 5 uW), the latch nodes (6.5 uW), the sense inverters (4.4 uW before attempt 8), the ring nodes (7.1 uW with 93 fF of wiring each), ndrv and pdrv (7.7 uW) and the phase inverters (9.5 uW). The columns are still about 200 um wide because Mfloor lies in the lower stage's PMOS row. Standing it in rows of its own below the lower stages, two columns to a row, would bring the pitch to about 90 um and halve the ring and drive tracks, which is worth about 4 uW. Mfloor's channel also adds to the latch node's capacitance, which a floor device of smaller area would cut.
