@@ -11,8 +11,8 @@ cd $out_dir/mag
 # (160 um long) ends with its latch side next to the rest of the stage.
 set lower_devices {
     Mfloor    hv_pmos 0.3  160  1 vin   vss   lat   vin
-    Mkeep     lv_pmos 0.3  0.13 1 lat   latb  vin   vin
-    Msense_p  lv_pmos 0.5  0.3  1 latb  lat   vin   vin
+    Mkeep     lv_pmos 0.3  0.13 1 lat   latb  a     vin
+    Msense_p  lv_pmos 0.25 0.3  1 latb  lat   vin   vin
     Mring_p   lv_pmos 4    0.13 2 out   latb  vin   vin
     Mstarve   lv_pmos 1.32 4    1 lat   vctr  a     vin
     Mcharge   lv_pmos 1    0.13 1 a     in    vin   vin
@@ -22,7 +22,7 @@ set lower_devices {
     Mnand_p1  lv_pmos 2    0.13 1 pdrv  in    vin   vin
     Mnand_p2  lv_pmos 1    0.13 1 pdrv  bot   vin   vin
     Mreset    lv_nmos 1    0.13 1 lat   in    vss   vss
-    Msense_n  lv_nmos 0.7  0.3  1 latb  lat   vss   vss
+    Msense_n  lv_nmos 0.35 0.3  1 latb  lat   vss   vss
     Mring_n   lv_nmos 2    0.13 1 out   latb  vss   vss
     Mdrv_n    lv_nmos 8    0.13 4 bot   out   vss   vss
     Mnor_n1   lv_nmos 2    0.13 1 ndrv  in    vss   vss
@@ -57,12 +57,17 @@ set upper_ports {top ndrv ndrvb pdrv pdrvb vin vout vss}
 set phase_devices {
     Mcharge  lv_pmos 1   0.13 1 vin   in    a     vin
     Mstarve  lv_pmos 0.66 4   1 a     vctr  ramp  vin
-    Mphase_p lv_pmos 1   0.3  1 drive ramp  vin   vin
+    Msense_p lv_pmos 0.3 0.72 1 snap  ramp  vin   vin
+    Mkeep    lv_pmos 0.3 0.13 1 ramp  snap  a     vin
+    Mbuffer_p lv_pmos 0.6 0.13 1 snapb snap vin   vin
+    Mphase_p lv_pmos 1   0.13 1 drive snapb vin   vin
     Mreset   lv_nmos 0.5 0.13 1 vss   in    ramp  vss
-    Mphase_n lv_nmos 1.4 0.3  1 drive ramp  vss   vss
+    Msense_n lv_nmos 0.42 0.72 1 snap ramp  vss   vss
+    Mbuffer_n lv_nmos 0.3 0.13 1 snapb snap vss   vss
+    Mphase_n lv_nmos 1   0.13 1 drive snapb vss   vss
 }
 set phase_caps {
-    Cramp 3.4 3.4 ramp vss
+    Cramp 3.6 3.6 ramp vss
 }
 set phase_ports {in vctr drive vin vss}
 
@@ -553,11 +558,11 @@ proc doubler_half {leaves} {
 
     # Bus tracks, bottom up, each with its width and the space below it
     # The synchronizer outputs are the other half's latch nodes, so their track is lowest,
-    # nearest the bottom edge and shielded by vss. Ring node tracks keep 1.5 um apart to keep
-    # the switching nodes' coupling low.
+    # nearest the bottom edge and shielded by vss. Ring node and phase drive tracks keep 1.5 um
+    # apart, because each pair switches at different times and its coupling is load on both.
     set levels {sync_out 0.3 0.45 vss 1.0 0.6 vin 1.0 0.45 vout 1.0 0.45 vctr 0.3 0.45 clk 0.3 1.5
         ring1 0.3 1.5 ring2 0.3 1.5 ring3 0.3 1.5 ring4 0.3 1.5 bot 0.3 1.5 ndrv 0.3 0.45 pdrv 0.3 0.45
-        drive0 0.3 0.6 drive1 0.3 0.6 drive2 0.3 0.6 drive3 0.3 0.6 drive4 0.3 0.6}
+        drive0 0.3 1.5 drive1 0.3 1.5 drive2 0.3 1.5 drive3 0.3 1.5 drive4 0.3 1.5}
     set y 1.0
     set previous 0
     foreach {level width space} $levels {
@@ -577,15 +582,19 @@ proc doubler_half {leaves} {
     # Place the stages in folded order, so no ring node spans more than two columns
     for {set k 0} {$k < 5} {incr k} {
         set column [expr {[lsearch $stage_order $k] * $pitch}]
+        # Mirror the lower stage, so that Mfloor runs to the right and the stage's pins stand at
+        # the column's left, under the upper stage and the phase inverter
         set x [expr {$column + 4.0 - [dict get $lower left]}]
         getcell lower_stage child 0 0 parent [um $x] [um $lower_y]
         identify xlower$k
+        sideways
+        set mirror [expr {$x + [dict get $lower left] + [dict get $lower right]}]
         set nets [dict create in [node [expr {($k + 4) % 5}]] out [node $k] \
             bot bot$k ndrv ndrv$k pdrv pdrv$k vctr vctr vin vin vss vss]
-        dict for {pin net} $nets {bus_attach $net [expr {$x + [dict get $lower pins $pin]}] 0.0}
+        dict for {pin net} $nets {bus_attach $net [expr {$mirror - [dict get $lower pins $pin]}] 0.0}
 
         # The latch node is a port at the bottom end of its pin
-        set pin_x [expr {$x + [dict get $lower pins lat]}]
+        set pin_x [expr {$mirror - [dict get $lower pins lat]}]
         paint_rect metal4 [expr {$pin_x - 0.15}] $bottom [expr {$pin_x + 0.15}] [expr {$bottom + 1.0}]
         label_net metal4 $pin_x [expr {$bottom + 0.3}] sync_in$k
 
