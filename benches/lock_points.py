@@ -148,6 +148,20 @@ def run_loop(case, out_root):
           + (f"mean vctr {value:.4f} V" if value is not None else "no lock"), flush=True)
 
 
+def walked_to(case, run_root):
+    """The last VCTR of an unlocked closed-loop run that was still walking one way, or None."""
+    corner, vdd, iload = case
+    own = CORNERS[corner][1]
+    names = [f"{corner}_iload_{iload:g}_vdd_{vdd:g}"] + ([f"{corner}_iload_{iload:g}"] if vdd == own else [])
+    for name in names:
+        for log in sorted(run_root.glob(f"**/spec/loop/{name}/run.log")):
+            chunks = re.findall(r"^loop: chunk \d+ at \S+ us vout \S+ V vctr ([-+0-9.eE]+) V (\d+) reversals",
+                                log.read_text(errors="replace"), re.M)
+            if chunks and chunks[-1][1] == "0":
+                return float(chunks[-1][0])
+    return None
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("output", type=pathlib.Path)
@@ -160,12 +174,13 @@ def main():
     parser.add_argument("--from-loop", type=pathlib.Path, metavar="RUN",
                         help="write the table from the mean VCTR of the locked loop runs in a signoff run folder,"
                              " keeping the present table's point for every case that gave none")
+    parser.add_argument("--corners", help="with --sweep, run only these corners (comma-separated)")
     parser.add_argument("--sweep", type=pathlib.Path, metavar="RUN",
                         help="run the closed loop of every case into RUN first, then write the table from it")
     arguments = parser.parse_args()
 
     if arguments.sweep:
-        every = list(cases())
+        every = [case for case in cases() if not arguments.corners or case[0] in arguments.corners.split(",")]
         print(f"lock_points: {len(every)} closed-loop runs, {arguments.jobs} at once", flush=True)
         with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
             list(pool.map(lambda case: run_loop(case, arguments.sweep), every))
@@ -174,14 +189,24 @@ def main():
     if arguments.from_loop:
         kept = read_table(arguments.output)
         found = {}
+        walked = []
         for case in cases():
             value = from_loop(case, arguments.from_loop)
-            where = "closed loop" if value is not None else "kept"
-            found[case] = value if value is not None else kept[case]
+            where = "closed loop"
+            if value is None:
+                value = walked_to(case, arguments.from_loop)
+                where = "end of an unlocked walk"
+                if value is not None:
+                    walked.append(case)
+            if value is None:
+                value = kept[case]
+                where = "kept"
+            found[case] = value
             print(f"lock_points: {case[0]} {case[1]:g} V {case[2] * 1e6:g} uA: vctr {found[case]:.4f} V ({where})",
                   flush=True)
         taken = [case for case in cases() if from_loop(case, arguments.from_loop) is not None]
-        note = (f"{len(taken)} of {len(found)} cases are the mean VCTR of a locked run in {arguments.from_loop};"
+        note = (f"{len(taken)} of {len(found)} cases are the mean VCTR of a locked run in {arguments.from_loop},"
+                f" {len(walked)} the last VCTR of a run that walked one way without a reversal;"
                 " the others keep the earlier table's point")
         arguments.output.write_text(table(found, 0.0, note, source="closed-loop runs of benches/loop.sp",
                                           meaning="Each is the mean VCTR of the closed loop over its window, or an earlier point where noted"))

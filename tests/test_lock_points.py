@@ -45,3 +45,18 @@ def test_run_without_figure_gives_none(tmp_path):
     folder.mkdir(parents=True)
     (folder / "post.log").write_text("measure: no lock found\nvctr_mean_v = nan\n")
     assert lock_points.from_loop(("slow_cold", 1.08, 50e-6), tmp_path) is None
+
+
+def test_unlocked_walk_gives_its_last_vctr(tmp_path):
+    folder = tmp_path / "spec" / "loop" / "slow_cold_iload_8e-05"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("loop: chunk 19 at 8.2013 us vout 1.88714 V vctr 0.308852 V 0 reversals\n"
+                                    "loop: chunk 20 at 8.65691 us vout 1.88704 V vctr 0.3041 V 0 reversals\n")
+    assert lock_points.walked_to(("slow_cold", 1.08, 80e-6), tmp_path) == pytest.approx(0.3041)
+
+
+def test_run_that_reversed_is_no_walk(tmp_path):
+    folder = tmp_path / "spec" / "loop" / "typical_iload_2e-05"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("loop: chunk 40 at 83.1 us vout 2.1 V vctr 0.70 V 1 reversals\n")
+    assert lock_points.walked_to(("typical", 1.2, 20e-6), tmp_path) is None
