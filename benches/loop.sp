@@ -23,6 +23,7 @@
 * The control section stops after 40 chunks, and the transient's end lies beyond them.
 .param f_low={iload/(0.9*60p*0.25*vdd)}
 .param tstop={41*2.5/f_low}
+.csparam tstop={tstop}
 vchunk chunk_length 0 {2.5/f_low}
 
 * Supply behind the cell's 0.5 ohm, already settled
@@ -61,6 +62,7 @@ xskew4 xdut.latch_b4 0 cparasitic C=3f
 
 .control
 * Pick the corner's lock points
+let max_step = 0.5n
 if $temp < 0
   alterparam corner_index = 0
   reset
@@ -68,6 +70,11 @@ end
 if $temp > 50
   alterparam corner_index = 2
   reset
+
+  * Halve the step at fast_hot
+  * A latch flip there carries its whole edge, ring node and bottom plate within one 0.5 ns step, and
+  * Newton can diverge on it (see doc/notes/integration.md).
+  let max_step = 0.25n
 end
 set wr_singlescale
 set wr_vecnames
@@ -77,7 +84,7 @@ save v(vin) i(vmeter_in) v(vout) i(vmeter_out) v(xdut.clk_a) v(xdut.clk_b) v(xdu
 * Run half a decision at a time until the fourth reversal, which closes one whole limit cycle after
 * the second, or for at most 40 chunks (20 decisions), so that a run costs no more periods than the measurement needs
 stop when time > 100n
-run
+tran $&max_step $&tstop
 let t_chunk = v(chunk_length)[0]
 let t_next = 0
 let chunk = 0
@@ -139,8 +146,9 @@ while chunk < 40
   resume
 
   * Stop when the transient ended short of the chunk, because a resumed run that aborted starts over
+  * A whole chunk ends at the first point past t_next, so any earlier end is a stop, even late in the chunk.
   let t_end = time[length(time) - 1]
-  if t_end < t_next - t_chunk / 2
+  if t_end < t_next
     let end_us = t_end * 1e6
     echo loop: the transient stopped at $&end_us us, short of its chunk
     break
