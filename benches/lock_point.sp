@@ -10,6 +10,7 @@
 * a ring down to 0.6 of it still completes the 12 periods measured
 .param f_low={iload/(0.9*60p*0.25*vdd)}
 .param tstop={22/f_low}
+.csparam tstop={tstop}
 
 vsupply supply 0 {vdd}
 rsource supply vin 0.5
@@ -34,6 +35,11 @@ xmsink vout nref 0 0 sg13_hv_nmos w=10u l=2u ng=2
 .tran 0.5n {tstop}
 
 .control
+* Halve the step at fast_hot, where a latch flip within one 0.5 ns step can stop the run
+let max_step = 0.5n
+if $temp > 50
+  let max_step = 0.25n
+end
 let half = 0
 let trial = 0
 let error = 0
@@ -105,7 +111,7 @@ while index < count
 
   alterparam vctr_trial = $&trial
   reset
-  run
+  tran $&max_step $&tstop
   let half = v(vin)[0] / 2
   let target = 1.75 * v(vin)[length(time) - 1]
   let t_first = 0
