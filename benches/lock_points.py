@@ -81,6 +81,26 @@ def harvest(case, out_root):
     return min(trials, key=lambda t: abs(t[1]))[0]
 
 
+def earlier_point(old, case, found, offset):
+    """The point of a case as the table before gave it: the VIN ends as they stood, and the other loads
+    by their step from the corner's 50 uA point, taken from this harvest when it has one."""
+    corner, vdd, iload = case
+    index, own = CORNERS[corner]
+    line = re.search(rf"^\.param lock{index}_vin_low=.*$", old, re.M)
+    if not line:
+        return None
+    values = dict(re.findall(rf"lock{index}_(\w+)=([-+0-9.eE]+)", line.group(0)))
+    values = {name: float(value) for name, value in values.items()}
+    at50 = {1.08: values["vin_low"], 1.32: values["vin_high"]}
+    at50[own] = at50.get(own, values["vin_mid"])
+    if iload == 50e-6:
+        return at50[vdd] - offset
+    base = found.get((corner, own, 50e-6))
+    if base is None:
+        base = at50[own] - offset
+    return base + (values["load_low"] if iload < 50e-6 else values["load_high"])
+
+
 def table(points, offset, note="", kept=None):
     """The .param lines of the loop bench, one set a corner, each point moved by offset.
     A corner with no searches here keeps its line from kept, the table written before."""
@@ -118,6 +138,8 @@ def main():
     parser.add_argument("--runs", type=pathlib.Path, default=pathlib.Path("build/lock_points"))
     parser.add_argument("--corners", default=",".join(CORNERS),
                         help="comma-separated corners to search; the others keep their lines from the output file")
+    parser.add_argument("--keep-untried", action="store_true",
+                        help="with --harvest, give a case with no trial its point from the table before")
     parser.add_argument("--harvest", action="store_true",
                         help="write the table from the trials already logged in --runs, running nothing")
     arguments = parser.parse_args()
@@ -146,12 +168,21 @@ def main():
         for case, value in found.items():
             print(f"lock_points: {case[0]} {case[1]:g} V {case[2] * 1e6:g} uA: "
                   + (f"vctr {value:.4f} V" if value is not None else "no trial"), flush=True)
+        note = "Taken with --harvest from the trials logged so far; a search cut short gives its nearest trial"
+        untried = [case for case, value in found.items() if value is None]
+        if untried and arguments.keep_untried:
+            old = arguments.output.read_text() if arguments.output.exists() else ""
+            for case in untried:
+                found[case] = earlier_point(old, case, found, arguments.offset)
+                if found[case] is not None:
+                    print(f"lock_points: {case[0]} {case[1]:g} V {case[2] * 1e6:g} uA: vctr {found[case]:.4f} V"
+                          " from the table before", flush=True)
+            note += ("; with no trial, " + ", ".join(f"{c[0]} {c[1]:g} V {c[2] * 1e6:g} uA" for c in untried)
+                     + " kept the table before's point (VIN ends as they stood, loads by their step from 50 uA)")
         if any(value is None for value in found.values()):
             print("lock_points: a case has no trial; the table is not written", file=sys.stderr)
             return 1
-        arguments.output.write_text(table(found, arguments.offset,
-                                          "Taken with --harvest from the trials logged so far; a search cut short gives its nearest trial",
-                                          kept))
+        arguments.output.write_text(table(found, arguments.offset, note, kept))
         print(f"lock_points: wrote {arguments.output} from logged trials")
         return 0
 
