@@ -74,6 +74,37 @@ In the CI run of commit afbc514 two loop cases stopped with "timestep too small,
 
 Fix: the chunk loops of the loop, acquisition and in-phase benches now stop as soon as a chunk ends short of its stop time, and print the time at which the transient stopped. The step failure itself is not cured, so such a case still gives no figure.
 
+## Latch flips within one step at fast_hot
+
+At fast_hot the loop bench stopped with "timestep too small, cause unrecorded" at 2.796 us at 80 uA and at 9.361 us at 50 uA (1.32 V), at the same time in every rerun, and some lock-point trials stopped the same way.
+
+The failing step is a latch flip in lower stage 4 of half A. It was found by rerunning the 80 uA deck with a Verilog-A probe (OpenVAF, no contributions, so nothing is added to the matrix) on each of the 252 nets of the doubler and of the cells one level down, which prints every Newton iterate. The rerun stopped at the same time. At the last accepted point (2.79613 us) `lat` (latch_a4) was at 0.504 V and `latb` at 0.832 V. In the next 0.5 ns step the whole edge falls inside the step. By the fourth iterate `lat` was at 0.62 V, `latb` at 0.41 V, ring4 at 0.90 V and bot4 at 0.99 V, and stage 0 had started to reset its own latch. The next update moved bot4 and top4 together by +178 V, the boot nodes of upper stage 4 and ndrv0 by about 110 V, `latb` by +24 V and `lat` by -7.7 V. Every node was NaN at the 23rd iterate, and the retries at shorter steps start from that iterate, so they fail down to a step of 6.25e-22 s.
+
+The update has the shape of the latch's regenerative pair (Mkeep against Msense_p and Msense_n) and of the edge that it drives through Mring and Mdrv into bot4 and the flying capacitor. At ff and 70 C that pair regenerates, and ring4 and bot4 switch, within one 0.5 ns step, and the PSP model compiled for OSDI has no voltage limiting to hold back such an update. No typical or slow_cold loop case of the CI run of bf74691 stopped this way. Nothing in the trace points at a marginal circuit. The stage-0 latch reset against its keeper and the `nand1` stack nodes followed the update rather than led it. Resumed from 2.784 us with 30 fF more on `latb`, or with 1 pF more on bot4, the same step converged. No device was resized, because a slower `latb` or a weaker keeper would slow every edge of the ring only to suit the simulator.
+
+The bench's chunk check also let this stop through. It took a chunk as whole when the transient ended in its second half, so the 50 uA run resumed after 9.36 us, and ngspice started the transient again from zero.
+
+Fix: at fast_hot the loop bench and the lock-point search run with a maximum step of 0.25 ns (`max_step` in their control sections), and the other corners keep 0.5 ns, so their results do not change. The chunk check now ends the run on any stop before the chunk's end. The step was checked against a 0.1 ns, trtol=1 run of the same deck, fast_hot, 50 uA, 1.32 V, over 2 us (seven ring periods, VCTR starting at 0.714 V). These are copies of the run deck written by `signoff sim benches/records.toml loop --corner fast_hot --at iload=50e-6 --at vdd=1.32`, with only the step, the method and the end changed, on the extracted half.
+
+| Setting | Ring (MHz) | Mean VOUT (V) | Input power (uW) | Time points | CPU (s) |
+|---|---|---|---|---|---|
+| gear, 0.1 ns, trtol=1 (reference) | 4.3350 | 2.38140 | 275.04 | 31,898 | 459 |
+| gear, 0.5 ns, trtol=100 | 4.3390 (+0.09%) | 2.38186 | 274.92 | 5,875 | 97 |
+| gear, 0.25 ns, trtol=100 | 4.3272 (-0.18%) | 2.38135 | 275.05 | 9,564 | 167 |
+| trap, 0.5 ns, trtol=100 | 4.3919 (+1.31%) | 2.38366 | 283.36 | 4,600 | 79 |
+
+The trapezoidal rule at 0.5 ns also carried the 80 uA loop past the stop, to the end of its 40 chunks (22.3 us, 903 CPU-s), but its ring runs 1.3% fast and draws 3% more input power, so it is not used. With `trtol=7` the 80 uA run had not reached 0.56 us when the same run at 0.25 ns passed 1.1 us, and gear of order 1 (`maxord=1`) stopped at its first resume ("trouble with node xdut.latch_b3").
+
+The fast_hot lock points at 1.32 V were then searched again at the new step (`benches/lock_points.py --corners fast_hot`, one search a case, cut short and written with `--harvest`). At 50 uA the trials gave VOUT +84.3 mV at 0.720 V, +23.4 mV at 0.770 V and -6.1 mV at 0.789 V, so the point is 0.785 V. At 80 uA they gave +53.3 mV at 0.650 V and -1.8 mV at 0.700 V, so the point is 0.698 V. The old table's 50 uA start (0.641 V) had left VOUT about 140 mV high in CI. With these starts the loop ran to the end of its window at both loads, on the extracted half (`signoff sim benches/records.toml loop --corner fast_hot --samples 0 --at iload=50e-6 --at vdd=1.32`, and the same at 80 uA). A typical run at 50 uA and 1.2 V, which keeps the 0.5 ns step, gave the CI run's figures of bf74691 to the last digit.
+
+| Case | VOUT error | Efficiency | Ripple | Reversals | Lock time | Time points | Simulated | CPU |
+|---|---|---|---|---|---|---|---|---|
+| fast_hot, 50 uA, 1.32 V | -0.0001% | 48.4% | 12.5 mV | 2 | 10.8 us | 89,180 | 19.6 us | 977 s |
+| fast_hot, 80 uA, 1.32 V | -0.016% | 52.5% | 9.2 mV | 2 | 5.8 us | 46,174 | 9.5 us | 607 s |
+| typical, 50 uA, 1.2 V | -0.024% | 58.2% | 9.5 mV | 2 | 11.1 us | 52,966 | 20.3 us | 775 s |
+
+The 0.25 ns step costs about 1.7 times the CPU of the 0.5 ns step (the check above). The fast_hot run at 50 uA took 977 CPU-s, just above the loop bench's 16-minute time-out in `signoff/doubler.toml`, so on a loaded CI machine that row can still end with no value.
+
 ## Starting VCTR at every corner, VIN and load
 
 The loop bench started slow_cold and fast_hot at fixed points (0.30 V and 0.75 V) and every VIN at its corner's point, so those runs never reached two reversals within 20 decisions. One unit is about 1 mV of VCTR, so a start must lie within a few millivolts of the lock point.
