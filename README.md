@@ -101,8 +101,10 @@ whole limit cycle.
 | typical, 80 uA, sample 5 | -0.324% | 827 | 16.2 us |
 | typical, 80 uA, sample 6 | - | - | - |
 
-The fast_hot cases stop with 'timestep too small' or start far from lock, because the lock-point searches
-at fast_hot hit the same step failures (`doc/notes/integration.md`). Acquisition from reset, the load
+In that run the fast_hot cases stopped with 'timestep too small' or started far from lock. At fast_hot
+the loop bench and the lock-point search now take a 0.25 ns step, and with the new lock points at 1.32 V
+the 50 and 80 uA runs lock (VOUT -0.0001% and -0.016%, efficiency 48.4% and 52.5%, 977 and 607 CPU-s,
+not yet a CI run). The fast_hot points at 20 uA and 1.08 V are not converged (`doc/notes/integration.md`). Acquisition from reset, the load
 step from no load, and a start with the halves in phase are make targets (`make acquire-record`,
 `make step-record`, `make inphase-record`), not CI runs.
 

@@ -72,7 +72,7 @@ Not fixed yet: a settled idle state needs a run long enough for the loop to reac
 
 In the CI run of commit afbc514 two loop cases stopped with "timestep too small, cause unrecorded" even at the 0.5 ns step: typical at 1.32 V and 50 uA (at 6.8 us) and fast_hot at 80 uA (at 6.1 us). The cause is the latch flip described under the longer steps above, which the 0.5 ns step does not always avoid. The bench's chunk loop then resumes a simulation that has already aborted, and ngspice starts the transient again, so such a run spends its CPU time to no use before it ends with no figure.
 
-Fix: the chunk loops of the loop, acquisition and in-phase benches now stop as soon as a chunk ends short of its stop time, and print the time at which the transient stopped. The step failure itself is not cured, so such a case still gives no figure.
+Fix: the chunk loops of the loop, acquisition and in-phase benches now stop as soon as a chunk ends short of its stop time, and print the time at which the transient stopped. The step failure itself is not cured by this, so such a case still gives no figure. At fast_hot a shorter step now avoids it (next section).
 
 ## Latch flips within one step at fast_hot
 
@@ -119,7 +119,7 @@ The extracted doubler_half is flat, and nets inside its stage cells carry names 
 
 ## Lock points on the extracted half
 
-`make lock-points` on the extracted half (the table now in `benches/lock_points.inc`) put the typical, 50 uA start at 0.5885 V, and the loop opened its window at 11.1 us (`make loop`, 648 CPU-s for 20.25 us). The searches are slow: each trial runs 22 ring periods at the fast switching limit, and a case at 20 uA takes about 8 minutes a trial. The table was therefore taken with `--harvest` from the trials logged before the searches were stopped. The slow_cold and typical cases at their own VIN had converged to within 1 mV of VOUT (20 uA within about 8 mV). The VIN ends and every fast_hot case had not: at fast_hot several trials stopped with 'timestep too small' and count as stalled rings, so the fast_hot entries are not lock points, and the 80 uA entry even lies above the 50 uA one.
+`make lock-points` on the extracted half (the table now in `benches/lock_points.inc`) put the typical, 50 uA start at 0.5885 V, and the loop opened its window at 11.1 us (`make loop`, 648 CPU-s for 20.25 us). The searches are slow: each trial runs 22 ring periods at the fast switching limit, and a case at 20 uA takes about 8 minutes a trial. The table was therefore taken with `--harvest` from the trials logged before the searches were stopped. The slow_cold and typical cases at their own VIN had converged to within 1 mV of VOUT (20 uA within about 8 mV). The VIN ends and every fast_hot case had not: at fast_hot several trials stopped with 'timestep too small' and count as stalled rings, so the fast_hot entries are not lock points, and the 80 uA entry even lies above the 50 uA one. The fast_hot entries at 1.32 V, 50 and 80 uA, were later searched again at a 0.25 ns step (see "Latch flips within one step at fast_hot").
 
 ## Efficiency on the extracted half
 
