@@ -159,7 +159,8 @@ def main():
             if not line:
                 parser.error(f"{arguments.output} has no line for {corner} to keep")
             kept[index] = line.group(0)
-        earlier = re.findall(r"^\* (Taken with .*)$", old, re.M)
+        earlier = (re.findall(r"^\* Searched here: .*, whose note read: (.*)$", old, re.M)
+                   or re.findall(r"^\* (Taken with .*)$", old, re.M))
         kept["note"] = (f"Searched here: {', '.join(corners)}; the other corners' lines are kept from the table before"
                         + (f", whose note read: {earlier[0]}" if earlier else ""))
 

@@ -95,7 +95,7 @@ Fix: at fast_hot the loop bench and the lock-point search run with a maximum ste
 
 The trapezoidal rule at 0.5 ns also carried the 80 uA loop past the stop, to the end of its 40 chunks (22.3 us, 903 CPU-s), but its ring runs 1.3% fast and draws 3% more input power, so it is not used. With `trtol=7` the 80 uA run had not reached 0.56 us when the same run at 0.25 ns passed 1.1 us, and gear of order 1 (`maxord=1`) stopped at its first resume ("trouble with node xdut.latch_b3").
 
-The fast_hot lock points at 1.32 V were then searched again at the new step (`benches/lock_points.py --corners fast_hot`, one search a case, cut short and written with `--harvest`). At 50 uA the trials gave VOUT +84.3 mV at 0.720 V, +23.4 mV at 0.770 V and -6.1 mV at 0.789 V, so the point is 0.785 V. At 80 uA they gave +53.3 mV at 0.650 V and -1.8 mV at 0.700 V, so the point is 0.698 V. The old table's 50 uA start (0.641 V) had left VOUT about 140 mV high in CI. With these starts the loop ran to the end of its window at both loads, on the extracted half (`signoff sim benches/records.toml loop --corner fast_hot --samples 0 --at iload=50e-6 --at vdd=1.32`, and the same at 80 uA). A typical run at 50 uA and 1.2 V, which keeps the 0.5 ns step, gave the CI run's figures of bf74691 to the last digit.
+The fast_hot lock points at 1.32 V were then searched again at the new step (`benches/lock_points.py --corners fast_hot`, one search a case, cut short and written with `--harvest`). At 50 uA the trials gave VOUT +84.3 mV at 0.720 V, +23.4 mV at 0.770 V and -6.1 mV at 0.789 V, so the point is 0.785 V. At 80 uA they gave +53.3 mV at 0.650 V and -1.8 mV at 0.700 V, so the point is 0.698 V. The old table's 50 uA start (0.641 V) had left VOUT about 140 mV high in CI. At 20 uA two trials (+85.4 mV at 0.857 V, -14.6 mV at 0.907 V) put the point at 0.900 V, which no loop run has tried yet. At 1.08 V the search did not converge. Trials at 0.720 and 0.723 V gave -26.6 and +23.0 mV, and those at 0.670 and 0.696 V gave fewer than 12 ring periods within the run, so the search ended at the middle of its bracket (0.710 V). Its first trial ran eight periods in 5.6 us and the next four in 0.32 us, so the ring changed speed within the run, and that case needs its own trace. With these starts the loop ran to the end of its window at both loads, on the extracted half (`signoff sim benches/records.toml loop --corner fast_hot --samples 0 --at iload=50e-6 --at vdd=1.32`, and the same at 80 uA). A typical run at 50 uA and 1.2 V, which keeps the 0.5 ns step, gave the CI run's figures of bf74691 to the last digit.
 
 | Case | VOUT error | Efficiency | Ripple | Reversals | Lock time | Time points | Simulated | CPU |
 |---|---|---|---|---|---|---|---|---|
