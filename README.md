@@ -104,9 +104,9 @@ whole limit cycle.
 In that run the fast_hot cases stopped with 'timestep too small' or started far from lock. At fast_hot
 the loop bench and the lock-point search now take a 0.25 ns step, and with the new lock points at 1.32 V
 the 50 and 80 uA runs lock (VOUT -0.0001% and -0.016%, efficiency 48.4% and 52.5%, 977 and 607 CPU-s,
-not yet a CI run). The fast_hot point at 20 uA comes from two trials and has not been run in the loop, and the search at
-1.08 V did not converge (`doc/notes/integration.md`). Acquisition from reset, the load
-step from no load, and a start with the halves in phase are make targets (`make acquire-record`,
+not yet a CI run). The fast_hot point at 20 uA comes from two trials and has not been run in the
+loop, and the search at 1.08 V did not converge (`doc/notes/integration.md`). Acquisition from reset,
+the load step from no load, and a start with the halves in phase are make targets (`make acquire-record`,
 `make step-record`, `make inphase-record`), not CI runs.
 
 ## Set-up and use
