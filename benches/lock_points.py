@@ -22,9 +22,11 @@ VIN_ENDS = (1.08, 1.32)
 OFFSET_V = -0.0039
 
 
-def cases():
+def cases(corners=tuple(CORNERS)):
     """(corner, vdd, iload) for every loop case: three loads at the corner's VIN, 50 uA at the VIN ends."""
     for corner, (_, own) in CORNERS.items():
+        if corner not in corners:
+            continue
         for iload in LOADS:
             yield corner, own, iload
         for vdd in VIN_ENDS:
@@ -169,18 +171,31 @@ def main():
     parser.add_argument("--offset", type=float, default=OFFSET_V,
                         help="volts added to every point, for the closed loop's own shift")
     parser.add_argument("--runs", type=pathlib.Path, default=pathlib.Path("build/lock_points"))
+    parser.add_argument("--corners", default=",".join(CORNERS),
+                        help="comma-separated corners to search or sweep; the others keep their points from the output file")
     parser.add_argument("--harvest", action="store_true",
                         help="write the table from the trials already logged in --runs, running nothing")
+    parser.add_argument("--keep-untried", action="store_true",
+                        help="with --harvest, give a case with no trial its point from the output file")
     parser.add_argument("--from-loop", type=pathlib.Path, metavar="RUN",
                         help="write the table from the mean VCTR of the locked loop runs in a signoff run folder,"
                              " keeping the present table's point for every case that gave none")
-    parser.add_argument("--corners", help="with --sweep, run only these corners (comma-separated)")
     parser.add_argument("--sweep", type=pathlib.Path, metavar="RUN",
                         help="run the closed loop of every case into RUN first, then write the table from it")
     arguments = parser.parse_args()
+    corners = tuple(arguments.corners.split(","))
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown:
+        parser.error(f"unknown corners: {', '.join(unknown)}")
+    before = read_table(arguments.output) if arguments.output.exists() else {}
+    if set(corners) != set(CORNERS) and not before:
+        parser.error(f"{arguments.output} holds no table whose other corners could be kept")
+    others = {case: value - arguments.offset for case, value in before.items() if case[0] not in corners}
+    others_note = ("" if set(corners) == set(CORNERS)
+                   else f"Searched here: {', '.join(corners)}; the other corners keep the points of the table before")
 
     if arguments.sweep:
-        every = [case for case in cases() if not arguments.corners or case[0] in arguments.corners.split(",")]
+        every = list(cases(corners))
         print(f"lock_points: {len(every)} closed-loop runs, {arguments.jobs} at once", flush=True)
         with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
             list(pool.map(lambda case: run_loop(case, arguments.sweep), every))
@@ -214,19 +229,27 @@ def main():
         return 0
 
     if arguments.harvest:
-        found = {case: harvest(case, arguments.runs) for case in cases()}
+        found = {case: harvest(case, arguments.runs) for case in cases(corners)}
+        untried = [case for case, value in found.items() if value is None and case in before]
+        if arguments.keep_untried:
+            for case in untried:
+                found[case] = before[case] - arguments.offset
         for case, value in found.items():
             print(f"lock_points: {case[0]} {case[1]:g} V {case[2] * 1e6:g} uA: "
                   + (f"vctr {value:.4f} V" if value is not None else "no trial"), flush=True)
         if any(value is None for value in found.values()):
             print("lock_points: a case has no trial; the table is not written", file=sys.stderr)
             return 1
-        arguments.output.write_text(table(found, arguments.offset,
-                                          "Taken with --harvest from the trials logged so far; a search cut short gives its nearest trial"))
+        note = "Taken with --harvest from the trials logged so far; a search cut short gives its nearest trial"
+        if arguments.keep_untried and untried:
+            note += "; with no trial, " + ", ".join(f"{c[0]} {c[1]:g} V {c[2] * 1e6:g} uA" for c in untried) + " kept the table before's point"
+        if others_note:
+            note += ". " + others_note
+        arguments.output.write_text(table({**others, **found}, arguments.offset, note))
         print(f"lock_points: wrote {arguments.output} from logged trials")
         return 0
 
-    every = list(cases())
+    every = list(cases(corners))
     print(f"lock_points: {len(every)} searches, {arguments.jobs} at once", flush=True)
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
         found = dict(zip(every, pool.map(lambda case: run(case, arguments.runs), every)))
@@ -234,7 +257,7 @@ def main():
     if missing:
         print(f"lock_points: {len(missing)} searches gave no figure; the table is not written", file=sys.stderr)
         return 1
-    arguments.output.write_text(table(found, arguments.offset))
+    arguments.output.write_text(table({**others, **found}, arguments.offset, others_note))
     print(f"lock_points: wrote {arguments.output}")
     return 0
 
