@@ -12,6 +12,11 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from ostinato import measure  # noqa: E402
+
 CORNERS = {"slow_cold": (0, 1.08), "typical": (1, 1.2), "fast_hot": (2, 1.32)}
 LOADS = (20e-6, 50e-6, 80e-6)
 VIN_ENDS = (1.08, 1.32)
@@ -20,6 +25,9 @@ VIN_ENDS = (1.08, 1.32)
 # (0.6310 V against 0.6369 V), and VCTR falls about 2 mV in the first microsecond of a run, so a start
 # 3.9 mV below the idle point opens the window soonest (13.1 us at typical, 13.1 us at slow_cold).
 OFFSET_V = -0.0039
+
+# VOUT's target against VIN
+RATIO = 1.75
 
 
 def cases(corners=tuple(CORNERS)):
@@ -151,16 +159,37 @@ def run_loop(case, out_root):
 
 
 def walked_to(case, run_root):
-    """The last VCTR of an unlocked closed-loop run that was still walking one way, or None."""
+    """Where an unlocked closed-loop run that walked one way was heading, or None: the VCTR at which VOUT
+    meets its target on a straight line through the ring-period means of the walk's second half, when that
+    line falls with VCTR and meets the target within 30 mV of the walk's end, else the walk's last mean."""
     corner, vdd, iload = case
     own = CORNERS[corner][1]
     names = [f"{corner}_iload_{iload:g}_vdd_{vdd:g}"] + ([f"{corner}_iload_{iload:g}"] if vdd == own else [])
     for name in names:
         for log in sorted(run_root.glob(f"**/spec/loop/{name}/run.log")):
-            chunks = re.findall(r"^loop: chunk \d+ at \S+ us vout \S+ V vctr ([-+0-9.eE]+) V (\d+) reversals",
-                                log.read_text(errors="replace"), re.M)
-            if chunks and chunks[-1][1] == "0":
-                return float(chunks[-1][0])
+            chunks = re.findall(r"^loop: chunk \d+ .* (\d+) reversals", log.read_text(errors="replace"), re.M)
+            data = log.parent / "loop.dat"
+            if not chunks or chunks[-1] != "0" or not data.exists():
+                continue
+            try:
+                waves = measure.read_waveforms(data, measure.LOOP_COLUMNS)
+            except measure.MeasureError:
+                continue
+            time = waves["time"]
+            edges = measure.crossings(time, waves["clk_a"], float(np.median(waves["vin"])) / 2)
+            edges = edges[edges >= time[-1] / 2]
+            if len(edges) < 4:
+                continue
+            vout = np.array([measure.window_mean(time, waves["vout"], a, b) for a, b in zip(edges, edges[1:])])
+            vctr = np.array([measure.window_mean(time, waves["vctr"], a, b) for a, b in zip(edges, edges[1:])])
+            last = float(vctr[-1])
+            if np.ptp(vctr) < 1e-3:
+                return last
+            slope, intercept = np.polyfit(vctr, vout, 1)
+            if slope >= 0:
+                return last
+            target = float((RATIO * vdd - intercept) / slope)
+            return target if abs(target - last) <= 0.03 else last
     return None
 
 

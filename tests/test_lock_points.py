@@ -3,6 +3,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 spec = importlib.util.spec_from_file_location("lock_points", Path(__file__).parents[1] / "benches" / "lock_points.py")
@@ -47,12 +48,22 @@ def test_run_without_figure_gives_none(tmp_path):
     assert lock_points.from_loop(("slow_cold", 1.08, 50e-6), tmp_path) is None
 
 
-def test_unlocked_walk_gives_its_last_vctr(tmp_path):
+def test_unlocked_walk_heads_for_the_target(tmp_path):
     folder = tmp_path / "spec" / "loop" / "slow_cold_iload_8e-05"
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text("loop: chunk 19 at 8.2013 us vout 1.88714 V vctr 0.308852 V 0 reversals\n"
-                                    "loop: chunk 20 at 8.65691 us vout 1.88704 V vctr 0.3041 V 0 reversals\n")
-    assert lock_points.walked_to(("slow_cold", 1.08, 80e-6), tmp_path) == pytest.approx(0.3041)
+    (folder / "run.log").write_text("loop: chunk 20 at 8.65691 us vout 1.88704 V vctr 0.3041 V 0 reversals\n")
+    # VOUT falls 2 mV for each mV of VCTR and meets 1.75 * 1.08 = 1.89 V at 0.300 V
+    time = np.linspace(0, 10e-6, 20001)
+    vctr = 0.310 - 0.008 * time / 10e-6
+    vout = 1.89 - 2.0 * (vctr - 0.300)
+    clock = np.where(np.mod(time * 1e6, 1.0) < 0.5, 1.08, 0.0)
+    columns = {"time": time, "vin": np.full_like(time, 1.08), "ein": time, "vout": vout, "eout": time,
+               "clk_a": clock, "clk_b": clock, "pull_up": 0 * time, "pull_down": 0 * time,
+               "step0": 0 * time, "step1": 0 * time, "step2": 0 * time, "vctr": vctr}
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    np.savetxt(folder / "loop.dat", rows, header=" ".join(names), comments="")
+    assert lock_points.walked_to(("slow_cold", 1.08, 80e-6), tmp_path) == pytest.approx(0.300, abs=3e-4)
 
 
 def test_run_that_reversed_is_no_walk(tmp_path):
