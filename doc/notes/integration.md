@@ -78,6 +78,8 @@ With reltol=1e-3 and the 0.5 ns step, the whole loop run at typical and 50 uA to
 
 VCTR's drift depends on the setting when the logic runs, and not when it is held in reset. Over 3 us with the logic in reset, VCTR drifted +0.04 to +0.07 mV/us in every setting, including a 0.25 ns, trtol=1 run with abstol=1e-13. With the logic running, the 0.1 ns reference fell about 0.24 mV each ring period between pulses at typical, where the 0.5 ns, reltol=1e-4 run stayed flat, and a pull_up raised it 0.2 mV against 0.5 mV. The pump alone gives the same unit at a 1 ns and a 0.05 ns step (1.1306 and 1.1327 mV up at 0.2 V, typical), so the difference lies in the loop's context and is not traced yet.
 
+The whole closed loop was then run at the reference setting (0.1 ns, trtol=1, reltol=1e-4), typical, 50 uA, from the bench's settled state for 20.5 us (2,814 CPU-seconds, a copy of the run deck of the extracted half before the phase inverter was rebuilt). It never reversed: all 13 decisions were pull_ups, yet the ring-period mean of VCTR fell 0.44 mV a decision (0.5863 to 0.5811 V) and VOUT rose from 2.1030 to 2.1118 V (+0.56%). Each pull_up raised VCTR by about 0.25 mV, and VCTR then fell about 0.24 mV each ring period until the next. At the rows' setting the same run reversed at its fifth decision and locked. If the reference is right, the loop does not regulate at typical, because VCTR loses more charge between pulses than a single-unit pull_up gives it. The cause of that loss has not been found, and a pump unit two to three times larger, or a VCTR that does not lose charge while the logic runs, is the design change it points to.
+
 The rows therefore keep reltol=1e-4 and the 0.5 ns step, which the CI runs have been made with. The loop's VCTR integration is not shown to be independent of the solver setting, and this stands in `signoff/pending` (loop_vctr_numerics).
 
 ## Closed loop started at the typical lock point at slow_cold
