@@ -10,6 +10,11 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Records of the long runs are committed under doc/records, each naming the commit of the cells and
+# benches it ran on, with + for local changes
+RECORDS := doc/records
+DESIGN_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice benches layout || echo +)
+
 .PHONY: all netlists cosim states loop blocks lock-points acquire-record inphase-record sync-record step-record crossings-record crossing-runs layout layout-picture test pytest signoff clean
 all: netlists cosim states layout
 
@@ -119,77 +124,100 @@ build/records/blocks/sensing_offset.mismatch.log: all
 lock-points: all
 	python3 benches/lock_points.py benches/lock_points.inc --jobs 4
 
-# Record start-up and acquisition from reset, with peak VOUT (typical at 50 uA, fast_hot at 20 uA)
-ACQUIRE_CASES := typical:50e-6 fast_hot:20e-6
+# Record start-up and acquisition from reset, with peak VOUT, at the three corners
+# Every case stays in the table, and a run that stopped short or found no lock is written as a failure.
+ACQUIRE_CASES := slow_cold:50e-6 typical:50e-6 fast_hot:20e-6
 acquire-record: all
-	@mkdir -p build/records/acquire
-	@echo "| Corner | Load | Figures |" >build/records/acquire.md; echo "|---|---|---|" >>build/records/acquire.md
+	@rm -rf build/records/acquire; mkdir -p build/records/acquire
 	@for case in $(ACQUIRE_CASES); do corner=$${case%%:*}; load=$${case#*:}; \
 	  echo "acquire: signoff sim benches/records.toml acquire --corner $$corner --samples 0 --at iload=$$load"; \
 	  signoff sim benches/records.toml acquire --corner $$corner --samples 0 --at iload=$$load \
 	    --out build/records/acquire/$$corner >build/records/acquire/$$corner.log 2>&1; \
-	  figures=$$(grep -h -E '^(t90_us|vout_peak|lock_time_us|vout_error_pct|reversals|simulated_us|time_points) = ' \
-	    build/records/acquire/$$corner/spec/acquire/*/run.log build/records/acquire/$$corner/spec/acquire/*/post.log 2>/dev/null | tr '\n' ' '); \
-	  echo "| $$corner | $$load A | $${figures:-no figures (see build/records/acquire/$$corner.log)} |" >>build/records/acquire.md; \
-	done; cat build/records/acquire.md
+	  echo "acquire: $$corner exit $$?"; \
+	done
+	@cases=""; for case in $(ACQUIRE_CASES); do corner=$${case%%:*}; load=$${case#*:}; \
+	  cases="$$cases $$corner,$$load=build/records/acquire/$$corner:build/records/acquire/$$corner.log"; done; \
+	PYTHONPATH=$(CURDIR) python3 benches/run_record.py $(RECORDS)/acquire.md $$cases --bench acquire \
+	  --title "Start-up and acquisition from reset" \
+	  --text "Made by \`make acquire-record\` at commit $(DESIGN_COMMIT), on the extracted doubler_half with the other cells from their schematics. Each case runs \`signoff sim benches/records.toml acquire --corner CORNER --samples 0 --at iload=LOAD\` (case CORNER,LOAD)." \
+	  --text "The supply ramps from 0 in 1 us and reset is released at 2 us. t90_us is the time to 90% of 1.75 VIN, vout_peak the highest VOUT of the run, and vout_low_v the lowest VOUT after t90, which must stay above the collapse detector's trip. The loop figures (lock_time_us, vout_error_pct, ripple_mv) come from the window after the second reversal at single-unit steps, and nan means the run found no lock. t90 must be at most 20 us at slow_cold." \
+	  --figures t90_us,vout_peak,vout_low_v,lock_time_us,vout_error_pct,ripple_mv,phase_error_deg,simulated_us \
+	  --lowest-after-start acquire.dat --check vout_error_pct\>=-3 --check vout_error_pct\<=3 \
+	  --check-for slow_cold,50e-6:t90_us\<=20
+	@cat $(RECORDS)/acquire.md
 
 # Record a closed-loop start with the halves in phase (typical and slow_cold at 50 uA)
 INPHASE_CORNERS := typical slow_cold
 inphase-record: all
-	@mkdir -p build/records/inphase
-	@echo "| Corner | Figures |" >build/records/inphase.md; echo "|---|---|" >>build/records/inphase.md
+	@rm -rf build/records/inphase; mkdir -p build/records/inphase
 	@for corner in $(INPHASE_CORNERS); do \
 	  echo "inphase: signoff sim benches/records.toml inphase --corner $$corner --samples 0 --at iload=50e-6"; \
 	  signoff sim benches/records.toml inphase --corner $$corner --samples 0 --at iload=50e-6 \
 	    --out build/records/inphase/$$corner >build/records/inphase/$$corner.log 2>&1; \
-	  figures=$$(grep -h -E '^(phase_error_deg|settle_periods|periods_run|vout_mean_v|simulated_us|time_points) = ' \
-	    build/records/inphase/$$corner/spec/inphase/*/run.log build/records/inphase/$$corner/spec/inphase/*/post.log 2>/dev/null | tr '\n' ' '); \
-	  echo "| $$corner | $${figures:-no figures (see build/records/inphase/$$corner.log)} |" >>build/records/inphase.md; \
-	done; cat build/records/inphase.md
+	  echo "inphase: $$corner exit $$?"; \
+	done
+	@cases=""; for corner in $(INPHASE_CORNERS); do \
+	  cases="$$cases $$corner=build/records/inphase/$$corner:build/records/inphase/$$corner.log"; done; \
+	PYTHONPATH=$(CURDIR) python3 benches/run_record.py $(RECORDS)/inphase.md $$cases --bench inphase \
+	  --title "Closed-loop start with the halves in phase" \
+	  --text "Made by \`make inphase-record\` at commit $(DESIGN_COMMIT), on the extracted doubler_half with the other cells from their schematics. Each case runs \`signoff sim benches/records.toml inphase --corner CORNER --samples 0 --at iload=50e-6\`." \
+	  --text "Both halves start in the same ring state with VOUT on target and VCTR at the lock point. settle_periods counts the ring periods after the first until half B stays within 18 degrees of antiphase, and phase_error_deg is the mean over the last five periods. The run lasts 40 periods of half A." \
+	  --figures phase_error_deg,phase_error_max_deg,settle_periods,periods_run,vout_mean_v,simulated_us \
+	  --check phase_error_max_deg\<=18 --check settle_periods\<=20
+	@cat $(RECORDS)/inphase.md
+
+# Record load steps from 20 to 80 uA and back at typical
+LOAD_STEP_CORNERS := typical
+load-steps-record: all
+	@rm -rf build/records/load_steps; mkdir -p build/records/load_steps
+	@for corner in $(LOAD_STEP_CORNERS); do \
+	  echo "load-steps: signoff sim benches/records.toml load_steps --corner $$corner --samples 0"; \
+	  signoff sim benches/records.toml load_steps --corner $$corner --samples 0 \
+	    --out build/records/load_steps/$$corner >build/records/load_steps/$$corner.log 2>&1; \
+	  echo "load-steps: $$corner exit $$?"; \
+	done
+	@cases=""; for corner in $(LOAD_STEP_CORNERS); do \
+	  cases="$$cases $$corner=build/records/load_steps/$$corner:build/records/load_steps/$$corner.log"; done; \
+	PYTHONPATH=$(CURDIR) python3 benches/run_record.py $(RECORDS)/load_steps.md $$cases --bench load_steps \
+	  --title "Load steps from 20 to 80 uA and back" \
+	  --text "Made by \`make load-steps-record\` at commit $(DESIGN_COMMIT), on the extracted doubler_half with the other cells from their schematics. Each case runs \`signoff sim benches/records.toml load_steps --corner CORNER --samples 0\`." \
+	  --text "The run starts locked at 20 uA, steps the sink to 80 uA at 1 us and back to 20 uA at 21 us, each in 10 ns, and ends at 41 us. up_back_us and down_back_us run from each step until VOUT stays within 3% of 1.75 VIN to the next step or the end, and -1 means it never settled there. Each must be at most 20 us, the recovery allowed after a collapse." \
+	  --figures vout_min,droop_mv,up_back_us,vout_max,rise_mv,down_back_us,detector_fired,vctr_min,vctr_max,simulated_us \
+	  --check up_back_us\>=0 --check up_back_us\<=20 --check down_back_us\>=0 --check down_back_us\<=20
+	@cat $(RECORDS)/load_steps.md
 
 # Record the synchronizer's pull-in from ten starts, with the skew on either half, at typical and slow_cold
 # Every case stays in the table, and the command fails when any case misses.
 SYNC_RUN := build/signoff/sync_record
 SYNC_STARTS := 0,1,2,3,4,5,6,7,8,9
+SYNC_JOBS := 2
 sync-record: netlists
 	@rm -rf $(SYNC_RUN)
-	@echo "sync-record: 40 cases of sync_settle, two at a time"
+	@echo "sync-record: 40 cases of sync_settle, $(SYNC_JOBS) at a time"
 	signoff sim benches/blocks.toml sync_settle --corner typical,slow_cold --at start=$(SYNC_STARTS) \
-	  --at skew_half=0,1 -j 2 --out $(SYNC_RUN); \
-	python3 benches/sync_record.py $(SYNC_RUN) build/records/sync_settle.md
+	  --at skew_half=0,1 -j $(SYNC_JOBS) --out $(SYNC_RUN); \
+	python3 benches/sync_record.py $(SYNC_RUN) $(RECORDS)/sync_settle.md --commit $(DESIGN_COMMIT)
 
 # Record the step from settled no load to 80 uA at the slow and fast corners, two runs at once
-# A case with no recovery time, or one above 20 us, is written as a failure; the command fails
-# only when a run gave no figures.
+# A case with no recovery time, or one above 20 us, is written as a failure.
 STEP_CORNERS := slow_cold fast_hot
 step-record: all
 	@mkdir -p build/records
-	@rm -f build/records/step.md
 	@echo "step-record: settled no load to 80 uA at $(STEP_CORNERS), about 20 CPU-minutes each"
 	@for corner in $(STEP_CORNERS); do \
 	  rm -rf build/signoff/step_$$corner; \
 	  signoff sim benches/records.toml step --corner $$corner --samples 0 --out build/signoff/step_$$corner \
 	    >build/records/step_$$corner.log 2>&1 & \
 	done; wait
-	@{ echo "# Load step from no load to 80 uA"; echo; \
-	  echo "Schematic netlists, from \`make step-record\`, which runs \`signoff sim benches/records.toml step --corner CORNER\`."; \
-	  echo "The recovery time runs from the step until VOUT stays within 3% of 1.75·VIN, and it must be at most 20 us."; \
-	  echo; \
-	  echo "| Corner | Lowest VOUT (V) | Droop (mV) | VOUT at firing (V) | VOUT at release (V) | Lowest VCTR (V) | Peak VOUT after (V) | Recovery (us) | CPU (s) | Result |"; \
-	  echo "|---|---|---|---|---|---|---|---|---|---|"; } >build/records/step.md
-	@status=0; for corner in $(STEP_CORNERS); do \
-	  log=build/signoff/step_$$corner/spec/step/$$corner/run.log; \
-	  line=$$(grep "^step $$corner:" build/records/step_$$corner.log | head -n 1); \
-	  value() { echo "$$line" | tr ',' '\n' | sed -n "s/^ *$$1=\(.*\)$$/\1/p" | head -n 1; }; \
-	  cpu=$$(sed -n 's/^Total analysis time (seconds) = *//p' $$log | tail -n 1); \
-	  stopped=$$(sed -n 's/^step: the transient stopped at \(.*\)$$/, the transient stopped at \1/p' $$log | head -n 1); \
-	  back=$$(value t_back_us); \
-	  if [ -z "$$(value vout_min)" ]; then result="failed: the run gave no figures$$stopped"; back=-; status=1; \
-	  elif [ -z "$$back" ] || [ "$$back" = none ]; then result="failed: VOUT not back within 3%$$stopped"; back=-; \
-	  elif awk "BEGIN { exit !($$back > 20) }"; then result="failed: above 20 us"; \
-	  else result="met"; fi; \
-	  echo "| $$corner | $$(value vout_min) | $$(value droop_mv) | $$(value fire_vout_v) | $$(value release_vout_v) | $$(value vctr_min) | $$(value vout_peak) | $$back | $${cpu:--} | $$result |" >>build/records/step.md; \
-	done; cat build/records/step.md; exit $$status
+	@cases=""; for corner in $(STEP_CORNERS); do \
+	  cases="$$cases $$corner=build/signoff/step_$$corner:build/records/step_$$corner.log"; done; \
+	PYTHONPATH=$(CURDIR) python3 benches/run_record.py $(RECORDS)/step.md $$cases --bench step \
+	  --title "Load step from no load to 80 uA" \
+	  --text "Made by \`make step-record\` at commit $(DESIGN_COMMIT), on the extracted doubler_half with the other cells from their schematics. Each case runs \`signoff sim benches/records.toml step --corner CORNER --samples 0\`." \
+	  --text "The run starts from the settled no-load state and steps the sink to 80 uA in 10 ns at 1 us. fire_us is the time from the step until the collapse detector fires, and fire_vout_v and release_vout_v the VOUT at which it fires and lets go. t_back_us runs from the step until VOUT stays within 3% of 1.75 VIN to the end of the run at 26 us, and it must be at most 20 us. A run with no t_back_us never settled within 3%." \
+	  --figures vout_min,droop_mv,fire_us,fire_vout_v,release_vout_v,vctr_min,vout_peak,t_back_us,simulated_us \
+	  --check t_back_us\<=20
+	@cat $(RECORDS)/step.md
 
 # Run every block's shortest bench at the crossings of the specification's ranges, two runs at once
 # slow_cold is itself the crossing of slow devices, cold and 1.08 V. Narrow a rerun with CROSSING_BENCHES

@@ -9,6 +9,7 @@ LIMIT_DEG = 18.0
 PERIODS = 20
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 TRACE = re.compile(r"^sync: period (\d+) phase ([-+0-9.eE]+) deg")
+STOP = re.compile(r"timestep too small.*?time = ([-+0-9.eE]+)", re.IGNORECASE)
 
 # Hand analysis of the kicks: kick time in slots after the source ramp starts, phase moved by one
 # DC block's five kicks a period, and drift from 3 fF of skew, all in degrees of half B's lag
@@ -27,6 +28,15 @@ def figures(log):
             if match:
                 values[match.group(1)] = float(match.group(2))
     return values
+
+
+def stop_note(log):
+    """Where a run stopped with 'timestep too small', or an empty string."""
+    if log.exists():
+        match = STOP.search(log.read_text(errors="replace"))
+        if match:
+            return f"timestep too small at {float(match.group(1)) * 1e6:.3g} us"
+    return ""
 
 
 def traces(log):
@@ -105,6 +115,7 @@ def rows(folder):
         if not match:
             continue
         values = figures(run / "run.log")
+        values["note"] = stop_note(run / "run.log")
         corner = match.group("corner")
         skew = "A" if float(match.group("skew")) == 0 else "B"
         start = int(float(match.group("start")))
@@ -128,7 +139,8 @@ def table(cases):
         lines.append(f"| {corner} | {skew} | {36 * start} | {cell(values, 'phase_start_deg')} "
                      f"| {cell(values, 'phase_final_deg')} | {cell(values, 'phase_error_deg')} "
                      f"| {cell(values, 'interleave_error_deg')} | {cell(values, 'settle_periods', 0)} "
-                     f"| {cell(values, 'f_ring_mhz', 2)} | {'met' if met else 'MISSED'} |")
+                     f"| {cell(values, 'f_ring_mhz', 2)} | {'met' if met else 'MISSED'}"
+                     f"{', ' + values['note'] if values['note'] else ''} |")
     return lines
 
 
@@ -137,6 +149,7 @@ def main(argv=None):
     parser.add_argument("folder", type=pathlib.Path, help="the --out folder of signoff sim")
     parser.add_argument("output", type=pathlib.Path)
     parser.add_argument("--command", default="make sync-record")
+    parser.add_argument("--commit", default="unknown", help="commit of the cells and benches that the runs used")
     parser.add_argument("--plot", type=pathlib.Path, help="also draw the kick map with the record's steps")
     args = parser.parse_args(argv)
 
@@ -148,8 +161,11 @@ def main(argv=None):
     missed = [case for case in cases if not case[4]]
 
     # Write the table
-    text = [f"Made by `{args.command}` from the schematic, {len(cases)} cases, "
-            f"{len(missed)} missed (half B more than {LIMIT_DEG:g} deg from antiphase after {PERIODS} periods, or no figure).", ""]
+    text = ["# Synchronizer pull-in", "",
+            f"Made by `{args.command}` at commit {args.commit}, from the schematic of doubler_half with wire loads. "
+            f"Each case runs `signoff sim benches/blocks.toml sync_settle` at one corner, start and skewed half.", "",
+            f"{len(cases)} cases, {len(missed)} missed. A case is missed when half B lies more than {LIMIT_DEG:g} deg "
+            f"from antiphase after {PERIODS} periods, or when its run gave no figure.", ""]
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text("\n".join(text + table(cases)) + "\n")
     if args.plot:
