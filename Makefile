@@ -97,27 +97,34 @@ loop: all
 	else echo "loop: the run gave no figures (see $(LOOP_RUN)/run.log and post.log)"; exit 1; fi
 
 # Run the block benches through signoff sim, one record a bench and corner (make -j2 blocks)
+# Each run has its own folder, and a failed run is kept for the table, which the target writes at the end.
 BLOCK_RUNS := ring_frequency.typical ring_frequency.slow_cold ring_frequency.fast_hot \
   sensing_decisions.typical sensing_decisions.slow_cold sensing_decisions.fast_hot \
-  upper_stage_switch.slow_cold power_train_open_loop.typical ctrl_cosim.typical
+  upper_stage_switch.slow_cold power_train_open_loop.typical ctrl_cosim.typical \
+  vctr_pump.typical vctr_pump.slow_cold vctr_pump.fast_hot \
+  collapse_detector.typical collapse_detector.slow_cold collapse_detector.fast_hot \
+  ring_floor.typical ring_floor.slow_cold ring_floor.fast_hot
 BLOCK_RECORDS := $(BLOCK_RUNS:%=build/records/blocks/%.log) build/records/blocks/sensing_offset.mismatch.log
 
 blocks: $(BLOCK_RECORDS)
-	@grep -H ' = ' $^ | grep -v '^.*: *\*' || true
+	@python3 benches/blocks_record.py $(RECORDS)/blocks.md $^ --commit $(DESIGN_COMMIT); status=$$?; \
+	cat $(RECORDS)/blocks.md; exit $$status
 
 build/records/blocks/%.log: all
 	@mkdir -p $(@D)
+	@rm -rf $(@D)/$*
 	@echo "blocks: signoff sim benches/blocks.toml $(basename $*) --corner $(subst .,,$(suffix $*))"
-	@signoff sim benches/blocks.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 >$@.part 2>&1 \
-	  || { echo "blocks: $* failed (see $@.part)"; exit 1; }
+	@signoff sim benches/blocks.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
+	  --out $(@D)/$* >$@.part 2>&1; echo "exit = $$?" >>$@.part
 	@mv $@.part $@
 
 # Take the comparator's offset over 20 mismatch seeds at typical
 build/records/blocks/sensing_offset.mismatch.log: all
 	@mkdir -p $(@D)
+	@rm -rf $(@D)/sensing_offset.mismatch
 	@echo "blocks: signoff sim benches/blocks.toml sensing_offset --corner typical --samples 20"
-	@signoff sim benches/blocks.toml sensing_offset --corner typical --samples 20 >$@.part 2>&1 \
-	  || { echo "blocks: sensing_offset failed (see $@.part)"; exit 1; }
+	@signoff sim benches/blocks.toml sensing_offset --corner typical --samples 20 \
+	  --out $(@D)/sensing_offset.mismatch >$@.part 2>&1; echo "exit = $$?" >>$@.part
 	@mv $@.part $@
 
 # Search VCTR's lock point at every corner, VIN and load of the loop rows, and write the loop bench's table
