@@ -133,15 +133,19 @@ lock-points: all
 
 # Record start-up and acquisition from reset, with peak VOUT, at the three corners
 # Every case stays in the table, and a run that stopped short or found no lock is written as a failure.
+# make acquire-table rewrites the table from the runs present, with a case not run as a failure.
 ACQUIRE_CASES := slow_cold:50e-6 typical:50e-6 fast_hot:20e-6
 acquire-record: all
-	@rm -rf build/records/acquire; mkdir -p build/records/acquire
 	@for case in $(ACQUIRE_CASES); do corner=$${case%%:*}; load=$${case#*:}; \
+	  rm -rf build/records/acquire/$$corner; mkdir -p build/records/acquire; \
 	  echo "acquire: signoff sim benches/records.toml acquire --corner $$corner --samples 0 --at iload=$$load"; \
 	  signoff sim benches/records.toml acquire --corner $$corner --samples 0 --at iload=$$load \
 	    --out build/records/acquire/$$corner >build/records/acquire/$$corner.log 2>&1; \
 	  echo "acquire: $$corner exit $$?"; \
 	done
+	@$(MAKE) --no-print-directory acquire-table
+
+acquire-table:
 	@cases=""; for case in $(ACQUIRE_CASES); do corner=$${case%%:*}; load=$${case#*:}; \
 	  cases="$$cases $$corner,$$load=build/records/acquire/$$corner:build/records/acquire/$$corner.log"; done; \
 	PYTHONPATH=$(CURDIR) python3 benches/run_record.py $(RECORDS)/acquire.md $$cases --bench acquire \
