@@ -26,17 +26,17 @@ def figures(*logs):
 
 
 def stop_note(run_log):
-    """Where the transient stopped short, from the bench's own line or ngspice's, or an empty string."""
+    """Where the transient stopped short, from ngspice's message or the bench's own line, or an empty string."""
     if not run_log or not run_log.exists():
         return ""
     text = run_log.read_text(errors="replace")
-    match = STOPPED.search(text)
-    if match and match.group(1):
-        return f"stopped at {float(match.group(1)):.3g} us"
     step = TIMESTEP.search(text)
     if step:
-        return f"stopped with 'timestep too small' at {float(step.group(1)) * 1e6:.3g} us"
-    return "stopped short of its chunk" if match else ""
+        return f"stopped with 'timestep too small' at {float(step.group(1)) * 1e6:.4g} us"
+    match = STOPPED.search(text)
+    if match:
+        return f"stopped at {float(match.group(1)):.4g} us" if match.group(1) else "stopped short of its chunk"
+    return ""
 
 
 def cpu_seconds(run_log):
@@ -136,8 +136,9 @@ def main(argv=None):
             result = "failed: " + ", ".join(failed)
         else:
             result = "met" if checks else "ran"
+        # A run that stopped short is a failure whatever its figures, which cover only the part it ran
         if stopped:
-            result += f", {stopped}"
+            result = f"failed: {stopped}" if result in ("met", "ran") else f"{result}, {stopped}"
         failures += result.startswith("failed")
         cells = " | ".join(format_value(values.get(name)) for name in names)
         lines.append(f"| {label} | {cells} | {format_value(cpu_seconds(run_log))} | {result} |")
