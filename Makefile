@@ -220,6 +220,9 @@ step-record: all
 	  signoff sim benches/records.toml step --corner $$corner --samples 0 --out build/signoff/step_$$corner \
 	    >build/records/step_$$corner.log 2>&1 & \
 	done; wait
+	@$(MAKE) --no-print-directory step-table
+
+step-table:
 	@cases=""; for corner in $(STEP_CORNERS); do \
 	  cases="$$cases $$corner=build/signoff/step_$$corner:build/records/step_$$corner.log"; done; \
 	PYTHONPATH=$(CURDIR) python3 benches/run_record.py $(RECORDS)/step.md $$cases --bench step \
