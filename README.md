@@ -131,16 +131,17 @@ python3 -m pip install -r requirements.txt && make test
 
 `.ci/run` does the same from a clean clone and with an empty HOME.
 
-Records that no CI run makes are make targets, each writing its table under `build/records/`:
+Records that no CI run makes are make targets. Each writes its table under `doc/records/`, naming the command and the commit it ran on, and keeps its run folders and logs under `build/`. A case that failed or stopped stays in its table as a failure.
 
 | Target | What it records |
 |---|---|
-| `make blocks` | Every block bench at its corners, through `signoff sim benches/blocks.toml` |
-| `make sync-record` | Synchronizer pull-in from ten starts, skew on either half, typical and slow_cold |
-| `make step-record` | Load step from settled no load to 80 uA at slow_cold and fast_hot |
-| `make crossings-record` | Block benches at the crossings of the specification's ranges |
-| `make acquire-record` | Start-up and acquisition from reset, with peak VOUT |
-| `make inphase-record` | A closed-loop start with the halves in phase |
+| `make -j2 blocks` | Every block bench at its corners, through `signoff sim benches/blocks.toml` (`blocks.md`) |
+| `make sync-record` | Synchronizer pull-in from ten starts, skew on either half, typical and slow_cold (`sync_settle.md`) |
+| `make step-record` | Load step from settled no load to 80 uA at slow_cold and fast_hot (`step.md`) |
+| `make load-steps-record` | Load steps from 20 to 80 uA and back at typical (`load_steps.md`) |
+| `make acquire-record` | Start-up and acquisition from reset, with peak VOUT, at the three corners (`acquire.md`) |
+| `make inphase-record` | A closed-loop start with the halves in phase, typical and slow_cold (`inphase.md`) |
+| `make crossings-record` | Block benches at the crossings of the specification's ranges (`build/records/crossings.md`) |
 | `make lock-points` | The loop bench's starting VCTR at every corner, VIN and load (`benches/lock_points.inc`) |
 | `make layout`, `make layout-picture` | The drawn half from `layout/doubler_half.tcl`, and its picture |
 

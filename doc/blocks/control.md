@@ -245,14 +245,14 @@ The figures are from the schematic at typical, 1.2 V and 27 C. The starting VCTR
 make step-record
 ```
 
-which writes `build/records/step.md`. A run that does not recover in time stays in the record as a failure. The figures below are from the schematic, from that command.
+which writes `doc/records/step.md`. A run that does not recover in time, or that stops short, stays in the record as a failure. The figures below are from that command at commit 5e5a80e, with the logic held in reset while the detector fires, on the extracted doubler_half.
 
-| Corner | Lowest VOUT (V) | Droop (mV) | VOUT at firing (V) | VOUT at release (V) | Lowest VCTR (V) | Peak VOUT after (V) | Recovery (us) | CPU (s) | Result |
+| Corner | Lowest VOUT (V) | Droop (mV) | Detector fires after (us) | VOUT at firing (V) | VOUT at release (V) | Peak VOUT after (V) | Recovery (us) | CPU (s) | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| slow_cold | 1.195 | 695 | 1.239 | 1.742 | −0.005 | 2.048 | 23.1 | 929 | failed, above 20 us |
-| fast_hot | | | | | | | | 285 | failed, the transient stopped with 'timestep too small' at 4.65 us |
+| slow_cold | 1.221 | 669 | 1.43 | 1.265 | 1.740 | 2.034 | 20.01 | 1823 | failed, above 20 us |
+| fast_hot | 1.506 | 803 | 1.54 | 1.526 | 1.783 | 2.546 | (10.99) | 1344 | failed, the transient stopped with 'timestep too small' at 17.02 us |
 
-At slow_cold the detector fired 1.41 us after the step and VOUT was above 97% of its target about 2 us after it, but the loop then held VOUT up to 8% high until 23.1 us (see the design notes). The fast_hot run stopped before the recovery could be judged, so it gives no figure. Its log shows the detector firing 1.48 us after the step at 1.53 V, VOUT at its lowest at 1.51 V, VCTR down to 32 mV and VOUT back up to 2.57 V (11% high) by 4.6 us. The same case stopped at 3.9 us and at 10.45 us in earlier runs with the previous floor device, the latter resumed in chunks. Neither corner meets the 20 us recovery.
+At slow_cold the detector fired 1.43 us after the step and let go at 1.74 V, and the restarted search carried VOUT up to 2.034 V, 7.6% above its 1.89 V target. VOUT came back within 3% 20.01 us after the step, so the case misses the limit by 0.01 us (23.1 us without the reset hold, on the schematic). At fast_hot VOUT was within 3% from 10.99 us after the step until the run stopped, 16.02 us after the step, so the recovery cannot be judged over the whole run. Neither corner meets the 20 us recovery yet.
 
 ## Design notes
 
@@ -267,6 +267,7 @@ At slow_cold the detector fired 1.41 us after the step and VOUT was above 97% of
 - The collapse detector first fired far below its static trip. Its sink of 18 nA at slow_cold pulls `sense` down from the trip only slowly, so in the load step at slow_cold VOUT fell to 1.24 V before `fire` rose, against a static trip of 1.63 V. VIN is 1.08 V there, so the detector still acts while the comparator works. A stronger sink would fire sooner but draws more from VOUT at every corner. The design keeps the 40 nA sink, because the recovery time is set by the logic (next note), not by the detector.
 - After a collapse the loop takes more than 20 us to settle. The detector clears VCTR within a fraction of a microsecond of firing, and VOUT is back above 97% of its target within about 2 us, as at power-up. The full-speed ring then overshoots to about 8% above target at slow_cold and 10% at fast_hot, because the logic still stands at single-unit steps and climbs 16 decisions at one unit before it returns to 32 units. Counting to the point where VOUT stays within 3%, the step at slow_cold took 23.1 us, above the 20 us allowed. The fix lies in the logic, which must restart its binary search at 32 units after a collapse. One way is to hold doubler_ctrl in reset while the detector fires, through a kit inverter and AND gate on `rst_n` ahead of its buffer, so that recovery replays the start-up search. A run of the step bench on a copy of `doubler.spice` with that change, made with the earlier floor device of 0.3/125 um from `a` (not part of the design), recovered in 17.0 us at slow_cold with the same droop, against 22.7 us for the same floor without it.
 - The first thick-oxide floor device sat beside the starve device, from node `a` to the latch node. Its gate of 37 um2 then loaded `a`, and the ring at VCTR = 0 and slow_cold fell from 12.36 to 11.57 MHz, below the 12 MHz that start-up needs (`ring_floor.sp` with `--at vctr_drop=1.08`, the earlier figure from a copy of the netlist with the thin-oxide floor). With its source on vin the gate charge goes to the supply, and the same run gives 13.06 MHz (0.3/125 um) and 13.05 MHz with the final 0.3/160 um. Note that this move also raised the floor by about a third (40.0 kHz typical and 78.7 kHz fast_hot with 0.3/125 um), so the device was lengthened to 160 um. The floor current now also flows while the latch is held in reset, which costs about 60 nA from VIN for the ten stages.
+- With the logic held in reset while the detector fires, the step at slow_cold on the extracted half still took 20.01 us, against 20 us allowed (`make step-record`, commit 5e5a80e). The restarted search overshoots as at power-up, to 7.6% above target, and VOUT only comes back within 3% about 19 us after the detector lets go. Not fixed yet. The overshoot after a collapse, not the droop or the detector, sets the recovery time, so the fix lies in how the search restarts or in the VCTR that the detector leaves behind.
 - Benches that run in chunks with `stop when` and `resume` sometimes stop with 'timestep too small' at the point where they resume (the idle bench at 10 us and the step bench at 9 us, typical, with "trouble with node vin_meter"), and the resumed run then starts again from zero. The idle and step benches now run their transient in one piece, to a stop time set by the number of ring periods or by the time that the record needs.
 - The ring in the whole doubler runs faster near its floor than the ring alone in `ring_floor.sp`. With VCTR 0.29 V below VIN at typical the idle bench saw 71.4 kHz with the earlier floor device (0.3/100 um), against about 60 kHz for the same VCTR in the block bench, most likely because each kick of the other half's phase inverters adds charge to a latch node whose ramp current is only some nanoamperes. The block bench therefore gives the floor of the ring alone, and the no-load state of the doubler must be checked in the idle bench.
 
