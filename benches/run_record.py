@@ -128,7 +128,9 @@ def main(argv=None):
         stopped = stop_note(run_log)
         checks = args.check + [item.split(":", 1)[1] for item in args.check_for if item.split(":", 1)[0] == label]
         failed = judge(values, checks)
-        if run_log is None:
+        if run_log is None and not pathlib.Path(log).exists():
+            result = "failed: not run"
+        elif run_log is None:
             result = f"failed: no run folder (see {log})"
         elif not any(name in values for name in names):
             result = "failed: the run gave no figures"
