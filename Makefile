@@ -160,13 +160,16 @@ acquire-table:
 # Record a closed-loop start with the halves in phase (typical and slow_cold at 50 uA)
 INPHASE_CORNERS := typical slow_cold
 inphase-record: all
-	@rm -rf build/records/inphase; mkdir -p build/records/inphase
 	@for corner in $(INPHASE_CORNERS); do \
+	  rm -rf build/records/inphase/$$corner; mkdir -p build/records/inphase; \
 	  echo "inphase: signoff sim benches/records.toml inphase --corner $$corner --samples 0 --at iload=50e-6"; \
 	  signoff sim benches/records.toml inphase --corner $$corner --samples 0 --at iload=50e-6 \
 	    --out build/records/inphase/$$corner >build/records/inphase/$$corner.log 2>&1; \
 	  echo "inphase: $$corner exit $$?"; \
 	done
+	@$(MAKE) --no-print-directory inphase-table
+
+inphase-table:
 	@cases=""; for corner in $(INPHASE_CORNERS); do \
 	  cases="$$cases $$corner=build/records/inphase/$$corner:build/records/inphase/$$corner.log"; done; \
 	PYTHONPATH=$(CURDIR) python3 benches/run_record.py $(RECORDS)/inphase.md $$cases --bench inphase \
