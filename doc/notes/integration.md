@@ -96,6 +96,6 @@ The same typical run gave 58.2% efficiency (107.4 uW out, 180.2 uW in), against 
 
 ## Acquisition from reset stalls at full speed at slow_cold
 
-`make acquire-record` at slow_cold and 50 uA, on the extracted half at commit 014a472, reached 90% of target 2.35 us after the supply ramp began, but never locked. The detector held VCTR at 0 until VOUT passed its trip, and from then on every decision found VOUT low and issued a pull_down (56 pull_down pulses, no pull_up), so VCTR stayed below 10 mV and the ring at full speed (12.6 MHz, halves within 0.1 degree of antiphase). VOUT settled at 1.823 V, 3.5% below its 1.89 V target, for the whole 25 us of the run. The loop bench, started at the slow_cold lock point (VCTR 0.40 V, about a quarter of the frequency), holds VOUT on target at the same corner and load, so on the extracted half VOUT falls again as the ring speeds up towards full speed. From reset the loop starts on the wrong side of that maximum, where a pull_down lowers VOUT further, and it cannot leave.
+`make acquire-record` at slow_cold and 50 uA, on the extracted half at commit 014a472, reached 90% of target 2.35 us after the supply ramp began, but never locked. VCTR powers up at 0, and every decision found VOUT low and issued a pull_down (56 pull_down pulses, no pull_up), so VCTR stayed below 10 mV and the ring at full speed (12.6 MHz, halves within 0.1 degree of antiphase). VOUT settled at 1.823 V, 3.5% below its 1.89 V target, for the whole 25 us of the run. The loop bench, started at the slow_cold lock point (VCTR 0.40 V, about a quarter of the frequency), holds VOUT on target at the same corner and load, so on the extracted half VOUT most likely falls again as the ring speeds up towards full speed. From reset the loop starts on the wrong side of that maximum, where a pull_down lowers VOUT further, and it cannot leave.
 
 Not fixed yet. The frequency at which VOUT peaks at slow_cold must be found with the open-loop bench on the extracted half, and either the full speed must stay below it (a floor on VCTR once the detector lets go, or a weaker starve device), or the losses that make VOUT fall at high frequency (the extracted bottom-plate and drive-net loads) must come down.
