@@ -30,13 +30,13 @@ def figures(log):
     return values
 
 
-def stop_note(log):
-    """Where a run stopped with 'timestep too small', or an empty string."""
+def stop_time_us(log):
+    """Where a run stopped with 'timestep too small', in us, or None."""
     if log.exists():
         match = STOP.search(log.read_text(errors="replace"))
         if match:
-            return f"timestep too small at {float(match.group(1)) * 1e6:.3g} us"
-    return ""
+            return float(match.group(1)) * 1e6
+    return None
 
 
 def traces(log):
@@ -115,13 +115,17 @@ def rows(folder):
         if not match:
             continue
         values = figures(run / "run.log")
-        values["note"] = stop_note(run / "run.log")
+        stopped = stop_time_us(run / "run.log")
+        values["note"] = f"timestep too small at {stopped:.3g} us" if stopped is not None else ""
         corner = match.group("corner")
         skew = "A" if float(match.group("skew")) == 0 else "B"
         start = int(float(match.group("start")))
         error = values.get("phase_error_deg")
         settle = values.get("settle_periods")
         met = error is not None and settle is not None and error <= LIMIT_DEG and settle < PERIODS
+        # A run that stopped before the last measured edge leaves stale measures behind, so it counts as a miss
+        if stopped is not None and not (values.get("f_ring_mhz", 0) > 0 and stopped > (PERIODS + 1) / values["f_ring_mhz"]):
+            met = False
         print(f"sync_record: {run.name}: error {error} deg, {'met' if met else 'missed'}", file=sys.stderr)
         cases.append((corner, skew, start, values, met))
     return sorted(cases, key=lambda case: (case[0] != "typical", case[0], case[1], case[2]))
