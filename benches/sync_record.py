@@ -169,7 +169,9 @@ def main(argv=None):
             f"Made by `{args.command}` at commit {args.commit}, from the schematic of doubler_half with wire loads. "
             f"Each case runs `signoff sim benches/blocks.toml sync_settle` at one corner, start and skewed half.", "",
             f"{len(cases)} cases, {len(missed)} missed. A case is missed when half B lies more than {LIMIT_DEG:g} deg "
-            f"from antiphase after {PERIODS} periods, or when its run gave no figure.", ""]
+            f"from antiphase after {PERIODS} periods, or when its run gave no figure. A run that stopped with "
+            f"'timestep too small' after the edge of half A that closes its last period keeps its figures, "
+            f"and one that stopped earlier is a miss.", ""]
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text("\n".join(text + table(cases)) + "\n")
     if args.plot:
