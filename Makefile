@@ -107,7 +107,11 @@ BLOCK_RUNS := ring_frequency.typical ring_frequency.slow_cold ring_frequency.fas
 BLOCK_RECORDS := $(BLOCK_RUNS:%=build/records/blocks/%.log) build/records/blocks/sensing_offset.mismatch.log
 
 blocks: $(BLOCK_RECORDS)
-	@python3 benches/blocks_record.py $(RECORDS)/blocks.md $^ --commit $(DESIGN_COMMIT); status=$$?; \
+	@$(MAKE) --no-print-directory blocks-table
+
+# Write the table from the runs present, with a run not made as a failure
+blocks-table:
+	@python3 benches/blocks_record.py $(RECORDS)/blocks.md $(BLOCK_RECORDS) --commit $(DESIGN_COMMIT); status=$$?; \
 	cat $(RECORDS)/blocks.md; exit $$status
 
 build/records/blocks/%.log: all

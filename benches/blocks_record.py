@@ -11,7 +11,10 @@ NUMBER = re.compile(r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?")
 
 def rounded(value):
     """A figure with its numbers cut to four significant digits; ranges stay ranges."""
-    return NUMBER.sub(lambda match: f"{float(match.group(0)):.4g}", value)
+    parts = []
+    for part in value.strip().split(".."):
+        parts.append(f"{float(part):.4g}" if NUMBER.fullmatch(part) else part)
+    return "..".join(parts)
 
 
 def read_log(log):
@@ -46,7 +49,8 @@ def main(argv=None):
     failures = 0
     for log in sorted(args.logs):
         if not log.exists():
-            lines.append(f"| {log.name} | | failed: no log | |")
+            bench, corner = log.name.split(".")[:2]
+            lines.append(f"| {bench} | {corner} | not run | |")
             failures += 1
             continue
         bench, corner, status, figures, other = read_log(log)
