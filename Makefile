@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS := doc/records
 DESIGN_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice benches layout || echo +)
 
-.PHONY: all netlists cosim states loop blocks lock-points acquire-record inphase-record sync-record step-record crossings-record crossing-runs layout layout-picture test pytest signoff clean
+.PHONY: all netlists cosim states loop blocks blocks-table lock-points acquire-record acquire-table inphase-record inphase-table sync-record step-record step-table load-steps-record crossings-record crossing-runs layout layout-picture test pytest signoff clean
 all: netlists cosim states layout
 
 STATES := build/states/antiphase.inc build/states/inphase.inc
