@@ -65,7 +65,8 @@ def lowest_after_start(data):
     except MeasureError as error:
         print(f"run_record: {error}", file=sys.stderr)
         return None
-    reached = (waves["vout"] >= 0.9 * 1.75 * waves["vin"]).nonzero()[0]
+    # The level is taken from the last VIN, as the bench does, because VIN ramps from 0
+    reached = (waves["vout"] >= 0.9 * 1.75 * waves["vin"][-1]).nonzero()[0]
     return float(waves["vout"][reached[0]:].min()) if reached.size else None
 
 
