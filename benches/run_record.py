@@ -11,6 +11,7 @@ STOPPED = re.compile(r"^\w+: the transient stopped (?:at ([-+0-9.eE]+) us|short 
 TIMESTEP = re.compile(r"timestep too small.*?time = ([-+0-9.eE]+)", re.IGNORECASE)
 CPU = re.compile(r"^Total analysis time \(seconds\) = *([-+0-9.eE]+)", re.MULTILINE)
 CHECK = re.compile(r"^(\w+)(<=|>=)([-+0-9.eE]+)$")
+CHUNK = re.compile(r"^\w+: chunk \d+ at ([-+0-9.eE]+) us", re.MULTILINE)
 
 
 def figures(*logs):
@@ -136,12 +137,15 @@ def main(argv=None):
         elif not any(name in values for name in names):
             result = "failed: the run gave no figures"
         elif failed:
-            result = "failed: " + ", ".join(failed)
+            result = "failed: " + ", ".join(dict.fromkeys(failed))
         else:
             result = "met" if checks else "ran"
         # A run that stopped short is a failure whatever its figures, which cover only the part it ran
         if stopped:
             result = f"failed: {stopped}" if result in ("met", "ran") else f"{result}, {stopped}"
+        elif run_log and pathlib.Path(log).exists() and "exit code -15" in pathlib.Path(log).read_text(errors="replace"):
+            chunks = CHUNK.findall(run_log.read_text(errors="replace"))
+            result += f", cut off before its end{f' after {float(chunks[-1]):.4g} us' if chunks else ''}"
         failures += result.startswith("failed")
         cells = " | ".join(format_value(values.get(name)) for name in names)
         lines.append(f"| {label} | {cells} | {format_value(cpu_seconds(run_log))} | {result} |")
