@@ -67,25 +67,25 @@ The definitions used in the results are the following:
 - The differential kick is the largest change of `inp` − `gn` from the clock edge until the latch nodes have split by 50 mV, which is where the decision is made. After that point the regeneration kicks the inputs apart, but the decision is already taken.
 - The residual is VDIV − 4/7·VOUT just before the next clock edge.
 
-Every deck runs through `signoff sim benches/blocks.toml BENCH --corner CORNER`, which supplies the models, the corner and the cells (`make blocks` runs them all). The results table below comes from the cell with 5 by 5 um filter capacitors and a 0.5 ns step, and the Crossings section gives the figures of the present cell.
+Every deck runs through `signoff sim benches/blocks.toml BENCH --corner CORNER`, which supplies the models, the corner and the cells (`make blocks` runs them all). The results table below comes from the present cell, and the Crossings section gives the figures at the crossings.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, from `sensing_decisions.sp` unless noted.
+All figures are from the schematic with estimated wire loads and the present cell (filter capacitors of 6.5 by 6.5 um), from `make -j2 blocks`, which runs `signoff sim benches/blocks.toml sensing_decisions --corner CORNER --samples 0` (`doc/records/blocks.md`).
 
 | Figure | typical | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
 | Wrong decisions out of 6 | 0 | 0 | 0 | 0 |
-| Resolution time at 1 mV, ns | 16.3 | 21.5 | 14.2 | 100 at slow_cold |
+| Resolution time at 1 mV, ns | 15.8 | 20.6 | 14.1 | 100 at slow_cold |
 | Comparator energy a decision, pJ | 0.27 | 0.18 | 0.40 | 0.5 |
-| `level_up` energy a decision, pJ | 0.13 | 0.11 | 0.17 | |
-| `level_down` energy a decision (VIN), pJ | 0.019 | 0.015 | 0.038 | |
-| Differential kick at 1 mV until the decision, mV | 1.36 | 1.58 | 1.39 | 2 |
-| Common-mode kick on VDIV, mV | 129 | 89 | 162 | |
-| Residual at the next decision, mV | 0.03 | 0.04 | 0.02 | |
-| VDIV time constant, ns | 61 | 88 | 40 | 120 |
+| `level_up` energy a decision, pJ | 0.14 | 0.11 | 0.17 | |
+| `level_down` energy a decision (VIN), pJ | 0.020 | 0.015 | 0.039 | |
+| Differential kick at 1 mV until the decision, mV | 1.64 | 1.74 | 1.30 | 2 |
+| Common-mode kick on VDIV, mV | 116 | 80 | 150 | |
+| Residual at the next decision, mV | 0.02 | 0.06 | 0.02 | |
+| VDIV time constant, ns | 75 | 109 | 48 | 120 |
 | Ladder current, uA | 0.95 | 0.61 | 1.53 | |
-| Ladder ratio error, % | −0.0001 | −0.0001 | −0.0001 | |
+| Ladder ratio error, % | −0.0008 | −0.0010 | −0.0006 | |
 
 The input-referred offset from `sensing_offset.sp` at typical with mismatch (seeds 1 to 20, schematic) has a mean of 0.0 mV and a sigma of 2.7 mV (limit 4 mV), with samples from −5.5 to +4.1 mV. The step of 0.5 mV a decision adds about 0.15 mV rms of quantization.
 
