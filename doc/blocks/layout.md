@@ -109,4 +109,4 @@ The schematic column comes from `signoff sim signoff/doubler_half.toml half_ring
 
 **DC blocks in the other half's latch wiring.** Inside the phase inverter, the DC blocks would have put a `sync_out` track across three columns on each of the other half's latch nodes. Fix: the blocks stand over the bus in the column of the latch node they kick, and the long wire is the phase drive, which no latch sees.
 
-**Remaining.** The extracted ring has only 0.5% of margin at slow_cold, and the `sync_settle` case `start=4` gives no figure at the final sizes until the cause of the stopped run is found. Mfloor is 125 um long and lies in the lower stage's PMOS row, so each column is 164.8 um wide instead of 81.7 um. The area doubled (99,739 to 204,522 um²), and the ring node tracks grew from 73 to 95 fF. Standing Mfloor upright beside the lower stage, or beneath the bus, where only Metal3 and Metal4 run, would bring the columns back. The ramp and drive nodes of the phase inverter carry more wiring than the schematic's estimates (7.4 fF against 1 fF, and 76 to 97 fF against 14 fF), so the kick lands later than in the schematic runs of `sync_settle`. The supply wiring in the leaf cells is 0.3 um Metal3 and Metal4, which has not been checked against the drivers' current peaks.
+**Remaining.** The extracted ring has only 0.5% of margin at slow_cold, and at the final sizes 15 of the 20 typical `sync_settle` cases of `make sync-record` stop with 'timestep too small', mostly at node vin, before their 20th period (the slow_cold cases all meet the limit, see `doc/records/sync_settle.md`). Mfloor is 125 um long and lies in the lower stage's PMOS row, so each column is 164.8 um wide instead of 81.7 um. The area doubled (99,739 to 204,522 um²), and the ring node tracks grew from 73 to 95 fF. Standing Mfloor upright beside the lower stage, or beneath the bus, where only Metal3 and Metal4 run, would bring the columns back. The ramp and drive nodes of the phase inverter carry more wiring than the schematic's estimates (7.4 fF against 1 fF, and 76 to 97 fF against 14 fF), so the kick lands later than in the schematic runs of `sync_settle`. The supply wiring in the leaf cells is 0.3 um Metal3 and Metal4, which has not been checked against the drivers' current peaks.

@@ -58,60 +58,64 @@ Every lag except 0 and 180 degrees is pushed towards 180 by at least 26 degrees 
 
 ![Kick map](sync_map.png)
 
-The lines in the plot are the hand analysis. The points are the phase steps from one period to the next in the 40 runs of `make sync-record` (schematic), drawn by `python3 benches/sync_record.py build/signoff/sync_record build/records/sync_settle.md --plot doc/blocks/sync_map.png`. The runs pull in so fast that few points lie far from 180 degrees, and those lie a little below the hand figures, which take the whole of each kick as delay.
+The lines in the plot are the hand analysis. The points are the phase steps from one period to the next in the 40 runs of `make sync-record` at commit 54672cc (schematic, before the final sizes), drawn by `python3 benches/sync_record.py build/signoff/sync_record build/records/sync_settle.md --plot doc/blocks/sync_map.png`. The runs pull in so fast that few points lie far from 180 degrees, and those lie a little below the hand figures, which take the whole of each kick as delay.
 
 ### Pull-in
 
-`benches/blocks/sync_settle.sp` runs two halves with their load (100 pF and a 50 uA sink) at the loop bench's starting VCTR for the corner (0.633 V typical, 0.30 V slow_cold, where the pair runs at 2.43 and 5.38 MHz), with 3 fF more on every latch node of one half. `start` (0 to 9) puts half B 36·start degrees behind half A, each half a quarter slot off an edge, and `skew_half` puts the skew on half A (0) or half B (1). The bench counts 20 periods of half A and prints the phase of half B in each, the final phase error from 180 degrees, the interleave error (the distance of the phase modulo 72 degrees from 36), and the last period outside 18 degrees. You run one case with:
+`benches/blocks/sync_settle.sp` runs two halves with their load (100 pF and a 50 uA sink) at the loop bench's starting VCTR for the corner (0.633 V typical, 0.30 V slow_cold, where the pair runs at 2.63 and 6.25 MHz with the final sizes), with 3 fF more on every latch node of one half. `start` (0 to 9) puts half B 36·start degrees behind half A, each half a quarter slot off an edge, and `skew_half` puts the skew on half A (0) or half B (1). The bench counts 20 periods of half A and prints the phase of half B in each, the final phase error from 180 degrees, the interleave error (the distance of the phase modulo 72 degrees from 36), and the last period outside 18 degrees. You run one case with:
 
 ```
 signoff sim benches/blocks.toml sync_settle --corner typical --at start=3 --at skew_half=1
 ```
 
-`make sync-record` runs all 40 cases, two at a time, and writes `build/records/sync_settle.md`. A case passes when half B lies within 18 degrees of antiphase in the 20th period. A case that gives no figure stays in the table as a miss. The table below was made by `make sync-record` at commit 54672cc, from the schematic. The first-period column is the phase in the first whole period of half A, after the first kicks have acted, so it already differs from the start.
+`make sync-record` runs all 40 cases and writes `doc/records/sync_settle.md`. A case passes when half B lies within 18 degrees of antiphase in the 20th period. A case that gives no figure stays in the table as a miss. The table below was made by that command at commit 5e5a80e, from the schematic, with the final cell sizes (XMstarve 1.32 um, XMsense_n 0.7 um, phase inverter Mstarve 0.66 um and Mphase_n 1.4 um). The first-period column is the phase in the first whole period of half A, after the first kicks have acted, so it already differs from the start.
 
 | Corner | Skewed half | Start (deg) | First period (deg) | Final phase (deg) | Error (deg) | Interleave error (deg) | Last period outside 18 deg | Ring (MHz) | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | A | 0 | 267.5 | 179.2 | 0.8 | 0.8 | 2 | 2.43 | met |
-| typical | A | 36 | 71.9 | 179.2 | 0.8 | 0.8 | 2 | 2.43 | met |
-| typical | A | 72 | 127.7 | 179.2 | 0.8 | 0.8 | 1 | 2.43 | met |
-| typical | A | 108 | 152.8 | 179.2 | 0.8 | 0.8 | 1 | 2.43 | met |
-| typical | A | 144 | 171.7 | 179.2 | 0.8 | 0.8 | 0 | 2.43 | met |
-| typical | A | 180 | 179.6 | 179.2 | 0.8 | 0.8 | 0 | 2.43 | met |
-| typical | A | 216 | 179.9 | 179.2 | 0.8 | 0.8 | 0 | 2.43 | met |
-| typical | A | 252 | 180.3 | 179.2 | 0.8 | 0.8 | 0 | 2.43 | met |
-| typical | A | 288 | 194.4 | 179.2 | 0.8 | 0.8 | 0 | 2.43 | met |
-| typical | A | 324 | 211.1 | 179.2 | 0.8 | 0.8 | 1 | 2.43 | met |
-| typical | B | 0 | 37.2 | 180.8 | 0.8 | 0.8 | 2 | 2.43 | met |
-| typical | B | 36 | 90.3 | 180.8 | 0.8 | 0.8 | 2 | 2.43 | met |
-| typical | B | 72 | 149.6 | 180.8 | 0.8 | 0.8 | 1 | 2.43 | met |
-| typical | B | 108 | 167.1 | 180.8 | 0.8 | 0.8 | 0 | 2.43 | met |
-| typical | B | 144 | 179.4 | 180.9 | 0.9 | 0.9 | 0 | 2.43 | met |
-| typical | B | 180 | 181.8 | 180.8 | 0.8 | 0.8 | 0 | 2.43 | met |
-| typical | B | 216 | 186.2 | 180.8 | 0.8 | 0.8 | 0 | 2.43 | met |
-| typical | B | 252 | 193.8 | 180.8 | 0.8 | 0.8 | 0 | 2.43 | met |
-| typical | B | 288 | 212.5 | 180.8 | 0.8 | 0.8 | 1 | 2.43 | met |
-| typical | B | 324 | 227.7 | 180.9 | 0.9 | 0.9 | 2 | 2.43 | met |
-| slow_cold | A | 0 | 285.9 | 178.1 | 1.9 | 1.9 | 2 | 5.38 | met |
-| slow_cold | A | 36 | 50.4 | 178.2 | 1.8 | 1.8 | 4 | 5.38 | met |
-| slow_cold | A | 72 | 117.9 | 178.2 | 1.8 | 1.8 | 2 | 5.38 | met |
-| slow_cold | A | 108 | 141.7 | 178.2 | 1.8 | 1.8 | 1 | 5.38 | met |
-| slow_cold | A | 144 | 167.4 | 178.2 | 1.8 | 1.8 | 0 | 5.38 | met |
-| slow_cold | A | 180 | 178.2 | 178.1 | 1.9 | 1.9 | 0 | 5.38 | met |
-| slow_cold | A | 216 | 180.5 | 178.2 | 1.8 | 1.8 | 0 | 5.38 | met |
-| slow_cold | A | 252 | 185.8 | 178.2 | 1.8 | 1.8 | 0 | 5.38 | met |
-| slow_cold | A | 288 | 206.4 | 178.2 | 1.8 | 1.8 | 1 | 5.38 | met |
-| slow_cold | A | 324 | 216.7 | 178.1 | 1.9 | 1.9 | 1 | 5.38 | met |
-| slow_cold | B | 0 | 28.6 | 181.9 | 1.9 | 1.9 | 3 | 5.38 | met |
-| slow_cold | B | 36 | 76.1 | 181.8 | 1.8 | 1.8 | 2 | 5.38 | met |
-| slow_cold | B | 72 | 134.5 | 181.8 | 1.8 | 1.8 | 1 | 5.38 | met |
-| slow_cold | B | 108 | 156.8 | 181.8 | 1.8 | 1.8 | 1 | 5.38 | met |
-| slow_cold | B | 144 | 180.1 | 181.8 | 1.8 | 1.8 | 0 | 5.38 | met |
-| slow_cold | B | 180 | 182.0 | 181.8 | 1.8 | 1.8 | 0 | 5.38 | met |
-| slow_cold | B | 216 | 190.9 | 181.8 | 1.8 | 1.8 | 0 | 5.38 | met |
-| slow_cold | B | 252 | 198.9 | 181.8 | 1.8 | 1.8 | 1 | 5.38 | met |
-| slow_cold | B | 288 | 221.6 | 181.8 | 1.8 | 1.8 | 2 | 5.38 | met |
-| slow_cold | B | 324 | 238.0 | 181.8 | 1.8 | 1.8 | 2 | 5.38 | met |
+| typical | A | 0 | none | none | none | none | none | none | MISSED, timestep too small at 7.39 us |
+| typical | A | 36 | none | none | none | none | none | none | MISSED, timestep too small at 1.1 us |
+| typical | A | 72 | none | none | none | none | none | none | MISSED, timestep too small at 3.71 us |
+| typical | A | 108 | none | none | none | none | none | none | MISSED, timestep too small at 0.453 us |
+| typical | A | 144 | 176.5 | 177.4 | 2.6 | 2.6 | 0 | 2.63 | met |
+| typical | A | 180 | none | none | none | none | none | none | MISSED, timestep too small at 4.98 us |
+| typical | A | 216 | none | none | none | none | none | none | MISSED, timestep too small at 1.44 us |
+| typical | A | 252 | none | none | none | none | none | none | MISSED, timestep too small at 2.13 us |
+| typical | A | 288 | none | none | none | none | none | none | MISSED, timestep too small at 7.15 us |
+| typical | A | 324 | none | none | none | none | none | none | MISSED, timestep too small at 6.14 us |
+| typical | B | 0 | 50.3 | 181.0 | 1.0 | 1.0 | 2 | 2.65 | met, timestep too small at 10.6 us |
+| typical | B | 36 | 121.7 | 179.1 | 0.9 | 0.9 | 1 | 2.63 | met |
+| typical | B | 72 | none | none | none | none | none | none | MISSED, timestep too small at 2.6 us |
+| typical | B | 108 | none | none | none | none | none | none | MISSED, timestep too small at 2.29 us |
+| typical | B | 144 | none | none | none | none | none | none | MISSED, timestep too small at 6.74 us |
+| typical | B | 180 | 180.8 | 182.6 | 2.6 | 2.6 | 0 | 2.63 | met |
+| typical | B | 216 | none | none | none | none | none | none | MISSED, timestep too small at 5.12 us |
+| typical | B | 252 | 190.3 | 181.0 | 1.0 | 1.0 | 0 | 2.65 | met |
+| typical | B | 288 | none | none | none | none | none | none | MISSED, timestep too small at 6.32 us |
+| typical | B | 324 | none | none | none | none | none | none | MISSED, timestep too small at 1.29 us |
+| slow_cold | A | 0 | 282.0 | 179.2 | 0.8 | 0.8 | 2 | 6.25 | met |
+| slow_cold | A | 36 | 64.6 | 179.2 | 0.8 | 0.8 | 3 | 6.25 | met |
+| slow_cold | A | 72 | 122.7 | 179.2 | 0.8 | 0.8 | 2 | 6.25 | met |
+| slow_cold | A | 108 | 149.3 | 179.2 | 0.8 | 0.8 | 1 | 6.25 | met |
+| slow_cold | A | 144 | 171.5 | 179.3 | 0.7 | 0.7 | 0 | 6.25 | met |
+| slow_cold | A | 180 | 179.3 | 179.1 | 0.9 | 0.9 | 0 | 6.25 | met |
+| slow_cold | A | 216 | 180.7 | 179.2 | 0.8 | 0.8 | 0 | 6.25 | met |
+| slow_cold | A | 252 | 183.7 | 179.2 | 0.8 | 0.8 | 0 | 6.25 | met |
+| slow_cold | A | 288 | 199.6 | 179.2 | 0.8 | 0.8 | 1 | 6.25 | met |
+| slow_cold | A | 324 | 213.1 | 179.2 | 0.8 | 0.8 | 1 | 6.25 | met |
+| slow_cold | B | 0 | 30.8 | 180.9 | 0.9 | 0.9 | 3 | 6.25 | met |
+| slow_cold | B | 36 | 84.9 | 180.9 | 0.9 | 0.9 | 2 | 6.25 | met |
+| slow_cold | B | 72 | 142.6 | 180.9 | 0.9 | 0.9 | 1 | 6.25 | met |
+| slow_cold | B | 108 | 164.9 | 180.8 | 0.8 | 0.8 | 0 | 6.25 | met |
+| slow_cold | B | 144 | 180.6 | 180.8 | 0.8 | 0.8 | 0 | 6.25 | met |
+| slow_cold | B | 180 | 180.7 | 180.9 | 0.9 | 0.9 | 0 | 6.25 | met |
+| slow_cold | B | 216 | 188.4 | 180.8 | 0.8 | 0.8 | 0 | 6.25 | met |
+| slow_cold | B | 252 | 196.1 | 180.8 | 0.8 | 0.8 | 0 | 6.25 | met |
+| slow_cold | B | 288 | 216.8 | 180.9 | 0.9 | 0.9 | 1 | 6.25 | met |
+| slow_cold | B | 324 | 232.3 | 180.9 | 0.9 | 0.9 | 2 | 6.25 | met |
+
+The runs were started at commit 014a472, whose cells and `benches/blocks/sync_settle.sp` are those of 5e5a80e. Every missed case stopped with 'timestep too small', 13 of them at node vin and 2 at the branch of `vcontrol`, before its 20 periods were complete. No case that ran its 20 periods missed the limit.
+
+At slow_cold every start pulled in, half B ending 0.7 to 0.9 degrees from antiphase at 6.25 MHz, within three periods. At typical only 5 of the 20 runs reached their 20th period, and those ended 0.9 to 2.6 degrees from antiphase. The other 15 stopped with 'timestep too small' between 0.45 and 7.4 us, 13 of them at node vin and 2 at the branch of the VCTR source, so they are counted as misses. Every run that gave figures met the limit, so the misses are solver stops, not a failure of the coupling. The cause of the stops is not traced yet. The last full record (commit 54672cc) had no such stop, and since then the floor device has moved its source to vin and XMstarve, XMsense_n and the phase inverter have been widened.
 
 ### Ring speed and kick timing
 
