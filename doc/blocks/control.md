@@ -120,7 +120,7 @@ All figures are from the schematic, with wire loads, from `benches/blocks/vctr_p
 signoff sim benches/blocks.toml vctr_pump --corner typical
 ```
 
-Every row below comes from that command (about 20 CPU-seconds a corner). The limits are 0.6 to 1.5 mV per unit and a droop below 0.1 unit in 4 us at fast_hot.
+Every row below comes from that command (about 20 CPU-seconds a corner), and `make -j2 blocks` gave the same figures on the present cell (`doc/records/blocks.md`). The limits are 0.6 to 1.5 mV per unit and a droop below 0.1 unit in 4 us at fast_hot.
 
 | Corner | VCTR | Up, code 0 | Down, code 0 | Up, code 5 per unit | Down, code 5 per unit | Drift in 4 us at code 5 |
 |---|---|---|---|---|---|---|
@@ -196,6 +196,10 @@ and the same at slow_cold and fast_hot (a DC sweep of VOUT, about a second each)
 | typical | 1.641 | 0.441 | 2.007 | 366 | 42.6 | 0.016 | 38.6 |
 | slow_cold | 1.629 | 0.549 | 1.803 | 174 | 17.7 | 0.001 | 19.7 |
 | fast_hot | 1.651 | 0.331 | 2.211 | 560 | 76.3 | 1.1 | 60.4 |
+
+`make -j2 blocks` gave the same figures at all three corners on the present cell (`doc/records/blocks.md`).
+
+The detector must not fire once start-up is over. In `make acquire-record` at slow_cold and 50 uA (extracted half) VOUT never fell below 1.696 V after it first reached 90% of target, 67 mV above the slow_cold trip, although that run did not lock (see `doc/records/acquire.md`). That margin is smaller than the 174 mV above, because the run sat 3.5% below target. The typical and fast_hot acquisitions have no figure yet, and the in-phase start at typical held VOUT at 2.100 V on average.
 
 The trip is set by the sink, so it moves when VOUT falls fast. In a collapse VOUT falls by about 0.5 V/us and the 18 to 76 nA sink needs about a microsecond to pull `sense` down from the trip, so the detector fires lower than its static trip (see the load step below).
 
