@@ -177,18 +177,18 @@ The benches take signoff's options (`method=gear reltol=1e-4 abstol=1e-10 vntol=
 
 ## Results
 
-All figures in this table are from the schematic of the first circuit. Decks named `power_speed/...` were copies of the benches, made before the benches ran through `signoff sim`; the figures of the revised ring and synchronizer are in their own sections.
+All figures in this table are from the schematic of the first circuit, except the upper stage's rows, which `make -j2 blocks` took on the present cell (`doc/records/blocks.md`). Decks named `power_speed/...` were copies of the benches, made before the benches ran through `signoff sim`; the figures of the revised ring and synchronizer are in their own sections.
 
 | Figure | Value | Deck, corner |
 |---|---|---|
 | Ring frequency at VCTR = 0, 0.4, 0.5, 0.55, 0.6 V | 17.1, 7.10, 4.86, 3.85, 2.96 MHz | `power_speed/rp_tt_*.sp` (ring of `ring_frequency.sp`, one run a point), typical |
 | d ln f / d VCTR, 3 to 7 MHz | 3.8 to 5.3 per V | same |
 | Full speed at VCTR = 0 | 12.35 MHz | `power_speed/rp_sc_0.sp`, slow_cold |
-| NMOS switch on-resistance (Vsb = VIN) | 1.40 kohm | `power_speed/us_sc.sp` (`upper_stage_switch.sp`), slow_cold |
+| NMOS switch on-resistance (Vsb = VIN) | 1.40 kohm | `upper_stage_switch.sp` by `make -j2 blocks` on the present cell, slow_cold |
 | PMOS switch on-resistance | 1.21 kohm | same |
-| Forward charge per event | 1.70 pC | same, 7.5 MHz |
-| Reverse charge from VOUT per event | 11.1 fC (0.66%) | same |
-| Reverse charge into VIN per event | 5.4 fC | same |
+| Forward charge per event | 1.71 pC | same, 7.5 MHz |
+| Reverse charge from VOUT per event | 11.0 fC (0.65%) | same |
+| Reverse charge into VIN per event | 3.8 fC | same |
 | Two halves, VCTR = 0.56 V: ring frequency, VOUT | 4.45 MHz, 2.161 V | `power_speed/new_tr40.sp` (1.5 us), typical |
 | CPU time per ring period, two halves | 8.4 s (25.5 s before the change, `speed/h_base1u.sp`) | same |
 | Ring frequency at VCTR = 0, 0.3, 0.5, 0.6, 0.7 V | 17.07, 9.54, 4.85, 2.95, 1.57 MHz | `power_records/rf_tt.sp` (`ring_frequency.sp`, six points), typical, schematic |
