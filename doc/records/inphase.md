@@ -9,4 +9,4 @@ Both halves start in the same ring state with VOUT on target and VCTR at the loc
 | typical | 0.02395 | 0.08731 | 4 | 41 | 2.1 | 14 | 546.8 | met |
 | slow_cold | 0.0216 | 0.03311 | 5 | 41 | 1.89 | 14 | 446 | met |
 
-The runs were made at commits 8fe4fd1 (typical) and 6d34b04 (slow_cold), whose cells, layout and `benches/inphase.sp` are those of 5e5a80e.
+The typical run was made between commits eb17306 and 8fe4fd1 and the slow_cold run at 6d34b04. In all of them the cells, the layout and `benches/inphase.sp` are those of 5e5a80e, and the table was written at the commit above.
