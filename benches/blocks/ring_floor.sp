@@ -22,21 +22,30 @@ xfly1 vin b1 cap_cmim w=63.2e-6 l=63.2e-6 m=1
 xfly2 vin b2 cap_cmim w=63.2e-6 l=63.2e-6 m=1
 xfly3 vin b3 cap_cmim w=63.2e-6 l=63.2e-6 m=1
 xfly4 vin b4 cap_cmim w=63.2e-6 l=63.2e-6 m=1
-xsync0 r0 so0 vin 0 phase_inverter
-xsync1 r1 so1 vin 0 phase_inverter
-xsync2 r2 so2 vin 0 phase_inverter
-xsync3 r3 so3 vin 0 phase_inverter
-xsync4 r4 so4 vin 0 phase_inverter
-rsync0 so0 0 1g
-rsync1 so1 0 1g
-rsync2 so2 0 1g
-rsync3 so3 0 1g
-rsync4 so4 0 1g
-xother0 0 l0 vin 0 phase_inverter
-xother1 0 l1 vin 0 phase_inverter
-xother2 0 l2 vin 0 phase_inverter
-xother3 0 l3 vin 0 phase_inverter
-xother4 0 l4 vin 0 phase_inverter
+xsync0 r4 vctr so1 so3 vin 0 phase_inverter
+xsync1 r0 vctr so2 so4 vin 0 phase_inverter
+xsync2 r1 vctr so3 so0 vin 0 phase_inverter
+xsync3 r2 vctr so4 so1 vin 0 phase_inverter
+xsync4 r3 vctr so0 so2 vin 0 phase_inverter
+
+* the other half's latch nodes, which the kicks land on
+xtarget0 so0 0 cparasitic C=100f
+xtarget1 so1 0 cparasitic C=100f
+xtarget2 so2 0 cparasitic C=100f
+xtarget3 so3 0 cparasitic C=100f
+xtarget4 so4 0 cparasitic C=100f
+rtarget0 so0 0 1g
+rtarget1 so1 0 1g
+rtarget2 so2 0 1g
+rtarget3 so3 0 1g
+rtarget4 so4 0 1g
+
+* the other half's phase inverters, held still, load the latch nodes through their DC blocks
+xother0 vin vctr l1 l3 vin 0 phase_inverter
+xother1 vin vctr l2 l4 vin 0 phase_inverter
+xother2 vin vctr l3 l0 vin 0 phase_inverter
+xother3 vin vctr l4 l1 vin 0 phase_inverter
+xother4 vin vctr l0 l2 vin 0 phase_inverter
 
 .ic v(vctr)={vdd-vctr_drop} v(r0)=0 v(r1)={vdd} v(r2)=0 v(r3)={vdd} v(r4)={vdd} v(l0)=0 v(l1)={vdd} v(l2)=0 v(l3)={vdd} v(l4)={vdd}
 
