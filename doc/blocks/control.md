@@ -272,6 +272,7 @@ At slow_cold the detector fired 1.43 us after the step and let go at 1.74 V, and
 - After a collapse the loop takes more than 20 us to settle. The detector clears VCTR within a fraction of a microsecond of firing, and VOUT is back above 97% of its target within about 2 us, as at power-up. The full-speed ring then overshoots to about 8% above target at slow_cold and 10% at fast_hot, because the logic still stands at single-unit steps and climbs 16 decisions at one unit before it returns to 32 units. Counting to the point where VOUT stays within 3%, the step at slow_cold took 23.1 us, above the 20 us allowed. The fix lies in the logic, which must restart its binary search at 32 units after a collapse. One way is to hold doubler_ctrl in reset while the detector fires, through a kit inverter and AND gate on `rst_n` ahead of its buffer, so that recovery replays the start-up search. A run of the step bench on a copy of `doubler.spice` with that change, made with the earlier floor device of 0.3/125 um from `a` (not part of the design), recovered in 17.0 us at slow_cold with the same droop, against 22.7 us for the same floor without it.
 - The first thick-oxide floor device sat beside the starve device, from node `a` to the latch node. Its gate of 37 um2 then loaded `a`, and the ring at VCTR = 0 and slow_cold fell from 12.36 to 11.57 MHz, below the 12 MHz that start-up needs (`ring_floor.sp` with `--at vctr_drop=1.08`, the earlier figure from a copy of the netlist with the thin-oxide floor). With its source on vin the gate charge goes to the supply, and the same run gives 13.06 MHz (0.3/125 um) and 13.05 MHz with the final 0.3/160 um. Note that this move also raised the floor by about a third (40.0 kHz typical and 78.7 kHz fast_hot with 0.3/125 um), so the device was lengthened to 160 um. The floor current now also flows while the latch is held in reset, which costs about 60 nA from VIN for the ten stages.
 - With the logic held in reset while the detector fires, the step at slow_cold on the extracted half still took 20.01 us, against 20 us allowed (`make step-record`, commit 5e5a80e). The restarted search overshoots as at power-up, to 7.6% above target, and VOUT only comes back within 3% about 19 us after the detector lets go. Not fixed yet. The overshoot after a collapse, not the droop or the detector, sets the recovery time, so the fix lies in how the search restarts or in the VCTR that the detector leaves behind.
+- `ring_floor.sp` still wired its phase inverters by the ports of the first synchronizer (in, out, vin, vss), so after the half-slot phase inverter gained its `vctr` port and two outputs, every run of `make blocks` stopped at the netlist with "Too few parameters for subcircuit type phase_inverter". Fix: the bench wires them as `ring_frequency.sp` does, with the 100 fF stand-ins for the other half's latch nodes and the other half's phase inverters held still.
 - Benches that run in chunks with `stop when` and `resume` sometimes stop with 'timestep too small' at the point where they resume (the idle bench at 10 us and the step bench at 9 us, typical, with "trouble with node vin_meter"), and the resumed run then starts again from zero. The idle and step benches now run their transient in one piece, to a stop time set by the number of ring periods or by the time that the record needs.
 - The ring in the whole doubler runs faster near its floor than the ring alone in `ring_floor.sp`. With VCTR 0.29 V below VIN at typical the idle bench saw 71.4 kHz with the earlier floor device (0.3/100 um), against about 60 kHz for the same VCTR in the block bench, most likely because each kick of the other half's phase inverters adds charge to a latch node whose ramp current is only some nanoamperes. The block bench therefore gives the floor of the ring alone, and the no-load state of the doubler must be checked in the idle bench.
 
