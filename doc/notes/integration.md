@@ -99,3 +99,9 @@ The same typical run gave 58.2% efficiency (107.4 uW out, 180.2 uW in), against 
 `make acquire-record` at slow_cold and 50 uA, on the extracted half at commit 014a472, reached 90% of target 2.35 us after the supply ramp began, but never locked. VCTR powers up at 0, and every decision found VOUT low and issued a pull_down (56 pull_down pulses, no pull_up), so VCTR stayed below 10 mV and the ring at full speed (12.6 MHz, halves within 0.1 degree of antiphase). VOUT settled at 1.823 V, 3.5% below its 1.89 V target, for the whole 25 us of the run. The loop bench, started at the slow_cold lock point (VCTR 0.40 V, about a quarter of the frequency), holds VOUT on target at the same corner and load, so on the extracted half VOUT most likely falls again as the ring speeds up towards full speed. From reset the loop starts on the wrong side of that maximum, where a pull_down lowers VOUT further, and it cannot leave.
 
 Not fixed yet. The frequency at which VOUT peaks at slow_cold must be found with the open-loop bench on the extracted half, and either the full speed must stay below it (a floor on VCTR once the detector lets go, or a weaker starve device), or the losses that make VOUT fall at high frequency (the extracted bottom-plate and drive-net loads) must come down.
+
+## Load steps from 20 to 80 uA and back
+
+`make load-steps-record` at typical on the extracted half (commit 494a97c) starts locked at 20 uA. The step to 80 uA pulled VOUT 496 mV down to 1.604 V, below the detector's trip, and the restarted search brought VOUT back within 3% in 14.5 us. The step back to 20 uA raised VOUT to 2.300 V (+9.5%), and 20 us later it was still more than 3% high. After the step up the logic stands at single-unit steps with the ring fast, so it needs many decisions at one unit, each about 4 us at 20 uA, before the step returns to 32 units.
+
+Not fixed yet. The step down needs the search to re-arm sooner than after 16 decisions in one direction, or a larger step for an error as large as this one.
