@@ -102,6 +102,6 @@ Not fixed yet. The frequency at which VOUT peaks at slow_cold must be found with
 
 ## Load steps from 20 to 80 uA and back
 
-`make load-steps-record` at typical on the extracted half (commit 494a97c) starts locked at 20 uA. The step to 80 uA pulled VOUT 496 mV down to 1.604 V, below the detector's trip, and the restarted search brought VOUT back within 3% in 14.5 us. The step back to 20 uA raised VOUT to 2.300 V (+9.5%), and 20 us later it was still more than 3% high. After the step up the logic stands at single-unit steps with the ring fast, so it needs many decisions at one unit, each about 4 us at 20 uA, before the step returns to 32 units.
+`make load-steps-record` at typical on the extracted half (commit 494a97c) starts locked at 20 uA. The step to 80 uA pulled VOUT 496 mV down to 1.604 V, below the detector's trip, and the restarted search brought VOUT back within 3% in 14.5 us. The step back to 20 uA raised VOUT to 2.300 V (+9.5%), and 20 us later it was still more than 3% high. The most likely cause is the step rule. By the time the load falls, the logic has reached single-unit steps with the ring fast, so it needs many decisions at one unit, each about 4 us at 20 uA, before the step returns to 32 units. The run did not record the step code, so this is not shown yet.
 
 Not fixed yet. The step down needs the search to re-arm sooner than after 16 decisions in one direction, or a larger step for an error as large as this one.
