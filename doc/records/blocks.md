@@ -1,6 +1,6 @@
 # Block benches
 
-Made by `make -j2 blocks` at commit 03d892b, from the schematics with wire loads. Each row runs `signoff sim benches/blocks.toml BENCH --corner CORNER --samples 0`, and the mismatch row `--samples 20` at typical. A run that signoff did not finish is written as failed, with its first message.
+Made by `make -j2 blocks` at commit 27d0187, from the schematics with wire loads. Each row runs `signoff sim benches/blocks.toml BENCH --corner CORNER --samples 0`, and the mismatch row `--samples 20` at typical. A run that signoff did not finish is written as failed, with its first message.
 
 | Bench | Corner | Result | Figures |
 |---|---|---|---|
@@ -9,9 +9,9 @@ Made by `make -j2 blocks` at commit 03d892b, from the schematics with wire loads
 | collapse_detector | typical | ran | trip_v=1.641, bias_a=4.256e-08, clear_a=-3.861e-05, leak_a=-1.567e-14, trip_over_vin_v=0.441, lock_low_v=2.007, margin_mv=366, bias_na=42.56, leak_pa=0.01567, clear_ua=38.61 |
 | ctrl_cosim | typical | ran | t_first=3.845e-06, t_second=5.178e-06, vin_level=1.2, up_v=6.715e-08..1.2, down_v=6.758e-08..1.2, s0_v=6.721e-08..1.2, s1_v=6.715e-08..1.2, s2_v=6.715e-08..1.2, up_area=6.724e-06, down_area=2.244e-06, decision_mismatches=0 |
 | power_train_open_loop | typical | not run | |
-| ring_floor | fast_hot | not run | |
-| ring_floor | slow_cold | not run | |
-| ring_floor | typical | not run | |
+| ring_floor | fast_hot | ran | t_last=none, t_first=1.521e-05, f_floor_khz=78.83 |
+| ring_floor | slow_cold | ran | t_last=none, t_first=7.58e-05, f_floor_khz=15.83 |
+| ring_floor | typical | ran | t_last=none, t_first=3.22e-05, f_floor_khz=37.24 |
 | ring_frequency | fast_hot | not run | |
 | ring_frequency | slow_cold | not run | |
 | ring_frequency | typical | not run | |
@@ -23,3 +23,5 @@ Made by `make -j2 blocks` at commit 03d892b, from the schematics with wire loads
 | vctr_pump | fast_hot | ran | v0=0.2..1, v1=0.2017..1.002, v2=0.2004..0.9999, v3=0.2495..1.048, v4=0.2067..0.9944, v5=0.2067..0.9945, up0_low_mv=1.718, down0_low_mv=1.342, up5_low_mv=1.535, down5_low_mv=1.337, drift_low_units=0.01314, up0_high_mv=1.667, down0_high_mv=1.819, up5_high_mv=1.499, down5_high_mv=1.668, drift_high_units=0.01061 |
 | vctr_pump | slow_cold | ran | v0=0.2..1, v1=0.2006..1, v2=0.2001..0.9995, v3=0.2152..1.013, v4=0.2017..0.9952, v5=0.2017..0.9952, up0_low_mv=0.5558, down0_low_mv=0.4761, up5_low_mv=0.4719, down5_low_mv=0.422, drift_low_units=0.0001938, up0_high_mv=0.093, down0_high_mv=0.6321, up5_high_mv=0.4277, down5_high_mv=0.5614, drift_high_units=0 |
 | vctr_pump | typical | ran | v0=0.2..1, v1=0.2011..1.001, v2=0.2002..0.9998, v3=0.2321..1.031, v4=0.2046..0.9953, v5=0.2046..0.9953, up0_low_mv=1.131, down0_low_mv=0.9216, up5_low_mv=0.9955, down5_low_mv=0.8586, drift_low_units=0.0001949, up0_high_mv=1.042, down0_high_mv=1.212, up5_high_mv=0.9625, down5_high_mv=1.104, drift_high_units=0.0001775 |
+
+The runs were made between commits 03d892b and 5c1a00c, and `ring_floor` after its phase inverters were wired by their present ports. The cells are those of 5e5a80e in all of them. The runs marked not run were left out for lack of time: `ring_frequency` at three corners, `power_train_open_loop` at typical and the 20 mismatch samples of `sensing_offset`.
