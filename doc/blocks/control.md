@@ -219,7 +219,7 @@ which runs one five-stage ring with its flying capacitors and phase inverters un
 | slow_cold | 15.8 | 36 | 501 |
 | fast_hot | 78.8 | 91 | 118 |
 
-These figures are from the schematic with wire loads, by `make -j2 blocks` (`doc/records/blocks.md`), with the half-slot phase inverters wired by their present ports. The earlier figures (31.3, 13.8 and 62.8 kHz) came from a bench whose phase inverters no longer matched the cell.
+These figures are from the schematic with wire loads, by `make -j2 blocks` (`doc/records/blocks.md`), with the half-slot phase inverters wired by their present ports. The earlier figures (31.3, 13.8 and 62.8 kHz) came from the bench with the phase inverters of the first synchronizer.
 
 The thick-oxide floor device spreads more over the corners than a thin-oxide one would, so the floor was placed below the fast_hot limit with margin (now 13%), and it lies lower at the other corners. The ring still runs at slow_cold. Note that in the whole doubler the ring runs faster near its floor than in this bench (see the design notes), so the idle bench is the check that the loop regulates with no load.
 

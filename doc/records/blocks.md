@@ -24,4 +24,4 @@ Made by `make -j2 blocks` at commit 27d0187, from the schematics with wire loads
 | vctr_pump | slow_cold | ran | v0=0.2..1, v1=0.2006..1, v2=0.2001..0.9995, v3=0.2152..1.013, v4=0.2017..0.9952, v5=0.2017..0.9952, up0_low_mv=0.5558, down0_low_mv=0.4761, up5_low_mv=0.4719, down5_low_mv=0.422, drift_low_units=0.0001938, up0_high_mv=0.093, down0_high_mv=0.6321, up5_high_mv=0.4277, down5_high_mv=0.5614, drift_high_units=0 |
 | vctr_pump | typical | ran | v0=0.2..1, v1=0.2011..1.001, v2=0.2002..0.9998, v3=0.2321..1.031, v4=0.2046..0.9953, v5=0.2046..0.9953, up0_low_mv=1.131, down0_low_mv=0.9216, up5_low_mv=0.9955, down5_low_mv=0.8586, drift_low_units=0.0001949, up0_high_mv=1.042, down0_high_mv=1.212, up5_high_mv=0.9625, down5_high_mv=1.104, drift_high_units=0.0001775 |
 
-The runs were made between commits 03d892b and 5c1a00c, and `ring_floor` after its phase inverters were wired by their present ports. The cells are those of 5e5a80e in all of them. The runs marked not run were left out for lack of time: `ring_frequency` at three corners, `power_train_open_loop` at typical and the 20 mismatch samples of `sensing_offset`.
+The runs were made one at a time through the run targets of `make blocks` (`make build/records/blocks/BENCH.CORNER.log`) between commits 03d892b and 5c1a00c, and `ring_floor` after its phase inverters were wired by their present ports. The cells are those of 5e5a80e in all of them. The runs marked not run were left out for lack of time: `ring_frequency` at three corners, `power_train_open_loop` at typical and the 20 mismatch samples of `sensing_offset`.
