@@ -114,4 +114,4 @@ The schematic of these cells was not run through this bench. You run it with `si
 
 **Long wires on the switching nodes.** With Mfloor first in the PMOS row, the lower stage's pins stood 160 um to the right of the upper stage and the phase inverter, so the `bot`, `ndrv` and `pdrv` tracks crossed the column, and neighbouring phase drive tracks, 0.6 um apart and up to 800 um long, coupled 42 fF into each other. On the extracted half this wiring cost about 18 uW at typical and 50 uA (`doc/notes/integration.md`). Fix: the lower stage is placed mirrored, which puts its pins under the upper stage without moving a device inside it, and the drive tracks stand 1.5 um apart. `ndrv` and `pdrv` fell from 62 to 41 and 44 fF, `bot` from 133 to 119 fF, the ring nodes from 102 to 93 fF and the drive lines from 108 to 68 fF. Ring tracks 3 um apart were tried and gave nothing, because the Metal4 drops that cross the bus grow with it.
 
-**Remaining.** Mfloor is 160 um long and lies in the lower stage's PMOS row, so each column is 199.8 um wide where the rest of the stage needs about 90 um, and the ring and drive tracks span two to four such columns. Standing the floor devices in rows of their own below the lower stages, two columns to a row, would bring the pitch to about 90 um and halve those tracks. The latch ports and the other half's `sync_out` lanes would then grow by the height of the rows. `sync_settle` case `start=4` gave no figure at the earlier sizes, and the phase inverter has changed since. The supply wiring in the leaf cells is 0.3 um Metal3 and Metal4, which has not been checked against the drivers' current peaks.
+**Remaining.** Mfloor is 160 um long and lies in the lower stage's PMOS row, so each column is 199.8 um wide where the rest of the stage needs about 90 um, and the ring and drive tracks span two to four such columns. Standing the floor devices in rows of their own below the lower stages, two columns to a row, would bring the pitch to about 90 um and halve those tracks. The latch ports and the other half's `sync_out` lanes would then grow by the height of the rows. On the cells before the phase inverter was rebuilt, 15 of the 20 typical `sync_settle` cases of `make sync-record` stopped with 'timestep too small', mostly at node vin, before their 20th period, and every slow_cold case met the limit (`doc/records/sync_settle.md`); the rebuilt phase inverter has not been recorded yet. The supply wiring in the leaf cells is 0.3 um Metal3 and Metal4, which has not been checked against the drivers' current peaks.

@@ -208,3 +208,15 @@ Two more loops of attempt 8 gave no figure. At typical and 1.08 V (`--at vdd=1.0
 ### What is left
 
 The efficiency rows are met at typical with 2.0 points to spare at 1.2 V and 0.8 points at 1.32 V, in one loop run each. The loops at 1.08 V and at slow_cold gave no figure on these cells, because their lock points have moved, and fast_hot, where the crowbar currents are largest, was not run and gave no loop figure before either. The losses bench on attempt 7 at 1.2 V leaves the pump path (about 8 uW, of which the bottom plate's wiring is 5 uW), the latch nodes (6.5 uW), the sense inverters (4.4 uW before attempt 8), the ring nodes (7.1 uW with 93 fF of wiring each), ndrv and pdrv (7.7 uW) and the phase inverters (9.5 uW). The columns are still about 200 um wide because Mfloor lies in the lower stage's PMOS row. Standing it in rows of its own below the lower stages, two columns to a row, would bring the pitch to about 90 um and halve the ring and drive tracks, which is worth about 4 uW. Mfloor's channel also adds to the latch node's capacitance, which a floor device of smaller area would cut.
+
+## Acquisition from reset stalls at full speed at slow_cold
+
+`make acquire-record` at slow_cold and 50 uA, on the extracted half at commit 014a472, reached 90% of target 2.35 us after the supply ramp began, but never locked. VCTR powers up at 0, and every decision found VOUT low and issued a pull_down (56 pull_down pulses, no pull_up), so VCTR stayed below 10 mV and the ring at full speed (12.6 MHz, halves within 0.1 degree of antiphase). VOUT settled at 1.823 V, 3.5% below its 1.89 V target, for the whole 25 us of the run. The loop bench, started at the slow_cold lock point (VCTR 0.40 V, about a quarter of the frequency), holds VOUT on target at the same corner and load, so on the extracted half VOUT most likely falls again as the ring speeds up towards full speed. From reset the loop starts on the wrong side of that maximum, where a pull_down lowers VOUT further, and it cannot leave.
+
+Not fixed yet. The frequency at which VOUT peaks at slow_cold must be found with the open-loop bench on the extracted half, and either the full speed must stay below it (a floor on VCTR once the detector lets go, or a weaker starve device), or the losses that make VOUT fall at high frequency (the extracted bottom-plate and drive-net loads) must come down.
+
+## Load steps from 20 to 80 uA and back
+
+`make load-steps-record` at typical on the extracted half (commit 494a97c) starts locked at 20 uA. The step to 80 uA pulled VOUT 496 mV down to 1.604 V, below the detector's trip, and the restarted search brought VOUT back within 3% in 14.5 us. The step back to 20 uA raised VOUT to 2.300 V (+9.5%), and 20 us later it was still more than 3% high. The most likely cause is the step rule. By the time the load falls, the logic has reached single-unit steps with the ring fast, so it needs many decisions at one unit, each about 4 us at 20 uA, before the step returns to 32 units. The run did not record the step code, so this is not shown yet.
+
+Not fixed yet. The step down needs the search to re-arm sooner than after 16 decisions in one direction, or a larger step for an error as large as this one.
