@@ -148,17 +148,21 @@ Its findings and the revised plan's (D1 to D5) are below.
      - Each phase inverter carries its own half-slot ramp, started by ring node k-1 with the source
        latch, and kicks latches k+1 and k+3 of the other half through two 5 fF cap_cmim DC blocks,
        so the kick lands at the start of a target ramp in antiphase (``doc/blocks/power_train.md``).
-     - ``make sync-record``: 40 of 40 starts within 18 degrees of antiphase within 20 periods at
-       typical and slow_cold (schematic). The antiphase row on the extracted core stands in
-       ``signoff/pending`` until the loop locks at every corner.
+     - ``make sync-record`` (``doc/records/sync_settle.md``, schematic, before the phase inverter was
+       rebuilt): all 20 slow_cold starts within 18 degrees, and at typical the 5 runs that reached 20
+       periods, while 15 stopped with 'timestep too small'. In the closed loop on the extracted half
+       half B stays 1.6 to 2.3 degrees from antiphase. The antiphase row stands in ``signoff/pending``
+       until the loop locks at every corner.
    * - C2
      - A loop run replayed the binary search from reset and cost 32 CPU-minutes, so no loop row was
        measured in CI.
      - Serious
      - The loop bench starts settled in the logic (``benches/cosim/doubler_ctrl_settled_cosim.sv``
        presets single-unit steps with reset released, one period before cmp_clk rises), KLU in every
-       transient deck, a window from the second to the sixth reversal, and a stop by count. The cause
-       of the step failures is traced in ``doc/notes/integration.md``.
+       transient deck, a window from the second to the fourth reversal, a stop by count, and a stop
+       after ten decisions with no reversal. Every case starts at the mean VCTR of a locked run of
+       the same case (``make lock-points-sweep``). The step failure at fast_hot is traced to a latch
+       flip within one 0.5 ns step, and fast_hot runs at 0.25 ns (``doc/notes/integration.md``).
      - function_typical in CI, and the CPU time of each loop run in the README.
    * - C3
      - A step from no load to 80 uA collapses VOUT below the comparator's range, and no decision
@@ -166,8 +170,9 @@ Its findings and the revised plan's (D1 to D5) are below.
      - Serious
      - ``collapse_detector``: a VIN-powered detector that clears VCTR when VOUT falls below about
        1.64 V, and holds the logic in reset while it fires, so the loop restarts at 32 units (D3).
-     - ``make step-record`` at slow_cold and fast_hot. Pending (collapse_recovery): 23.1 us at
-       slow_cold before the reset hold, and fast_hot stopped with 'timestep too small'.
+     - ``make step-record`` (``doc/records/step.md``, extracted half, before the phase inverter was
+       rebuilt): back within 3% after 20.01 us at slow_cold against 20 us, and fast_hot stopped with
+       'timestep too small' at 17.02 us. Pending (collapse_recovery).
    * - C4
      - The logic's estimate is five times its budget because every flop is clocked by the ring.
      - Minor
@@ -178,15 +183,16 @@ Its findings and the revised plan's (D1 to D5) are below.
      - Minor
      - Every block bench runs through ``signoff sim`` on ``benches/blocks.toml`` (no kit path, no
        cell copies, no corner in the deck), and ``make blocks`` records them.
-     - ``make blocks``, ``make sync-record``, ``make step-record``, ``make crossings-record``.
-       Pending (block_benches) until every block page names these commands.
+     - ``make blocks`` (``doc/records/blocks.md``: 13 of 19 runs made), ``make sync-record``,
+       ``make step-record``, ``make crossings-record``. Pending (block_benches) for the runs not made.
    * - C6
      - The idle bench measures while VOUT still climbs.
      - Minor
      - The idle bench starts from the no-load state with the logic preset and VCTR near its
        no-load point, runs in one piece, and prints VOUT.
-     - The idle row (4.26 uA, VOUT 2.1021 V at typical on the schematic, ``signoff sim
-       benches/records.toml idle --corner typical``).
+     - The idle row, over two whole periods of the extracted half's floor (44.7 kHz at typical).
+       Before the phase inverter was rebuilt it read 29.8 uA at reltol=1e-3, against 4.26 uA on the
+       schematic, because the inverters that sense slow ramps draw crowbar current at the floor.
    * - C7
      - The ring floor (544 kHz typical, 738 kHz fast_hot) pumps ten times the ladder current.
      - Minor
@@ -214,7 +220,8 @@ Its findings and the revised plan's (D1 to D5) are below.
      - Recovery at the decision rate after a collapse takes a millisecond.
      - Serious
      - The collapse detector (C3).
-     - ``make step-record``. Pending (collapse_recovery).
+     - ``make step-record`` and ``make load-steps-record`` (``doc/records/``). Pending
+       (collapse_recovery).
    * - D4
      - The CPU budget of the CI benches does not close at fifty periods a run.
      - Serious
@@ -230,3 +237,43 @@ Its findings and the revised plan's (D1 to D5) are below.
        wider (1.32 um) and the sense inverter's NMOS 0.7 um, for the drawn half's wiring.
      - ``signoff run signoff/doubler_half.toml``, row ring_full_speed: 13.54 MHz at slow_cold on the
        extracted layout.
+
+Findings on the drawn core
+--------------------------
+
+The records and the reference runs on the extracted half found four more cases. None is fixed yet, and
+each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - From reset at slow_cold and 50 uA the loop never locks: VCTR starts at 0, VOUT settles 3.5% low
+       with the ring at full speed, and every decision is a pull_down, so VOUT most likely falls again
+       as the ring nears full speed.
+     - Serious
+     - Keep full speed below the frequency at which VOUT peaks, or lower the losses that make it fall.
+     - ``make acquire-record`` (``doc/records/acquire.md``). Pending (acquisition_record).
+   * - E2
+     - After a step from 80 to 20 uA VOUT rises 9.5% and is still outside 3% after 20 us, because the
+       search re-arms only after 16 single-unit decisions one way.
+     - Serious
+     - Re-arm the search sooner, or take a larger step for a large error.
+     - ``make load-steps-record`` (``doc/records/load_steps.md``). Pending (collapse_recovery).
+   * - E3
+     - At the 0.1 ns reference setting the typical loop does not regulate: VCTR loses about 0.44 mV a
+       decision while the logic runs, more than a single-unit pull_up gives it.
+     - Serious
+     - Find where VCTR's charge goes; a larger pump unit would regulate through it.
+     - ``doc/notes/integration.md``. Pending (loop_vctr_numerics).
+   * - E4
+     - At fast_hot the efficiency is 48.4% at 50 uA (before the phase inverter was rebuilt), against 60%.
+     - Serious
+     - Cut the crowbar currents that grow at ff and 70 C.
+     - The efficiency row at fast_hot. Pending (efficiency).
