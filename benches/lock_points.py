@@ -159,9 +159,10 @@ def run_loop(case, out_root):
 
 
 def walked_to(case, run_root):
-    """Where an unlocked closed-loop run that walked one way was heading, or None: the VCTR at which VOUT
-    meets its target on a straight line through the ring-period means of the walk's second half, when that
-    line falls with VCTR and meets the target within 30 mV of the walk's end, else the walk's last mean."""
+    """Where an unlocked closed-loop run was heading, or None. A run that walked one way gives the VCTR at
+    which VOUT meets its target on a straight line through the ring-period means of its second half, when
+    that line falls with VCTR and meets the target within 30 mV of the walk's end, else its last mean. A
+    run that reversed but ended before its window gives the mean VCTR of its second half."""
     corner, vdd, iload = case
     own = CORNERS[corner][1]
     names = [f"{corner}_iload_{iload:g}_vdd_{vdd:g}"] + ([f"{corner}_iload_{iload:g}"] if vdd == own else [])
@@ -169,7 +170,7 @@ def walked_to(case, run_root):
         for log in sorted(run_root.glob(f"**/spec/loop/{name}/run.log")):
             chunks = re.findall(r"^loop: chunk \d+ .* (\d+) reversals", log.read_text(errors="replace"), re.M)
             data = log.parent / "loop.dat"
-            if not chunks or chunks[-1] != "0" or not data.exists():
+            if not chunks or not data.exists():
                 continue
             try:
                 waves = measure.read_waveforms(data, measure.LOOP_COLUMNS)
@@ -182,6 +183,10 @@ def walked_to(case, run_root):
                 continue
             vout = np.array([measure.window_mean(time, waves["vout"], a, b) for a, b in zip(edges, edges[1:])])
             vctr = np.array([measure.window_mean(time, waves["vctr"], a, b) for a, b in zip(edges, edges[1:])])
+
+            # A run that reversed but ended before its window gives its mean over the second half
+            if chunks[-1] != "0":
+                return float(vctr.mean())
             last = float(vctr[-1])
             if np.ptp(vctr) < 1e-3:
                 return last
@@ -239,7 +244,7 @@ def main():
             where = "closed loop"
             if value is None:
                 value = walked_to(case, arguments.from_loop)
-                where = "end of an unlocked walk"
+                where = "end of an unlocked run"
                 if value is not None:
                     walked.append(case)
             if value is None:
@@ -250,7 +255,7 @@ def main():
                   flush=True)
         taken = [case for case in cases() if from_loop(case, arguments.from_loop) is not None]
         note = (f"{len(taken)} of {len(found)} cases are the mean VCTR of a locked run in {arguments.from_loop},"
-                f" {len(walked)} the last VCTR of a run that walked one way without a reversal;"
+                f" {len(walked)} an estimate from a run that ended unlocked (where its walk meets the target, or its mean);"
                 " the others keep the earlier table's point")
         arguments.output.write_text(table(found, 0.0, note, source="closed-loop runs of benches/loop.sp",
                                           meaning="Each is the mean VCTR of the closed loop over its window, or an earlier point where noted"))

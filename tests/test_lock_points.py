@@ -66,7 +66,7 @@ def test_unlocked_walk_heads_for_the_target(tmp_path):
     assert lock_points.walked_to(("slow_cold", 1.08, 80e-6), tmp_path) == pytest.approx(0.300, abs=3e-4)
 
 
-def test_run_that_reversed_is_no_walk(tmp_path):
+def test_run_without_waveforms_gives_none(tmp_path):
     folder = tmp_path / "spec" / "loop" / "typical_iload_2e-05"
     folder.mkdir(parents=True)
     (folder / "run.log").write_text("loop: chunk 40 at 83.1 us vout 2.1 V vctr 0.70 V 1 reversals\n")
