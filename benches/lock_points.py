@@ -211,9 +211,9 @@ def main():
                         help="write the table from the trials already logged in --runs, running nothing")
     parser.add_argument("--keep-untried", action="store_true",
                         help="with --harvest, give a case with no trial its point from the output file")
-    parser.add_argument("--from-loop", type=pathlib.Path, metavar="RUN",
-                        help="write the table from the mean VCTR of the locked loop runs in a signoff run folder,"
-                             " keeping the present table's point for every case that gave none")
+    parser.add_argument("--from-loop", type=pathlib.Path, metavar="RUN", nargs="+",
+                        help="write the table from the closed-loop runs in these folders, a later folder's run of a"
+                             " case before an earlier one's, keeping the present table's point for a case with none")
     parser.add_argument("--sweep", type=pathlib.Path, metavar="RUN",
                         help="run the closed loop of every case into RUN first, then write the table from it")
     arguments = parser.parse_args()
@@ -233,28 +233,33 @@ def main():
         print(f"lock_points: {len(every)} closed-loop runs, {arguments.jobs} at once", flush=True)
         with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
             list(pool.map(lambda case: run_loop(case, arguments.sweep), every))
-        arguments.from_loop = arguments.sweep
+        arguments.from_loop = [arguments.sweep]
 
     if arguments.from_loop:
         kept = read_table(arguments.output)
         found = {}
         walked = []
+        taken = []
         for case in cases():
-            value = from_loop(case, arguments.from_loop)
-            where = "closed loop"
-            if value is None:
-                value = walked_to(case, arguments.from_loop)
-                where = "end of an unlocked run"
+            value, where = None, "kept"
+            for root in reversed(arguments.from_loop):
+                value = from_loop(case, root)
                 if value is not None:
+                    where = f"closed loop, {root}"
+                    taken.append(case)
+                    break
+                value = walked_to(case, root)
+                if value is not None:
+                    where = f"end of an unlocked run, {root}"
                     walked.append(case)
+                    break
             if value is None:
                 value = kept[case]
-                where = "kept"
             found[case] = value
             print(f"lock_points: {case[0]} {case[1]:g} V {case[2] * 1e6:g} uA: vctr {found[case]:.4f} V ({where})",
                   flush=True)
-        taken = [case for case in cases() if from_loop(case, arguments.from_loop) is not None]
-        note = (f"{len(taken)} of {len(found)} cases are the mean VCTR of a locked run in {arguments.from_loop},"
+        folders = ", ".join(str(root) for root in arguments.from_loop)
+        note = (f"{len(taken)} of {len(found)} cases are the mean VCTR of a locked run in {folders},"
                 f" {len(walked)} an estimate from a run that ended unlocked (where its walk meets the target, or its mean);"
                 " the others keep the earlier table's point")
         arguments.output.write_text(table(found, 0.0, note, source="closed-loop runs of benches/loop.sp",

@@ -30,86 +30,69 @@ voltage VCTR, which sets the ring frequency and so the output impedance.
 
 The sign-off rows simulate the whole doubler with `doubler_half` extracted from its drawn layout
 (capacitance only, `signoff run signoff/doubler.toml`) and the other blocks from their schematics with
-estimated wire loads. The closed-loop figures below come from the clean-clone CI run of commit bf74691
-(`.ci/run`), except the efficiency rows at typical, which come from single loop runs on the present layout
-(`doc/notes/integration.md`). The block figures come from the block benches named in the last column, on the schematic.
-The Python model is not built yet.
+estimated wire loads. The closed-loop figures below come from the runs of `make lock-points-sweep` on the
+cells of commit 1992c88, each a `signoff sim benches/records.toml loop` run of one case on the extracted
+half; the table under "Closed-loop runs" lists them all. The block figures come from the commands named
+in the last column. The Python model is not built yet.
 
 | Figure | Limit | Value | Condition | Source, run |
 |---|---|---|---|---|
-| Mean VOUT error against 1.75·VIN | ±3% | −0.024% (VOUT 2.0994 V) | typical, 50 uA, closed loop | extracted half, `loop`, CI |
-| Efficiency, logic estimate included | at least 60% (72% stretch) | 62.0% (107.5 uW out, 169.2 uW in, 4.1 uW logic) | typical, 50 uA | extracted half, `signoff sim benches/records.toml loop --corner typical --at iload=50e-6 --at vdd=1.2` |
-| Efficiency at 1.32 V | at least 60% | 60.8% (118.6 uW out, 190.5 uW in, 4.6 uW logic) | typical, 50 uA | extracted half, the same with `--at vdd=1.32` |
-| Efficiency at slow_cold | at least 60% | 64.3% | slow_cold, 50 uA | extracted half, `loop`, CI |
-| Peak-to-peak ripple over one limit cycle | at most 30 mV at 80 uA (15 mV stretch) | 6.7 mV (typical), 5.2 mV (slow_cold) | 80 uA | extracted half, `loop`, CI |
-| Phase of half B from antiphase, mean | at most 18 degrees | 1.25 degrees (interleave error 1.25 degrees) | typical, 50 uA, 3 fF of skew on half B | extracted half, `loop`, CI |
-| Synchronizer pull-in | within 18 degrees in 20 periods | 40 of 40 starts, every one within 4 periods | ten starts, skew on either half, typical and slow_cold | schematic, `make sync-record` (before the final resizing and the rebuilt phase inverter) |
+| Mean VOUT error against 1.75·VIN | ±3% | −0.008% (typical), −0.012% (slow_cold), −0.032% (fast_hot) | 50 uA, closed loop | extracted half, `loop` |
+| Efficiency, logic estimate included | at least 60% (72% stretch) | 62.0% typical, 65.9% slow_cold, 55.8% fast_hot (missed) | 50 uA | extracted half, `loop` |
+| Efficiency at the VIN ends | at least 60% | 63.1% at 1.08 V, 60.8% at 1.32 V (typical) | 50 uA | extracted half, `loop` |
+| Peak-to-peak ripple over one limit cycle | at most 30 mV at 80 uA (15 mV stretch) | 7.1 mV (typical) | 80 uA | extracted half, `loop` |
+| Phase of half B from antiphase, mean | at most 18 degrees | 1.3 to 2.6 degrees wherever the loop locked | 3 fF of skew on half B | extracted half, `loop` |
+| No-load input current, logic estimate included | at most 30 uA | 5.21 uA (ring floor 43.9 kHz, VOUT 2.078 V mean and falling 0.7 mV/us) | typical | extracted half, `signoff sim benches/records.toml idle --corner typical` |
+| Synchronizer pull-in | within 18 degrees in 20 periods | 20 of 20 starts at slow_cold; at typical 5 met and 15 stopped with 'timestep too small' | ten starts, skew on either half | schematic, `make sync-record`, before the phase inverter was rebuilt (`doc/records/sync_settle.md`) |
+| Start with the halves in phase | within 18 degrees | 0.024 and 0.022 degrees after 4 and 5 periods | typical, slow_cold | extracted half, `make inphase-record`, before the phase inverter was rebuilt |
 | Ring frequency of one half at VCTR = 0 | at least 12 MHz | 18.1, 12.4, 24.3 MHz | typical, slow_cold, fast_hot | extracted half, `signoff run signoff/doubler_half.toml` |
-| Ring floor with VCTR at VIN | below 56, 36, 91 kHz | 31.3, 13.8, 62.8 kHz | typical, slow_cold, fast_hot | schematic, `ring_floor` block bench |
-| Collapse detector trip | below the lowest VOUT in lock | 1.641, 1.629, 1.651 V | typical, slow_cold, fast_hot | schematic, `collapse_detector` block bench |
+| Ring floor with VCTR at VIN | below 56, 36, 91 kHz | 37.2, 15.8, 78.8 kHz | typical, slow_cold, fast_hot | schematic, `make blocks` (`doc/records/blocks.md`) |
+| Collapse detector trip | below the lowest VOUT in lock | 1.641, 1.629, 1.651 V | typical, slow_cold, fast_hot | schematic, `make blocks` |
 | Comparator kickback at the crossings | at most 2 mV | 1.25 to 1.88 mV | four crossings | schematic, `make crossings-record` |
 | Comparator offset, sigma | at most 4 mV | 3.28 mV (20 seeds) | typical | schematic, `signoff sim benches/blocks.toml sensing_offset --samples 20` |
 | Layout of one half | | 999.2 by 252.1 um, DRC and LVS clean | | `signoff run signoff/doubler_half.toml` |
 
 The loop and idle figures count the logic as 5.2 uW at a 3.75 MHz ring clock, scaled with the ring
 frequency and VIN squared (`spice/logic_power.spice`), until OpenROAD's estimate replaces it. Rows not yet
-met at every corner, and the parts not yet built, are listed with their reasons in `signoff/pending`.
+met at every corner, the parts not yet built and the open findings of the design review
+(`doc/design_review.rst`) are listed with their reasons in `signoff/pending`. Note in particular that
+the loop does not reverse at the 0.1 ns reference setting of the solver (`doc/notes/integration.md`), that
+the loop does not lock from reset at slow_cold, and that it does not recover within 20 us from a step from
+80 to 20 uA (`doc/records/`).
 
 ## Closed-loop runs
 
 The loop bench starts from a settled operating point: VOUT at 1.75·VIN, the halves in antiphase with half
-B slowed by 3 fF on each latch node, VCTR at its lock point from `benches/lock_points.inc` (`make
-lock-points`), and the logic preset at
-single-unit steps with reset released (`benches/cosim/doubler_ctrl_settled_cosim.sv`, a bench-only
-wrapper around the unchanged `doubler_ctrl`). The bench runs half a decision at a time and stops one
-ring period after the fourth reversal, or after 20 decisions. The measurement opens its window at the
-second reversal at single-unit steps and closes it at the fourth, which is one whole limit cycle. At
-typical and 50 uA the cycle is one pull_down and about four pull_up decisions, because the pump's unit
-is not symmetric. A run with no such window gives no figure, so its rows are missed.
+B slowed by 3 fF on each latch node, VCTR at its lock point from `benches/lock_points.inc`, and the logic
+preset at single-unit steps with reset released (`benches/cosim/doubler_ctrl_settled_cosim.sv`, a
+bench-only wrapper around the unchanged `doubler_ctrl`). The bench runs half a decision at a time and
+stops one ring period after the fourth reversal, after ten decisions with no reversal, or after 20
+decisions. The measurement opens its window at the second reversal at single-unit steps and closes it at
+the fourth, which is one whole limit cycle. A run with no such window gives no figure, so its rows are
+missed. The step is 0.5 ns, and 0.25 ns at fast_hot, where a latch flip within one 0.5 ns step makes
+Newton diverge.
 
-A loop run on the extracted half costs about 35 CPU-seconds per simulated microsecond at typical, so the
-cost of a run follows its simulated time. The table gives every loop case of the clean-clone CI run of
-commit bf74691 (eight runs sharing the machine, all on the extracted half). A dash means that the run was
-cut off at the bench's 16-minute time-out, and nan that it ended with no window of two reversals and one
-whole limit cycle.
+`make lock-points-sweep` runs every case from the present table and writes the next one from the runs:
+the mean VCTR of a locked run, or where an unlocked run was heading. A loop run on the extracted half costs
+about 37 CPU-seconds per simulated microsecond at typical (twice that at fast_hot), so the cost of a run
+follows its simulated time. The table gives the runs of the two sweeps on the cells of commit 1992c88
+(extracted half, up to eight runs sharing the machine). The figures of the CI run are in its log.
 
-| Case | VOUT error | CPU-seconds | Simulated time |
-|---|---|---|---|
-| fast_hot, 20 uA | - | - | - |
-| fast_hot, 50 uA | stopped with 'timestep too small' | - | - |
-| fast_hot, 50 uA, 1.08 V | no window (nan) | 644 | 29.2 us |
-| fast_hot, 50 uA, 1.32 V | stopped with 'timestep too small' | - | - |
-| fast_hot, 80 uA | stopped with 'timestep too small' | 135 | 2.8 us |
-| slow_cold, 20 uA | - | - | - |
-| slow_cold, 50 uA | -0.013% | 838 | 25.5 us |
-| slow_cold, 50 uA, 1.08 V | -0.013% | 846 | 25.5 us |
-| slow_cold, 50 uA, 1.32 V | - | - | - |
-| slow_cold, 80 uA | -0.013% | 558 | 13.7 us |
-| typical, 20 uA | +0.023% | 767 | 32.4 us |
-| typical, 20 uA, sample 1 | - | - | - |
-| typical, 20 uA, sample 2 | +0.031% | 855 | 36.5 us |
-| typical, 20 uA, sample 3 | -0.074% | 895 | 36.5 us |
-| typical, 20 uA, sample 4 | - | - | - |
-| typical, 20 uA, sample 5 | - | - | - |
-| typical, 20 uA, sample 6 | - | - | - |
-| typical, 50 uA | -0.024% | 711 | 20.3 us |
-| typical, 50 uA, 1.08 V | -0.006% | 544 | 15.3 us |
-| typical, 50 uA, 1.32 V | +0.001% | 712 | 20.5 us |
-| typical, 80 uA | -0.009% | 485 | 10.6 us |
-| typical, 80 uA, sample 1 | - | - | - |
-| typical, 80 uA, sample 2 | -0.013% | 646 | 12.7 us |
-| typical, 80 uA, sample 3 | -0.123% | 811 | 15.2 us |
-| typical, 80 uA, sample 4 | - | - | - |
-| typical, 80 uA, sample 5 | -0.324% | 827 | 16.2 us |
-| typical, 80 uA, sample 6 | - | - | - |
-
-In that run the fast_hot cases stopped with 'timestep too small' or started far from lock. At fast_hot
-the loop bench and the lock-point search now take a 0.25 ns step, and with the new lock points at 1.32 V
-the 50 and 80 uA runs lock (VOUT -0.0001% and -0.016%, efficiency 48.4% and 52.5%, 977 and 607 CPU-s,
-not yet a CI run). The fast_hot point at 20 uA comes from two trials and has not been run in the
-loop, and the search at 1.08 V did not converge (`doc/notes/integration.md`). Acquisition from reset,
-the load step from no load, and a start with the halves in phase are make targets (`make acquire-record`,
-`make step-record`, `make inphase-record`), not CI runs.
+| Case | VOUT error | Efficiency | Ripple | Phase error (degrees) | CPU-seconds | Simulated time |
+|---|---|---|---|---|---|---|
+| slow_cold, 20 uA, 1.08 V | -0.007% | 64.6% | 10.2 mV | 2.1 | 1272 | 49.2 us |
+| slow_cold, 50 uA, 1.08 V | -0.011% | 65.9% | 6.9 mV | 1.4 | 911 | 23.3 us |
+| slow_cold, 80 uA, 1.08 V | stopped with 'timestep too small' at 11.4 us | | | | 554 | 11.4 us |
+| slow_cold, 50 uA, 1.32 V | +0.024% | 64.5% | 12.9 mV | 2.0 | 1029 | 26.7 us |
+| typical, 50 uA, 1.08 V | -0.020% | 63.1% | 7.2 mV | 1.5 | 764 | 18.2 us |
+| typical, 20 uA, 1.2 V | -0.025% | 59.0% | 14.0 mV | 2.1 | 1117 | 44.6 us |
+| typical, 50 uA, 1.2 V | -0.008% | 62.0% | 9.7 mV | 2.3 | 517 | 13.8 us |
+| typical, 80 uA, 1.2 V | -0.009% | 62.9% | 7.1 mV | 1.8 | 862 | 16.2 us |
+| typical, 50 uA, 1.32 V | -0.005% | 60.8% | 11.4 mV | 1.6 | 571 | 15.1 us |
+| fast_hot, 50 uA, 1.08 V | no reversal in 10 decisions | | | | 545 | 13.9 us |
+| fast_hot, 20 uA, 1.32 V | +0.072% | 50.8% | 15.8 mV | 2.0 | 1773 | 46.8 us |
+| fast_hot, 50 uA, 1.32 V | -0.032% | 55.8% | 14.2 mV | 2.6 | 923 | 17.8 us |
+| fast_hot, 80 uA, 1.32 V | stopped with 'timestep too small' at 10.0 us | | | | 655 | 10.0 us |
 
 ## Set-up and use
 
@@ -118,7 +101,7 @@ Verilator, Magic, netgen, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT` (default
 with pip, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the closed loop at the typical corner and 50 uA (about 7 CPU-minutes). It prints the bench's
+Run the closed loop at the typical corner and 50 uA (about 9 CPU-minutes). It prints the bench's
 progress every half decision, then the figures and the rows met or missed at this corner, and fails only
 when the run gave no figures:
 
@@ -147,7 +130,9 @@ Records that no CI run makes are make targets. Each writes its table under `doc/
 | `make acquire-record` | Start-up and acquisition from reset, with peak VOUT, at the three corners (`acquire.md`) |
 | `make inphase-record` | A closed-loop start with the halves in phase, typical and slow_cold (`inphase.md`) |
 | `make crossings-record` | Block benches at the crossings of the specification's ranges (`build/records/crossings.md`) |
-| `make lock-points` | The loop bench's starting VCTR at every corner, VIN and load (`benches/lock_points.inc`) |
+| `make lock-points-sweep` | The loop bench's starting VCTR at every corner, VIN and load (`benches/lock_points.inc`), from a closed-loop run of each case: the mean VCTR of a locked run, or where an unlocked run was heading |
+| `make lock-points` | The same table from open-loop searches with the logic in reset (slower, 22 ring periods a trial) |
+| `signoff sim benches/records.toml losses --corner typical` | The power train's input power split by supply path at a fixed VCTR |
 | `make layout`, `make layout-picture` | The drawn half from `layout/doubler_half.tcl`, and its picture |
 
 ## Layout of the repository
