@@ -92,7 +92,7 @@ Fix in the bench: the loop bench's control section moves the starting VCTR to th
 
 The idle bench starts with VOUT at 1.75 VIN and VCTR at 0.95 VIN, and measures three whole ring periods after one period of settling. In the CI run VOUT was still climbing (2.32 V mean in the window, ring at 653 kHz), because with no load the ring still pumps faster than the ladder drains, and the loop has not yet pushed VCTR to its top. The 12.9 uA figure therefore also counts the charging of the output capacitance, so it lies above the settled no-load current.
 
-Not fixed yet: a settled idle state needs a run long enough for the loop to reach its top, or a start at the state it settles in. The item stands in `signoff/pending`.
+Fix: the idle bench starts from the no-load state with the logic preset and VCTR 0.27 V below VIN, runs in one piece, and measures the last two whole ring periods (`--periods 2`). Its stop time comes from a floor of 40 kHz, below the extracted half's 43.9 to 44.7 kHz at typical, because three periods at the schematic's floor had left the extracted run with two. On the cells of 1992c88 it gave 5.21 uA with the ring at 43.9 kHz (`signoff sim benches/records.toml idle --corner typical`, extracted half, 818 CPU-seconds for 57.5 us). VOUT still fell from 2.100 to 2.059 V over the run, so the start is not quite the settled no-load state. Before the phase inverter was rebuilt the same bench gave 29.8 uA at reltol=1e-3, because the inverters that sense slow ramps drew crowbar current for most of each slow period.
 
 ## Loop runs that stop with 'timestep too small'
 
@@ -146,6 +146,16 @@ The extracted doubler_half is flat, and nets inside its stage cells carry names 
 ## Lock points on the extracted half
 
 `make lock-points` on the extracted half (the table now in `benches/lock_points.inc`) put the typical, 50 uA start at 0.5885 V, and the loop opened its window at 11.1 us (`make loop`, 648 CPU-s for 20.25 us). The searches are slow: each trial runs 22 ring periods at the fast switching limit, and a case at 20 uA takes about 8 minutes a trial. The table was therefore taken with `--harvest` from the trials logged before the searches were stopped. The slow_cold and typical cases at their own VIN had converged to within 1 mV of VOUT (20 uA within about 8 mV). The VIN ends and every fast_hot case had not: at fast_hot several trials stopped with 'timestep too small' and count as stalled rings, so the fast_hot entries are not lock points, and the 80 uA entry even lies above the 50 uA one. The fast_hot entries at 1.32 V, 50 and 80 uA, were later searched again at a 0.25 ns step (see "Latch flips within one step at fast_hot").
+
+## Lock points from closed-loop runs
+
+A start must lie within a few millivolts of the lock point, because one unit moves VCTR by less than a millivolt, and at slow_cold the net move of a pull_up is 0.2 to 0.4 mV. The open-loop search of `make lock-points` also does not see the closed loop's own shift. `make lock-points-sweep` therefore runs the loop bench at each of the thirteen cases from the present table and writes the next table from the runs: the mean VCTR over the window of a locked run, for a run that reversed but stopped before its window the mean VCTR over its second half, and for a run that walked one way without a reversal the VCTR at which a straight line through its ring-period means of VOUT and VCTR meets the target (or its last mean). A run that gives nothing keeps the table's point.
+
+On the cells of 1992c88 two rounds were run. The first, from the table of the earlier cells with the 1.08 V points moved by hand to where the efficiency runs had walked, locked five of nine typical and slow_cold cases and two of four fast_hot cases. Its estimates for the others let the second round lock four of the five cases it ran. The present table comes from `python3 benches/lock_points.py benches/lock_points.inc --from-loop build/lock_sweep build/lock_sweep_fh build/lock_sweep2`. The runs are listed in the README.
+
+## Loop runs at 80 uA stop at slow_cold
+
+On the cells of 1992c88 the slow_cold run at 80 uA stopped with 'timestep too small' at 11.39 us after three reversals, at the 0.5 ns step, where the run on the earlier cells had locked in CI. This is the latch-flip failure of fast_hot (see "Latch flips within one step at fast_hot"), which the rebuilt lower stage now shows at slow_cold too. The 0.25 ns step was not tried there. The fast_hot run at 80 uA stopped at 10.02 us even at the 0.25 ns step.
 
 ## Efficiency on the extracted half
 
