@@ -155,7 +155,7 @@ On the cells of 1992c88 two rounds were run. The first, from the table of the ea
 
 ## Loop runs at 80 uA stop at slow_cold
 
-On the cells of 1992c88 the slow_cold run at 80 uA stopped with 'timestep too small' at 11.39 us after three reversals, at the 0.5 ns step, where the run on the earlier cells had locked in CI. This is the latch-flip failure of fast_hot (see "Latch flips within one step at fast_hot"), which the rebuilt lower stage now shows at slow_cold too. The 0.25 ns step was not tried there. The fast_hot run at 80 uA stopped at 10.02 us even at the 0.25 ns step.
+On the cells of 1992c88 the slow_cold run at 80 uA stopped with 'timestep too small' at 11.39 us after three reversals, at the 0.5 ns step, where the run on the earlier cells had locked in CI. It has the signature of the latch-flip failure of fast_hot (see "Latch flips within one step at fast_hot"), but its node was not traced, and the 0.25 ns step was not tried there. The fast_hot run at 80 uA stopped at 10.02 us even at the 0.25 ns step.
 
 ## Efficiency on the extracted half
 
