@@ -30,19 +30,19 @@ voltage VCTR, which sets the ring frequency and so the output impedance.
 
 The sign-off rows simulate the whole doubler with `doubler_half` extracted from its drawn layout
 (capacitance only, `signoff run signoff/doubler.toml`) and the other blocks from their schematics with
-estimated wire loads. The closed-loop figures below come from the runs of `make lock-points-sweep` on the
-cells of commit 1992c88, each a `signoff sim benches/records.toml loop` run of one case on the extracted
-half; the table under "Closed-loop runs" lists them all. The block figures come from the commands named
+estimated wire loads. The closed-loop, idle and start-up figures below come from the clean-clone CI run of
+commit 45648b8 (`.ci/run`, extracted half); the table under "Closed-loop runs" lists every loop case. The block figures come from the commands named
 in the last column. The Python model is not built yet.
 
 | Figure | Limit | Value | Condition | Source, run |
 |---|---|---|---|---|
-| Mean VOUT error against 1.75·VIN | ±3% | −0.008% (typical), −0.012% (slow_cold), −0.032% (fast_hot) | 50 uA, closed loop | extracted half, `loop` |
-| Efficiency, logic estimate included | at least 60% (72% stretch) | 62.0% typical, 65.9% slow_cold, 55.8% fast_hot (missed) | 50 uA | extracted half, `loop` |
-| Efficiency at the VIN ends | at least 60% | 63.1% at 1.08 V, 60.8% at 1.32 V (typical) | 50 uA | extracted half, `loop` |
-| Peak-to-peak ripple over one limit cycle | at most 30 mV at 80 uA (15 mV stretch) | 7.1 mV (typical) | 80 uA | extracted half, `loop` |
-| Phase of half B from antiphase, mean | at most 18 degrees | 1.3 to 2.6 degrees wherever the loop locked | 3 fF of skew on half B | extracted half, `loop` |
-| No-load input current, logic estimate included | at most 30 uA | 5.21 uA (ring floor 43.9 kHz, VOUT 2.078 V mean and falling 0.7 mV/us) | typical | extracted half, `signoff sim benches/records.toml idle --corner typical` |
+| Mean VOUT error against 1.75·VIN | ±3% | −0.001% (typical), −0.010% (slow_cold), −0.020% (fast_hot) | 50 uA, closed loop | extracted half, `loop` |
+| Efficiency, logic estimate included | at least 60% (72% stretch) | 62.1% typical, 65.9% slow_cold, 55.7% fast_hot (missed) | 50 uA | extracted half, `loop` |
+| Efficiency at the VIN ends | at least 60% | 63.1% and 60.8% (typical), 65.9% and 64.5% (slow_cold) at 1.08 and 1.32 V; fast_hot missed | 50 uA | extracted half, `loop` |
+| Start-up to 90% of target | at most 20 us | 1.40, 2.30, 1.12 us | typical, slow_cold, fast_hot, 50 uA | extracted half, `startup` |
+| Peak-to-peak ripple over one limit cycle | at most 30 mV at 80 uA (15 mV stretch) | 7.7 mV (typical), 5.5 mV (slow_cold); fast_hot stopped | 80 uA | extracted half, `loop` |
+| Phase of half B from antiphase, mean | at most 18 degrees | 1.2 to 4.9 degrees wherever the loop locked (5.7 in one mismatch sample) | 3 fF of skew on half B | extracted half, `loop` |
+| No-load input current, logic estimate included | at most 30 uA | 5.21 uA (ring floor 43.9 kHz, VOUT 2.078 V mean and falling 0.7 mV/us) | typical | extracted half, `idle` |
 | Synchronizer pull-in | within 18 degrees in 20 periods | 20 of 20 starts at slow_cold; at typical 5 met and 15 stopped with 'timestep too small' | ten starts, skew on either half | schematic, `make sync-record`, before the phase inverter was rebuilt (`doc/records/sync_settle.md`) |
 | Start with the halves in phase | within 18 degrees | 0.024 and 0.022 degrees after 4 and 5 periods | typical, slow_cold | extracted half, `make inphase-record`, before the phase inverter was rebuilt |
 | Ring frequency of one half at VCTR = 0 | at least 12 MHz | 18.1, 12.4, 24.3 MHz | typical, slow_cold, fast_hot | extracted half, `signoff run signoff/doubler_half.toml` |
@@ -75,24 +75,38 @@ Newton diverge.
 `make lock-points-sweep` runs every case from the present table and writes the next one from the runs:
 the mean VCTR of a locked run, or where an unlocked run was heading. A loop run on the extracted half costs
 about 37 CPU-seconds per simulated microsecond at typical (twice that at fast_hot), so the cost of a run
-follows its simulated time. The table gives the runs of the two sweeps on the cells of commit 1992c88
-(extracted half, up to eight runs sharing the machine). The figures of the CI run are in its log.
+follows its simulated time. The table gives every loop case of the clean-clone CI run of commit 45648b8 (`.ci/run`, extracted half,
+eight runs sharing the machine). The loop, idle and start-up benches of that run took 24,075 CPU-seconds,
+the rows 3,605 s of wall time, and the whole CI run 72 minutes, against the 240 CPU-minutes and 45
+minutes planned (`signoff/pending`, closed_loop_cpu_time).
 
 | Case | VOUT error | Efficiency | Ripple | Phase error (degrees) | CPU-seconds | Simulated time |
 |---|---|---|---|---|---|---|
-| slow_cold, 20 uA, 1.08 V | -0.007% | 64.6% | 10.2 mV | 2.1 | 1272 | 49.2 us |
-| slow_cold, 50 uA, 1.08 V | -0.011% | 65.9% | 6.9 mV | 1.4 | 911 | 23.3 us |
-| slow_cold, 80 uA, 1.08 V | stopped with 'timestep too small' at 11.4 us | | | | 554 | 11.4 us |
-| slow_cold, 50 uA, 1.32 V | +0.024% | 64.5% | 12.9 mV | 2.0 | 1029 | 26.7 us |
-| typical, 50 uA, 1.08 V | -0.020% | 63.1% | 7.2 mV | 1.5 | 764 | 18.2 us |
-| typical, 20 uA, 1.2 V | -0.025% | 59.0% | 14.0 mV | 2.1 | 1117 | 44.6 us |
-| typical, 50 uA, 1.2 V | -0.008% | 62.0% | 9.7 mV | 2.3 | 517 | 13.8 us |
-| typical, 80 uA, 1.2 V | -0.009% | 62.9% | 7.1 mV | 1.8 | 862 | 16.2 us |
-| typical, 50 uA, 1.32 V | -0.005% | 60.8% | 11.4 mV | 1.6 | 571 | 15.1 us |
-| fast_hot, 50 uA, 1.08 V | no reversal in 10 decisions | | | | 545 | 13.9 us |
-| fast_hot, 20 uA, 1.32 V | +0.072% | 50.8% | 15.8 mV | 2.0 | 1773 | 46.8 us |
-| fast_hot, 50 uA, 1.32 V | -0.032% | 55.8% | 14.2 mV | 2.6 | 923 | 17.8 us |
-| fast_hot, 80 uA, 1.32 V | stopped with 'timestep too small' at 10.0 us | | | | 655 | 10.0 us |
+| slow_cold, 20 uA, 1.08 V | +0.004% | 64.6% | 9.1 mV | 1.2 | 1197 | 45.6 us |
+| slow_cold, 50 uA, 1.08 V | -0.010% | 65.9% | 6.3 mV | 1.2 | 907 | 21.9 us |
+| slow_cold, 80 uA, 1.08 V | -0.009% | 66.0% | 5.5 mV | 2.6 | 755 | 14.6 us |
+| slow_cold, 50 uA, 1.32 V | -0.005% | 64.5% | 12.4 mV | 1.5 | 858 | 20.5 us |
+| typical, 50 uA, 1.08 V | -0.021% | 63.1% | 7.5 mV | 1.5 | 942 | 21.1 us |
+| typical, 20 uA, 1.2 V | -0.005% | 58.9% | 14.1 mV | 2.0 | 997 | 36.5 us |
+| typical, 50 uA, 1.2 V | -0.001% | 62.1% | 9.9 mV | 2.7 | 608 | 13.8 us |
+| typical, 80 uA, 1.2 V | -0.023% | 62.9% | 7.7 mV | 1.5 | 823 | 14.7 us |
+| typical, 50 uA, 1.32 V | -0.006% | 60.8% | 13.1 mV | 2.7 | 902 | 20.5 us |
+| typical, 20 uA, 1.2 V, sample 1 | no reversal in 10 decisions | | | | 1041 | 38.5 us |
+| typical, 80 uA, 1.2 V, sample 1 | no reversal in 10 decisions | | | | 517 | 9.6 us |
+| typical, 20 uA, 1.2 V, sample 2 | -0.119% | 59.0% | 15.9 mV | 5.7 | 1482 | 56.7 us |
+| typical, 80 uA, 1.2 V, sample 2 | -0.090% | 62.9% | 8.4 mV | 2.9 | 805 | 16.2 us |
+| typical, 20 uA, 1.2 V, sample 3 | +0.013% | 59.0% | 14.8 mV | 2.9 | 912 | 32.4 us |
+| typical, 80 uA, 1.2 V, sample 3 | -0.018% | 62.9% | 7.0 mV | 1.8 | 513 | 10.6 us |
+| typical, 20 uA, 1.2 V, sample 4 | no reversal in 10 decisions | | | | 1047 | 38.5 us |
+| typical, 80 uA, 1.2 V, sample 4 | no reversal in 10 decisions | | | | 467 | 9.6 us |
+| typical, 20 uA, 1.2 V, sample 5 | +0.119% | 58.8% | 13.0 mV | 1.9 | 1070 | 40.5 us |
+| typical, 80 uA, 1.2 V, sample 5 | stopped with 'timestep too small' at 10.6 us | | | | 515 | 10.6 us |
+| typical, 20 uA, 1.2 V, sample 6 | +0.355% | 58.7% | 15.2 mV | 2.9 | 1000 | 40.5 us |
+| typical, 80 uA, 1.2 V, sample 6 | +0.333% | 62.7% | 8.7 mV | 1.8 | 562 | 11.6 us |
+| fast_hot, 50 uA, 1.08 V | no reversal in 10 decisions | | | | 605 | 13.9 us |
+| fast_hot, 20 uA, 1.32 V | +0.040% | 50.8% | 15.0 mV | 2.2 | 1476 | 35.6 us |
+| fast_hot, 50 uA, 1.32 V | -0.020% | 55.7% | 12.6 mV | 4.9 | 769 | 13.4 us |
+| fast_hot, 80 uA, 1.32 V | stopped with 'timestep too small' at 10.0 us | | | | 696 | 10.0 us |
 
 ## Set-up and use
 
