@@ -5,9 +5,10 @@ import pathlib
 import re
 import sys
 
+from run_record import figures
+
 LIMIT_DEG = 18.0
 PERIODS = 20
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 TRACE = re.compile(r"^sync: period (\d+) phase ([-+0-9.eE]+) deg")
 STOP = re.compile(r"timestep too small.*?time = ([-+0-9.eE]+)", re.IGNORECASE)
 
@@ -17,17 +18,6 @@ KICK_SLOT = 0.46
 KICK_DEG = 36.0
 SKEW_DEG = 10.0
 CASE = re.compile(r"^(?P<corner>\w+?)_skew_half_(?P<skew>[0-9.]+)_start_(?P<start>[0-9.]+)$")
-
-
-def figures(log):
-    """{name: value} of the 'name = number' lines of one run log."""
-    values = {}
-    if log.exists():
-        for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE.match(line.strip())
-            if match:
-                values[match.group(1)] = float(match.group(2))
-    return values
 
 
 def stop_time_us(log):

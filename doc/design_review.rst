@@ -114,7 +114,9 @@ Two more cases were found by reading the plan and the specification.
        stop working. No decision resolves, so VCTR never comes down.
      - Serious
      - A VIN-powered detector that discharges VCTR to 0 whenever VOUT is too low for the comparator.
-     - Not built yet. The detector and a gated step from no load to 80 uA stand in ``signoff/pending``.
+     - ``collapse_detector`` (C3): trip 1.641, 1.629 and 1.651 V at typical, slow_cold and fast_hot
+       (``make blocks``, schematic), and ``make step-record`` from the settled no-load state to 80 uA
+       (``doc/records/step.md``). Pending (collapse_recovery): 20.01 us at slow_cold against 20 us.
    * - S2
      - The loop bench starts two identical halves in antiphase, so a synchronizer far too weak for real
        mismatch still passes the ripple and antiphase rows.
@@ -122,9 +124,9 @@ Two more cases were found by reading the plan and the specification.
      - Slow half B by 3 fF on each latch node in the loop bench, so that a synchronizer too weak to
        hold it drifts within the window, and print the mean and worst phase error and the interleave
        error. Pull-in from far starts belongs to the synchronizer's own bench.
-     - The antiphase and ripple rows; ``benches/blocks/sync_settle.sp``. The present synchronizer
-       holds the halves 32.8 degrees from antiphase (C1), so the antiphase row stands in
-       ``signoff/pending``.
+     - The antiphase and ripple rows; ``benches/blocks/sync_settle.sp``. In the CI run of 45648b8 half B
+       stayed 1.2 to 4.9 degrees from antiphase wherever the loop locked (5.7 in one mismatch sample),
+       and the rows stand in ``signoff/pending`` for the fast_hot run at 80 uA, which stopped.
 
 Review of the first circuit
 ---------------------------
@@ -150,8 +152,8 @@ Its findings and the revised plan's (D1 to D5) are below.
        so the kick lands at the start of a target ramp in antiphase (``doc/blocks/power_train.md``).
      - ``make sync-record`` (``doc/records/sync_settle.md``, schematic, before the phase inverter was
        rebuilt): all 20 slow_cold starts within 18 degrees, and at typical the 5 runs that reached 20
-       periods, while 15 stopped with 'timestep too small'. In the closed loop on the extracted half
-       half B stays 1.6 to 2.3 degrees from antiphase. The antiphase row stands in ``signoff/pending``
+       periods, while 15 stopped with 'timestep too small'. In the CI run of 45648b8 on the extracted half
+       half B stays 1.2 to 4.9 degrees from antiphase wherever the loop locked. The antiphase row stands in ``signoff/pending``
        until the loop locks at every corner.
    * - C2
      - A loop run replayed the binary search from reset and cost 32 CPU-minutes, so no loop row was
@@ -190,15 +192,16 @@ Its findings and the revised plan's (D1 to D5) are below.
      - Minor
      - The idle bench starts from the no-load state with the logic preset and VCTR near its
        no-load point, runs in one piece, and prints VOUT.
-     - The idle row, over two whole periods of the extracted half's floor (44.7 kHz at typical).
+     - The idle row, over two whole periods of the extracted half's floor: 5.21 uA at 43.9 kHz in the
+       CI run of 45648b8.
        Before the phase inverter was rebuilt it read 29.8 uA at reltol=1e-3, against 4.26 uA on the
        schematic, because the inverters that sense slow ramps draw crowbar current at the floor.
    * - C7
      - The ring floor (544 kHz typical, 738 kHz fast_hot) pumps ten times the ladder current.
      - Minor
      - An sg13_hv PMOS floor device, 0.3/160 um with its gate at vss and its source on VIN (D2).
-     - ``benches/blocks/ring_floor.sp``: 31.3, 13.8 and 62.8 kHz at typical, slow_cold and fast_hot
-       (limits 56, 36 and 91 kHz), schematic.
+     - ``benches/blocks/ring_floor.sp``: 37.2, 15.8 and 78.8 kHz at typical, slow_cold and fast_hot
+       (limits 56, 36 and 91 kHz), schematic, ``make blocks`` (``doc/records/blocks.md``).
    * - C8
      - ``make loop`` was silent for half an hour and ended in make's error when a row was missed.
      - Minor
@@ -235,8 +238,8 @@ Its findings and the revised plan's (D1 to D5) are below.
      - Minor
      - The phase inverter no longer loads the latch node with a gate. The starve device is a tenth
        wider (1.32 um) and the sense inverter's NMOS 0.7 um, for the drawn half's wiring.
-     - ``signoff run signoff/doubler_half.toml``, row ring_full_speed: 13.54 MHz at slow_cold on the
-       extracted layout.
+     - ``signoff run signoff/doubler_half.toml``, row ring_full_speed: 12.43 MHz at slow_cold on the
+       extracted layout, after the lower stage's sense inverter was halved for efficiency.
 
 Findings on the drawn core
 --------------------------

@@ -74,8 +74,8 @@ Newton diverge.
 
 `make lock-points-sweep` runs every case from the present table and writes the next one from the runs:
 the mean VCTR of a locked run, or where an unlocked run was heading. A loop run on the extracted half costs
-about 37 CPU-seconds per simulated microsecond at typical (twice that at fast_hot), so the cost of a run
-follows its simulated time. The table gives every loop case of the clean-clone CI run of commit 45648b8 (`.ci/run`, extracted half,
+44 to 56 CPU-seconds per simulated microsecond at typical and 41 to 70 at fast_hot, with its 0.25 ns step,
+in the CI run below, so the cost of a run follows its simulated time. The table gives every loop case of the clean-clone CI run of commit 45648b8 (`.ci/run`, extracted half,
 eight runs sharing the machine). The loop, idle and start-up benches of that run took 24,075 CPU-seconds,
 the rows 3,605 s of wall time, and the whole CI run 72 minutes, against the 240 CPU-minutes and 45
 minutes planned (`signoff/pending`, closed_loop_cpu_time).
@@ -115,7 +115,8 @@ Verilator, Magic, netgen, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT` (default
 with pip, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the closed loop at the typical corner and 50 uA (about 9 CPU-minutes). It prints the bench's
+Run the closed loop at the typical corner and 50 uA (608 CPU-seconds in the CI run of 45648b8, plus the
+build of the netlists, the logic models and the layout on a clean clone). It prints the bench's
 progress every half decision, then the figures and the rows met or missed at this corner, and fails only
 when the run gave no figures:
 

@@ -100,6 +100,12 @@ In the CI run of commit afbc514 two loop cases stopped with "timestep too small,
 
 Fix: the chunk loops of the loop, acquisition and in-phase benches now stop as soon as a chunk ends short of its stop time, and print the time at which the transient stopped. The step failure itself is not cured by this, so such a case still gives no figure. At fast_hot a shorter step now avoids it (next section).
 
+## Planted comparator fault cut off by the time-out
+
+In the CI run of bf74691 the planted fault `comparator_inputs_swapped` was not caught. With the inputs swapped the loop pushes VCTR the wrong way one unit a decision, and VOUT drifts only about 1% in 16 decisions before the search restarts at 32 units, so the run went on to the bench's cap of 20 decisions and was cut off by the 16-minute time-out. A run that cannot finish gives no value, which counts as not caught.
+
+Fix: the loop bench ends a run after ten decisions (20 chunks) with no reversal at all, and the measurement then gives no figure, so the row fails. A start from the lock-point table reverses within about five decisions. The fault now fails function_typical in 548 to 628 CPU-seconds (`signoff run signoff/doubler.toml --only faults`, and the CI run of 45648b8). The rule also ends correct runs that start too far from lock: in that CI run mismatch samples 1 and 4 gave no reversal in ten decisions from the nominal lock point, and they stand in `signoff/pending` as misses.
+
 ## Latch flips within one step at fast_hot
 
 At fast_hot the loop bench stopped with "timestep too small, cause unrecorded" at 2.796 us at 80 uA and at 9.361 us at 50 uA (1.32 V), at the same time in every rerun, and some lock-point trials stopped the same way.
