@@ -115,8 +115,9 @@ Verilator, Magic, netgen, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT` (default
 with pip, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the closed loop at the typical corner and 50 uA (608 CPU-seconds in the CI run of 45648b8, plus the
-build of the netlists, the logic models and the layout on a clean clone). It prints the bench's
+Run the closed loop at the typical corner and 50 uA (528 CPU-seconds alone on a fresh clone of 25e0cac with
+an empty HOME, 608 in the CI run of 45648b8 with eight runs sharing the machine, plus the build of the
+netlists, the logic models and the layout). It prints the bench's
 progress every half decision, then the figures and the rows met or missed at this corner, and fails only
 when the run gave no figures:
 
