@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS := doc/records
 DESIGN_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice benches layout || echo +)
 
-.PHONY: all netlists cosim states loop blocks blocks-table lock-points lock-points-from-loop lock-points-sweep acquire-record acquire-table inphase-record inphase-table sync-record step-record step-table load-steps-record crossings-record crossing-runs layout layout-picture test pytest signoff clean
+.PHONY: all netlists cosim states loop blocks blocks-table lock-points lock-points-from-loop lock-points-sweep acquire-record acquire-table inphase-record inphase-table sync-record step-record step-table stress-record stress-table offset-starts-record offset-starts-table reference-record logic flow load-steps-table load-steps-record crossings-record crossing-runs layout layout-picture test pytest signoff clean
 all: netlists cosim states layout
 
 STATES := build/states/antiphase.inc build/states/inphase.inc
@@ -81,6 +81,7 @@ layout-picture: build/layout/doubler_half.gds
 # The command fails only when the run gave no figures; rows missed at this corner are printed by signoff.
 LOOP_OUT := build/loop
 LOOP_RUN := $(LOOP_OUT)/spec/loop/typical_iload_5e-05_vdd_1.2
+LOOP_ROWS := function_typical|function_corners|efficiency|efficiency_stretch
 loop: all
 	@rm -rf $(LOOP_RUN) build/loop.log
 	@echo "loop: closed loop at typical, 1.2 V, 50 uA; each line is half a decision of simulated time"
@@ -91,7 +92,10 @@ loop: all
 	  count=$$(grep -c '^loop:' $(LOOP_RUN)/run.log 2>/dev/null); \
 	  if [ "$${count:-0}" -gt $$shown ]; then grep '^loop:' $(LOOP_RUN)/run.log | tail -n +$$((shown + 1)); shown=$$count; fi; \
 	done; \
-	wait $$pid; cat build/loop.log; \
+	wait $$pid; grep -v '^row ' build/loop.log; \
+	echo "loop: doubler_half is simulated from its extracted layout (capacitance only), the other blocks from their schematics"; \
+	grep -E '^row ($(LOOP_ROWS)),' build/loop.log | sed 's/ on the schematic//'; \
+	echo "loop: only the rows at typical, 1.2 V and 50 uA are shown; make test judges every row at its own load, VIN and corner"; \
 	if grep -q '^vout_error_pct = [-0-9]' $(LOOP_RUN)/post.log 2>/dev/null; then \
 	  echo "loop: the run gave its figures (rows marked missed are not met at this corner)"; \
 	else echo "loop: the run gave no figures (see $(LOOP_RUN)/run.log and post.log)"; exit 1; fi
@@ -145,30 +149,31 @@ lock-points-sweep: all
 	rm -rf build/lock_sweep
 	python3 benches/lock_points.py benches/lock_points.inc --jobs 6 --sweep build/lock_sweep
 
-# Record start-up and acquisition from reset, with peak VOUT, at the three corners
+# Record start-up and acquisition from reset at 50 uA, with peak VOUT, at the three corners with 1 us and
+# 10 us VIN ramps, three runs at once
 # Every case stays in the table, and a run that stopped short or found no lock is written as a failure.
 # make acquire-table rewrites the table from the runs present, with a case not run as a failure.
-ACQUIRE_CASES := slow_cold:50e-6 typical:50e-6 fast_hot:20e-6
+ACQUIRE_CASES := slow_cold:1e-6 typical:1e-6 fast_hot:1e-6 slow_cold:10e-6 typical:10e-6 fast_hot:10e-6
+ACQUIRE_JOBS := 3
 acquire-record: all
-	@for case in $(ACQUIRE_CASES); do corner=$${case%%:*}; load=$${case#*:}; \
-	  rm -rf build/records/acquire/$$corner; mkdir -p build/records/acquire; \
-	  echo "acquire: signoff sim benches/records.toml acquire --corner $$corner --samples 0 --at iload=$$load"; \
-	  signoff sim benches/records.toml acquire --corner $$corner --samples 0 --at iload=$$load \
-	    --out build/records/acquire/$$corner >build/records/acquire/$$corner.log 2>&1; \
-	  echo "acquire: $$corner exit $$?"; \
-	done
+	@mkdir -p build/records/acquire
+	@echo "$(ACQUIRE_CASES)" | tr ' ' '\n' | xargs -P $(ACQUIRE_JOBS) -I CASE sh -c '\
+	  corner=$${0%%:*}; ramp=$${0#*:}; folder=build/records/acquire/$$corner.$$ramp; rm -rf $$folder; \
+	  echo "acquire: signoff sim benches/records.toml acquire --corner $$corner --samples 0 --at iload=50e-6 --at ramp=$$ramp"; \
+	  signoff sim benches/records.toml acquire --corner $$corner --samples 0 --at iload=50e-6 --at ramp=$$ramp \
+	    --out $$folder >$$folder.log 2>&1; echo "acquire: $$corner, $$ramp s ramp, exit $$?"' CASE
 	@$(MAKE) --no-print-directory acquire-table
 
 acquire-table:
-	@cases=""; for case in $(ACQUIRE_CASES); do corner=$${case%%:*}; load=$${case#*:}; \
-	  cases="$$cases $$corner,$$load=build/records/acquire/$$corner:build/records/acquire/$$corner.log"; done; \
+	@cases=""; for case in $(ACQUIRE_CASES); do corner=$${case%%:*}; ramp=$${case#*:}; \
+	  cases="$$cases $$corner,$$ramp=build/records/acquire/$$corner.$$ramp:build/records/acquire/$$corner.$$ramp.log"; done; \
 	PYTHONPATH=$(CURDIR) python3 benches/run_record.py $(RECORDS)/acquire.md $$cases --bench acquire \
 	  --title "Start-up and acquisition from reset" \
-	  --text "Made by \`make acquire-record\` at commit $(DESIGN_COMMIT), on the extracted doubler_half with the other cells from their schematics. Each case runs \`signoff sim benches/records.toml acquire --corner CORNER --samples 0 --at iload=LOAD\` (case CORNER,LOAD)." \
-	  --text "The supply ramps from 0 in 1 us and reset is released at 2 us. t90_us is the time to 90% of 1.75 VIN, vout_peak the highest VOUT of the run, and vout_low_v the lowest VOUT after t90, which must stay above the collapse detector's trip. The loop figures (lock_time_us, vout_error_pct, ripple_mv) come from the window after the second reversal at single-unit steps, and nan means the run found no lock. t90 must be at most 20 us at slow_cold." \
+	  --text "Made by \`make acquire-record\` at commit $(DESIGN_COMMIT), on the extracted doubler_half with the other cells from their schematics. Each case runs \`signoff sim benches/records.toml acquire --corner CORNER --samples 0 --at iload=50e-6 --at ramp=RAMP\` (case CORNER,RAMP)." \
+	  --text "The supply ramps from 0 in RAMP and reset is released 1 us after the ramp ends. t90_us is the time to 90% of 1.75 VIN, vout_peak the highest VOUT of the run, and vout_low_v the lowest VOUT after t90, which must stay above the collapse detector's trip. The loop figures (lock_time_us, vout_error_pct, ripple_mv) come from the loop bench's window after the second reversal at single-unit steps, and nan means the run found no lock. t90 must be at most 20 us at slow_cold." \
 	  --figures t90_us,vout_peak,vout_low_v,lock_time_us,vout_error_pct,ripple_mv,phase_error_deg,simulated_us \
 	  --lowest-after-start acquire.dat --check vout_error_pct\>=-3 --check vout_error_pct\<=3 \
-	  --check-for slow_cold,50e-6:t90_us\<=20
+	  --check-for slow_cold,1e-6:t90_us\<=20
 	@cat $(RECORDS)/acquire.md
 
 # Record a closed-loop start with the halves in phase (typical and slow_cold at 50 uA)
@@ -194,16 +199,19 @@ inphase-table:
 	  --check phase_error_max_deg\<=18 --check settle_periods\<=20
 	@cat $(RECORDS)/inphase.md
 
-# Record load steps from 20 to 80 uA and back at typical
-LOAD_STEP_CORNERS := typical
+# Record load steps from 20 to 80 uA and back at the three corners, three runs at once
+LOAD_STEP_CORNERS := typical slow_cold fast_hot
 load-steps-record: all
 	@rm -rf build/records/load_steps; mkdir -p build/records/load_steps
 	@for corner in $(LOAD_STEP_CORNERS); do \
 	  echo "load-steps: signoff sim benches/records.toml load_steps --corner $$corner --samples 0"; \
-	  signoff sim benches/records.toml load_steps --corner $$corner --samples 0 \
+	  { signoff sim benches/records.toml load_steps --corner $$corner --samples 0 \
 	    --out build/records/load_steps/$$corner >build/records/load_steps/$$corner.log 2>&1; \
-	  echo "load-steps: $$corner exit $$?"; \
-	done
+	  echo "load-steps: $$corner exit $$?"; } & \
+	done; wait
+	@$(MAKE) --no-print-directory load-steps-table
+
+load-steps-table:
 	@cases=""; for corner in $(LOAD_STEP_CORNERS); do \
 	  cases="$$cases $$corner=build/records/load_steps/$$corner:build/records/load_steps/$$corner.log"; done; \
 	PYTHONPATH=$(CURDIR) python3 benches/run_record.py $(RECORDS)/load_steps.md $$cases --bench load_steps \
@@ -318,6 +326,79 @@ build/records/crossings/%.log: all
 
 # The locked slow_cold corner sets no vin_nom, which ctrl_cosim takes as its supply
 CROSSING_AT_ctrl_cosim.slow_cold := --at vin_nom=1.08
+
+# Record closed-loop runs at 50 uA started 20 mV either side of each corner's lock point, three at once
+OFFSET_CASES := typical:-0.02 typical:0.02 slow_cold:-0.02 slow_cold:0.02 fast_hot:-0.02 fast_hot:0.02
+OFFSET_JOBS := 3
+offset-starts-record: all
+	@mkdir -p build/records/offset
+	@echo "$(OFFSET_CASES)" | tr ' ' '\n' | xargs -P $(OFFSET_JOBS) -I CASE sh -c '\
+	  corner=$${0%%:*}; offset=$${0#*:}; folder=build/records/offset/$$corner.$$offset; rm -rf $$folder; \
+	  echo "offset: signoff sim benches/records.toml loop --corner $$corner --samples 0 --at iload=50e-6 --at vctr_offset=$$offset"; \
+	  signoff sim benches/records.toml loop --corner $$corner --samples 0 --at iload=50e-6 --at vctr_offset=$$offset \
+	    --out $$folder >$$folder.log 2>&1; echo "offset: $$corner, $$offset V, exit $$?"' CASE
+	@$(MAKE) --no-print-directory offset-starts-table
+
+offset-starts-table:
+	@cases=""; for case in $(OFFSET_CASES); do corner=$${case%%:*}; offset=$${case#*:}; \
+	  cases="$$cases $$corner,$$offset=build/records/offset/$$corner.$$offset:build/records/offset/$$corner.$$offset.log"; done; \
+	PYTHONPATH=$(CURDIR) python3 benches/run_record.py $(RECORDS)/offset_starts.md $$cases --bench loop \
+	  --title "Closed loop started off the lock point" \
+	  --text "Made by \`make offset-starts-record\` at commit $(DESIGN_COMMIT), on the extracted doubler_half with the other cells from their schematics. Each case runs \`signoff sim benches/records.toml loop --corner CORNER --samples 0 --at iload=50e-6 --at vctr_offset=OFFSET\` (case CORNER,OFFSET), which starts VCTR OFFSET volts off the table of \`benches/lock_points.inc\`." \
+	  --text "Each case must lock: lock_time_us is the opening of the loop bench's window, after the second reversal at single-unit steps, and nan means no lock was found within the run." \
+	  --figures lock_time_us,vout_error_pct,eta_pct,ripple_mv,reversals,longest_run,vctr_span_mv,simulated_us \
+	  --check reversals\>=2 --check vout_error_pct\>=-3 --check vout_error_pct\<=3
+	@cat $(RECORDS)/offset_starts.md
+
+# Record the closed loop at typical, 50 uA, at the solver's reference setting (trtol=1, 0.1 ns step)
+reference-record: all
+	@rm -rf build/records/reference; mkdir -p build/records
+	@echo "reference: signoff sim benches/reference.toml loop --corner typical --samples 0 --at iload=50e-6 --at vdd=1.2 --at step_override=1e-10"
+	@signoff sim benches/reference.toml loop --corner typical --samples 0 --at iload=50e-6 --at vdd=1.2 --at step_override=1e-10 \
+	  --out build/records/reference >build/records/reference.log 2>&1; echo "reference: exit $$?"
+	@PYTHONPATH=$(CURDIR) python3 benches/run_record.py $(RECORDS)/reference.md \
+	  typical,reference=build/records/reference:build/records/reference.log --bench loop \
+	  --title "Closed loop at the solver's reference setting" \
+	  --text "Made by \`make reference-record\` at commit $(DESIGN_COMMIT), on the extracted doubler_half with the other cells from their schematics. The case runs \`signoff sim benches/reference.toml loop --corner typical --samples 0 --at iload=50e-6 --at vdd=1.2 --at step_override=1e-10\`: the loop bench with trtol=1 (XSPICE devices too) and a 0.1 ns maximum step, against the rows' trtol=100 and 0.5 ns." \
+	  --figures lock_time_us,vout_error_pct,eta_pct,ripple_mv,reversals,longest_run,vctr_span_mv,f_ring_mhz,simulated_us \
+	  --check reversals\>=2
+	@cat $(RECORDS)/reference.md
+
+# Record the worst voltage across any pair of terminals of every sg13_lv device over a start-up to 8 us
+# and a closed-loop run at 50 uA, at fast_hot and slow_cold, four runs at once
+STRESS_CASES := stress_startup.fast_hot stress_startup.slow_cold stress_loop.fast_hot stress_loop.slow_cold
+stress-record: all
+	@mkdir -p build/records/stress
+	@for case in $(STRESS_CASES); do bench=$${case%%.*}; corner=$${case#*.}; \
+	  rm -rf build/records/stress/$$case; \
+	  echo "stress: signoff sim benches/records.toml $$bench --corner $$corner --samples 0 --at iload=50e-6 --at stress=1"; \
+	  signoff sim benches/records.toml $$bench --corner $$corner --samples 0 --at iload=50e-6 --at stress=1 \
+	    --out build/records/stress/$$case >build/records/stress/$$case.log 2>&1 & \
+	done; wait
+	@$(MAKE) --no-print-directory stress-table
+
+stress-table:
+	@for bench in stress_startup stress_loop; do cases=""; for corner in fast_hot slow_cold; do \
+	  cases="$$cases $$corner=build/records/stress/$$bench.$$corner:build/records/stress/$$bench.$$corner.log"; done; \
+	  PYTHONPATH=$(CURDIR) python3 benches/run_record.py build/records/stress/$$bench.md $$cases --bench $$bench \
+	    --title "Thin-oxide stress, $$bench" --figures stress_worst_v,stress_over_rating,stress_devices,simulated_us \
+	    --check stress_over_rating\<=0; done; \
+	{ echo "# Thin-oxide device stress"; echo; \
+	  echo "Made by \`make stress-record\` at commit $(DESIGN_COMMIT), on the extracted doubler_half with the other cells from their schematics. Each case runs \`signoff sim benches/records.toml BENCH --corner CORNER --samples 0 --at iload=50e-6 --at stress=1\`, which saves every node, and \`python3 -m ostinato.stress\` reads the run's flattened netlist and rawfile."; echo; \
+	  echo "stress_worst_v is the largest voltage across any pair of terminals, bulk included, of any sg13_lv device over the run, and stress_over_rating counts the devices above 1.32 V. The start-up runs from a 1 us VIN ramp to 8 us, through the release of reset at 2 us; the loop run is the closed loop of the loop bench."; echo; \
+	  for bench in stress_startup stress_loop; do sed -n '3,$$p' build/records/stress/$$bench.md; echo; \
+	    for corner in fast_hot slow_cold; do echo "Worst devices, $$bench at $$corner:"; echo; \
+	      grep -h '^stress: x' build/records/stress/$$bench.$$corner/spec/$$bench/*/post.log 2>/dev/null | head -n 6 | sed 's/^stress: /- /'; echo; done; done; \
+	} >$(RECORDS)/stress.md
+	@cat $(RECORDS)/stress.md
+
+# Run the logic bench and the reset test
+logic:
+	python3 benches/logic/run_logic.py --out build/logic/bench
+
+# Route doubler_ctrl, time it at slow and fast, and rewrite spice/logic_power.spice
+flow:
+	python3 flow/run.py --work build/flow/make --commit
 
 # Run the measurement tests and the whole sign-off
 test: pytest signoff

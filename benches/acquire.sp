@@ -3,18 +3,20 @@
 .include ../spice/doubler.spice
 .include ../spice/ctrl_cosim.spice
 
-.param vdd=1.2 iload=50u decisions=50
+.param vdd=1.2 iload=50u decisions=50 ramp=1u
 
-* Supply ramps from 0 in 1 us behind the cell's 0.5 ohm
-vsupply supply 0 pwl(0 0 1u {vdd})
+* Supply ramps from 0 in {ramp} behind the cell's 0.5 ohm
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsource supply vin_meter 0.5
 vmeter_in vin_meter vin 0
 
-* Reset released at 2 us, as a power-on reset would
-vreset reset_src 0 pwl(0 0 2u 0 2.001u {vdd})
+* Reset released 1 us after the ramp ends, as a power-on reset would
+.param t_reset={ramp + 1u}
+vreset reset_src 0 pwl(0 0 {t_reset} 0 {t_reset + 1n} {vdd})
 rreset reset_src rst_n 1k
 
 xdut vin vout 0 rst_n doubler
+.include skew.inc
 
 * Decisions to run, read by the control section
 vdecisions decision_count 0 {decisions}
@@ -36,12 +38,16 @@ set wr_vecnames
 save v(vin) i(vmeter_in) v(vout) i(vmeter_out) v(xdut.clk_a) v(xdut.clk_b) v(xdut.pull_up) v(xdut.pull_down)
 + v(xdut.step0) v(xdut.step1) v(xdut.step2) v(xdut.vctr)
 
-* Run in chunks of 5 us until ring node 0 has risen five times for each decision, or for at most 100 chunks
+* Run in chunks of 5 us, with the step halved at fast_hot as in the loop bench, until ring node 0 has risen five times for each decision, or for at most 100 chunks
 let periods = 5 * @vdecisions[dc]
 let t_next = 5u
 let t_last = 0
+let max_step = 0.5n
+if $temp > 50
+  let max_step = 0.25n
+end
 stop when time > 5u
-run
+tran $&max_step 1m
 let chunk = 0
 while chunk < 100
   let chunk = chunk + 1

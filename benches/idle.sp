@@ -22,6 +22,7 @@ vreset reset_src 0 {vdd}
 rreset reset_src rst_n 1k
 
 xdut vin vout 0 rst_n doubler
+.include skew.inc
 
 * No load but the 100 pF of cap_cmim
 xcload vout 0 cap_cmim w=258e-6 l=258e-6

@@ -20,11 +20,12 @@ vreset reset_src 0 {vdd}
 rreset reset_src rst_n 1k
 
 xdut vin vout 0 rst_n doubler
+.include skew.inc
 
 * Periods to run, read by the control section
 vperiods period_count 0 {periods}
 
-* Load as in the loop bench, with no skew between the halves
+* Load as in the loop bench
 xcload vout 0 cap_cmim w=258e-6 l=258e-6
 vbench bench 0 3.3
 iref bench nref {iload}

@@ -28,6 +28,7 @@ vreset reset_src 0 {vdd}
 rreset reset_src rst_n 1k
 
 xdut vin vout 0 rst_n doubler
+.include skew.inc
 
 * Load: 100 pF of cap_cmim and a transistor sink mirrored from a stepped reference
 xcload vout 0 cap_cmim w=258e-6 l=258e-6
@@ -42,10 +43,12 @@ xmsink vout nref 0 0 sg13_hv_nmos w=10u l=2u ng=2
 .ic v(xdut.vctr)={vctr_start}
 
 .options klu
+.csparam t_end={t_end}
 .tran 0.5n {t_end}
 
 .control
-* Pick the corner's lock points
+* Pick the corner's lock points, and halve the step at fast_hot as the loop bench does
+let max_step = 0.5n
 if $temp < 0
   alterparam corner_index = 0
   reset
@@ -53,13 +56,14 @@ end
 if $temp > 50
   alterparam corner_index = 2
   reset
+  let max_step = 0.25n
 end
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout) v(xdut.vctr) v(xdut.fire) v(xdut.step0) v(xdut.step1) v(xdut.step2)
 
 * Run in one piece, because a run resumed after a stop can fail at the resumed point
-run
+tran $&max_step $&t_end
 let last = length(time) - 1
 let now = time[last]
 let now_us = now * 1e6

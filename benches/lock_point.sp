@@ -19,6 +19,7 @@ rsource supply vin 0.5
 vreset rst_n 0 0
 
 xdut vin vout 0 rst_n doubler
+.include skew.inc
 
 * Load as in the loop bench
 xcload vout 0 cap_cmim w=258e-6 l=258e-6
@@ -46,7 +47,7 @@ let error = 0
 let t_first = 0
 let t_last = 0
 let vout_mean = 0
-save v(vin) v(vout) v(xdut.clk_a) v(xdut.vctr)
+save v(vin) v(vout) v(xdut.clk_a) v(xdut.vctr) v(xdut.fire)
 
 * Settle VOUT at one trial VCTR and average it over ring periods 8 to 12, four trials in all
 * VOUT settles with a time constant of about 2.6 ring periods (140 pF against the pump's 1/(k Cfly f)),
@@ -124,6 +125,14 @@ while index < count
   if t_last > 0
     meas tran vout_mean avg v(vout) from=$&t_first to=$&t_last
     let error = vout_mean - target
+  end
+
+  * Reject a trial in which the collapse detector fired, because it cleared VCTR and the periods after it
+  * ran at full speed: the ring was too slow at this VCTR, so it counts as VOUT 0.5 V low
+  let fire_peak = vecmax(v(xdut.fire))
+  if fire_peak > half
+    echo lock_point: the collapse detector fired at vctr $&trial V, so the trial is rejected
+    let error = -0.5
   end
   let trials[index] = trial
   let errors[index] = error

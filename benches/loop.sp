@@ -5,7 +5,7 @@
 
 .param vdd=1.2 iload=50u
 
-* Start VCTR at its lock point for the corner, VIN and load, from the generated table
+* Start VCTR at its lock point for the corner, VIN and load, from the generated table, or vctr_offset off it
 * The control section sets corner_index from the temperature (0 slow_cold, 1 typical, 2 fast_hot).
 .include lock_points.inc
 .param corner_index=1
@@ -16,14 +16,26 @@
 .param lock_load_high={corner_index==0 ? lock0_load_high : corner_index==1 ? lock1_load_high : lock2_load_high}
 .param vctr_at_vin={vdd < 1.2 ? lock_vin_low + (lock_vin_mid - lock_vin_low) * (vdd - 1.08) / 0.12
 + : lock_vin_mid + (lock_vin_high - lock_vin_mid) * (vdd - 1.2) / 0.12}
-.param vctr_start={vctr_at_vin + (iload < 50u ? lock_load_low * ln(iload / 50u) / ln(0.4)
+.param vctr_offset=0
+.param vctr_start={vctr_at_vin + vctr_offset + (iload < 50u ? lock_load_low * ln(iload / 50u) / ln(0.4)
 + : lock_load_high * ln(iload / 50u) / ln(1.6))}
 
 * Ring frequency that carries the load at the fast switching limit, for chunks of half a decision
-* The control section stops after 40 chunks, and the transient's end lies beyond them.
+* The control section stops after four chunks a decision of the run, and the transient's end lies beyond them.
 .param f_low={iload/(0.9*60p*0.25*vdd)}
-.param tstop={41*2.5/f_low}
+.include loop_window.inc
+.param tstop={(4 * (settle_decisions + window_decisions) + 1) * 2.5/f_low}
 .csparam tstop={tstop}
+.csparam window_decisions={window_decisions}
+.csparam settle_decisions={settle_decisions}
+
+* A stress record saves every node and writes them as a rawfile
+.param stress=0
+.csparam stress={stress}
+
+* A record at another maximum step sets step_override in seconds
+.param step_override=0
+.csparam step_override={step_override}
 vchunk chunk_length 0 {2.5/f_low}
 
 * Supply behind the cell's 0.5 ohm, already settled
@@ -45,12 +57,7 @@ iref bench nref {iload}
 xmref nref nref 0 0 sg13_hv_nmos w=10u l=2u ng=2
 xmsink vload nref 0 0 sg13_hv_nmos w=10u l=2u ng=2
 
-* Half B is slowed by a fixed 3 fF on each latch node, about three sigma of ring mismatch between halves
-xskew0 xdut.latch_b0 0 cparasitic C=3f
-xskew1 xdut.latch_b1 0 cparasitic C=3f
-xskew2 xdut.latch_b2 0 cparasitic C=3f
-xskew3 xdut.latch_b3 0 cparasitic C=3f
-xskew4 xdut.latch_b4 0 cparasitic C=3f
+.include skew.inc
 
 * Settled state with VOUT on target and the halves in antiphase
 * Pull-in from far starts is shown by the synchronizer's own bench.
@@ -76,74 +83,66 @@ if $temp > 50
   * Newton can diverge on it (see doc/notes/integration.md).
   let max_step = 0.25n
 end
+if step_override > 0
+  let max_step = step_override
+end
 set wr_singlescale
 set wr_vecnames
-save v(vin) i(vmeter_in) v(vout) i(vmeter_out) v(xdut.clk_a) v(xdut.clk_b) v(xdut.pull_up) v(xdut.pull_down)
-+ v(xdut.step0) v(xdut.step1) v(xdut.step2) v(xdut.vctr) v(chunk_length)
 
-* Run half a decision at a time until the fourth reversal, which closes one whole limit cycle after
-* the second, or for at most 40 chunks (20 decisions), so that a run costs no more periods than the measurement needs.
-* Give up after 20 chunks (10 decisions) with no reversal at all: a start from the lock-point table reverses
-* within about five decisions, so such a loop is not regulating.
+* A stress record saves every node
+if stress = 0
+  save v(vin) i(vmeter_in) v(vout) i(vmeter_out) v(xdut.clk_a) v(xdut.clk_b) v(xdut.pull_up) v(xdut.pull_down)
+  + v(xdut.step0) v(xdut.step1) v(xdut.step2) v(xdut.vctr) v(chunk_length)
+end
+
+* Run half a decision at a time until the window closes. The window is fixed before the run: it opens at the
+* ring edge after the pulse of decision settle_decisions and lasts window_decisions decisions. A run that has
+* not reached it by four chunks a decision stops, and its measurement finds no window.
 stop when time > 100n
 tran $&max_step $&tstop
 let t_chunk = v(chunk_length)[0]
+let window_edges = 5 * window_decisions + 2
+let chunk_limit = 4 * (settle_decisions + window_decisions)
 let t_next = 0
 let chunk = 0
-while chunk < 40
+while chunk < chunk_limit
   let chunk = chunk + 1
   let half = v(vin)[0] / 2
 
-  * Find the first pulse
-  let t_up = 0
-  meas tran t_up when v(xdut.pull_up)=$&half rise=1
-  let t_down = 0
-  meas tran t_down when v(xdut.pull_down)=$&half rise=1
-  let t_turn = 0
-  let turns = 0
-  let going_up = 0
-  if t_up > 0
-    let t_turn = t_up
-    let going_up = 1
-  end
-  if t_down > 0
-    if t_up = 0 | t_down < t_up
-      let t_turn = t_down
-      let going_up = 0
+  * Count the pulses up to the one that opens the window
+  let pulses = 0
+  let t_open = 0
+  let t_from = 0
+  while pulses < settle_decisions
+    let t_up = 0
+    meas tran t_up when v(xdut.pull_up)=$&half rise=1 from=$&t_from
+    let t_down = 0
+    meas tran t_down when v(xdut.pull_down)=$&half rise=1 from=$&t_from
+    let t_pulse = t_up
+    if t_down > 0
+      if t_up = 0 | t_down < t_up
+        let t_pulse = t_down
+      end
     end
-  end
-
-  * Follow the reversals: each is the first pulse in the other direction after the last one
-  while t_turn > 0 & turns < 4
-    let t_found = 0
-    if going_up = 1
-      meas tran t_found when v(xdut.pull_down)=$&half rise=1 from=$&t_turn
-    else
-      meas tran t_found when v(xdut.pull_up)=$&half rise=1 from=$&t_turn
-    end
-    if t_found = 0
+    if t_pulse = 0
       break
     end
-    let t_turn = t_found
-    let turns = turns + 1
-    let going_up = 1 - going_up
+    let pulses = pulses + 1
+    let t_open = t_pulse
+    let t_from = t_pulse + 1e-9
   end
 
-  * Stop one ring period after the pulse of the fourth reversal
+  * Stop once the ring edge that closes the window has passed
   let t_done = 0
-  if turns = 4
-    meas tran t_done when v(xdut.clk_a)=$&half rise=2 from=$&t_turn
+  if pulses = settle_decisions
+    meas tran t_done when v(xdut.clk_a)=$&half rise=$&window_edges from=$&t_open
   end
   let last = length(time) - 1
   let now_us = time[last] * 1e6
   let vctr_now = v(xdut.vctr)[last]
   let vout_now = v(vout)[last]
-  echo loop: chunk $&chunk at $&now_us us, vout $&vout_now V, vctr $&vctr_now V, $&turns reversals
+  echo loop: chunk $&chunk at $&now_us us, vout $&vout_now V, vctr $&vctr_now V
   if t_done > 0
-    break
-  end
-  if chunk >= 20 & turns = 0
-    echo loop: no reversal in 10 decisions, so the loop is not regulating
     break
   end
   let t_next = t_next + t_chunk
@@ -161,6 +160,11 @@ while chunk < 40
   end
 end
 echo loop: stopped after $&chunk chunks
+
+if stress > 0
+  set filetype=binary
+  write stress.raw
+end
 
 * Record the cost of the run
 let time_points = length(time)

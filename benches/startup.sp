@@ -14,6 +14,7 @@ vreset reset_src 0 pwl(0 0 2u 0 2.001u {vdd})
 rreset reset_src rst_n 1k
 
 xdut vin vout 0 rst_n doubler
+.include skew.inc
 
 * Load: 100 pF of cap_cmim and a transistor sink mirrored from {iload}
 xcload vout 0 cap_cmim w=258e-6 l=258e-6
@@ -26,16 +27,30 @@ xmsink vout nref 0 0 sg13_hv_nmos w=10u l=2u ng=2
 vtarget target 0 {0.9*1.75*vdd}
 rtarget target 0 1meg
 
+* A stress record saves every node and runs through the release of reset to stress_stop
+.param stress=0 stress_stop=8u
+.csparam stress={stress}
+.csparam stress_stop={stress_stop}
+
 .options klu
 .tran 0.5n 21u
 
 .control
-save v(vout) v(vin) v(target)
+if stress = 0
+  save v(vout) v(vin) v(target)
+end
 op
 let target = v(target)
+
 * End the run once VOUT reaches 90% of its target, or at 21 us
-stop when v(vout) > $&target
-tran 0.5n 21u
+if stress = 0
+  stop when v(vout) > $&target
+  tran 0.5n 21u
+else
+  tran 0.5n $&stress_stop
+  set filetype=binary
+  write stress.raw
+end
 let level = v(target)[0]
 let t90 = 0
 meas tran t90 when v(vout)=$&level rise=1

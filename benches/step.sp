@@ -23,6 +23,7 @@ vreset reset_src 0 {vdd}
 rreset reset_src rst_n 1k
 
 xdut vin vout 0 rst_n doubler
+.include skew.inc
 
 * Load: 100 pF of cap_cmim and a transistor sink mirrored from a stepped reference
 xcload vout 0 cap_cmim w=258e-6 l=258e-6
@@ -39,6 +40,8 @@ xmsink vout nref 0 0 sg13_hv_nmos w=10u l=2u ng=2
 .options klu
 
 .control
+* Halve the step at fast_hot as the loop bench does
+let max_step = 0.5n
 if $temp < 0
   alterparam vctr_drop = 0.37
   reset
@@ -46,6 +49,7 @@ end
 if $temp > 50
   alterparam vctr_drop = 0.22
   reset
+  let max_step = 0.25n
 end
 set wr_singlescale
 set wr_vecnames
@@ -53,7 +57,7 @@ save v(vin) v(vout) v(xdut.vctr) v(xdut.fire) v(xdut.clk_a)
 
 * Run 25 us past the step in one piece, because a run resumed after a stop has failed at the
 * resumed point with 'timestep too small'
-tran 0.5n 26u
+tran $&max_step 26u
 let last = length(time) - 1
 let now = time[last]
 let now_us = now * 1e6

@@ -280,3 +280,63 @@ each stands in ``signoff/pending``.
      - Serious
      - Cut the crowbar currents that grow at ff and 70 C.
      - The efficiency row at fast_hot. Pending (efficiency).
+
+Findings on the loop of the drawn core
+--------------------------------------
+
+A review of the drawn core at three corners found that the loop regulated only from a start within a few
+millivolts of its lock-point table, at one solver setting, and walked back one unit a decision once
+disturbed. Rows F1 to F5 keep its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At fast_hot and 1.32 V the returning kicks of vctr_pump lift nu to 1.616 V with XMUR's gate at 0,
+       and take nd to -0.197 V with XMDR's gate at VIN, so both sg13_lv devices see 1.5 to 1.6 V.
+     - Serious
+     - XMUR and XMDR are sg13_hv at 0.3/0.45 um. The pump's unit at typical is unchanged (1.132 and
+       0.924 mV at the low VCTR end).
+     - ``make stress-record`` (``ostinato/stress.py``, the worst voltage across any terminal pair of every
+       sg13_lv device over a start-up and a loop run at fast_hot and slow_cold).
+   * - F2
+     - The open-loop lock-point search books full-speed periods against its trial VCTR when the collapse
+       detector fires during a trial, so the table held 0.670 V at fast_hot, 1.08 V where the ring needs
+       about 0.55 V.
+     - Serious
+     - A trial in which ``fire`` rose is rejected and counted as VOUT far low. The loop re-arms its step
+       at every code, so it need not start on the table.
+     - ``make offset-starts-record`` (runs started 20 mV either side of each lock point); the
+       efficiency_vin_low row at fast_hot.
+   * - F3
+     - loop_lock cannot fail: the window ran from the second to the fourth reversal, so every run that
+       had a window counted exactly two reversals.
+     - Serious
+     - The window is fixed before the run (``benches/loop_window.inc``): it opens after the second
+       decision and lasts seven, one limit cycle at lock and two more. The bench also prints the longest
+       one-way run, the largest step code and the span of VCTR's decision means.
+     - loop_lock; ``tests/test_measure.py`` (a record that walks off after its fourth reversal, and one
+       after its second, which misses the row).
+   * - F4
+     - The step code re-arms only from code 0 after 16 one-way decisions, so after a disturbance the loop
+       walks back one unit a decision: the step from 80 to 20 uA stayed 9.5% high after 20 us.
+     - Serious
+     - A run of five one-way decisions at code 0, or four at codes 1 to 4, raises the code by one,
+       chosen on the model so that the limit cycle at lock stays at one unit. The model shows that no
+       count meets 20 us for the load release with the present unit and codes (41 us at slow_cold).
+     - The logic bench; the model's lock transients (``doc/model/``); ``make load-steps-record`` and
+       ``make step-record``. Pending (collapse_recovery).
+   * - F5
+     - The power train loses twice its budget, mostly in its floorplan: 2.2 pF of switched wiring costs
+       about 18.8 uW at typical, 50 uA.
+     - Minor
+     - The decision flops are clocked once a decision through the kit's clock gate, which takes the logic
+       from 5.6 to 2.5 uW (OpenROAD, 3.75 MHz). The floorplan of stages at their flying capacitors is
+       not done yet.
+     - The efficiency rows on the extracted core; ``make flow``. Pending (efficiency).

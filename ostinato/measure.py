@@ -13,8 +13,6 @@ import numpy as np
 
 RATIO = 1.75
 DECISION_PERIODS = 5
-OPENING_REVERSALS = 2
-MEASURED_CYCLES = 1
 STAGE_DEGREES = 72.0
 ANTIPHASE_LIMIT_DEG = 18.0
 LOGIC_REFERENCE_HZ = 3.75e6
@@ -120,19 +118,61 @@ def reversals_in_window(pulses, start, stop):
                    if start <= after[0] <= stop and before[1] != after[1]))
 
 
-def lock_window(clock_edges, pulses):
-    """Start and stop of the measurement window: the ring edges after the pulses of the second reversal at
-    single-unit steps and of the reversal that closes MEASURED_CYCLES whole limit cycles after it."""
-    turns = [after for before, after in zip(pulses, pulses[1:])
-             if before[2] == 0 and after[2] == 0 and before[1] != after[1]]
-    closing = OPENING_REVERSALS + 2 * MEASURED_CYCLES
-    if len(turns) < closing:
-        raise NoLock(f"{len(turns)} reversals at single-unit steps; the window needs {closing}")
-    first = int(np.searchsorted(clock_edges, turns[OPENING_REVERSALS - 1][0]))
-    last = int(np.searchsorted(clock_edges, turns[closing - 1][0]))
+def lock_window(clock_edges, pulses, settle_decisions, window_decisions):
+    """Start and stop of the measurement window, fixed before the run: from the ring edge after the pulse of
+    decision settle_decisions, window_decisions decisions of DECISION_PERIODS ring periods each."""
+    if len(pulses) < settle_decisions:
+        raise NoLock(f"{len(pulses)} decisions; the window opens after decision {settle_decisions}")
+    first = int(np.searchsorted(clock_edges, pulses[settle_decisions - 1][0]))
+    last = first + window_decisions * DECISION_PERIODS
     if last >= len(clock_edges):
-        raise NoLock("the run ends before the ring edge that closes the window")
+        raise NoLock(f"the run ends {last - len(clock_edges) + 1} ring periods before the window of "
+                     f"{window_decisions} decisions closes")
     return float(clock_edges[first]), float(clock_edges[last]), last - first
+
+
+def lock_by_reversals(pulses, reversals_wanted=2):
+    """The pulse of the given reversal at single-unit steps, where a run from reset counts as locked."""
+    turns = [after for before, after in zip(pulses, pulses[1:]) if after[2] == 0 and before[1] != after[1]]
+    if len(turns) < reversals_wanted:
+        raise NoLock(f"{len(turns)} reversals at single-unit steps; lock needs {reversals_wanted}")
+    return turns[reversals_wanted - 1]
+
+
+def longest_run(pulses, start, stop):
+    """Most decisions in one direction in a row among the pulses inside the window."""
+    inside = [direction for time, direction, _ in pulses if start <= time <= stop]
+    longest = run = 0
+    for number, direction in enumerate(inside):
+        run = run + 1 if number and direction == inside[number - 1] else 1
+        longest = max(longest, run)
+    return longest
+
+
+def decision_means(time, signal, clock_edges, start, decisions):
+    """Mean of a signal over each decision of the window, so that ring-frequency ripple averages out."""
+    first = int(np.searchsorted(clock_edges, start))
+    bounds = clock_edges[first:first + decisions * DECISION_PERIODS + 1:DECISION_PERIODS]
+    return np.array([window_mean(time, signal, begin, end) for begin, end in zip(bounds, bounds[1:])])
+
+
+def window_length(path):
+    """(settle_decisions, window_decisions) from the .param lines of the loop bench's window file."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.replace("=", " = ").split()
+        if words[:1] != [".param"]:
+            continue
+        for index, word in enumerate(words):
+            if word == "=" and 0 < index < len(words) - 1:
+                values[words[index - 1]] = words[index + 1]
+    try:
+        settle, window = int(values["settle_decisions"]), int(values["window_decisions"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no whole settle_decisions and window_decisions") from None
+    if settle < 1 or window < 1:
+        raise MeasureError(f"{path}: settle_decisions and window_decisions must be at least 1")
+    return settle, window
 
 
 def phases(edges_a, edges_b, start, stop):
@@ -165,15 +205,20 @@ def logic_power(logic_power_w, frequency, vin):
     return logic_power_w * (frequency / LOGIC_REFERENCE_HZ) * (vin / LOGIC_REFERENCE_V) ** 2
 
 
-def loop_figures(waves, logic_power_w):
-    """The closed-loop figures of one run."""
+def loop_figures(waves, logic_power_w, window, from_reset=False):
+    """The closed-loop figures of one run. A run from reset opens its window at its lock, the second reversal
+    at single-unit steps, where a settled start opens it after a fixed number of decisions."""
     time, vin = waves["time"], waves["vin"]
     level = float(np.median(vin)) / 2
     edges_a = crossings(time, waves["clk_a"], level)
     edges_b = crossings(time, waves["clk_b"], level)
     steps = [waves["step0"], waves["step1"], waves["step2"]]
     pulses = decisions(time, waves["pull_up"], waves["pull_down"], steps, level)
-    start, stop, periods = lock_window(edges_a, pulses)
+    settle_decisions, window_decisions = window
+    if from_reset:
+        pulses_before = [pulse for pulse in pulses if pulse[0] <= lock_by_reversals(pulses)[0]]
+        settle_decisions = len(pulses_before)
+    start, stop, periods = lock_window(edges_a, pulses, settle_decisions, window_decisions)
 
     vin_mean = window_mean(time, vin, start, stop)
     vout_mean = window_mean(time, waves["vout"], start, stop)
@@ -188,6 +233,9 @@ def loop_figures(waves, logic_power_w):
         "vout_error_pct": 100.0 * (vout_mean / (RATIO * vin_mean) - 1.0),
         "ripple_mv": 1e3 * window_span(time, waves["vout"], start, stop),
         "reversals": reversals_in_window(pulses, start, stop),
+        "longest_run": longest_run(pulses, start, stop),
+        "step_code_max": max(code for time, _, code in pulses if start <= time <= stop),
+        "vctr_span_mv": 1e3 * float(np.ptp(decision_means(time, waves["vctr"], edges_a, start, window_decisions))),
         "phase_error_deg": float(errors.mean()),
         "phase_error_max_deg": float(errors.max()),
         "interleave_error_deg": float(interleave.mean()),
@@ -246,12 +294,20 @@ def phase_figures(waves, periods_wanted):
 
 
 def logic_estimate(path):
-    """The value of .param logic_power_w in the logic's estimate file."""
+    """The logic's estimate from the .param lines logic_power_w, logic_power_hz and logic_power_v of its
+    file, referred to LOGIC_REFERENCE_HZ and LOGIC_REFERENCE_V."""
+    values = {}
     for line in Path(path).read_text().splitlines():
         words = line.replace("=", " = ").split()
-        if words[:3] == [".param", "logic_power_w", "="] and len(words) >= 4:
-            return float(words[3])
-    raise MeasureError(f"{path}: no .param logic_power_w")
+        if words[:1] == [".param"] and len(words) >= 4 and words[2] == "=":
+            values[words[1]] = words[3]
+    try:
+        power, frequency, supply = (float(values[name]) for name in ("logic_power_w", "logic_power_hz", "logic_power_v"))
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no logic_power_w, logic_power_hz and logic_power_v") from None
+    if not (power >= 0 and frequency > 0 and supply > 0):
+        raise MeasureError(f"{path}: the estimate must be positive at a positive clock and supply")
+    return power * (LOGIC_REFERENCE_HZ / frequency) * (LOGIC_REFERENCE_V / supply) ** 2
 
 
 LOOP_COLUMNS = ["time", "vin", "ein", "vout", "eout", "clk_a", "clk_b", "pull_up", "pull_down", "step0", "step1", "step2", "vctr"]
@@ -261,17 +317,20 @@ PHASE_COLUMNS = ["time", "vin", "vout", "clk_a", "clk_b"]
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["loop", "idle", "phase"])
+    parser.add_argument("bench", choices=["loop", "acquire", "idle", "phase"])
     parser.add_argument("data", help="wrdata file of the run")
     parser.add_argument("--logic", default="spice/logic_power.spice", help="file holding .param logic_power_w")
+    parser.add_argument("--window", default="benches/loop_window.inc",
+                        help="file holding .param settle_decisions and window_decisions")
     parser.add_argument("--periods", type=int, default=5, help="idle and phase: whole ring periods to average")
     args = parser.parse_args(argv)
 
     print(f"measure: reading {args.data}", file=sys.stderr)
     try:
         power = logic_estimate(args.logic)
-        if args.bench == "loop":
-            figures = loop_figures(read_waveforms(args.data, LOOP_COLUMNS), power)
+        if args.bench in ("loop", "acquire"):
+            figures = loop_figures(read_waveforms(args.data, LOOP_COLUMNS), power, window_length(args.window),
+                                   from_reset=args.bench == "acquire")
         elif args.bench == "phase":
             figures = phase_figures(read_waveforms(args.data, PHASE_COLUMNS), args.periods)
         else:
@@ -279,7 +338,8 @@ def main(argv=None):
     except NoLock as error:
         # Print no number for any figure, so that every row of this run is missed.
         print(f"measure: no lock found: {error}", file=sys.stderr)
-        for name in ("eta_pct", "vout_error_pct", "ripple_mv", "reversals", "phase_error_deg", "f_ring_mhz"):
+        for name in ("eta_pct", "vout_error_pct", "ripple_mv", "reversals", "phase_error_deg", "f_ring_mhz",
+                     "longest_run", "vctr_span_mv"):
             print(f"{name} = nan")
         return 0
     except (MeasureError, OSError) as error:

@@ -14,8 +14,11 @@ from ostinato import measure  # noqa: E402
 CASES = Path(__file__).parent / "cases"
 
 
-def figures(**changes):
-    return measure.loop_figures(synthetic.loop_run(**changes), logic_power_w=0.0)
+WINDOW = (2, 7)
+
+
+def figures(window=WINDOW, **changes):
+    return measure.loop_figures(synthetic.loop_run(**changes), logic_power_w=0.0, window=window)
 
 
 # Efficiency and ratio
@@ -31,7 +34,7 @@ def test_efficiency_catches_half_current():
 
 def test_logic_estimate_scales_with_clock_and_supply():
     wave = synthetic.loop_run(frequency=7.5e6)
-    result = measure.loop_figures(wave, logic_power_w=1e-6)
+    result = measure.loop_figures(wave, logic_power_w=1e-6, window=WINDOW)
     assert result["plogic_uw"] == pytest.approx(2.0, rel=1e-3)
     assert result["eta_pct"] == pytest.approx(100 * 105 / 122, abs=0.01)
 
@@ -89,71 +92,118 @@ def test_phase_worst_either_order():
         assert errors.max() == pytest.approx(36.0, abs=0.1)
 
 
-# Lock and reversals
+# Window, lock and reversals
 
 def test_reversals_counted_in_window():
     result = figures()
-    # Two alternating pulses fall in the window from 37 to 47 ring periods, and each follows a reversal
-    assert result["reversals"] == 2
+    # Seven alternating pulses fall in the window from 7 to 42 ring periods, and each follows a reversal
+    assert result["reversals"] == 7
+    assert result["longest_run"] == 1
 
 
-def test_railed_loop_is_no_lock():
-    with pytest.raises(measure.NoLock):
-        figures(directions=[1] * 16)
+def test_window_opens_after_settle_decisions():
+    # The second pulse starts 6.2 periods in, so the window opens at edge 7
+    assert figures()["lock_time_us"] == pytest.approx(7 / 4.0, abs=0.01)
+    # With three settling decisions the third pulse, 11.2 periods in, opens it at edge 12
+    assert figures(window=(3, 7))["lock_time_us"] == pytest.approx(12 / 4.0, abs=0.01)
 
 
-def test_one_unit_reversal_is_no_lock():
+def test_window_is_fixed_in_decisions():
+    assert figures()["decisions_measured"] == 7
+    assert figures(window=(2, 3))["decisions_measured"] == 3
+    # 35 ring periods of 0.25 us
+    assert figures()["f_ring_mhz"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_railed_loop_has_no_reversal():
+    result = figures(directions=[1] * 16)
+    assert result["reversals"] == 0
+    assert result["longest_run"] == 7
+
+
+def test_one_reversal_in_window():
     directions = [1] * 8 + [-1] * 8
+    result = figures(codes=(0,) * 16, directions=directions)
+    # Pulses 3 to 9 fall in the window and the ninth reverses
+    assert result["reversals"] == 1
+    assert result["longest_run"] == 6
+
+
+def test_largest_code_in_window():
+    assert figures(codes=(0,) * 16)["step_code_max"] == 0
+    # The default record still steps at codes 3, 2 and 1 inside its window
+    assert figures()["step_code_max"] == 3
+
+
+def test_run_too_short_is_no_lock():
     with pytest.raises(measure.NoLock):
-        figures(codes=(0,) * 16, directions=directions)
-
-
-def test_reversals_both_orders():
-    assert measure.reversals([1, 1, -1, -1, 1]) == 2
-    assert measure.reversals([-1, -1, 1, 1, -1]) == 2
-
-
-def test_lock_opens_at_second_unit_reversal():
-    result = figures()
-    # Code 0 first appears in the sixth pulse, so the second reversal between code-0 pulses is the
-    # eighth pulse, 36.2 periods in, and the window opens at edge 37
-    assert result["lock_time_us"] == pytest.approx(37 / 4.0, abs=0.01)
-
-
-def test_settled_start_opens_at_third_decision():
-    result = figures(codes=(0,) * 12)
-    # The third pulse starts 11.2 periods in
-    assert result["lock_time_us"] == pytest.approx(12 / 4.0, abs=0.01)
-
-
-def test_no_single_unit_step_is_no_lock():
+        figures(codes=(5, 4, 3, 2, 1, 0))
     with pytest.raises(measure.NoLock):
-        figures(codes=(5, 4, 3, 2, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1))
+        figures(codes=(0,))
 
 
-def test_too_few_decisions_is_no_lock():
-    with pytest.raises(measure.NoLock):
-        figures(codes=(5, 4, 3, 2, 1, 0, 0, 0))
-
-
-def test_window_is_a_cycle_of_alternation():
-    # Reversals at every decision make a limit cycle of two decisions
-    assert figures()["decisions_measured"] == 2
-
-
-def test_window_is_a_cycle_of_five():
+def test_window_of_a_cycle_of_five():
     directions = [1, 1, 1, -1, -1] * 3 + [1]
     result = figures(codes=(0,) * 16, directions=directions)
-    assert result["decisions_measured"] == 5
-    # One whole limit cycle holds two reversals, whichever reversal opens the window
-    assert result["reversals"] == 2
-    # The second reversal is the sixth pulse, 26.2 periods in
-    assert result["lock_time_us"] == pytest.approx(27 / 4.0, abs=0.01)
+    # Pulses 3 to 9 are up, down, down, up, up, up, down
+    assert result["reversals"] == 3
+    assert result["longest_run"] == 3
 
 
-def test_three_reversals_is_no_lock():
+def test_walk_off_after_fourth_reversal():
+    # Four reversals, then every decision a pull_up at one unit
+    directions = [1, -1, 1, -1, 1] + [1] * 11
+    result = figures(codes=(0,) * 16, directions=directions, unit_v=1e-3)
+    # The window holds pulses 3 to 9: the second, third and fourth reversals, then pull_ups only, so five
+    # in a row, with VCTR's decision means spanning 0.16 to 4.16 units
+    assert result["reversals"] == 3
+    assert result["longest_run"] == 5
+    assert result["vctr_span_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_walk_off_after_second_reversal_misses_the_row():
+    directions = [1, -1, 1] + [1] * 13
+    result = figures(codes=(0,) * 16, directions=directions, unit_v=1e-3)
+    assert result["reversals"] == 1
+    assert result["longest_run"] == 7
+    assert result["vctr_span_mv"] == pytest.approx(6.0, abs=0.01)
+
+
+def test_vctr_span_of_a_limit_cycle():
+    # Alternating single units: every decision mean sits 0.16 of a unit off a level that moves one unit
+    result = figures(codes=(0,) * 16, unit_v=2e-3)
+    assert result["vctr_span_mv"] == pytest.approx(2 * 0.68, abs=0.02)
+
+
+def test_run_from_reset_opens_at_lock():
+    wave = synthetic.loop_run()
+    result = measure.loop_figures(wave, logic_power_w=0.0, window=WINDOW, from_reset=True)
+    # Code 0 first appears in the sixth pulse, a reversal, so the second reversal at code 0 is the
+    # seventh pulse, 31.2 periods in, and the window opens at edge 32
+    assert result["lock_time_us"] == pytest.approx(32 / 4.0, abs=0.01)
+    assert result["step_code_max"] == 0
+
+
+def test_run_from_reset_without_lock():
+    wave = synthetic.loop_run(codes=(5, 4, 3, 2, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1))
     with pytest.raises(measure.NoLock):
-        figures(codes=(0,) * 4)
+        measure.loop_figures(wave, logic_power_w=0.0, window=WINDOW, from_reset=True)
+
+
+def test_window_file_read(tmp_path):
+    path = tmp_path / "window.inc"
+    path.write_text("* window\n.param settle_decisions=3 window_decisions=6\n")
+    assert measure.window_length(path) == (3, 6)
+
+
+def test_window_file_missing_value_fails(tmp_path):
+    path = tmp_path / "window.inc"
+    path.write_text(".param window_decisions=6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.window_length(path)
+    path.write_text(".param settle_decisions=2 window_decisions=six\n")
+    with pytest.raises(measure.MeasureError):
+        measure.window_length(path)
 
 
 # Idle current
@@ -183,7 +233,7 @@ def test_file_round_trip(tmp_path):
     path = tmp_path / "loop.dat"
     synthetic.write(path, synthetic.loop_run(samples_per_period=40))
     waves = measure.read_waveforms(path, measure.LOOP_COLUMNS)
-    assert measure.loop_figures(waves, 0.0)["eta_pct"] == pytest.approx(87.5, abs=0.01)
+    assert measure.loop_figures(waves, 0.0, WINDOW)["eta_pct"] == pytest.approx(87.5, abs=0.01)
 
 
 def test_repeated_time_points_are_dropped(tmp_path):
@@ -223,13 +273,24 @@ def test_command_fails_on_garbled_input(capsys):
 
 def test_command_prints_nan_without_lock(tmp_path, capsys):
     path = tmp_path / "loop.dat"
-    synthetic.write(path, synthetic.loop_run(codes=(5, 4, 3, 2, 1, 1, 1, 1, 1, 1), samples_per_period=40))
+    synthetic.write(path, synthetic.loop_run(codes=(5, 4, 3, 2, 1), samples_per_period=40))
     assert measure.main(["loop", str(path), "--logic", str(CASES / "logic_power_case.spice")]) == 0
     assert "eta_pct = nan" in capsys.readouterr().out
 
 
 def test_logic_estimate_read():
     assert measure.logic_estimate(CASES / "logic_power_case.spice") == pytest.approx(1.5e-6)
+
+
+def test_logic_estimate_referred_to_its_clock_and_supply():
+    # Taken at twice the clock and half the supply: half the power at the reference clock, four times at
+    # the reference supply
+    assert measure.logic_estimate(CASES / "logic_power_scaled.spice") == pytest.approx(1.5e-6 * 0.5 * 4)
+
+
+def test_logic_estimate_without_clock_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.logic_estimate(CASES / "logic_power_no_clock.spice")
 
 
 def test_logic_estimate_missing_fails():

@@ -62,12 +62,12 @@ C {devices/lab_pin.sym} 520 -370 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=l31 lab=pull_up}
 C {devices/lab_pin.sym} 520 -400 0 0 {name=l32 lab=vss}
 T {L = 1 um slows the kick, so nu stays above VCTR - Vt} 540 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MUR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=MUR l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -430 0 0 {name=l33 lab=vin}
 C {devices/lab_pin.sym} 1020 -370 0 0 {name=l34 lab=nu}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l35 lab=pull_up}
 C {devices/lab_pin.sym} 1020 -400 0 0 {name=l36 lab=vin}
-T {reset of nu, off before the kick} 1040 -420 0 0 0.2 0.2 {}
+T {reset of nu, off before the kick; thick oxide, because the returning kick lifts nu to about 1.6 V} 1040 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -400 0 0 {name=MUD l=1u w=2.4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -430 0 0 {name=l37 lab=vin}
 C {devices/lab_pin.sym} 1520 -370 0 0 {name=l38 lab=nu}
@@ -123,12 +123,12 @@ C {devices/lab_pin.sym} 1520 230 0 0 {name=l70 lab=vss}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l71 lab=pdb}
 C {devices/lab_pin.sym} 1520 200 0 0 {name=l72 lab=vss}
 T {restores pdd, minimum} 1540 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MDR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 200 0 0 {name=MDR l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 170 0 0 {name=l73 lab=nd}
 C {devices/lab_pin.sym} 2020 230 0 0 {name=l74 lab=vss}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l75 lab=pdb}
 C {devices/lab_pin.sym} 2020 200 0 0 {name=l76 lab=vss}
-T {reset of nd, off before the kick} 2040 180 0 0 0.2 0.2 {}
+T {reset of nd, off before the kick; thick oxide, because the returning kick takes nd below ground} 2040 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 200 0 0 {name=MDD l=1u w=2.4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2520 170 0 0 {name=l77 lab=nd}
 C {devices/lab_pin.sym} 2520 230 0 0 {name=l78 lab=vss}

@@ -77,7 +77,7 @@ echo cosim: first cmp_clk at $&t_first s, ring period $&period s
 
 * Expected direction (2 up, 0 down, 1 none) and step code per decision
 compose want_dir values 0 0 0 2 2 0 2 0 1 2 0 1 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 0
-compose want_code values 5 5 5 4 4 3 2 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 5 4
+compose want_code values 5 5 5 4 4 3 2 1 1 0 0 0 0 0 0 0 1 1 1 1 2 2 2 2 3 3 3 3 4 3
 
 * Sample each decision in the middle of its pulse slot
 let k = 0

@@ -12,8 +12,10 @@ def square(time, frequency, delay, level, duty=0.5):
 
 
 def loop_run(frequency=4e6, vin=1.2, vout=2.1, iin=100e-6, iout=50e-6, phase_deg=180.0, ripple=0.0,
-             codes=(5, 4, 3, 2, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0), directions=None, samples_per_period=200):
-    """A locked run: one pulse a decision of five ring periods, with the given step codes and directions."""
+             codes=(5, 4, 3, 2, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0), directions=None, samples_per_period=200,
+             unit_v=0.0):
+    """A locked run: one pulse a decision of five ring periods, with the given step codes and directions.
+    VCTR steps by 2**code units of unit_v at the start of each pulse."""
     count = len(codes)
     directions = directions or [1 if number % 2 else -1 for number in range(count)]
     period = 1.0 / frequency
@@ -34,6 +36,7 @@ def loop_run(frequency=4e6, vin=1.2, vout=2.1, iin=100e-6, iout=50e-6, phase_deg
         for bit in range(3):
             if code >> bit & 1:
                 wave[f"step{bit}"][(time > begin - 0.1 * period) & (time < begin + 0.9 * period)] = vin
+        wave["vctr"][time > begin] += direction * 2 ** code * unit_v
     wave["ein"] = running_integral(time, wave["vin"] * iin)
     wave["eout"] = running_integral(time, wave["vout"] * iout)
     wave["qin"] = running_integral(time, np.full_like(time, iin))

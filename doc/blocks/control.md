@@ -19,33 +19,115 @@ The loop control has three parts. doubler_ctrl is synthesisable SystemVerilog on
 
 ### Registers
 
-| Register | Bits | Reset | Function |
-|---|---|---|---|
-| reset_sync | 2 | 0 | reset release on the ring clock |
-| phase | 3 | 0 | ring period count modulo five, codes 5 to 7 return to 0 |
-| cmp_clk | 1 | 0 | output flop, set for phase 0 |
-| pending | 1 | 0 | the last comparison resolved |
-| last_up | 1 | 0 | direction of the last resolved decision |
-| have_direction | 1 | 0 | a decision has been made since reset |
-| step | 3 | 0 | step code |
-| run | 4 | 0 | same-direction pulses at code 0, less one |
-| pull_up, pull_down | 2 | 0 | output flops |
+| Register | Bits | Clock | Reset | Function |
+|---|---|---|---|---|
+| phase | 3 | clk | 3'b000 | ring period count modulo five, phase[2] drives cmp_clk |
+| pull_up, pull_down | 2 | pulse_clk | 0 | output flops |
+| reset_sync | 2 | decision_clk | 0, from rst_n | reset release on the ring clock |
+| step | 3 | decision_clk | 0 | step code |
+| run | 3 | decision_clk | 0 | length of the present one-way run |
+| last_up | 1 | decision_clk | 0 | direction of the last resolved decision |
+| have_direction | 1 | decision_clk | 0 | a decision has resolved since reset |
+| pending | 1 | decision_clk | 0 | the last comparison resolved |
 
-That is 18 flops. Every output comes straight from a flop, so the buffers downstream never see a glitch.
+That is 16 flops and two clock gates. The run register has $clog2 of the larger of RUN_FIRST and RUN_NEXT bits, which is 3 at the present values. Every output comes straight from a flop, so the buffers downstream never see a glitch.
+
+The count is coded so that cmp_clk needs no flop of its own:
+
+| Period | phase | Action |
+|---|---|---|
+| 0 | 3'b100 | cmp_clk is high and the comparator resolves |
+| 1 | 3'b000 | the step code settles (reset state) |
+| 2 | 3'b001 | pull_up or pull_down is high |
+| 3 | 3'b011 | |
+| 4 | 3'b010 | |
+
+The unused codes 3'b101, 3'b110 and 3'b111 go to period 1 at the next edge. They have phase[2] high, so cmp_clk is high for that one period and the comparison that it clocks is taken.
 
 ### Timing
 
-rst_n is asserted asynchronously and released through two flops on the rising edge of clk. The count then runs 0 to 4, one step per rising edge. cmp_clk is high while the count is 0. At the edge that ends that period the comparator is sampled and the step code is updated. The pulse follows one period later, while the count is 2, so the step code is stable a full period before the pump acts on it. The next comparison starts two periods after the pulse ends, so the loop delay is one decision.
+rst_n is asserted asynchronously. It clears reset_sync, which holds every other flop in reset, so every output is low at once. Reset is released through the two flops of reset_sync on rising edges of clk. The core leaves reset in period 1, so cmp_clk first rises at the fourth rising edge after the release of the core, which is the sixth edge after rst_n rises (the seventh when the release meets an edge).
 
-A comparison resolves when exactly one of cmp_p and cmp_n is high. When both are low or both are high, no pulse is issued and no state changes.
+cmp_clk is high for period 0. At the edge that ends it the comparator is sampled and the step code is updated. The pulse fills period 2, so the step code is stable a full period before the pump acts on it. The next comparison starts two periods after the pulse ends, so the loop delay is one decision.
+
+A comparison resolves when exactly one of cmp_p and cmp_n is high. When both are low or both are high, no pulse is issued and no state of the step rule changes.
 
 ### Step rule
 
-The first decision after reset uses code 5. A decision in the opposite direction to the previous one lowers the code by one, down to 0. After 16 decisions in one direction at code 0, the next decision in that direction uses code 5 again. A reversal at code 0 restarts the count of 16.
+The code c runs from 0 to 5, and one pulse moves VCTR by 2^c units. The rule counts one-way runs at every code:
+
+- The first resolved decision after reset uses code 5 and starts a run of one.
+- A decision that reverses the last direction lowers the code by one (not below 0) for its own pulse, and starts a new run of one.
+- A decision in the same direction lengthens the run. When the run reaches RUN_FIRST at code 0, or RUN_NEXT at codes 1 to 4, the code rises by one for this decision's own pulse, and the run starts again from zero. At code 5 the code stays.
+- An unresolved comparison changes nothing.
+
+The collapse detector holds the logic in reset while it fires, so the recovery from a collapse restarts at code 5.
+
+| Parameter | Value | Condition |
+|---|---|---|
+| RUN_FIRST | 5 | must exceed the longest one-way run of the single-unit limit cycle at lock, at every corner and load |
+| RUN_NEXT | 4 | with RUN_FIRST, must bring every load step, pulse train and start-up back within 3% of 1.75·VIN in at most 20 us |
+
+Both are localparams at the top of `rtl/doubler_ctrl.sv`, and the logic bench reads them from there. They were chosen on the Python model (`ostinato/model.py`). At slow_cold the unit is about half that at typical, so the comparator's noise lengthens one-way runs at lock to 3, and to 4 at 80 uA, and a smaller RUN_FIRST re-arms inside the lock cycle. With one decision of loop delay the coarse search reverses only after runs of 2 or 3 at codes 4 and 5, and a RUN_NEXT below 4 re-arms inside that cycle, so the search hunts between codes 4 and 5. The model shows that no pair brings the release from 80 to 20 uA back within 20 us with the present unit and codes (41 us at slow_cold), because VCTR must climb about 210 mV at about 4 us a decision. Note that with RUN_NEXT = 2 the logic bench's search test, which drives the logic with an ideal integrator, hunts between codes 3 and 4 and never settles at code 0.
+
+### Clocking
+
+Only the three flops of the count see every edge of clk. The other flops are clocked through two kit clock gates (sg13g2_lgcp_1, a latch that is open while CLK is low and an AND):
+
+| Gated clock | GATE | Edges of clk that pass |
+|---|---|---|
+| decision_clk | phase[2] or the core in reset | the edge that ends period 0, and every edge while the core is in reset |
+| pulse_clk | period 1 or 2 | the edges that start and end the pulse |
+
+decision_clk also runs while the core is in reset, because reset_sync is on it and must see edges to release the core. The latch holds GATE while clk is high, so the gated clocks have no glitch, and OpenSTA checks GATE against the gate's clock pin because the Liberty marks the cell as a clock-gating cell. The kit's Liberty and the platform's DONT_USE_CELLS mark sg13g2_lgcp_1 as dont_use. That stops synthesis and the resizer from choosing the cell, but an instance in the RTL stays.
+
+`rtl/doubler_ctrl.sv` also contains a behavioural model of sg13g2_lgcp_1 under `ifndef SYNTHESIS`, which Verilator, Icarus and vlnggen compile. Yosys's read_slang and read_verilog define SYNTHESIS, so synthesis takes the cell from the Liberty as a black box. For this reason read the Liberty before the RTL. A quick check from the repository root:
+
+```
+yosys -p "read_liberty -lib $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+  read_slang rtl/doubler_ctrl.sv; synth -top doubler_ctrl"
+```
+
+A gate-level simulation that reads the kit's `sg13g2_stdcell.v` must define SYNTHESIS for the RTL too, to avoid a second definition of the cell.
+
+### Verification
+
+The logic bench runs a Verilator bench and an Icarus reset test, and prints their sum as `failures = N`. Run it with
+
+```
+signoff sim signoff/doubler.toml logic --corner typical
+```
+
+or directly with `python3 benches/logic/run_logic.py`, which builds into `build/logic/bench` unless `--out` or `$SIGNOFF_DIR` names another folder. A tool that is missing, a compile error or a crash ends the command with a non-zero status and no `failures` line.
+
+The Verilator bench (`benches/logic/control_bench.cpp`) runs the RTL beside a reference model of the count, the pulses and the step rule (`benches/logic/control_model.h`), which works in whole ring periods. Every output is compared after every clock edge, every change of the inputs and every change of rst_n. Away from the decision edges the comparator inputs take random levels, to show that the logic ignores them there. The directed tests are:
+
+- the search from reset, closed around an integrator of VCTR (printed, not counted, as above)
+- a one-way run from every code 0 to 4 up to code 5 and on at code 5, in both directions
+- limit cycles at code 0 with runs of 1 to RUN_FIRST − 1, then a run of RUN_FIRST
+- unresolved comparisons, both low and both high, inside runs and before the first decision
+- reset asserted during pull_up and pull_down pulses, with clk high and low, and released with clk high and low
+
+These are followed by 100,000 random decisions (seed 20261223) in segments of independent symbols, one-way runs of random length, and the integrator with random target steps, errors and unresolved comparisons, with resets at random points. The bench counts what it covered (a rise from every code, a reversal at every code, a pulse at every code, both kinds of unresolved comparison, reset in a pulse, release with clk high and low), and each item that never happened counts as a failure.
+
+The reset test (`benches/logic/reset_test.sv`) runs the RTL in Icarus with the model of the clock gate. It asserts reset 400 times (seed 20261223) at a rising edge, a falling edge or between them, and releases it the same three ways, while the comparator inputs change at random times. Once reset has first been asserted it fails on any unknown or floating output, checked 1 ps after every output change and every clock edge. It fails on any output high while rst_n is low, on a count outside its five codes, and on a cmp_clk that does not rise within seven edges of the release and every five edges after. In a quarter of the cycles it forces the count into an unused code and checks that the count is in period 1 after the next edge.
+
+| Run | Verilator bench | Reset test | CPU |
+|---|---|---|---|
+| RTL as it is | 0 failures (101,108 decisions, 506,334 periods) | 0 failures (26,567 checks) | 13 s |
+| with `tests/faults/run_restart_at_zero.patch` | 553,211 failures | 0 failures | 13 s |
+
+These figures come from the RTL alone. The first row is from the logic bench through `signoff sim` at typical, and the second from `python3 benches/logic/run_logic.py` on a copy of the tree with the patch applied. The CPU column is user time, most of it the Verilator build. The planted fault restarts the run at zero after a reversal, so a run that follows a reversal raises the code one decision late. signoff's fault check caught it through the row logic_bench with the same count. The bench counts every compared output that differs, so one early mismatch is counted again at every later check.
 
 ### Cosimulation
 
-The logic runs in ngspice through d_cosim with a library that Verilator builds. vlnggen lists ports in its own order and names the library after the first source file that ends in `.v`. For this reason the wrapper `doubler_ctrl_cosim` has one input and one output vector, and it is passed to vlnggen through a `.v` link. Build the library from the repository root:
+The logic runs in ngspice through d_cosim with a library that Verilator builds. vlnggen lists ports in its own order and names the library after the first source file that ends in `.v`. For this reason the wrapper `doubler_ctrl_cosim` has one input and one output vector, and it is passed to vlnggen through a `.v` link. Build both libraries from the repository root with
+
+```
+make build/cosim/doubler_ctrl_cosim.so build/cosim/doubler_ctrl_settled_cosim.so
+```
+
+which runs, for the first,
 
 ```
 mkdir -p build/cosim
@@ -54,7 +136,7 @@ cd build/cosim && ngspice vlnggen -- -Wall --top-module doubler_ctrl_cosim \
   ../../rtl/doubler_ctrl.sv doubler_ctrl_cosim.v
 ```
 
-This writes `build/cosim/doubler_ctrl_cosim.so`. The shim maps vector bits to instance pins MSB first:
+The shim maps vector bits to instance pins MSB first:
 
 ```
 Alogic [cmp_n_d cmp_p_d rst_n_d clk_d] [step2_d step1_d step0_d pull_down_d pull_up_d cmp_clk_d] ctrl_cosim
@@ -65,6 +147,15 @@ Alogic [cmp_n_d cmp_p_d rst_n_d clk_d] [step2_d step1_d step0_d pull_down_d pull
 
 The path in `simulation` is relative to the working directory, so the decks are run from the repository root. The subcircuit `ctrl_logic` in `benches/blocks/ctrl_cosim.sp` contains the bridges, the d_cosim instance and a kit buffer (sg13g2_buf_1 on VIN) on every input and output. It can be copied into a parent subcircuit as it is. Note that one buffer is added to the path of clk, so cmp_clk and the pulses trail ring node 0 by two buffer delays.
 
+`benches/blocks/ctrl_cosim.sp` drives 30 decisions with a comparator pattern, between kit buffers on their schematic, and compares every direction and step code with the step rule. On the present RTL, `signoff sim benches/blocks.toml ctrl_cosim --corner typical` gave 0 mismatches out of 30, with 21 pull_up and 7 pull_down pulses:
+
+| Decisions | Pattern | Codes |
+|---|---|---|
+| 1 to 12 | D D D U U D U D X U D B | 5 5 5 4 4 3 2 1 – 0 0 – |
+| 13 to 30 | U (17 times), D | 0 0 0 0 1 1 1 1 2 2 2 2 3 3 3 3 4 3 |
+
+For an unresolved decision (X or B) the code is not compared. The deck's list of expected codes must change whenever RUN_FIRST or RUN_NEXT does. In that run the first cmp_clk rose at 3.578 us, and every change of the pattern fell between two cmp_clk windows.
+
 ### Settled start
 
 The loop bench starts at the lock point, so replaying the binary search from reset would only cost time. It loads `build/cosim/doubler_ctrl_settled_cosim.so`, built from `benches/cosim/doubler_ctrl_settled_cosim.sv`, which wraps the same `doubler_ctrl` and presets its registers at time zero:
@@ -72,18 +163,19 @@ The loop bench starts at the lock point, so replaying the binary search from res
 | Register | Preset | Reason |
 |---|---|---|
 | reset_sync | 2'b11 | reset released, so rst_n must be high from the start |
-| phase | 4 | cmp_clk rises at the first ring edge, and the first decision samples a comparison clocked for a whole period |
+| phase | 3'b010 (period 4) | cmp_clk rises at the first ring edge, and the first decision samples a comparison clocked for a whole period |
 | step | 0 | single-unit steps |
 | run | 0 | no run of same-direction decisions |
 | have_direction | 1 | the first decision is not taken as the first after reset |
 | last_up | 0 | any value; the measurement counts reversals only between pulses it sees |
 | pending | 0 | no pulse before the first clocked decision |
+| latches of both clock gates | 0 | neither gate is open in period 4 |
 
 The benches choose the model by including `spice/ctrl_cosim.spice` (from reset) or `benches/ctrl_settled.spice` (settled), because `doubler` itself leaves the model `ctrl_cosim` to its bench.
 
 ### Power
 
-`spice/logic_power.spice` sets `logic_power_w` to 5.2 uW at 1.2 V and 3.75 MHz. The figure is a conservative estimate from the typical Liberty, and its derivation is in the file. About 70% of it is the clock pin energy of the 18 flops.
+OpenROAD's estimate of the routed logic is 2.51 uW at 1.2 V and a 3.75 MHz ring clock (`make flow`, typical Liberty, activity from a VCD of the routed netlist over 32 decisions of a single-unit limit cycle), against 5.6 uW for the earlier logic with 18 flops on the ring clock. The flops take 1.67 uW, the clock tree with the two clock gates 0.36 uW, the combinational cells 0.46 uW and leakage 0.02 uW. The three flops of the count, which must run on the ring clock, and the two clock gates take about 1.1 uW of it, so the architecture's 1.5 uW is not met. `make flow` rewrites `spice/logic_power.spice`, which the loop and idle benches read, and the `flow` bench fails when that file no longer holds the estimate of the present RTL.
 
 ## vctr_pump
 

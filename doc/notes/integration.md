@@ -236,3 +236,19 @@ Not fixed yet. The frequency at which VOUT peaks at slow_cold must be found with
 `make load-steps-record` at typical on the extracted half (commit 494a97c) starts locked at 20 uA. The step to 80 uA pulled VOUT 496 mV down to 1.604 V, below the detector's trip, and the restarted search brought VOUT back within 3% in 14.5 us. The step back to 20 uA raised VOUT to 2.300 V (+9.5%), and 20 us later it was still more than 3% high. The most likely cause is the step rule. By the time the load falls, the logic has reached single-unit steps with the ring fast, so it needs many decisions at one unit, each about 4 us at 20 uA, before the step returns to 32 units. The run did not record the step code, so this is not shown yet.
 
 Not fixed yet. The step down needs the search to re-arm sooner than after 16 decisions in one direction, or a larger step for an error as large as this one.
+
+## Thin-oxide reset devices in the pump
+
+At fast_hot and 1.32 V the kick that returns through CU when pull_up ends lifts nu to about 1.6 V while the reset PMOS XMUR has its gate at 0, and the kick through CD takes nd about 0.2 V below ground while XMDR has its gate at VIN. Both were sg13_lv devices, so each saw 1.5 to 1.6 V between drain and gate for about a nanosecond at every pulse, above the 1.32 V rating. Both are now sg13_hv at the thick oxide's minimum length (0.3/0.45 um). The pump's unit at typical did not change (1.132 mV up and 0.924 mV down at the low VCTR end, against 1.131 and 0.922 before; `signoff sim benches/blocks.toml vctr_pump --corner typical`). `make stress-record` prints the worst voltage across any pair of terminals of every sg13_lv device over a start-up and a loop run at fast_hot and slow_cold (`doc/records/stress.md`).
+
+## Lock-point trials in which the detector fired
+
+The open-loop lock-point search holds the logic in reset and sets VCTR only by an initial condition, with the collapse detector live. At fast_hot, 1.08 V and 50 uA a trial at 0.720 V let VOUT fall below the trip, the detector cleared VCTR, and the periods after it ran at full speed, so two trials 3 mV apart read -26.6 and +23.0 mV and the table took 0.670 V where the ring needs about 0.55 V. A trial in which `fire` rose is now rejected and counted as VOUT far low, so that the search moves to a faster ring.
+
+## Measurement window of the closed loop
+
+The window opened at the ring edge after the second reversal at single-unit steps and closed after the fourth, and loop_lock counted the reversals inside it, which are by construction the third and fourth. Every run that gave a window reported 2 reversals against a minimum of 2, and a loop that walked off after its fourth reversal was never simulated further. The window is now fixed before the run in `benches/loop_window.inc`: it opens after the pulse of the second decision and lasts seven decisions, one whole limit cycle at lock (five decisions at typical, one pull_down and four pull_ups, in the CI run of 45648b8) and two decisions more. The bench also prints the longest one-way run, the largest step code and the span of VCTR's decision means in the window. A run that never locks now gives figures that miss their rows, where before it gave none. Because the window no longer waits for reversals, a run costs the same nine decisions wherever it starts.
+
+## Skew in every deck that runs both halves
+
+A simulator keeps two identical halves that start from identical states exactly symmetric, so the acquisition deck without skew ran the halves exactly in phase for 22 us at slow_cold. The loop bench's 3 fF on each latch node of half B is now in `benches/skew.inc`, and every deck that runs both halves includes it (loop, startup, idle, acquire, step, load steps, in-phase start and the lock-point search).
