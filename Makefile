@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS := doc/records
 DESIGN_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice benches layout || echo +)
 
-.PHONY: all netlists cosim states loop blocks blocks-table lock-points lock-points-from-loop lock-points-sweep acquire-record acquire-table inphase-record inphase-table sync-record step-record step-table stress-record stress-table offset-starts-record offset-starts-table reference-record logic flow load-steps-table load-steps-record crossings-record crossing-runs layout layout-picture test pytest signoff clean
+.PHONY: all netlists cosim states loop blocks blocks-table lock-points lock-points-from-loop lock-points-sweep acquire-record acquire-table inphase-record inphase-table sync-record step-record step-table stress-record stress-table offset-starts-record offset-starts-table reference-record logic flow load-steps-table model-record load-steps-record crossings-record crossing-runs layout layout-picture test pytest signoff clean
 all: netlists cosim states layout
 
 STATES := build/states/antiphase.inc build/states/inphase.inc
@@ -392,6 +392,18 @@ stress-table:
 	} >$(RECORDS)/stress.md
 	@cat $(RECORDS)/stress.md
 
+# Take the model's block parameters at the three corners and redraw its tables and plots in doc/model
+MODEL_CORNERS := typical slow_cold fast_hot
+RUN_FIRST := $(shell sed -n 's/.*localparam int RUN_FIRST *= *\([0-9]*\);.*/\1/p' rtl/doubler_ctrl.sv)
+RUN_NEXT := $(shell sed -n 's/.*localparam int RUN_NEXT *= *\([0-9]*\);.*/\1/p' rtl/doubler_ctrl.sv)
+model-record: all
+	@mkdir -p build/records/model
+	@for corner in $(MODEL_CORNERS); do rm -rf build/records/model/$$corner; \
+	  echo "model: signoff sim benches/records.toml model_blocks --corner $$corner --samples 0"; \
+	  signoff sim benches/records.toml model_blocks --corner $$corner --samples 0 \
+	    --out build/records/model/$$corner >build/records/model/$$corner.log 2>&1 || exit 1; done
+	python3 -m ostinato.model --params $(foreach c,$(MODEL_CORNERS),build/records/model/$(c)/spec/model_blocks/$(c)/params.json) --out doc/model --run-first $(RUN_FIRST) --run-next $(RUN_NEXT)
+
 # Run the logic bench and the reset test
 logic:
 	python3 benches/logic/run_logic.py --out build/logic/bench
@@ -406,9 +418,16 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
+# The configurations share nothing, so they run at once, each into its own log
 signoff: all
 	@echo "Pending items (signoff/pending):"; cat signoff/pending; echo
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  echo "signoff run $$config (log in build/logs/signoff-$$name.log)"; \
+	  signoff run $$config >build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  echo; echo "signoff run $$config"; cat build/logs/signoff-$$name.log; done; exit $$status
 
 clean:
 	rm -rf build

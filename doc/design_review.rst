@@ -319,7 +319,7 @@ disturbed. Rows F1 to F5 keep its findings.
        had a window counted exactly two reversals.
      - Serious
      - The window is fixed before the run (``benches/loop_window.inc``): it opens after the second
-       decision and lasts seven, one limit cycle at lock and two more. The bench also prints the longest
+       decision and lasts six, one limit cycle at lock as the model predicts it and two more. The bench also prints the longest
        one-way run, the largest step code and the span of VCTR's decision means.
      - loop_lock; ``tests/test_measure.py`` (a record that walks off after its fourth reversal, and one
        after its second, which misses the row).
