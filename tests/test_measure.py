@@ -274,7 +274,8 @@ def test_command_fails_on_garbled_input(capsys):
 def test_command_prints_nan_without_lock(tmp_path, capsys):
     path = tmp_path / "loop.dat"
     synthetic.write(path, synthetic.loop_run(codes=(5, 4, 3, 2, 1), samples_per_period=40))
-    assert measure.main(["loop", str(path), "--logic", str(CASES / "logic_power_case.spice")]) == 0
+    assert measure.main(["loop", str(path), "--logic", str(CASES / "logic_power_case.spice"),
+                         "--window", str(CASES / "loop_window_case.inc")]) == 0
     assert "eta_pct = nan" in capsys.readouterr().out
 
 

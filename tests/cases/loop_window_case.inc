@@ -1,0 +1,2 @@
+* Loop window case for the measurement tests
+.param settle_decisions=2 window_decisions=7
