@@ -345,7 +345,7 @@ offset-starts-table:
 	PYTHONPATH=$(CURDIR) python3 benches/run_record.py $(RECORDS)/offset_starts.md $$cases --bench loop \
 	  --title "Closed loop started off the lock point" \
 	  --text "Made by \`make offset-starts-record\` at commit $(DESIGN_COMMIT), on the extracted doubler_half with the other cells from their schematics. Each case runs \`signoff sim benches/records.toml loop --corner CORNER --samples 0 --at iload=50e-6 --at vctr_offset=OFFSET\` (case CORNER,OFFSET), which starts VCTR OFFSET volts off the table of \`benches/lock_points.inc\`." \
-	  --text "Each case must lock. The loop bench's window opens after the first decision (lock_time_us) and lasts five decisions, so the reversals, the longest one-way run and the span of VCTR in it show whether the loop locked from the offset start within six decisions." \
+	  --text "Each case must lock. The loop bench's window opens at the first ring edge and lasts five decisions, so the reversals, the longest one-way run and the span of VCTR in it show whether the loop locked from the offset start within five decisions." \
 	  --figures lock_time_us,vout_error_pct,eta_pct,ripple_mv,reversals,longest_run,vctr_span_mv,simulated_us \
 	  --check reversals\>=2 --check vout_error_pct\>=-3 --check vout_error_pct\<=3
 	@cat $(RECORDS)/offset_starts.md

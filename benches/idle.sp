@@ -8,10 +8,10 @@
 * Settled no-load VCTR, below VIN by the drop that the ring needs to carry the ladder and the detector
 .param vctr_drop=0.27
 
-* Three rising edges of ring node 0, two whole periods after the first, at the no-load frequency
+* Two rising edges of ring node 0, one whole period after the first, at the no-load frequency
 * (44.7 kHz on the extracted half at typical, so 40 kHz leaves room)
 .param f_noload=40k
-.param tstop={2.3/f_noload}
+.param tstop={1.3/f_noload}
 
 vsupply supply 0 {vdd}
 rsource supply vin_meter 0.5

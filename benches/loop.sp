@@ -24,7 +24,7 @@
 * The control section stops after four chunks a decision of the run, and the transient's end lies beyond them.
 .param f_low={iload/(0.9*60p*0.25*vdd)}
 .include loop_window.inc
-.param tstop={(4 * (settle_decisions + window_decisions) + 1) * 2.5/f_low}
+.param tstop={(4 * (settle_decisions + window_decisions + 1) + 1) * 2.5/f_low}
 .csparam tstop={tstop}
 .csparam window_decisions={window_decisions}
 .csparam settle_decisions={settle_decisions}
@@ -96,13 +96,14 @@ if stress = 0
 end
 
 * Run half a decision at a time until the window closes. The window is fixed before the run: it opens at the
-* ring edge after the pulse of decision settle_decisions and lasts window_decisions decisions. A run that has
-* not reached it by four chunks a decision stops, and its measurement finds no window.
+* ring edge after the pulse of decision settle_decisions, or at the first ring edge when that is 0, and lasts
+* window_decisions decisions. A run that has not reached its end by four chunks a decision stops, and its
+* measurement finds no window.
 stop when time > 100n
 tran $&max_step $&tstop
 let t_chunk = v(chunk_length)[0]
 let window_edges = 5 * window_decisions + 2
-let chunk_limit = 4 * (settle_decisions + window_decisions)
+let chunk_limit = 4 * (settle_decisions + window_decisions + 1)
 let t_next = 0
 let chunk = 0
 while chunk < chunk_limit

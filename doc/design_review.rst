@@ -318,8 +318,8 @@ disturbed. Rows F1 to F5 keep its findings.
      - loop_lock cannot fail: the window ran from the second to the fourth reversal, so every run that
        had a window counted exactly two reversals.
      - Serious
-     - The window is fixed before the run (``benches/loop_window.inc``): it opens after the first
-       decision and lasts five, one limit cycle at lock as the model predicts it and two more. The bench also prints the longest
+     - The window is fixed before the run (``benches/loop_window.inc``): it opens at the first ring
+       edge of the settled start and lasts five decisions, one limit cycle at lock as the model predicts it and two more. The bench also prints the longest
        one-way run, the largest step code and the span of VCTR's decision means.
      - loop_lock; ``tests/test_measure.py`` (a record that walks off after its fourth reversal, and one
        after its second, which misses the row).

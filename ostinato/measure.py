@@ -120,10 +120,11 @@ def reversals_in_window(pulses, start, stop):
 
 def lock_window(clock_edges, pulses, settle_decisions, window_decisions):
     """Start and stop of the measurement window, fixed before the run: from the ring edge after the pulse of
-    decision settle_decisions, window_decisions decisions of DECISION_PERIODS ring periods each."""
+    decision settle_decisions, or from the first ring edge when that is 0, window_decisions decisions of
+    DECISION_PERIODS ring periods each."""
     if len(pulses) < settle_decisions:
         raise NoLock(f"{len(pulses)} decisions; the window opens after decision {settle_decisions}")
-    first = int(np.searchsorted(clock_edges, pulses[settle_decisions - 1][0]))
+    first = int(np.searchsorted(clock_edges, pulses[settle_decisions - 1][0])) if settle_decisions else 0
     last = first + window_decisions * DECISION_PERIODS
     if last >= len(clock_edges):
         raise NoLock(f"the run ends {last - len(clock_edges) + 1} ring periods before the window of "
@@ -170,8 +171,8 @@ def window_length(path):
         settle, window = int(values["settle_decisions"]), int(values["window_decisions"])
     except (KeyError, ValueError):
         raise MeasureError(f"{path}: no whole settle_decisions and window_decisions") from None
-    if settle < 1 or window < 1:
-        raise MeasureError(f"{path}: settle_decisions and window_decisions must be at least 1")
+    if settle < 0 or window < 1:
+        raise MeasureError(f"{path}: settle_decisions must be at least 0 and window_decisions at least 1")
     return settle, window
 
 

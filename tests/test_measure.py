@@ -106,6 +106,9 @@ def test_window_opens_after_settle_decisions():
     assert figures()["lock_time_us"] == pytest.approx(7 / 4.0, abs=0.01)
     # With three settling decisions the third pulse, 11.2 periods in, opens it at edge 12
     assert figures(window=(3, 7))["lock_time_us"] == pytest.approx(12 / 4.0, abs=0.01)
+    # With none it opens at the first rising ring edge, one period in, because the record starts high
+    assert figures(window=(0, 7))["lock_time_us"] == pytest.approx(1 / 4.0, abs=0.01)
+    assert figures(window=(0, 7))["decisions_measured"] == 7
 
 
 def test_window_is_fixed_in_decisions():
@@ -202,6 +205,9 @@ def test_window_file_missing_value_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.window_length(path)
     path.write_text(".param settle_decisions=2 window_decisions=six\n")
+    with pytest.raises(measure.MeasureError):
+        measure.window_length(path)
+    path.write_text(".param settle_decisions=-1 window_decisions=5\n")
     with pytest.raises(measure.MeasureError):
         measure.window_length(path)
 

@@ -247,7 +247,7 @@ The open-loop lock-point search holds the logic in reset and sets VCTR only by a
 
 ## Measurement window of the closed loop
 
-The window opened at the ring edge after the second reversal at single-unit steps and closed after the fourth, and loop_lock counted the reversals inside it, which are by construction the third and fourth. Every run that gave a window reported 2 reversals against a minimum of 2, and a loop that walked off after its fourth reversal was never simulated further. The window is now fixed before the run in `benches/loop_window.inc`: it opens after the pulse of the first decision, because the bench starts settled, and lasts five decisions, one whole limit cycle at lock as the model predicts it (three decisions, 2.6 to 3.1 on average over the corners and loads) and two decisions more. The bench also prints the longest one-way run, the largest step code and the span of VCTR's decision means in the window. A run that never locks now gives figures that miss their rows, where before it gave none. Because the window no longer waits for reversals, a run costs the same six decisions wherever it starts.
+The window opened at the ring edge after the second reversal at single-unit steps and closed after the fourth, and loop_lock counted the reversals inside it, which are by construction the third and fourth. Every run that gave a window reported 2 reversals against a minimum of 2, and a loop that walked off after its fourth reversal was never simulated further. The window is now fixed before the run in `benches/loop_window.inc`: it opens at the first ring edge, because the bench starts settled by initial conditions and the logic's preset, and lasts five decisions, one whole limit cycle at lock as the model predicts it (three decisions, 2.6 to 3.1 on average over the corners and loads) and two decisions more. The bench also prints the longest one-way run, the largest step code and the span of VCTR's decision means in the window. A run that never locks now gives figures that miss their rows, where before it gave none. Because the window no longer waits for reversals, a run costs the same five decisions wherever it starts.
 
 ## Skew in every deck that runs both halves
 
