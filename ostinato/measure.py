@@ -235,7 +235,7 @@ def loop_figures(waves, logic_power_w, window, from_reset=False):
         "ripple_mv": 1e3 * window_span(time, waves["vout"], start, stop),
         "reversals": reversals_in_window(pulses, start, stop),
         "longest_run": longest_run(pulses, start, stop),
-        "step_code_max": max(code for time, _, code in pulses if start <= time <= stop),
+        "step_code_max": max((code for time, _, code in pulses if start <= time <= stop), default=math.nan),
         "vctr_span_mv": 1e3 * float(np.ptp(decision_means(time, waves["vctr"], edges_a, start, window_decisions))),
         "phase_error_deg": float(errors.mean()),
         "phase_error_max_deg": float(errors.max()),

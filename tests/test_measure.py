@@ -138,6 +138,12 @@ def test_largest_code_in_window():
     assert figures()["step_code_max"] == 3
 
 
+def test_window_without_pulses():
+    # VOUT is measured over the window whatever the pulses inside it
+    result = figures(codes=(0,) * 16, directions=[1] * 16, window=(0, 1), vout=2.2)
+    assert result["vout_error_pct"] == pytest.approx(100 * (2.2 / 2.1 - 1), abs=1e-6)
+
+
 def test_run_too_short_is_no_lock():
     with pytest.raises(measure.NoLock):
         figures(codes=(5, 4, 3, 2, 1, 0))

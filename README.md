@@ -31,136 +31,163 @@ voltage VCTR, which sets the ring frequency and so the output impedance.
 The sign-off rows simulate the whole doubler with `doubler_half` extracted from its drawn layout
 (capacitance only, `signoff run signoff/doubler.toml`) and the other blocks from their schematics with
 estimated wire loads. The closed-loop, idle and start-up figures below come from the clean-clone CI run of
-commit 45648b8 (`.ci/run`, extracted half); the table under "Closed-loop runs" lists every loop case. The block figures come from the commands named
-in the last column. The Python model is not built yet.
+commit 8c35a1f (`.ci/run`, extracted half), and the table under "Closed-loop runs" lists every loop case.
+The model's figures come from the `model` bench of the same run and from `doc/model/results.md`. The block
+figures come from the commands named in the last column. `doc/datasheet.md` collects them by block.
 
 | Figure | Limit | Value | Condition | Source, run |
 |---|---|---|---|---|
-| Mean VOUT error against 1.75·VIN | ±3% | −0.001% (typical), −0.010% (slow_cold), −0.020% (fast_hot) | 50 uA, closed loop | extracted half, `loop` |
-| Efficiency, logic estimate included | at least 60% (72% stretch) | 62.1% typical, 65.9% slow_cold, 55.7% fast_hot (missed) | 50 uA | extracted half, `loop` |
-| Efficiency at the VIN ends | at least 60% | 63.1% and 60.8% (typical), 65.9% and 64.5% (slow_cold) at 1.08 and 1.32 V; fast_hot missed | 50 uA | extracted half, `loop` |
-| Start-up to 90% of target | at most 20 us | 1.40, 2.30, 1.12 us | typical, slow_cold, fast_hot, 50 uA | extracted half, `startup` |
-| Peak-to-peak ripple over one limit cycle | at most 30 mV at 80 uA (15 mV stretch) | 7.7 mV (typical), 5.5 mV (slow_cold); fast_hot stopped | 80 uA | extracted half, `loop` |
-| Phase of half B from antiphase, mean | at most 18 degrees | 1.2 to 4.9 degrees wherever the loop locked (5.7 in one mismatch sample) | 3 fF of skew on half B | extracted half, `loop` |
-| No-load input current, logic estimate included | at most 30 uA | 5.21 uA (ring floor 43.9 kHz, VOUT 2.078 V mean and falling 0.7 mV/us) | typical | extracted half, `idle` |
-| Synchronizer pull-in | within 18 degrees in 20 periods | 20 of 20 starts at slow_cold; at typical 5 met and 15 stopped with 'timestep too small' | ten starts, skew on either half | schematic, `make sync-record`, before the phase inverter was rebuilt (`doc/records/sync_settle.md`) |
-| Start with the halves in phase | within 18 degrees | 0.024 and 0.022 degrees after 4 and 5 periods | typical, slow_cold | extracted half, `make inphase-record`, before the phase inverter was rebuilt |
+| Mean VOUT error against 1.75·VIN | ±3% | +0.047% (typical), +0.092% (slow_cold), +0.058% (fast_hot) | 50 uA, closed loop | extracted half, `loop` |
+| Mean VOUT error, 20 and 80 uA | ±3% | +0.029% to +0.164% at the three corners | 20 and 80 uA | extracted half, `loop` |
+| Mean VOUT error over mismatch | ±3% | -0.022% to +0.404% in 12 samples | six seeds, 20 and 80 uA, typical | extracted half, `loop` |
+| Efficiency, logic estimate included | at least 60% (72% stretch) | 62.8% typical, 66.7% slow_cold, 56.4% fast_hot (missed) | 50 uA | extracted half, `loop` |
+| Efficiency at the VIN ends | at least 60% | 63.9% (typical) and 60.3% (fast_hot, with VOUT 15.5% low, so no regulated state) at 1.08 V; 61.5% (typical) and 65.2% (slow_cold) at 1.32 V | 50 uA | extracted half, `loop` |
+| Peak-to-peak ripple over the window | at most 30 mV at 80 uA (15 mV stretch) | 9.6 mV (typical), 6.6 mV (slow_cold), 14.3 mV (fast_hot) | 80 uA | extracted half, `loop` |
+| Reversals in the five-decision window | at least 2 | 0 to 2; most cases walk one way for four or five decisions (missed) | 20 and 80 uA | extracted half, `loop` |
+| Phase of half B from antiphase, mean | at most 18 degrees | 1.3 to 5.8 degrees | 3 fF of skew on half B | extracted half, `loop` |
+| Start-up to 90% of target | at most 20 us | 1.58, 2.46, 1.16 us | typical, slow_cold, fast_hot, 50 uA | extracted half, `startup` |
+| No-load input current, logic estimate included | at most 30 uA | 5.21 uA (ring floor 43.6 kHz, VOUT 2.086 V) | typical | extracted half, `idle` |
+| Model efficiency minus transistors | ±3 points | +0.19 points (model 62.98%, transistors 62.79%) | typical, 50 uA | model and extracted half, `model` |
+| Model efficiency at 50 uA | | 63.0%, 67.0%, 56.7% | typical, slow_cold, fast_hot | model, `doc/model/results.md` |
+| Model recovery within 3% | at most 20 us | 12 to 25 us for start-ups from the ramp's start, 8 to 11 us for steps up, 32 to 42 us for the release from 80 to 20 uA and for a pulse train (missed) | three corners | model, `doc/model/results.md` |
+| Logic bench and reset test failures | 0 | 0 | | RTL, `logic` |
+| Routed logic: violations, setup and hold slack (slow and fast, 5% derate) | 0, at least 0, at least 0 | 0, 11.03 ns, 0.104 ns | | routed design, `flow` |
+| Logic power at 3.75 MHz and 1.2 V | 1.5 uW in the architecture | 2.51 uW (missed) | typical Liberty | routed design, `make flow` |
 | Ring frequency of one half at VCTR = 0 | at least 12 MHz | 18.1, 12.4, 24.3 MHz | typical, slow_cold, fast_hot | extracted half, `signoff run signoff/doubler_half.toml` |
 | Ring floor with VCTR at VIN | below 56, 36, 91 kHz | 37.2, 15.8, 78.8 kHz | typical, slow_cold, fast_hot | schematic, `make blocks` (`doc/records/blocks.md`) |
 | Collapse detector trip | below the lowest VOUT in lock | 1.641, 1.629, 1.651 V | typical, slow_cold, fast_hot | schematic, `make blocks` |
-| Comparator kickback at the crossings | at most 2 mV | 1.25 to 1.88 mV | four crossings | schematic, `make crossings-record` |
 | Comparator offset, sigma | at most 4 mV | 3.28 mV (20 seeds) | typical | schematic, `signoff sim benches/blocks.toml sensing_offset --samples 20` |
+| Comparator noise at VOUT | | 0.37, 0.50, 0.32 mV rms, estimate from .noise | typical, slow_cold, fast_hot | schematic, `model` bench |
 | Layout of one half | | 999.2 by 252.1 um, DRC and LVS clean | | `signoff run signoff/doubler_half.toml` |
 
-The loop and idle figures count the logic as 5.2 uW at a 3.75 MHz ring clock, scaled with the ring
-frequency and VIN squared (`spice/logic_power.spice`), until OpenROAD's estimate replaces it. Rows not yet
-met at every corner, the parts not yet built and the open findings of the design review
-(`doc/design_review.rst`) are listed with their reasons in `signoff/pending`. Note in particular that
-the loop does not reverse at the 0.1 ns reference setting of the solver (`doc/notes/integration.md`), that
-the loop does not lock from reset at slow_cold, and that it does not recover within 20 us from a step from
-80 to 20 uA (`doc/records/`).
+The loop and idle figures count the logic as OpenROAD's estimate of the routed doubler_ctrl, 2.51 uW at a
+3.75 MHz ring clock and 1.2 V (`spice/logic_power.spice`, from `make flow`), scaled with the ring frequency
+and VIN squared. Rows not yet met at every corner, the parts not yet built and the open findings of the
+design review (`doc/design_review.rst`) are listed with their reasons in `signoff/pending`. Note in
+particular that the transistor loop walks one way for longer runs than the model's limit cycle of three
+decisions, so loop_lock misses in many cases, and that the release from 80 to 20 uA cannot come back within
+20 us with the present pump unit and step codes (the model gives 31 to 42 us).
 
 ## Closed-loop runs
 
 The loop bench starts from a settled operating point: VOUT at 1.75·VIN, the halves in antiphase with half
-B slowed by 3 fF on each latch node, VCTR at its lock point from `benches/lock_points.inc`, and the logic
-preset at single-unit steps with reset released (`benches/cosim/doubler_ctrl_settled_cosim.sv`, a
-bench-only wrapper around the unchanged `doubler_ctrl`). The bench runs half a decision at a time and
-stops one ring period after the fourth reversal, after ten decisions with no reversal, or after 20
-decisions. The measurement opens its window at the second reversal at single-unit steps and closes it at
-the fourth, which is one whole limit cycle. A run with no such window gives no figure, so its rows are
-missed. The step is 0.5 ns, and 0.25 ns at fast_hot, where a latch flip within one 0.5 ns step makes
-Newton diverge.
+B slowed by 3 fF on each latch node (`benches/skew.inc`), VCTR at its lock point from
+`benches/lock_points.inc`, and the logic preset at single-unit steps with reset released
+(`benches/cosim/doubler_ctrl_settled_cosim.sv`, a bench-only wrapper around the unchanged `doubler_ctrl`).
+The measurement window is fixed before the run in `benches/loop_window.inc`: it opens at the first ring
+edge and lasts five decisions, one limit cycle at lock as the model predicts it and two decisions more. The
+bench runs half a decision at a time and stops once the window has closed, so every case costs five
+decisions. Inside the window it counts the reversals, the longest one-way run, the largest step code and
+the span of VCTR's decision means. The step is 0.5 ns, and 0.25 ns at fast_hot, where a latch flip within
+one 0.5 ns step makes Newton diverge.
 
-`make lock-points-sweep` runs every case from the present table and writes the next one from the runs:
-the mean VCTR of a locked run, or where an unlocked run was heading. A loop run on the extracted half costs
-44 to 56 CPU-seconds per simulated microsecond at typical and 41 to 70 at fast_hot, with its 0.25 ns step,
-in the CI run below, so the cost of a run follows its simulated time. The table gives every loop case of the clean-clone CI run of commit 45648b8 (`.ci/run`, extracted half,
-eight runs sharing the machine). The loop, idle and start-up benches of that run took 24,075 CPU-seconds,
-the rows 3,605 s of wall time, and the whole CI run 72 minutes, against the 240 CPU-minutes and 45
-minutes planned (`signoff/pending`, closed_loop_cpu_time).
+The table gives every loop case of the clean-clone CI run of commit 8c35a1f (`.ci/run`, extracted half,
+eight runs sharing the machine). The loop runs took 23,993 CPU-seconds, and all the benches 26,830 (447 CPU-minutes, the model's own ngspice runs 1,212 s of it). The rows took 3,762 s of wall time, and the whole CI run 76 minutes, against the 240 CPU-minutes and 45 minutes planned (`signoff/pending`, closed_loop_cpu_time).
 
-| Case | VOUT error | Efficiency | Ripple | Phase error (degrees) | CPU-seconds | Simulated time |
-|---|---|---|---|---|---|---|
-| slow_cold, 20 uA, 1.08 V | +0.004% | 64.6% | 9.1 mV | 1.2 | 1197 | 45.6 us |
-| slow_cold, 50 uA, 1.08 V | -0.010% | 65.9% | 6.3 mV | 1.2 | 907 | 21.9 us |
-| slow_cold, 80 uA, 1.08 V | -0.009% | 66.0% | 5.5 mV | 2.6 | 755 | 14.6 us |
-| slow_cold, 50 uA, 1.32 V | -0.005% | 64.5% | 12.4 mV | 1.5 | 858 | 20.5 us |
-| typical, 50 uA, 1.08 V | -0.021% | 63.1% | 7.5 mV | 1.5 | 942 | 21.1 us |
-| typical, 20 uA, 1.2 V | -0.005% | 58.9% | 14.1 mV | 2.0 | 997 | 36.5 us |
-| typical, 50 uA, 1.2 V | -0.001% | 62.1% | 9.9 mV | 2.7 | 608 | 13.8 us |
-| typical, 80 uA, 1.2 V | -0.023% | 62.9% | 7.7 mV | 1.5 | 823 | 14.7 us |
-| typical, 50 uA, 1.32 V | -0.006% | 60.8% | 13.1 mV | 2.7 | 902 | 20.5 us |
-| typical, 20 uA, 1.2 V, sample 1 | no reversal in 10 decisions | | | | 1041 | 38.5 us |
-| typical, 80 uA, 1.2 V, sample 1 | no reversal in 10 decisions | | | | 517 | 9.6 us |
-| typical, 20 uA, 1.2 V, sample 2 | -0.119% | 59.0% | 15.9 mV | 5.7 | 1482 | 56.7 us |
-| typical, 80 uA, 1.2 V, sample 2 | -0.090% | 62.9% | 8.4 mV | 2.9 | 805 | 16.2 us |
-| typical, 20 uA, 1.2 V, sample 3 | +0.013% | 59.0% | 14.8 mV | 2.9 | 912 | 32.4 us |
-| typical, 80 uA, 1.2 V, sample 3 | -0.018% | 62.9% | 7.0 mV | 1.8 | 513 | 10.6 us |
-| typical, 20 uA, 1.2 V, sample 4 | no reversal in 10 decisions | | | | 1047 | 38.5 us |
-| typical, 80 uA, 1.2 V, sample 4 | no reversal in 10 decisions | | | | 467 | 9.6 us |
-| typical, 20 uA, 1.2 V, sample 5 | +0.119% | 58.8% | 13.0 mV | 1.9 | 1070 | 40.5 us |
-| typical, 80 uA, 1.2 V, sample 5 | stopped with 'timestep too small' at 10.6 us | | | | 515 | 10.6 us |
-| typical, 20 uA, 1.2 V, sample 6 | +0.355% | 58.7% | 15.2 mV | 2.9 | 1000 | 40.5 us |
-| typical, 80 uA, 1.2 V, sample 6 | +0.333% | 62.7% | 8.7 mV | 1.8 | 562 | 11.6 us |
-| fast_hot, 50 uA, 1.08 V | no reversal in 10 decisions | | | | 605 | 13.9 us |
-| fast_hot, 20 uA, 1.32 V | +0.040% | 50.8% | 15.0 mV | 2.2 | 1476 | 35.6 us |
-| fast_hot, 50 uA, 1.32 V | -0.020% | 55.7% | 12.6 mV | 4.9 | 769 | 13.4 us |
-| fast_hot, 80 uA, 1.32 V | stopped with 'timestep too small' at 10.0 us | | | | 696 | 10.0 us |
+| Case | VOUT error | Efficiency | Ripple | Reversals | Longest run | Top code | Phase error (degrees) | CPU-seconds | Simulated time | Note |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold, 20 uA, 1.08 V | +0.153% | 65.4% | 13.5 mV | 0 | 5 | 1 | 1.3 | 1099 | 21.9 us |  |
+| slow_cold, 50 uA, 1.08 V | +0.092% | 66.7% | 8.3 mV | 0 | 5 | 1 | 1.3 | 802 | 9.5 us |  |
+| slow_cold, 50 uA, 1.32 V | +0.116% | 65.2% | 15.7 mV | 0 | 5 | 1 | 2.0 | 884 | 10.7 us |  |
+| slow_cold, 80 uA, 1.08 V | +0.073% | 66.7% | 6.6 mV | 1 | 4 | 0 | 2.1 | 587 | 5.5 us |  |
+| typical, 20 uA, 1.2 V | +0.092% | 59.6% | 17.1 mV | 1 | 4 | 0 | 1.9 | 1208 | 22.3 us |  |
+| typical, 50 uA, 1.2 V | +0.047% | 62.8% | 13.2 mV | 1 | 4 | 0 | 2.2 | 820 | 8.9 us |  |
+| typical, 50 uA, 1.08 V | +0.055% | 63.9% | 9.6 mV | 0 | 5 | 1 | 1.3 | 734 | 8.0 us |  |
+| typical, 50 uA, 1.32 V | +0.072% | 61.5% | 16.9 mV | 0 | 5 | 1 | 1.9 | 878 | 9.8 us |  |
+| typical, 80 uA, 1.2 V | +0.046% | 63.7% | 9.6 mV | 0 | 5 | 1 | 1.6 | 679 | 5.6 us |  |
+| typical, 20 uA, 1.2 V, sample 1 | +0.183% | 59.6% | 17.3 mV | 0 | 5 | 1 | 4.1 | 1165 | 22.3 us |  |
+| typical, 20 uA, 1.2 V, sample 2 | +0.051% | 59.6% | 17.9 mV | 1 | 4 | 0 | 5.8 | 1156 | 22.3 us |  |
+| typical, 20 uA, 1.2 V, sample 3 | +0.031% | 59.8% | 15.2 mV | 2 | 2 | 0 | 2.6 | 1220 | 22.3 us |  |
+| typical, 20 uA, 1.2 V, sample 4 | +0.125% | 59.6% | 18.0 mV | 0 | 5 | 1 | 2.6 | 1265 | 22.3 us |  |
+| typical, 20 uA, 1.2 V, sample 5 | +0.098% | 59.6% | 15.3 mV | 1 | 3 | 0 | 1.7 | 1276 | 22.3 us |  |
+| typical, 20 uA, 1.2 V, sample 6 | +0.404% | 59.4% | 15.9 mV | 2 | 3 | 0 | 2.4 | 1234 | 22.3 us |  |
+| typical, 80 uA, 1.2 V, sample 1 | +0.145% | 63.6% | 8.6 mV | 0 | 5 | 1 | 3.0 | 615 | 5.6 us |  |
+| typical, 80 uA, 1.2 V, sample 2 | +0.054% | 63.6% | 9.1 mV | 0 | 5 | 1 | 3.1 | 682 | 5.6 us |  |
+| typical, 80 uA, 1.2 V, sample 3 | -0.022% | 63.7% | 8.9 mV | 1 | 3 | 0 | 1.3 | 616 | 5.6 us |  |
+| typical, 80 uA, 1.2 V, sample 4 | +0.100% | 63.6% | 9.8 mV | 0 | 5 | 1 | 4.9 | 642 | 5.6 us |  |
+| typical, 80 uA, 1.2 V, sample 5 | +0.145% | 63.6% | 9.6 mV | 1 | 4 | 0 | 2.7 | 621 | 5.6 us |  |
+| typical, 80 uA, 1.2 V, sample 6 | +0.361% | 63.4% | 12.1 mV | 1 | 3 | 0 | 1.6 | 637 | 5.6 us |  |
+| fast_hot, 20 uA, 1.32 V | +0.164% | 51.3% | 22.6 mV | 1 | 4 | 0 | 2.4 | 1986 | 22.3 us |  |
+| fast_hot, 50 uA, 1.32 V | +0.058% | 56.4% | 15.4 mV | 2 | 3 | 0 | 4.6 | 997 | 8.9 us |  |
+| fast_hot, 50 uA, 1.08 V | -15.530% | 60.3% | 305.8 mV | 0 | 5 | 1 | 2.9 | 1422 | 16.8 us | started far from lock, VOUT fell to 1.575 V |
+| fast_hot, 80 uA, 1.32 V | +0.029% | 58.0% | 14.3 mV | 1 | 4 | 0 | 2.1 | 768 | 5.6 us |  |
 
 ## Set-up and use
 
 The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE and d_cosim, xschem,
-Verilator, Magic, netgen, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3
-with pip, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
-`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default
+`/opt/orfs/flow`), Magic, netgen, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`),
+Python 3 with pip, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the closed loop at the typical corner and 50 uA (528 CPU-seconds alone on a fresh clone of 25e0cac with
-an empty HOME, 608 in the CI run of 45648b8 with eight runs sharing the machine, plus the build of the
-netlists, the logic models and the layout). It prints the bench's
-progress every half decision, then the figures and the rows met or missed at this corner, and fails only
-when the run gave no figures:
+Run the closed loop at the typical corner, 1.2 V and 50 uA (the run took 820 CPU-seconds in the CI run of 8c35a1f with eight runs sharing the machine, plus the build of the netlists, the logic models and the layout). It prints the bench's progress every
+half decision, then the figures and the rows that this run covers, and fails only when the run gave no
+figures:
 
 ```
 python3 -m pip install -r requirements.txt && make loop
 ```
 
-Run every test (the measurement's known-answer cases, then `signoff run` on each configuration in `signoff/`:
-`doubler_half.toml` checks the drawn half with DRC, LVS and its ring row, and `doubler.toml` runs every
-row of the specification on the whole doubler with the extracted half):
+Run every test (the known-answer cases of the measurement, the model, the flow's report reader and the
+stress measurement, then `signoff run` on each configuration in `signoff/`: `doubler_half.toml` checks
+the drawn half with DRC, LVS and its ring row, and `doubler.toml` runs every row of the specification on
+the whole doubler with the extracted half, the model, the logic bench and the flow, and the planted
+faults):
 
 ```
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`.ci/run` does the same from a clean clone and with an empty HOME.
+`.ci/run` does the same from a clean clone and with an empty HOME. The clean-clone run of 8c35a1f took 76 minutes on 8 cores.
 
-Records that no CI run makes are make targets. Each writes its table under `doc/records/`, naming the command and the commit it ran on, and keeps its run folders and logs under `build/`. A case that failed or stopped stays in its table as a failure.
+## Records
+
+Records that no CI run makes are make targets. Each writes its table under `doc/records/`, naming the
+command and the commit it ran on, and keeps its run folders and logs under `build/`. A case that failed or
+stopped stays in its table as a failure.
 
 | Target | What it records |
 |---|---|
+| `make load-steps-record` | Load steps from 20 to 80 uA and back at the three corners (`load_steps.md`) |
+| `make step-record` | Load step from settled no load to 80 uA at slow_cold and fast_hot (`step.md`) |
+| `make acquire-record` | Start-up and acquisition from reset at 50 uA with 1 us and 10 us VIN ramps at the three corners, with peak VOUT and time to lock (`acquire.md`) |
+| `make offset-starts-record` | Closed-loop runs at 50 uA started 20 mV either side of each corner's lock point (`offset_starts.md`) |
+| `make reference-record` | The closed loop at typical, 50 uA at the solver's reference setting, trtol=1 and a 0.1 ns step (`reference.md`) |
+| `make stress-record` | The worst voltage across any pair of terminals of every sg13_lv device over a start-up and a loop run at fast_hot and slow_cold (`stress.md`) |
+| `make model-record` | The model's block parameters at the three corners, and its tables and plots (`doc/model/results.md`) |
 | `make -j2 blocks` | Every block bench at its corners, through `signoff sim benches/blocks.toml` (`blocks.md`) |
 | `make sync-record` | Synchronizer pull-in from ten starts, skew on either half, typical and slow_cold (`sync_settle.md`) |
-| `make step-record` | Load step from settled no load to 80 uA at slow_cold and fast_hot (`step.md`) |
-| `make load-steps-record` | Load steps from 20 to 80 uA and back at typical (`load_steps.md`) |
-| `make acquire-record` | Start-up and acquisition from reset, with peak VOUT, at the three corners (`acquire.md`) |
 | `make inphase-record` | A closed-loop start with the halves in phase, typical and slow_cold (`inphase.md`) |
 | `make crossings-record` | Block benches at the crossings of the specification's ranges (`build/records/crossings.md`) |
-| `make lock-points-sweep` | The loop bench's starting VCTR at every corner, VIN and load (`benches/lock_points.inc`), from a closed-loop run of each case: the mean VCTR of a locked run, or where an unlocked run was heading |
-| `make lock-points` | The same table from open-loop searches with the logic in reset (slower, 22 ring periods a trial) |
+| `make lock-points-sweep` | The loop bench's starting VCTR at every corner, VIN and load (`benches/lock_points.inc`), from a closed-loop run of each case |
+| `make logic`, `make flow` | The logic bench and reset test; the OpenROAD flow of doubler_ctrl, which rewrites `spice/logic_power.spice` |
 | `signoff sim benches/records.toml losses --corner typical` | The power train's input power split by supply path at a fixed VCTR |
 | `make layout`, `make layout-picture` | The drawn half from `layout/doubler_half.tcl`, and its picture |
+
+## Control logic
+
+doubler_ctrl (`rtl/doubler_ctrl.sv`) divides ring node 0 of half A by five, clocks the comparator and
+issues one pull_up or pull_down pulse a decision. Its step code starts at 32 units after reset, falls by
+one at each reversal, and rises by one after five one-way decisions at one unit or four at larger steps,
+counts chosen on the model. The flops that change once a decision are clocked through the kit's clock gate.
+`benches/logic/run_logic.py` runs a Verilator bench against an independent reference model with random and
+directed comparator sequences, and a reset test in Icarus that fails on any unknown output, and prints
+their failures (the `logic` bench). `flow/run.py` takes doubler_ctrl through the kit's stock OpenROAD flow
+at the slow and fast corners with a 5% derate (the `flow` bench), and `make flow` rewrites the power
+estimate in `spice/logic_power.spice`, which the loop and idle benches read. The `flow` bench fails when
+that file no longer holds the estimate of the present RTL. Its figures are in the table of results above.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells as xschem schematics, netlisted by `make` into `build/netlists/` |
-| `spice/` | `doubler_half` and `doubler`, hand-written SPICE that instantiates the leaf cells, the logic's cosimulation model and its power estimate |
+| `spice/` | `doubler_half` and `doubler`, hand-written SPICE that instantiates the leaf cells, the logic's cosimulation model and its generated power estimate |
 | `rtl/` | `doubler_ctrl` in SystemVerilog and its one-vector wrapper for d_cosim |
-| `benches/` | ngspice decks of the sign-off rows (`loop`, `startup`, `idle`), the settled-logic cosimulation wrapper of the loop bench in `benches/cosim/`, and block benches in `benches/blocks/` |
-| `ostinato/` | Measurement code that turns the loop and idle waveforms into figures |
-| `tests/` | pytest cases of the measurement, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `benches/` | ngspice decks of the sign-off rows (`loop`, `startup`, `idle`) and of the records, the model bench in `benches/model/`, the logic bench in `benches/logic/`, the settled-logic cosimulation wrapper in `benches/cosim/`, and block benches in `benches/blocks/` |
+| `flow/` | The OpenROAD flow script of doubler_ctrl with its configuration and constraints |
+| `ostinato/` | The behavioural model, and the measurements that turn loop, idle and stress waveforms into figures |
+| `tests/` | pytest cases, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `layout/` | The Magic script that draws `doubler_half`, and the script that draws its picture |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
-| `doc/` | The design review table, block pages and design notes |
+| `doc/` | The datasheet, the design review table, the model's pages, block pages, records and design notes |

@@ -24,7 +24,29 @@ Every figure below names its source: the Python model (`ostinato/model.py`), the
 
 ## Characteristics
 
-RESULTS_TABLE
+Unless a row names another run, the closed-loop, start-up and idle figures come from the clean-clone CI run of commit 8c35a1f (`.ci/run`), where `doubler_half` is extracted from its layout and the other blocks are simulated from their schematics with estimated wire loads. The loop bench measures over a window of five decisions from a settled start.
+
+| Figure | Limit | Value | Condition | Source, run |
+|---|---|---|---|---|
+| Mean VOUT error against 1.75·VIN | ±3% | +0.047% (typical), +0.092% (slow_cold), +0.058% (fast_hot) | 50 uA, closed loop | extracted half, `loop` |
+| Mean VOUT error, 20 and 80 uA | ±3% | +0.029% to +0.164% at the three corners | 20 and 80 uA | extracted half, `loop` |
+| Mean VOUT error over mismatch | ±3% | -0.022% to +0.404% in 12 samples | six seeds, 20 and 80 uA, typical | extracted half, `loop` |
+| Efficiency, logic estimate included | at least 60% (72% stretch) | 62.8% typical, 66.7% slow_cold, 56.4% fast_hot (missed) | 50 uA | extracted half, `loop` |
+| Efficiency at the VIN ends | at least 60% | 63.9% (typical) and 60.3% (fast_hot, with VOUT 15.5% low, so no regulated state) at 1.08 V; 61.5% (typical) and 65.2% (slow_cold) at 1.32 V | 50 uA | extracted half, `loop` |
+| Peak-to-peak ripple over the window | at most 30 mV at 80 uA (15 mV stretch) | 9.6 mV (typical), 6.6 mV (slow_cold), 14.3 mV (fast_hot) | 80 uA | extracted half, `loop` |
+| Reversals in the five-decision window | at least 2 | 0 to 2; most cases walk one way for four or five decisions (missed) | 20 and 80 uA | extracted half, `loop` |
+| Phase of half B from antiphase, mean | at most 18 degrees | 1.3 to 5.8 degrees | 3 fF of skew on half B | extracted half, `loop` |
+| Start-up to 90% of target | at most 20 us | 1.58, 2.46, 1.16 us | typical, slow_cold, fast_hot, 50 uA | extracted half, `startup` |
+| No-load input current, logic estimate included | at most 30 uA | 5.21 uA (ring floor 43.6 kHz, VOUT 2.086 V) | typical | extracted half, `idle` |
+| Model efficiency minus transistors | ±3 points | +0.19 points (model 62.98%, transistors 62.79%) | typical, 50 uA | model and extracted half, `model` |
+| Model efficiency at 50 uA | | 63.0%, 67.0%, 56.7% | typical, slow_cold, fast_hot | model, `doc/model/results.md` |
+| Model recovery within 3% | at most 20 us | 12 to 25 us for start-ups from the ramp's start, 8 to 11 us for steps up, 32 to 42 us for the release from 80 to 20 uA and for a pulse train (missed) | three corners | model, `doc/model/results.md` |
+| Ring frequency of one half at VCTR = 0 | at least 12 MHz | 18.1, 12.4, 24.3 MHz | typical, slow_cold, fast_hot | extracted half, `signoff run signoff/doubler_half.toml` |
+| Ring floor with VCTR at VIN | below 56, 36, 91 kHz | 37.2, 15.8, 78.8 kHz | typical, slow_cold, fast_hot | schematic, `make blocks` (`doc/records/blocks.md`) |
+| Collapse detector trip | below the lowest VOUT in lock | 1.641, 1.629, 1.651 V | typical, slow_cold, fast_hot | schematic, `make blocks` |
+| Comparator offset, sigma | at most 4 mV | 3.28 mV (20 seeds) | typical | schematic, `signoff sim benches/blocks.toml sensing_offset --samples 20` |
+| Comparator noise at VOUT | | 0.37, 0.50, 0.32 mV rms, estimate from .noise | typical, slow_cold, fast_hot | schematic, `model` bench |
+| Layout of one half | | 999.2 by 252.1 um, DRC and LVS clean | | `signoff run signoff/doubler_half.toml` |
 
 ## Model
 
@@ -40,7 +62,11 @@ The model follows the doubler ring period by ring period and decision by decisio
 
 doubler_ctrl is synthesisable SystemVerilog on VIN (`rtl/doubler_ctrl.sv`). It divides ring node 0 of half A by five, clocks the comparator, and issues one pull_up or pull_down pulse of one ring period for each resolved comparison. The step code starts at 32 units after reset, falls by one at each reversal, and rises by one after five one-way decisions at one unit or four at larger steps. `doc/blocks/control.md` describes its ports, registers and timing.
 
-LOGIC_TABLE
+| Figure | Limit | Value | Condition | Source, run |
+|---|---|---|---|---|
+| Logic bench and reset test failures | 0 | 0 | | RTL, `logic` |
+| Routed logic: violations, setup and hold slack (slow and fast, 5% derate) | 0, at least 0, at least 0 | 0, 11.03 ns, 0.104 ns | | routed design, `flow` |
+| Logic power at 3.75 MHz and 1.2 V | 1.5 uW in the architecture | 2.51 uW (missed) | typical Liberty | routed design, `make flow` |
 
 ## Layout
 

@@ -252,3 +252,15 @@ The window opened at the ring edge after the second reversal at single-unit step
 ## Skew in every deck that runs both halves
 
 A simulator keeps two identical halves that start from identical states exactly symmetric, so the acquisition deck without skew ran the halves exactly in phase for 22 us at slow_cold. The loop bench's 3 fF on each latch node of half B is now in `benches/skew.inc`, and every deck that runs both halves includes it (loop, startup, idle, acquire, step, load steps, in-phase start and the lock-point search).
+
+## The transistor loop runs one way longer than the model
+
+In the CI run of commit 8c35a1f most loop cases show zero or one reversal in their five-decision window, with one-way runs of four or five decisions that raise the step code to 1 (typical, 50 uA: one reversal and a run of four; typical, 80 uA: no reversal and a run of five). The model, with the pump's unit from the pump alone and no drift of VCTR, predicts a limit cycle of three decisions with runs of at most two at typical and three at slow_cold. The difference is the drift that VCTR shows in the closed loop (a pull_up moved VCTR about 0.35 mV net and a pull_down about 1.35 mV at typical in the CI run of 45648b8, against a pump unit of about 1.1 mV), which lengthens the runs in one direction, and the start from the lock-point table, which is only as good as the run it came from. loop_lock now misses where it used to pass by construction. The fix is the one the pump needs anyway: find the drift and size the unit and the hold capacitance so that one unit is at least ten times what remains (loop_vctr_numerics).
+
+## fast_hot at 1.08 V starts far from its lock point
+
+In the same run the case at fast_hot, 1.08 V and 50 uA starts at VCTR = 0.663 V, the table's point taken from a lock-point trial in which the detector had fired. The ring then runs at 1.6 MHz, VOUT falls from 1.874 V to 1.575 V within 1.5 us and stays there, and in five decisions the loop moves VCTR by 19 mV, one or two units at a time. The case reports 60.3% efficiency with VOUT 15.5% low, so its efficiency_vin_low figure comes from a state that does not regulate. The table must be taken again from closed-loop runs of the present cells (`make lock-points-sweep`), and the loop must re-arm faster than one unit a decision for the first five decisions.
+
+## Planted comparator fault no longer caught
+
+With the loop window fixed at five decisions from the first ring edge of a settled start, the planted fault comparator_inputs_swapped is no longer caught by function_typical (CI of 8c35a1f): the loop runs the wrong way, but in five decisions VCTR moves by a few units and the mean VOUT by a few millivolts. The old window waited for two reversals, which a loop running the wrong way never gives, so the run found no window and missed its rows. loop_lock would catch the fault, with no reversal in the window, but it is pending itself. The fault stays in `signoff/doubler.toml` and is listed in `signoff/pending`. A second fault in the same part of the circuit, detector_supplies_swapped (the collapse detector watching VIN instead of VOUT), clears VCTR at once and holds the logic in reset, and the typical loop case then reads VOUT 9.98% high (run of the loop bench on a patched copy of 8c35a1f). That run also showed that a window without any pulse made the measurement fail on its largest step code, which is now nan in that case.
