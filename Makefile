@@ -28,12 +28,14 @@ build/states/%.inc: benches/settled_state.py
 
 netlists: $(NETLISTS)
 
-COSIM := build/cosim/doubler_ctrl_cosim.so build/cosim/doubler_ctrl_settled_cosim.so
+COSIM := build/cosim/doubler_ctrl_cosim.so build/cosim/doubler_ctrl_settled_cosim.so \
+  build/cosim/doubler_ctrl_pattern_cosim.so
 
 cosim: $(COSIM)
 
 build/cosim/doubler_ctrl_cosim.so: rtl/doubler_ctrl_cosim.sv rtl/doubler_ctrl.sv
 build/cosim/doubler_ctrl_settled_cosim.so: benches/cosim/doubler_ctrl_settled_cosim.sv rtl/doubler_ctrl.sv rtl/doubler_ctrl_cosim.sv
+build/cosim/doubler_ctrl_pattern_cosim.so: benches/cosim/doubler_ctrl_pattern_cosim.sv rtl/doubler_ctrl.sv rtl/doubler_ctrl_cosim.sv
 
 # Build a Verilator library for d_cosim
 # vlnggen names its library after the first source ending in .v, so the wrapper is linked under that name.
@@ -328,24 +330,27 @@ build/records/crossings/%.log: all
 CROSSING_AT_ctrl_cosim.slow_cold := --at vin_nom=1.08
 
 # Record closed-loop runs at 50 uA started 20 mV either side of each corner's lock point, three at once
+# A run lasts OFFSET_SETTLE decisions and the five of the window, which opens at the lock: 20 mV is 34 units of
+# 0.58 mV at slow_cold, which the re-arming step rule covers in about 15 decisions.
 OFFSET_CASES := typical:-0.02 typical:0.02 slow_cold:-0.02 slow_cold:0.02 fast_hot:-0.02 fast_hot:0.02
 OFFSET_JOBS := 3
+OFFSET_SETTLE := 16
 offset-starts-record: all
 	@mkdir -p build/records/offset
 	@echo "$(OFFSET_CASES)" | tr ' ' '\n' | xargs -P $(OFFSET_JOBS) -I CASE sh -c '\
 	  corner=$${0%%:*}; offset=$${0#*:}; folder=build/records/offset/$$corner.$$offset; rm -rf $$folder; \
-	  echo "offset: signoff sim benches/records.toml loop --corner $$corner --samples 0 --at iload=50e-6 --at vctr_offset=$$offset"; \
-	  signoff sim benches/records.toml loop --corner $$corner --samples 0 --at iload=50e-6 --at vctr_offset=$$offset \
+	  echo "offset: signoff sim benches/records.toml loop_from_offset --corner $$corner --samples 0 --at iload=50e-6 --at vctr_offset=$$offset --at settle_decisions=$(OFFSET_SETTLE)"; \
+	  signoff sim benches/records.toml loop_from_offset --corner $$corner --samples 0 --at iload=50e-6 --at vctr_offset=$$offset --at settle_decisions=$(OFFSET_SETTLE) \
 	    --out $$folder >$$folder.log 2>&1; echo "offset: $$corner, $$offset V, exit $$?"' CASE
 	@$(MAKE) --no-print-directory offset-starts-table
 
 offset-starts-table:
 	@cases=""; for case in $(OFFSET_CASES); do corner=$${case%%:*}; offset=$${case#*:}; \
 	  cases="$$cases $$corner,$$offset=build/records/offset/$$corner.$$offset:build/records/offset/$$corner.$$offset.log"; done; \
-	PYTHONPATH=$(CURDIR) python3 benches/run_record.py $(RECORDS)/offset_starts.md $$cases --bench loop \
+	PYTHONPATH=$(CURDIR) python3 benches/run_record.py $(RECORDS)/offset_starts.md $$cases --bench loop_from_offset \
 	  --title "Closed loop started off the lock point" \
-	  --text "Made by \`make offset-starts-record\` at commit $(DESIGN_COMMIT), on the extracted doubler_half with the other cells from their schematics. Each case runs \`signoff sim benches/records.toml loop --corner CORNER --samples 0 --at iload=50e-6 --at vctr_offset=OFFSET\` (case CORNER,OFFSET), which starts VCTR OFFSET volts off the table of \`benches/lock_points.inc\`." \
-	  --text "Each case must lock. The loop bench's window opens at the first ring edge and lasts five decisions, so the reversals, the longest one-way run and the span of VCTR in it show whether the loop locked from the offset start within five decisions." \
+	  --text "Made by \`make offset-starts-record\` at commit $(DESIGN_COMMIT), on the extracted doubler_half with the other cells from their schematics. Each case runs \`signoff sim benches/records.toml loop_from_offset --corner CORNER --samples 0 --at iload=50e-6 --at vctr_offset=OFFSET --at settle_decisions=$(OFFSET_SETTLE)\` (case CORNER,OFFSET), the loop bench started with VCTR OFFSET volts off the table of \`benches/lock_points.inc\`." \
+	  --text "Each case must lock. A run lasts $(OFFSET_SETTLE) decisions and five more, and its five-decision window opens at the lock, the second reversal at single-unit steps (lock_time_us); a run that has not locked by then has no window and no figures. The reversals, the longest one-way run and the span of VCTR are those of the window after the lock." \
 	  --figures lock_time_us,vout_error_pct,eta_pct,ripple_mv,reversals,longest_run,vctr_span_mv,simulated_us \
 	  --check reversals\>=2 --check vout_error_pct\>=-3 --check vout_error_pct\<=3
 	@cat $(RECORDS)/offset_starts.md

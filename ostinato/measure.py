@@ -157,6 +157,50 @@ def decision_means(time, signal, clock_edges, start, decisions):
     return np.array([window_mean(time, signal, begin, end) for begin, end in zip(bounds, bounds[1:])])
 
 
+def period_means(time, signal, clock_edges):
+    """Mean of a signal over each whole ring period between clock edges."""
+    return np.array([window_mean(time, signal, begin, end) for begin, end in zip(clock_edges, clock_edges[1:])])
+
+
+def drift_figures(waves, skip_periods=2):
+    """VCTR's drift with no pulse and its net step across each pulse, in mV, from a run against a fixed
+    comparator pattern. Means over whole ring periods take out the ring's ripple. The drift is the slope of
+    the period means before the first pulse, skipping the first periods of the start, per decision of
+    DECISION_PERIODS periods; a step is the mean of the period after the pulse minus that of the period before
+    it, the pulse filling the period between."""
+    time, vctr = waves["time"], waves["vctr"]
+    level = float(np.median(waves["vin"])) / 2
+    edges = crossings(time, waves["clk_a"], level)
+    pulses = decisions(time, waves["pull_up"], waves["pull_down"], [], level)
+    if len(edges) < skip_periods + 4:
+        raise MeasureError(f"{len(edges)} ring edges, too few for a drift")
+    if not pulses:
+        raise MeasureError("no pulse in the run")
+    means = period_means(time, vctr, edges) * 1e3
+    first_pulse = int(np.searchsorted(edges, pulses[0][0])) - 1
+    quiet = np.arange(skip_periods, first_pulse - 1)
+    if quiet.size < 3:
+        raise MeasureError(f"{quiet.size} whole periods before the first pulse, too few for a drift")
+    slope = float(np.polyfit(quiet, means[quiet], 1)[0])
+    steps = {1: [], -1: []}
+    for start, direction, _ in pulses:
+        period = int(np.searchsorted(edges, start)) - 1
+        if 1 <= period < len(means) - 1:
+            steps[direction].append(means[period + 1] - means[period - 1])
+    if not steps[1] or not steps[-1]:
+        raise MeasureError("the run holds no whole up and down pulse")
+    up, down = float(np.mean(steps[1])), float(np.mean(steps[-1]))
+    return {
+        "drift_mv": slope * DECISION_PERIODS,
+        "up_step_mv": up,
+        "down_step_mv": down,
+        "unit_mv": (up - down) / 2,
+        "pair_drift_mv": (up + down) / 2,
+        "unit_over_drift": abs((up - down) / 2) / max(abs(slope * DECISION_PERIODS), 1e-9),
+        "ripple_mv": window_span(time, vctr, edges[skip_periods], edges[first_pulse - 1]) * 1e3,
+    }
+
+
 def window_length(path):
     """(settle_decisions, window_decisions) from the .param lines of the loop bench's window file."""
     values = {}
@@ -314,11 +358,12 @@ def logic_estimate(path):
 LOOP_COLUMNS = ["time", "vin", "ein", "vout", "eout", "clk_a", "clk_b", "pull_up", "pull_down", "step0", "step1", "step2", "vctr"]
 IDLE_COLUMNS = ["time", "vin", "qin", "vout", "clk_a"]
 PHASE_COLUMNS = ["time", "vin", "vout", "clk_a", "clk_b"]
+DRIFT_COLUMNS = ["time", "vin", "clk_a", "pull_up", "pull_down", "vctr"]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["loop", "acquire", "idle", "phase"])
+    parser.add_argument("bench", choices=["loop", "acquire", "idle", "phase", "drift"])
     parser.add_argument("data", help="wrdata file of the run")
     parser.add_argument("--logic", default="spice/logic_power.spice", help="file holding .param logic_power_w")
     parser.add_argument("--window", default="benches/loop_window.inc",
@@ -332,6 +377,8 @@ def main(argv=None):
         if args.bench in ("loop", "acquire"):
             figures = loop_figures(read_waveforms(args.data, LOOP_COLUMNS), power, window_length(args.window),
                                    from_reset=args.bench == "acquire")
+        elif args.bench == "drift":
+            figures = drift_figures(read_waveforms(args.data, DRIFT_COLUMNS))
         elif args.bench == "phase":
             figures = phase_figures(read_waveforms(args.data, PHASE_COLUMNS), args.periods)
         else:

@@ -343,3 +343,67 @@ def test_phase_that_never_settles():
 def test_phase_run_too_short():
     with pytest.raises(measure.MeasureError):
         measure.phase_figures(drifting_run(180.0, periods=4), periods_wanted=5)
+
+
+# VCTR's drift against a fixed comparator pattern
+
+def drift_run(drift_mv=-0.3, up_mv=1.0, down_mv=-1.0, ripple_mv=10.0, hold_decisions=3, pulses=6):
+    """Ring at 3 MHz; VCTR falls drift_mv a decision, carries the ring's ripple, and steps by up_mv and
+    down_mv in the middle of each pulse. A pulse starts just after the third ring edge of each decision after
+    the hold and lasts a period, up first."""
+    frequency, vin = 3e6, 1.2
+    period = 1 / frequency
+    decisions = hold_decisions + pulses + 1
+    time = np.linspace(0, decisions * 5 * period, decisions * 5 * 400 + 1)
+    clk = synthetic.square(time, frequency, 0.1 * period, vin)
+    vctr = 0.6 + drift_mv * 1e-3 * time / (5 * period) + ripple_mv / 2e3 * np.sin(2 * np.pi * frequency * time)
+    pull_up = np.zeros_like(time)
+    pull_down = np.zeros_like(time)
+    for number in range(pulses):
+        start = ((hold_decisions + number) * 5 + 2) * period + 0.15 * period
+        inside = (time > start) & (time < start + period)
+        after = time >= start + period / 2
+        if number % 2 == 0:
+            pull_up[inside] = vin
+            vctr = vctr + up_mv * 1e-3 * after
+        else:
+            pull_down[inside] = vin
+            vctr = vctr + down_mv * 1e-3 * after
+    return {"time": time, "vin": np.full_like(time, vin), "clk_a": clk, "pull_up": pull_up,
+            "pull_down": pull_down, "vctr": vctr}
+
+
+def test_drift_and_unit():
+    result = measure.drift_figures(drift_run())
+    assert result["drift_mv"] == pytest.approx(-0.3, abs=0.02)
+    assert result["unit_mv"] == pytest.approx(1.0, abs=0.05)
+    assert result["unit_over_drift"] == pytest.approx(3.33, abs=0.3)
+
+
+def test_drift_rising_and_unequal_steps():
+    # Up steps of 1.2 mV and down steps of 0.8 mV on a rise of 0.1 mV a decision
+    result = measure.drift_figures(drift_run(drift_mv=0.1, up_mv=1.2, down_mv=-0.8))
+    assert result["drift_mv"] == pytest.approx(0.1, abs=0.02)
+    assert result["up_step_mv"] == pytest.approx(1.2 + 0.04, abs=0.05)
+    assert result["down_step_mv"] == pytest.approx(-0.8 + 0.04, abs=0.05)
+    assert result["pair_drift_mv"] == pytest.approx(0.24, abs=0.05)
+
+
+def test_drift_ripple_is_averaged_out():
+    quiet = measure.drift_figures(drift_run(ripple_mv=0.0))
+    rippled = measure.drift_figures(drift_run(ripple_mv=20.0))
+    assert rippled["drift_mv"] == pytest.approx(quiet["drift_mv"], abs=0.02)
+    assert rippled["ripple_mv"] == pytest.approx(20.0, abs=1.0)
+
+
+def test_drift_without_pulses_fails():
+    waves = drift_run()
+    waves["pull_up"] = np.zeros_like(waves["time"])
+    waves["pull_down"] = np.zeros_like(waves["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.drift_figures(waves)
+
+
+def test_drift_without_a_quiet_start_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.drift_figures(drift_run(hold_decisions=0))

@@ -35,12 +35,12 @@ C {devices/lab_pin.sym} 500 400 0 0 {name=l14 lab=sense}
 C {devices/lab_pin.sym} 540 430 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 540 400 0 0 {name=l16 lab=vss}
 T {Minimum; its gate sees VOUT} 560 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 400 0 0 {name=Mclear l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 400 0 0 {name=Mclear l=1u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 370 0 0 {name=l17 lab=vctr}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l18 lab=fire}
 C {devices/lab_pin.sym} 860 430 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 860 400 0 0 {name=l20 lab=vss}
-T {Empties the 2 pF hold within a microsecond at slow_cold; thick oxide and L = 1 um keep its leakage on VCTR near a picoampere} 880 440 0 0 0.2 0.2 {}
+T {Empties the 10 pF hold within a microsecond at slow_cold; thick oxide and L = 1 um keep its leakage on VCTR near a picoampere} 880 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=Cw_sense model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 200 570 0 0 {name=l21 lab=sense}
 C {devices/lab_pin.sym} 200 630 0 0 {name=l22 lab=vss}

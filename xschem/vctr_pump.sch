@@ -159,18 +159,18 @@ C {devices/lab_pin.sym} 4520 230 0 0 {name=l94 lab=s2b}
 C {devices/lab_pin.sym} 4480 200 0 0 {name=l95 lab=nd}
 C {devices/lab_pin.sym} 4520 200 0 0 {name=l96 lab=vss}
 T {15-unit leg, source on s2b} 4540 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CU model=cap_cmim w=6.6e-06 l=6.6e-06 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CU model=cap_cmim w=14.76e-06 l=14.76e-06 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l97 lab=nu}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l98 lab=pub}
-T {65 fF sets the charge per pulse} 30 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 800 0 0 {name=CD model=cap_cmim w=6.6e-06 l=6.6e-06 m=1 spiceprefix=X}
+T {330 fF sets the charge per pulse, five times the hold's share of it} 30 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 800 0 0 {name=CD model=cap_cmim w=14.76e-06 l=14.76e-06 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 770 0 0 {name=l99 lab=nd}
 C {devices/lab_pin.sym} 500 830 0 0 {name=l100 lab=pdd}
-T {65 fF, same as CU} 530 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 800 0 0 {name=CH model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
+T {330 fF, same as CU} 530 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 800 0 0 {name=CH model=cap_cmim w=81.64e-06 l=81.64e-06 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 770 0 0 {name=l101 lab=vctr}
 C {devices/lab_pin.sym} 1000 830 0 0 {name=l102 lab=vss}
-T {2 pF hold, one unit is about 1 mV} 1030 780 0 0 0.2 0.2 {}
+T {10 pF hold: one unit is about 1 mV, ten times the drift of VCTR a decision, and the starve gates' 0.8 pF and ring ripple are small beside it} 1030 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l103 lab=vctr}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l104 lab=vss}

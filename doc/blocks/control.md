@@ -1,6 +1,6 @@
 # Control: doubler_ctrl, vctr_pump and collapse_detector
 
-The loop control has three parts. doubler_ctrl is synthesisable SystemVerilog on VIN that divides ring node 0 of half A by five, clocks the comparator and issues one pull_up or pull_down pulse per decision. vctr_pump turns each pulse into a fixed charge on the 2 pF hold capacitor that sets VCTR. A pull_up pulse raises VCTR, which slows the ring. collapse_detector clears VCTR whenever VOUT falls too low for the comparator, so the loop never waits for a decision that cannot resolve.
+The loop control has three parts. doubler_ctrl is synthesisable SystemVerilog on VIN that divides ring node 0 of half A by five, clocks the comparator and issues one pull_up or pull_down pulse per decision. vctr_pump turns each pulse into a fixed charge on the 10 pF hold capacitor that sets VCTR. A pull_up pulse raises VCTR, which slows the ring. collapse_detector clears VCTR whenever VOUT falls too low for the comparator, so the loop never waits for a decision that cannot resolve.
 
 ## doubler_ctrl
 
@@ -183,7 +183,7 @@ OpenROAD's estimate of the routed logic is 2.51 uW at 1.2 V and a 3.75 MHz ring 
 .subckt vctr_pump pull_up pull_down step0 step1 step2 vctr vin vss
 ```
 
-Each direction is a charge meter. A pulse kicks the bottom plate of a 65 fF cap_cmim by VIN, and the charge that returns through an hv diode is copied into VCTR by hv mirror legs. The step code sets the mirror ratio without a decoder, because 2^code = (1 + step0)(1 + 3 step1 + 15 step2) for the codes 0 to 5 (step1 and step2 are never high together). The diode has two 8-unit halves, and the source of one half sits on a step bit, so that half is off when step0 is high and the ratio doubles. The legs are 1, 3 and 15 units. The 1-unit leg is always on, and the sources of the other two sit on step1 and step2 (up) or on their inverses (down), so an idle leg has its source at the wrong rail and cannot conduct. The charge copied by a saturated leg does not depend on VCTR, so up and down steps stay close over the VCTR range.
+Each direction is a charge meter. A pulse kicks the bottom plate of a 330 fF cap_cmim by VIN, and the charge that returns through an hv diode is copied into VCTR by hv mirror legs. The step code sets the mirror ratio without a decoder, because 2^code = (1 + step0)(1 + 3 step1 + 15 step2) for the codes 0 to 5 (step1 and step2 are never high together). The diode has two 8-unit halves, and the source of one half sits on a step bit, so that half is off when step0 is high and the ratio doubles. The legs are 1, 3 and 15 units. The 1-unit leg is always on, and the sources of the other two sit on step1 and step2 (up) or on their inverses (down), so an idle leg has its source at the wrong rail and cannot conduct. The charge copied by a saturated leg does not depend on VCTR, so up and down steps stay close over the VCTR range.
 
 The kick drivers have L = 1 um, which spreads the kick over several nanoseconds. With a fast edge the meter node peaks high enough to turn on an idle leg backwards (from its source line into VCTR). Note that the step inputs therefore carry the leg and diode currents (peaks of some tens of microamperes for a few nanoseconds), so they must be driven by kit buffers on VIN.
 
@@ -200,7 +200,7 @@ The pump has 24 MOS devices (the previous version with a thermometer decoder and
 | pull_up | input | from a kit buffer on VIN, raises VCTR by one step |
 | pull_down | input | from a kit buffer on VIN, lowers VCTR by one step |
 | step0, step1, step2 | input | step code from doubler_ctrl |
-| vctr | output | control voltage on the 2 pF hold capacitor |
+| vctr | output | control voltage on the 10 pF hold capacitor |
 | vin | supply | 1.08 to 1.32 V |
 | vss | ground | |
 
@@ -249,7 +249,7 @@ At power-up (VIN ramped from 0 to 1.2 V in 1 us, pulses and step bits held low, 
 
 The detector clears VCTR whenever VOUT is too low for the loop to work, whatever the logic does. It is powered from VIN and needs no clock and no comparison, so it also acts when no decision can resolve. With VCTR at 0 the ring runs at full speed, and VOUT recovers as it does at power-up.
 
-A wide sg13_hv PMOS with its source on VOUT and its gate on VIN feeds the node `sense` against a sink of about 40 nA. While VOUT is more than about 0.45 V above VIN (0.33 to 0.55 V over the corners) the PMOS wins and `sense` sits at VOUT. Below that the sink pulls `sense` to 0, an inverter on VIN raises `fire`, and an sg13_hv NMOS empties the 2 pF hold capacitor. Because the trip follows VOUT − VIN, it lies between the comparator's working range (which reaches down to VOUT = VIN) and the lowest VOUT in lock at every corner.
+A wide sg13_hv PMOS with its source on VOUT and its gate on VIN feeds the node `sense` against a sink of about 40 nA. While VOUT is more than about 0.45 V above VIN (0.33 to 0.55 V over the corners) the PMOS wins and `sense` sits at VOUT. Below that the sink pulls `sense` to 0, an inverter on VIN raises `fire`, and an sg13_hv NMOS of 10/1 um empties the 10 pF hold capacitor. Because the trip follows VOUT − VIN, it lies between the comparator's working range (which reaches down to VOUT = VIN) and the lowest VOUT in lock at every corner.
 
 At power-up VOUT starts below the trip, so the detector holds VCTR at 0, where it starts anyway. It lets go once VOUT passes the trip on its way up, well before VOUT reaches its target.
 
@@ -269,7 +269,7 @@ At power-up VOUT starts below the trip, so the detector holds VCTR at 0, where i
 | Msense | sg13_hv_pmos | 20/0.5, 4 fingers | wide, so it outruns the sink in subthreshold and trips about 0.45 V above VIN |
 | Mbias | sg13_hv_nmos | 0.3/100 | about 40 nA, a few percent of the ladder current from VOUT |
 | Mfire_p, Mfire_n | sg13_hv | 0.3/0.45 | minimum; their gates see VOUT |
-| Mclear | sg13_hv_nmos | 2/1 | empties the hold capacitor within a microsecond at slow_cold, and leaks about a picoampere at fast_hot |
+| Mclear | sg13_hv_nmos | 10/1, 5 fingers | empties the 10 pF hold capacitor within a microsecond at slow_cold (five times the 2/1 um device that emptied the earlier 2 pF), and leaks a few picoamperes at fast_hot |
 
 Every device has a terminal that sees VOUT or a gate driven from `sense`, which swings to VOUT, so all of them are sg13_hv.
 
