@@ -17,7 +17,8 @@
 .param vctr_at_vin={vdd < 1.2 ? lock_vin_low + (lock_vin_mid - lock_vin_low) * (vdd - 1.08) / 0.12
 + : lock_vin_mid + (lock_vin_high - lock_vin_mid) * (vdd - 1.2) / 0.12}
 .param vctr_offset=0
-.param vctr_start={vctr_at_vin + vctr_offset + (iload < 50u ? lock_load_low * ln(iload / 50u) / ln(0.4)
+.param start_offset={vctr_offset}
+.param vctr_start={vctr_at_vin + start_offset + (iload < 50u ? lock_load_low * ln(iload / 50u) / ln(0.4)
 + : lock_load_high * ln(iload / 50u) / ln(1.6))}
 
 * Ring frequency that carries the load at the fast switching limit, for chunks of half a decision
