@@ -8,11 +8,9 @@
 
 .param vdd=1.2 iload=50u
 
-* Start VCTR at the corner's lock point at 1.2 V and 50 uA from the loop bench's table
-* The control section sets corner_index from the temperature (0 slow_cold, 1 typical, 2 fast_hot).
-.include lock_points.inc
-.param corner_index=1
-.param vctr_start={corner_index==0 ? lock0_vin_mid : corner_index==1 ? lock1_vin_mid : lock2_vin_mid}
+* Start VCTR at the corner's lock point at its VIN and 50 uA, from the loop bench's table
+.include lock_start.inc
+.param vctr_start={vctr_at_vin}
 
 * Three decisions with no answer and six pulses, each decision five ring periods, and one decision to spare
 * at the ring frequency that carries the load at the fast switching limit

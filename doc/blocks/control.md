@@ -212,18 +212,20 @@ All figures are from the schematic, with wire loads, from `benches/blocks/vctr_p
 signoff sim benches/blocks.toml vctr_pump --corner typical
 ```
 
-Every row below comes from that command (about 20 CPU-seconds a corner), and `make -j2 blocks` gave the same figures on the present cell (`doc/records/blocks.md`). The limits are 0.6 to 1.5 mV per unit and a droop below 0.1 unit in 4 us at fast_hot.
+Every row below comes from that command (about 20 CPU-seconds a corner), and `make -j2 blocks` gave the same figures on the present cell (`doc/records/blocks.md`). The limits are 0.6 to 1.5 mV per unit and a droop below 0.1 unit in 4 us at fast_hot. The figures are of the 10 pF hold with 330 fF meters (cells of 33aa39b).
 
 | Corner | VCTR | Up, code 0 | Down, code 0 | Up, code 5 per unit | Down, code 5 per unit | Drift in 4 us at code 5 |
 |---|---|---|---|---|---|---|
-| typical | 0.2 V | 1.13 mV | 0.92 mV | 1.00 mV | 0.86 mV | 0.0003 unit |
-| typical | 1.0 V | 1.04 mV | 1.21 mV | 0.96 mV | 1.10 mV | 0.0002 unit |
-| fast_hot | 0.2 V | 1.72 mV | 1.34 mV | 1.54 mV | 1.34 mV | 0.013 unit |
-| fast_hot | 1.0 V | 1.67 mV | 1.82 mV | 1.50 mV | 1.67 mV | 0.011 unit |
-| slow_cold | 0.2 V | 0.56 mV | 0.48 mV | 0.47 mV | 0.42 mV | 0.0002 unit |
-| slow_cold | 1.0 V | 0.09 mV | 0.63 mV | 0.43 mV | 0.56 mV | 0 unit |
+| typical | 0.2 V | 1.29 mV | 1.04 mV | 1.09 mV | 0.99 mV | 0.0001 unit |
+| typical | 1.0 V | 0.75 mV | 1.41 mV | 1.02 mV | 1.28 mV | 0.0001 unit |
+| fast_hot | 0.2 V | 1.81 mV | 1.31 mV | 1.56 mV | 1.41 mV | 0.0026 unit |
+| fast_hot | 1.0 V | 1.61 mV | 1.95 mV | 1.51 mV | 1.77 mV | 0.0021 unit |
+| slow_cold | 0.2 V | 0.78 mV | 0.65 mV | 0.64 mV | 0.59 mV | 0 unit |
+| slow_cold | 1.0 V | -1.21 mV | 0.90 mV | 0.50 mV | 0.81 mV | 0 unit |
 
-To run the pump at the typical lock point with pulses of one ring period at lock, use `--at vctr_low=0.63 --at vctr_high=0.63 --at tring=344e-9`. It gives 1.148 mV up and 1.127 mV down at code 0, and 1.017 and 1.032 mV per unit at code 5.
+The bench keeps VIN at 1.2 V at every corner, so 1.0 V is 0.2 V below VIN. At slow_cold the loop never takes VCTR that close to VIN: its highest point is the no-load point, 0.37 V below VIN, and with VCTR at 0.75 and 0.85 V the same corner gives 0.76 and 0.75 mV up at code 0 (`--at vctr_high=0.75`, `--at vctr_high=0.85`).
+
+To run the pump at the typical lock point with pulses of one ring period at lock, use `--at vctr_low=0.586 --at vctr_high=0.586 --at tring=344e-9`. It gives 1.308 mV up and 1.293 mV down at code 0, and 1.118 and 1.185 mV per unit at code 5.
 
 An earlier copy of the typical deck with step1 driven instead of step0 and step2 gave 1.12 mV up and 0.93 mV down per unit at code 2 and 0.2 V, and 1.08 mV up and 1.20 mV down at 1.0 V.
 
@@ -233,11 +235,11 @@ At power-up (VIN ramped from 0 to 1.2 V in 1 us, pulses and step bits held low, 
 
 ### Known limits
 
-- At fast_hot the unit reaches 1.82 mV, above 1.5 mV, because VIN, the diode threshold and the kick all move the same way.
-- At slow_cold the unit is 0.42 to 0.63 mV, below 0.6 mV for most codes, and with VCTR at 1.0 V (80 mV below VIN) the up step at code 0 falls to 0.09 mV, because the up legs have almost no drain voltage left. Pull_up decisions therefore barely move VCTR near the top of its range at that corner.
+- At fast_hot the unit reaches 1.95 mV, above 1.5 mV, because VIN, the diode threshold and the kick all move the same way.
+- At slow_cold the unit is 0.50 to 0.90 mV, below 0.6 mV at code 5 and 0.2 V, and with VCTR at 1.0 V (0.2 V below the bench's VIN) the up step at code 0 is -1.21 mV, because the deeper kick of the 330 fF meter turns the idle up legs on backwards when their drain has almost no room left. That point lies above the slow_cold operating range (see the table's note).
 - Up and down differ by up to 1.28 to 1 (fast_hot, code 0, 0.2 V). The down legs lose charge at low VCTR, where their drain voltage is small, and the up legs at high VCTR.
 - Codes 1, 3 and 4 have not been simulated on their own. They use the same diode halves and legs as codes 0, 2 and 5.
-- In the closed loop at typical a pull_up pulse moves VCTR by about 0.35 mV net and a pull_down pulse by about 1.35 mV. The pump alone does not show this. With VCTR at the typical lock point (0.63 V) and pulses of one ring period at lock (344 ns) the same deck gives 1.148 mV up and 1.127 mV down at code 0. The loop figures fit both steps scaled by about 0.75, which the gate capacitance of the ten starve devices on VCTR would explain, and a loss of about 0.5 mV in every decision whatever its direction, which is a drift of about 0.8 nA out of the hold node. The gate current of the starve devices is too small and of the wrong sign for that (about 9 pA each into VCTR, typical, from the operating point of one device). Resizing the pump would have to make the up unit larger than the down unit by more than a whole unit, so the drift must be traced first, by recording VCTR in the closed loop over a few decisions with the pulses held off.
+- With the earlier 2 pF hold, a pull_up moved VCTR by about 0.35 mV net in the closed loop at typical and a pull_down by about 1.35 mV. The drift bench (`benches/drift.sp`, see doc/notes/integration.md) traced it: with no pulse at all, VCTR drifted by an amount that depended on the solver setting (+0.09 mV a decision at the rows' setting, -0.46 mV at the 0.1 ns, trtol=1 reference), while the ring's edges put 13 to 14 mV p-p of ripple on VCTR through the starve gates, which also took the unit down to 0.72 mV. The hold is now 10 pF and the meters 330 fF: the unit in the closed loop is 1.17 mV at typical, 46 times the drift at the rows' setting.
 - The pulse width has only been tested at 267 and 344 ns. The charge of a mirror grows slowly with the pulse width, by about 15% from 130 to 800 ns in an early test of one leg.
 - The logic estimate is five times the 1 uW budget. Gating the clock of the 13 flops that change only once per decision would remove most of it.
 
@@ -285,11 +287,11 @@ and the same at slow_cold and fast_hot (a DC sweep of VOUT, about a second each)
 
 | Corner | Trip (V) | Trip above VIN (V) | Lowest VOUT in lock (V) | Margin (mV) | Sink from VOUT (nA) | Leakage into VCTR (pA) | Clearing current (uA) |
 |---|---|---|---|---|---|---|---|
-| typical | 1.641 | 0.441 | 2.007 | 366 | 42.6 | 0.016 | 38.6 |
-| slow_cold | 1.629 | 0.549 | 1.803 | 174 | 17.7 | 0.001 | 19.7 |
-| fast_hot | 1.651 | 0.331 | 2.211 | 560 | 76.3 | 1.1 | 60.4 |
+| typical | 1.641 | 0.441 | 2.007 | 366 | 42.6 | 0.073 | 193 |
+| slow_cold | 1.629 | 0.549 | 1.803 | 174 | 17.7 | 0.002 | 98.7 |
+| fast_hot | 1.651 | 0.331 | 2.211 | 560 | 76.3 | 5.6 | 302 |
 
-`make -j2 blocks` gave the same figures at all three corners on the present cell (`doc/records/blocks.md`).
+`make blocks` gave these figures at all three corners on the cell of 33aa39b, with the 10/1 um clear device (`doc/records/blocks.md`); at 98.7 uA it empties the 10 pF hold from 0.8 V in about 0.1 us at slow_cold.
 
 The detector must not fire once start-up is over. In `make acquire-record` at slow_cold and 50 uA (extracted half) VOUT never fell below 1.696 V after it first reached 90% of target, 67 mV above the slow_cold trip, although that run did not lock (see `doc/records/acquire.md`). That margin is smaller than the 174 mV above, because the run sat 3.5% below target. The typical and fast_hot acquisitions have no figure yet, and the in-phase start at typical held VOUT at 2.100 V on average.
 

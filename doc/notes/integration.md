@@ -264,3 +264,26 @@ In the same run the case at fast_hot, 1.08 V and 50 uA starts at VCTR = 0.663 V,
 ## Planted comparator fault no longer caught
 
 With the loop window fixed at five decisions from the first ring edge of a settled start, the planted fault comparator_inputs_swapped is no longer caught by function_typical (CI of 8c35a1f): the loop runs the wrong way, but in five decisions VCTR moves by a few units and the mean VOUT by a few millivolts. The old window waited for two reversals, which a loop running the wrong way never gives, so the run found no window and missed its rows. loop_lock would catch the fault, with no reversal in the window, but it is pending itself. The fault stays in `signoff/doubler.toml` and is listed in `signoff/pending`. A second fault in the same part of the circuit, detector_supplies_swapped (the collapse detector watching VIN instead of VOUT), clears VCTR at once and holds the logic in reset, and the typical loop case then reads VOUT 9.98% high (run of the loop bench on a patched copy of 8c35a1f). That run also showed that a window without any pulse made the measurement fail on its largest step code, which is now nan in that case.
+
+## VCTR's drift traced, and the hold capacitor enlarged
+
+`benches/drift.sp` runs both halves, the pump and the logic, with the comparator's answers taken from a fixed pattern in the cosimulation wrapper (`benches/cosim/doubler_ctrl_pattern_cosim.sv`): three decisions with no answer, so that no pulse is issued, then single-unit pulses up and down in turn. `python3 -m ostinato.measure drift` takes VCTR's mean over each whole ring period, so that the ring's ripple averages out, and prints the drift a decision from the periods before the first pulse, the net step across each pulse and the ratio of the unit to the drift. Runs: `signoff sim benches/records.toml drift --corner CORNER --samples 0`, and `signoff sim benches/reference.toml drift --corner typical --samples 0 --at step_override=1e-10` for the reference setting (0.1 ns, trtol=1), extracted half.
+
+On the cells of f6c6bc7 (2 pF hold, 65 fF meters), typical, 1.2 V, 50 uA:
+
+| Setting | Drift with no pulse (mV a decision) | Up step (mV) | Down step (mV) | Unit (mV) | VCTR ripple (mV p-p) |
+|---|---|---|---|---|---|
+| rows (0.5 ns, trtol=100) | +0.09 | +0.76 | -0.67 | 0.72 | 12.7 |
+| reference (0.1 ns, trtol=1) | -0.46 | +0.64 | -0.89 | 0.77 | 14.2 |
+
+So the drift is there with no pulse at all: at the reference VCTR falls steadily by about 0.1 mV every ring period, about 0.8 nA out of the hold node, while the logic counts and no pulse is issued. It is not in the pump's pulses, whose unit is the same at both settings. Its size depends on the solver setting and even changes sign, so it is not a leakage that the models hold: it is the error with which the solver integrates the charge that the ring's edges push into the starve gates every period (the ripple of 13 to 14 mV p-p on VCTR). One half alone with VCTR on a 20 pF capacitor gave -0.14 nA at the rows' setting and -0.26 nA at a 0.1 ns step, typical, and -0.12 nA at fast_hot (a copy of `benches/blocks/half_ring_frequency.sp` with the capacitor in place of the source, not committed). The unit in the closed loop was also only 0.72 mV against 1.15 mV from the pump alone, because the 20 starve gates add about 0.8 pF to the 2 pF hold.
+
+Fix: the hold capacitor is now 10 pF and the two meter capacitors 330 fF, five times each, so that the unit keeps its size in millivolts while any current into the hold node moves VCTR five times less, and the ring's ripple on VCTR and the starve gates' share of the hold capacitance fall by the same factor. The diodes and legs keep their sizes, because the kick drivers still set the peak current; the kick now lasts longer, well within the pulse. The collapse detector's clear device is five times wider (10/1 um) so that it still empties the hold within a microsecond. On the new cells, rows' setting:
+
+| Corner | Drift with no pulse (mV a decision) | Drift over the up-down pairs (mV a decision) | Unit (mV) | Unit / drift | VCTR ripple (mV p-p) |
+|---|---|---|---|---|---|
+| typical | +0.025 | +0.034 | 1.17 | 46 | 3.5 |
+
+The pump alone at the typical lock point (0.586 V, 344 ns pulses) gives 1.31 mV up and 1.29 mV down at code 0, against 1.148 and 1.127 mV before (`signoff sim benches/blocks.toml vctr_pump --corner typical --at vctr_low=0.586 --at vctr_high=0.586 --at tring=344e-9`). With VCTR at 1.0 V, only 80 to 200 mV below VIN, the up step at slow_cold is now -1.21 mV (0.09 mV before): the deeper kick of the larger meter turns the idle up legs on backwards when their drain has almost no room left. That point lies outside the operating range: the highest VCTR in use at slow_cold is the no-load point, 0.37 V below VIN, where the up step is 0.75 mV (VCTR = 0.75 and 0.85 V at VIN = 1.2 V).
+
+The typical loop at 50 uA on the new cells reversed twice in its five-decision window with runs of at most two and the code at 0 (VOUT -0.042%, efficiency 62.8%, ripple 14.3 mV; `signoff sim signoff/doubler.toml loop --corner typical --samples 0 --at iload=50e-6 --at vdd=1.2`, commit 33aa39b's cells), where the CI run of 8c35a1f had one reversal and a run of four.
