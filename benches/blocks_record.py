@@ -5,7 +5,8 @@ import pathlib
 import re
 import sys
 
-SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
+# "BENCH CORNER: figures", or "BENCH CORNER mismatch: figures" for a run over mismatch samples
+SUMMARY = re.compile(r"^(\w+) (\w+)(?: mismatch)?: (.*)$")
 NUMBER = re.compile(r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?")
 
 

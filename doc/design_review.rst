@@ -273,8 +273,13 @@ each stands in ``signoff/pending``.
      - At the 0.1 ns reference setting the typical loop does not regulate: VCTR loses about 0.44 mV a
        decision while the logic runs, more than a single-unit pull_up gives it.
      - Serious
-     - Find where VCTR's charge goes; a larger pump unit would regulate through it.
-     - ``doc/notes/integration.md``. Pending (loop_vctr_numerics).
+     - Traced with ``benches/drift.sp`` (the logic against a fixed comparator pattern): VCTR drifts with
+       no pulse at all, by an amount that depends on the solver setting (+0.09 mV a decision at the rows'
+       setting, -0.46 mV at the reference), while the ring puts 13 to 14 mV p-p on the 2 pF hold through
+       the starve gates. The hold is now 10 pF and the meters 330 fF, so the unit keeps about 1.2 mV and
+       any such current moves VCTR five times less: 46 units of drift at typical, rows' setting.
+     - ``benches/drift.sp`` at the corners and the reference; ``make reference-record``
+       (``doc/records/reference.md``); ``doc/notes/integration.md``.
    * - E4
      - At fast_hot the efficiency is 48.4% at 50 uA (before the phase inverter was rebuilt), against 60%.
      - Serious
@@ -329,7 +334,7 @@ disturbed. Rows F1 to F5 keep its findings.
      - Serious
      - A run of five one-way decisions at code 0, or four at codes 1 to 4, raises the code by one,
        chosen on the model so that the limit cycle at lock stays at one unit. The model shows that no
-       count meets 20 us for the load release with the present unit and codes (41 us at slow_cold).
+       count meets 20 us for the load release with the present unit and codes (37 to 46 us over the corners).
      - The logic bench; the model's lock transients (``doc/model/``); ``make load-steps-record`` and
        ``make step-record``. Pending (collapse_recovery).
    * - F5

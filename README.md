@@ -49,7 +49,7 @@ figures come from the commands named in the last column. `doc/datasheet.md` coll
 | No-load input current, logic estimate included | at most 30 uA | 5.21 uA (ring floor 43.6 kHz, VOUT 2.086 V) | typical | extracted half, `idle` |
 | Model efficiency minus transistors | ±3 points | +0.19 points (model 62.98%, transistors 62.79%) | typical, 50 uA | model and extracted half, `model` |
 | Model efficiency at 50 uA | | 63.0%, 67.0%, 56.7% | typical, slow_cold, fast_hot | model, `doc/model/results.md` |
-| Model recovery within 3% | at most 20 us | 12 to 25 us for start-ups from the ramp's start, 8 to 11 us for steps up, 32 to 42 us for the release from 80 to 20 uA and for a pulse train (missed) | three corners | model, `doc/model/results.md` |
+| Model recovery within 3% | at most 20 us | 12 to 21 us for start-ups from the ramp's start, 8 to 12 us for steps up, 37 to 46 us for the release from 80 to 20 uA and for a pulse train (missed) | three corners | model, `doc/model/results.md` |
 | Logic bench and reset test failures | 0 | 0 | | RTL, `logic` |
 | Routed logic: violations, setup and hold slack (slow and fast, 5% derate) | 0, at least 0, at least 0 | 0, 11.03 ns, 0.104 ns | | routed design, `flow` |
 | Logic power at 3.75 MHz and 1.2 V | 1.5 uW in the architecture | 2.51 uW (missed) | typical Liberty | routed design, `make flow` |
@@ -66,7 +66,7 @@ and VIN squared. Rows not yet met at every corner, the parts not yet built and t
 design review (`doc/design_review.rst`) are listed with their reasons in `signoff/pending`. Note in
 particular that the transistor loop walks one way for longer runs than the model's limit cycle of three
 decisions, so loop_lock misses in many cases, and that the release from 80 to 20 uA cannot come back within
-20 us with the present pump unit and step codes (the model gives 31 to 42 us).
+20 us with the present pump unit and step codes (the model gives 37 to 46 us).
 
 ## Closed-loop runs
 
@@ -161,6 +161,7 @@ stopped stays in its table as a failure.
 | `make crossings-record` | Block benches at the crossings of the specification's ranges (`build/records/crossings.md`) |
 | `make lock-points-sweep` | The loop bench's starting VCTR at every corner, VIN and load (`benches/lock_points.inc`), from a closed-loop run of each case |
 | `make logic`, `make flow` | The logic bench and reset test; the OpenROAD flow of doubler_ctrl, which rewrites `spice/logic_power.spice` |
+| `signoff sim benches/records.toml drift --corner CORNER` | VCTR's drift with no pulse and the unit in the closed loop, with the logic against a fixed comparator pattern; `benches/reference.toml` runs it at the reference setting (doc/notes/integration.md) |
 | `signoff sim benches/records.toml losses --corner typical` | The power train's input power split by supply path at a fixed VCTR |
 | `make layout`, `make layout-picture` | The drawn half from `layout/doubler_half.tcl`, and its picture |
 

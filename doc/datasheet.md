@@ -40,7 +40,7 @@ Unless a row names another run, the closed-loop, start-up and idle figures come 
 | No-load input current, logic estimate included | at most 30 uA | 5.21 uA (ring floor 43.6 kHz, VOUT 2.086 V) | typical | extracted half, `idle` |
 | Model efficiency minus transistors | ±3 points | +0.19 points (model 62.98%, transistors 62.79%) | typical, 50 uA | model and extracted half, `model` |
 | Model efficiency at 50 uA | | 63.0%, 67.0%, 56.7% | typical, slow_cold, fast_hot | model, `doc/model/results.md` |
-| Model recovery within 3% | at most 20 us | 12 to 25 us for start-ups from the ramp's start, 8 to 11 us for steps up, 32 to 42 us for the release from 80 to 20 uA and for a pulse train (missed) | three corners | model, `doc/model/results.md` |
+| Model recovery within 3% | at most 20 us | 12 to 21 us for start-ups from the ramp's start, 8 to 12 us for steps up, 37 to 46 us for the release from 80 to 20 uA and for a pulse train (missed) | three corners | model, `doc/model/results.md` |
 | Ring frequency of one half at VCTR = 0 | at least 12 MHz | 18.1, 12.4, 24.3 MHz | typical, slow_cold, fast_hot | extracted half, `signoff run signoff/doubler_half.toml` |
 | Ring floor with VCTR at VIN | below 56, 36, 91 kHz | 37.2, 15.8, 78.8 kHz | typical, slow_cold, fast_hot | schematic, `make blocks` (`doc/records/blocks.md`) |
 | Collapse detector trip | below the lowest VOUT in lock | 1.641, 1.629, 1.651 V | typical, slow_cold, fast_hot | schematic, `make blocks` |

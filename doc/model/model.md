@@ -58,7 +58,7 @@ Both efficiencies include the logic estimate of `spice/logic_power.spice`. The f
 
 ## Results
 
-The tables and plots of efficiency, losses, ripple against phase error, open-loop VOUT against ring frequency, the limit cycle and the lock transients are in [results.md](results.md). Regenerate them from the parameter files of the three corners with
+The tables and plots of efficiency, losses, ripple against phase error, open-loop VOUT against ring frequency, the limit cycle and the lock transients are in [results.md](results.md). The present results.md was made by `make model-record` on the cells of 784a93f (10 pF hold, 330 fF meters), which runs the model bench's block simulations (`signoff sim benches/records.toml model_blocks --corner CORNER`) at the three corners and then the model. Regenerate them from the parameter files of the three corners with
 
 ```
 python3 -m ostinato.model --params TYPICAL.json SLOW_COLD.json FAST_HOT.json --out doc/model
@@ -70,14 +70,14 @@ Add `--grid` to print the step rule's grid of counts, and `--unit-scale N` to st
 
 The step rule runs with RUN_FIRST = 5 and RUN_NEXT = 4, chosen on the model. RUN_FIRST must exceed the longest one-way run at lock, which is 3 at slow_cold at every load (4 at 80 uA when RUN_FIRST is 4), because the unit there is half the typical one and comparator noise lengthens the runs. RUN_NEXT must exceed the runs of 2 to 3 that the coarse search makes at codes 4 and 5 with one decision of loop delay, or the search hunts between those codes.
 
-No pair meets the 20 us recovery with the present unit and codes 0 to 5. After a release from 80 to 20 uA, VCTR must rise by about 220 mV (141 to 445 units), and a decision at 20 uA takes about 4 us, so the release takes 32 to 42 us. A coarse window of ±3% that forces code 5 brings every load event back within 24.7 us, and start-ups within 25.1 us of the start of the ramp, with the single-unit cycle kept. The figures are in results.md.
+No pair meets the 20 us recovery with the present unit and codes 0 to 5. After a release from 80 to 20 uA, VCTR must rise by about 220 mV, well over a hundred units, and a decision at 20 uA takes about 4 us, so the release takes 37 to 46 us with the unit of the 10 pF hold. With the unit of the earlier 2 pF hold (0.5 to 1.8 mV), a coarse window of ±3% that forces code 5 brought every load event back within 24.7 us, and start-ups within 25.1 us of the start of the ramp, with the single-unit cycle kept. The figures are in results.md.
 
 ## Limits
 
 - The power-train runs last three to four ring periods from a settled antiphase state with VOUT held. At slow_cold they put the open-loop VOUT on the rising side up to full speed (2.080 V at 50 uA), so the model does not reproduce the acquisition from power-up that stalls 4.3% low at full speed on the transistors.
 - The detector acts at its static trip at once. The transistor detector fires lower in a fast collapse, because its sink needs about a microsecond to pull `sense` down.
 - The ring frequency scales with VIN during a VIN ramp, and beyond the highest measured VCTR it follows the last measured slope, so the no-load state is an extrapolation.
-- The pump unit is that of the pump alone. In the closed loop at typical a pulse moves VCTR by about 0.75 of it, which the model does not include.
+- The pump unit is that of the pump alone. In the closed loop at typical a pulse moves VCTR by about 0.9 of it (1.17 mV against 1.31 mV, drift bench), because the starve gates add about 0.8 pF to the 10 pF hold; the model does not include that.
 - The ripple takes each pump event as instantaneous and is an upper bound.
 - The comparator's energy is taken at the sensing run's decision period of 0.6 us and scaled with the decision rate, static part included.
 - The pump's energy per pulse is not included. Its idle draw from VIN is part of the power-train runs.

@@ -1,6 +1,6 @@
 # Block benches
 
-Made by `make -j2 blocks` on the cells of 5b1a064 (the uncommitted changes of the moment were in the loop and drift decks, which no block bench reads), from the schematics with wire loads. Each row runs `signoff sim benches/blocks.toml BENCH --corner CORNER --samples 0`, and the mismatch row `--samples 20` at typical. A run that signoff did not finish is written as failed, with its first message.
+Made by `make -j2 blocks` on the cells of 784a93f (the cells of the ring, sensing and upper stage as at f6c6bc7, vctr_pump and collapse_detector as at 33aa39b; the uncommitted changes of the moment were in the loop decks and this table's parser), from the schematics with wire loads. Each row runs `signoff sim benches/blocks.toml BENCH --corner CORNER --samples 0`, and the mismatch row `--samples 20` at typical. A run that signoff did not finish is written as failed, with its first message.
 
 | Bench | Corner | Result | Figures |
 |---|---|---|---|
@@ -18,7 +18,7 @@ Made by `make -j2 blocks` on the cells of 5b1a064 (the uncommitted changes of th
 | sensing_decisions | fast_hot | ran | ladder_current=1.532e-06, ladder_ua=1.532, vdiv_settled=1.321, vout_settled=2.312, ratio_error_pct=-0.0005948, f_corner=3.301e+06, filter_tau_ns=48.22, res_time=1.179e-08..1.407e-08, out_p=3.736e-06..1.32, out_n=3.736e-06..1.32, vdiv_before=1.3..1.34, vdiv_min=1.161..1.19, diff_before=-0.02..0.02, t_split=2.01e-06..8.256e-06, diff_max=-0.0158..0.02, diff_min=-0.02001..0.01578, residual=1.3..1.34, e_cmp=3.588e-13..4.025e-13, e_up=1.588e-13..1.693e-13, e_down=3.677e-14..3.865e-14, vout_end=2.275..2.345, wrong_decisions=0, res_ns_max=14.07, e_cmp_pj_max=0.4025, e_up_pj_max=0.1693, kick_diff_mv_max=1.297, kick_peak_mv_max=149.7, residual_mv_max=0.01714 |
 | sensing_decisions | slow_cold | ran | ladder_current=6.12e-07, ladder_ua=0.612, vdiv_settled=1.081, vout_settled=1.892, ratio_error_pct=-0.0009647, f_corner=1.466e+06, filter_tau_ns=108.6, res_time=1.742e-08..2.061e-08, out_p=5.536e-09..1.08, out_n=5.536e-09..1.08, vdiv_before=1.06..1.1, vdiv_min=0.9894..1.02, diff_before=-0.01997..0.01999, t_split=2.016e-06..8.258e-06, diff_max=-0.01641..0.01999, diff_min=-0.01998..0.01639, residual=1.06..1.1, e_cmp=1.61e-13..1.776e-13, e_up=1.026e-13..1.121e-13, e_down=1.458e-14..1.516e-14, vout_end=1.855..1.925, wrong_decisions=0, res_ns_max=20.61, e_cmp_pj_max=0.1776, e_up_pj_max=0.1121, kick_diff_mv_max=1.738, kick_peak_mv_max=80.02, residual_mv_max=0.05857 |
 | sensing_decisions | typical | ran | ladder_current=9.456e-07, ladder_ua=0.9456, vdiv_settled=1.201, vout_settled=2.102, ratio_error_pct=-0.0007851, f_corner=2.133e+06, filter_tau_ns=74.61, res_time=1.348e-08..1.584e-08, out_p=9.735e-08..1.2, out_n=9.735e-08..1.2, vdiv_before=1.18..1.22, vdiv_min=1.074..1.104, diff_before=-0.02..0.02, t_split=2.012e-06..8.256e-06, diff_max=-0.01609..0.02, diff_min=-0.02..0.01606, residual=1.18..1.22, e_cmp=2.467e-13..2.743e-13, e_up=1.258e-13..1.356e-13, e_down=1.949e-14..2.043e-14, vout_end=2.065..2.135, wrong_decisions=0, res_ns_max=15.84, e_cmp_pj_max=0.2743, e_up_pj_max=0.1356, kick_diff_mv_max=1.643, kick_peak_mv_max=116.5, residual_mv_max=0.02357 |
-| sensing_offset | mismatch | failed (exit 0): sensing_offset typical mismatch: held=-0.014637..0.01542(sigma 0.00714), high=8.3766e-08..1.2(sigma 0.6), low=8.4637e-08 |  |
+| sensing_offset | mismatch | ran | held=-0.01464..0.01542(sigma 0.00714), high=8.377e-08..1.2(sigma 0.6), low=8.464e-08..1.2(sigma 0.6), offset_mv=-6.144..6.8386(sigma 3.28) |
 | upper_stage_switch | slow_cold | ran | t_start=2.865e-07, t_stop=5.525e-07, q_out_reverse=1.965e-14, q_out_forward=3.409e-12, q_in_reverse=5.718e-15, q_in_forward=3.388e-12, t_n_on=3.723e-07, t_p_on=2.883e-07, v_top_n=0.9582, v_in_n=1.08, i_n=8.698e-05, v_top_p=2.006, v_out_p=1.89, i_p=-9.554e-05, q_reverse_out_fc=9.825, q_forward_out_pc=1.704, q_reverse_in_fc=2.859, q_forward_in_pc=1.694, reverse_pct=0.5765, r_on_n_ohm=1400, r_on_p_ohm=1208 |
 | vctr_pump | fast_hot | ran | v0=0.2..1, v1=0.2018..1.002, v2=0.2005..0.9997, v3=0.2505..1.048, v4=0.2055..0.9912, v5=0.2055..0.9912, up0_low_mv=1.805, down0_low_mv=1.311, up5_low_mv=1.562, down5_low_mv=1.405, drift_low_units=0.002567, up0_high_mv=1.605, down0_high_mv=1.947, up5_high_mv=1.505, down5_high_mv=1.769, drift_high_units=0.002084 |
 | vctr_pump | slow_cold | ran | v0=0.2..1, v1=0.2008..0.9988, v2=0.2001..0.9979, v3=0.2207..1.014, v4=0.2017..0.9882, v5=0.2017..0.9882, up0_low_mv=0.7751, down0_low_mv=0.6509, up5_low_mv=0.6421, down5_low_mv=0.592, drift_low_units=0, up0_high_mv=-1.208, down0_high_mv=0.9015, up5_high_mv=0.5014, down5_high_mv=0.8056, drift_high_units=-0 |
