@@ -279,7 +279,9 @@ each stands in ``signoff/pending``.
        the starve gates. The hold is now 10 pF and the meters 330 fF, so the unit keeps about 1.2 mV and
        any such current moves VCTR five times less: 46 units of drift at typical, rows' setting.
      - ``benches/drift.sp`` at the corners and the reference; ``make reference-record``
-       (``doc/records/reference.md``); ``doc/notes/integration.md``.
+       (``doc/records/reference.md``); ``doc/notes/integration.md``. At the reference the unit is only 7.4
+       times the drift with no pulse, and the reference run reversed once in five decisions. Pending
+       (loop_vctr_numerics).
    * - E4
      - At fast_hot the efficiency is 48.4% at 50 uA (before the phase inverter was rebuilt), against 60%.
      - Serious
@@ -309,7 +311,9 @@ disturbed. Rows F1 to F5 keep its findings.
      - XMUR and XMDR are sg13_hv at 0.3/0.45 um. The pump's unit at typical is unchanged (1.132 and
        0.924 mV at the low VCTR end).
      - ``make stress-record`` (``ostinato/stress.py``, the worst voltage across any terminal pair of every
-       sg13_lv device over a start-up and a loop run at fast_hot and slow_cold).
+       sg13_lv device over a start-up and a loop run at fast_hot and slow_cold, ``doc/records/stress.md``):
+       at slow_cold at most 1.300 V, but at fast_hot the ring's edges take the devices of the drawn half to
+       1.47 to 1.50 V. Pending (lv_device_stress).
    * - F2
      - The open-loop lock-point search books full-speed periods against its trial VCTR when the collapse
        detector fires during a trial, so the table held 0.670 V at fast_hot, 1.08 V where the ring needs
@@ -317,8 +321,10 @@ disturbed. Rows F1 to F5 keep its findings.
      - Serious
      - A trial in which ``fire`` rose is rejected and counted as VOUT far low. The loop re-arms its step
        at every code, so it need not start on the table.
-     - ``make offset-starts-record`` (runs started 20 mV either side of each lock point); the
-       efficiency_vin_low row at fast_hot.
+     - ``make offset-starts-record`` (runs started 20 mV either side of each lock point,
+       ``doc/records/offset_starts.md``): both fast_hot starts locked, the four others came back to
+       single-unit steps but not to a second reversal within 21 decisions; the efficiency_vin_low row at
+       fast_hot. Pending (loop_records, lock_point_table).
    * - F3
      - loop_lock cannot fail: the window ran from the second to the fourth reversal, so every run that
        had a window counted exactly two reversals.

@@ -283,6 +283,13 @@ Fix: the hold capacitor is now 10 pF and the two meter capacitors 330 fF, five t
 | Corner | Drift with no pulse (mV a decision) | Drift over the up-down pairs (mV a decision) | Unit (mV) | Unit / drift | VCTR ripple (mV p-p) |
 |---|---|---|---|---|---|
 | typical | +0.025 | +0.034 | 1.17 | 46 | 3.5 |
+| slow_cold | +0.005 | +0.026 | 0.69 | 147 | 3.1 |
+| fast_hot | +0.049 | +0.007 | 1.63 | 33 | 3.8 |
+| typical, reference (0.1 ns, trtol=1) | -0.158 | -0.038 | 1.16 | 7.4 | 3.9 |
+
+Each corner starts at its own lock point at its own VIN (1.08 V at slow_cold, 1.32 V at fast_hot), from the loop bench's table through `benches/lock_start.inc`. At the reference the drift fell from -0.46 to -0.16 mV a decision, by the ratio of the hold capacitances with the starve gates (about 2.8 to 10.8 pF), but the unit is still only 7.4 times it, against the ten times wanted; over the up-down pairs, where the start's settling is over, it is 30 times.
+
+The closed loop at the reference (`make reference-record`, doc/records/reference.md) then gave VOUT -0.040%, efficiency 62.62% and ripple 13.8 mV, against -0.042%, 62.80% and 14.3 mV at the rows' setting, so the figures agree within 0.2 points, but it reversed once in its five-decision window with a run of three, where the rows' setting reversed twice with runs of two. Where the drift comes from in the solver is not found; it stays in `signoff/pending` (loop_vctr_numerics).
 
 The pump alone at the typical lock point (0.586 V, 344 ns pulses) gives 1.31 mV up and 1.29 mV down at code 0, against 1.148 and 1.127 mV before (`signoff sim benches/blocks.toml vctr_pump --corner typical --at vctr_low=0.586 --at vctr_high=0.586 --at tring=344e-9`). With VCTR at 1.0 V, only 80 to 200 mV below VIN, the up step at slow_cold is now -1.21 mV (0.09 mV before): the deeper kick of the larger meter turns the idle up legs on backwards when their drain has almost no room left. That point lies outside the operating range: the highest VCTR in use at slow_cold is the no-load point, 0.37 V below VIN, where the up step is 0.75 mV (VCTR = 0.75 and 0.85 V at VIN = 1.2 V).
 
