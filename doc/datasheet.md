@@ -24,21 +24,21 @@ Every figure below names its source: the Python model (`ostinato/model.py`), the
 
 ## Characteristics
 
-Unless a row names another run, the closed-loop, start-up and idle figures come from the clean-clone CI run of commit 8c35a1f (`.ci/run`), where `doubler_half` is extracted from its layout and the other blocks are simulated from their schematics with estimated wire loads. The loop bench measures over a window of five decisions from a settled start.
+Unless a row names another run, the closed-loop, start-up and idle figures come from the clean-clone CI run of commit 5bb9344 (`.ci/run`), where `doubler_half` is extracted from its layout and the other blocks are simulated from their schematics with estimated wire loads. The loop bench measures over a window of five decisions from a settled start.
 
 | Figure | Limit | Value | Condition | Source, run |
 |---|---|---|---|---|
-| Mean VOUT error against 1.75·VIN | ±3% | +0.047% (typical), +0.092% (slow_cold), +0.058% (fast_hot) | 50 uA, closed loop | extracted half, `loop` |
-| Mean VOUT error, 20 and 80 uA | ±3% | +0.029% to +0.164% at the three corners | 20 and 80 uA | extracted half, `loop` |
-| Mean VOUT error over mismatch | ±3% | -0.022% to +0.404% in 12 samples | six seeds, 20 and 80 uA, typical | extracted half, `loop` |
+| Mean VOUT error against 1.75·VIN | ±3% | -0.042% (typical), +0.004% (slow_cold), +0.002% (fast_hot) | 50 uA, closed loop | extracted half, `loop` |
+| Mean VOUT error, 20 and 80 uA | ±3% | -0.039% to +0.030% at the three corners | 20 and 80 uA | extracted half, `loop` |
+| Mean VOUT error over mismatch | ±3% | -0.213% to +0.305% in 12 samples | six seeds, 20 and 80 uA, typical | extracted half, `loop` |
 | Efficiency, logic estimate included | at least 60% (72% stretch) | 62.8% typical, 66.7% slow_cold, 56.4% fast_hot (missed) | 50 uA | extracted half, `loop` |
-| Efficiency at the VIN ends | at least 60% | 63.9% (typical) and 60.3% (fast_hot, with VOUT 15.5% low, so no regulated state) at 1.08 V; 61.5% (typical) and 65.2% (slow_cold) at 1.32 V | 50 uA | extracted half, `loop` |
-| Peak-to-peak ripple over the window | at most 30 mV at 80 uA (15 mV stretch) | 9.6 mV (typical), 6.6 mV (slow_cold), 14.3 mV (fast_hot) | 80 uA | extracted half, `loop` |
-| Reversals in the five-decision window | at least 2 | 0 to 2; most cases walk one way for four or five decisions (missed) | 20 and 80 uA | extracted half, `loop` |
-| Phase of half B from antiphase, mean | at most 18 degrees | 1.3 to 5.8 degrees | 3 fF of skew on half B | extracted half, `loop` |
-| Start-up to 90% of target | at most 20 us | 1.58, 2.46, 1.16 us | typical, slow_cold, fast_hot, 50 uA | extracted half, `startup` |
-| No-load input current, logic estimate included | at most 30 uA | 5.21 uA (ring floor 43.6 kHz, VOUT 2.086 V) | typical | extracted half, `idle` |
-| Model efficiency minus transistors | ±3 points | +0.19 points (model 62.98%, transistors 62.79%) | typical, 50 uA | model and extracted half, `model` |
+| Efficiency at the VIN ends | at least 60% | 63.9% (typical) and no figure (fast_hot, started far from lock, VOUT at 1.50 V; missed) at 1.08 V; 61.5% (typical) and 65.2% (slow_cold) at 1.32 V | 50 uA | extracted half, `loop` |
+| Peak-to-peak ripple over the window | at most 30 mV at 80 uA (15 mV stretch) | 9.9 mV (typical), 7.0 mV (slow_cold), 14.4 mV (fast_hot) | 80 uA | extracted half, `loop` |
+| Reversals in the five-decision window | at least 2 | 2 to 4 at every corner with runs of at most three (met); 0 to 4 over the mismatch samples | 20 and 80 uA | extracted half, `loop` |
+| Phase of half B from antiphase, mean | at most 18 degrees | 1.2 to 5.0 degrees | 3 fF of skew on half B | extracted half, `loop` |
+| Start-up to 90% of target | at most 20 us | 1.21, 2.29, 1.03 us | typical, slow_cold, fast_hot, 50 uA | extracted half, `startup` |
+| No-load input current, logic estimate included | at most 30 uA | 5.23 uA (ring floor 43.1 kHz, VOUT 2.084 V) | typical | extracted half, `idle` |
+| Model efficiency minus transistors | ±3 points | +0.17 points (transistors 62.80%) | typical, 50 uA | model and extracted half, `model` |
 | Model efficiency at 50 uA | | 63.0%, 67.0%, 56.7% | typical, slow_cold, fast_hot | model, `doc/model/results.md` |
 | Model recovery within 3% | at most 20 us | 12 to 21 us for start-ups from the ramp's start, 8 to 12 us for steps up, 37 to 46 us for the release from 80 to 20 uA and for a pulse train (missed) | three corners | model, `doc/model/results.md` |
 | Ring frequency of one half at VCTR = 0 | at least 12 MHz | 18.1, 12.4, 24.3 MHz | typical, slow_cold, fast_hot | extracted half, `signoff run signoff/doubler_half.toml` |
