@@ -83,7 +83,7 @@ the span of VCTR's decision means. The step is 0.5 ns, and 0.25 ns at fast_hot, 
 one 0.5 ns step makes Newton diverge.
 
 The table gives every loop case of the clean-clone CI run of commit 5bb9344 (`.ci/run`, extracted half,
-eight runs sharing the machine). Its rows ran from about 17:42 to 18:49 on 8 cores and its loop runs took 26,131 CPU-seconds (the run of 8c35a1f: 26,830 CPU-seconds for all the benches and 76 minutes in all), against the 240 CPU-minutes and 45 minutes planned (`signoff/pending`, closed_loop_cpu_time).
+eight runs sharing the machine). The whole run took 83 minutes on 8 cores (534 CPU-minutes of user time in all), and its loop runs took 26,131 CPU-seconds (the run of 8c35a1f: 26,830 CPU-seconds for all the benches and 76 minutes in all), against the 240 CPU-minutes and 45 minutes planned (`signoff/pending`, closed_loop_cpu_time).
 
 | Case | VOUT error | Efficiency | Ripple | Reversals | Longest run | Top code | Phase error (degrees) | CPU-seconds | Simulated time | Note |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -139,7 +139,7 @@ faults):
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`.ci/run` does the same from a clean clone and with an empty HOME. The clean-clone run of 8c35a1f took 76 minutes on 8 cores.
+`.ci/run` does the same from a clean clone and with an empty HOME. The clean-clone run of 5bb9344 took 83 minutes on 8 cores.
 
 ## Records
 
