@@ -198,6 +198,48 @@ def walked_to(case, run_root):
     return None
 
 
+def parse_case(text):
+    """(corner, vdd, iload) of a loop case written CORNER,VIN,LOAD."""
+    corner, vdd, iload = text.split(",")
+    case = (corner, float(vdd), float(iload))
+    if case not in set(cases()):
+        raise ValueError(f"{text} is not a case of the loop rows")
+    return case
+
+
+def search_cases(arguments, before):
+    """Search the named cases and write them into the present table, keeping its other points and notes."""
+    if not before:
+        print(f"lock_points: {arguments.output} holds no table to keep", file=sys.stderr)
+        return 1
+    try:
+        chosen = [parse_case(text) for text in arguments.case]
+    except ValueError as error:
+        print(f"lock_points: {error}", file=sys.stderr)
+        return 1
+    # Take each point from its finished or logged search with --harvest, else search now
+    if arguments.harvest:
+        found = {case: harvest(case, arguments.runs) for case in chosen}
+    else:
+        print(f"lock_points: {len(chosen)} searches, {arguments.jobs} at once", flush=True)
+        with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
+            found = dict(zip(chosen, pool.map(lambda case: run(case, arguments.runs), chosen)))
+    if any(value is None for value in found.values()):
+        print("lock_points: a search gave no figure; the table is not written", file=sys.stderr)
+        return 1
+
+    # Keep the table's own notes, then name the points searched here
+    notes = [line[2:] for line in arguments.output.read_text().splitlines()[2:] if line.startswith("* ")]
+    searched = ", ".join(f"{c[0]} {c[1]:g} V {c[2] * 1e6:g} uA" for c in chosen)
+    notes.append(f"{searched}: the VCTR that settles VOUT on target with the pump idle (benches/lock_point.sp),"
+                 f" moved by {arguments.offset * 1e3:+.1f} mV")
+    points = {**before, **{case: value + arguments.offset for case, value in found.items()}}
+    source = arguments.output.read_text().splitlines()[0].split(" from ", 1)[-1].replace("; do not edit", "")
+    arguments.output.write_text(table(points, 0.0, "\n* ".join(notes[1:]), source=source, meaning=notes[0]))
+    print(f"lock_points: wrote {arguments.output} with {searched} searched again")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("output", type=pathlib.Path)
@@ -216,6 +258,9 @@ def main():
                              " case before an earlier one's, keeping the present table's point for a case with none")
     parser.add_argument("--sweep", type=pathlib.Path, metavar="RUN",
                         help="run the closed loop of every case into RUN first, then write the table from it")
+    parser.add_argument("--case", action="append", metavar="CORNER,VIN,LOAD",
+                        help="search only this case (fast_hot,1.08,50e-6), moved by --offset, and keep every other"
+                             " point and note of the output file; repeat for more cases")
     arguments = parser.parse_args()
     corners = tuple(arguments.corners.split(","))
     unknown = [corner for corner in corners if corner not in CORNERS]
@@ -266,6 +311,9 @@ def main():
                                           meaning="Each is the mean VCTR of the closed loop over its window, or an earlier point where noted"))
         print(f"lock_points: wrote {arguments.output}")
         return 0
+
+    if arguments.case:
+        return search_cases(arguments, before)
 
     if arguments.harvest:
         found = {case: harvest(case, arguments.runs) for case in cases(corners)}
