@@ -52,3 +52,7 @@ Fix: C1 and C2 of the comparator go from 5 by 5 um to 6.5 by 6.5 um cap_cmim (ab
 ### Ring frequency void at every crossing
 
 `ring_frequency.sp` stopped with "timestep too small" at node vin in 3 to 11 of its 11 points at every crossing, so signoff voids every run. At slow_cold the operating point failed too, and the floor point then ran at VCTR = 1 V instead of VIN. These are the ring's known convergence failure at vin and its floor above the no-load limit, on the cells before their rework. The ring is not changed here. The figures are in the Crossings section of `doc/blocks/power_train.md`.
+
+## Run on the present cells
+
+`make crossings-record` ran again at commit d3d8afe, on the cells with the 10 pF hold (the runs marked d3d8afe+ differ from it only in a new deck of `benches/blocks.toml` that no crossing runs). The sensing chain met its budgets at all four crossings: no wrong decision, resolution within 20.6 ns, at most 0.40 pJ a decision, a kick of at most 1.88 mV and a VDIV time constant of at most 108.6 ns. The upper stage ran at all four (on-resistance 474 to 1700 ohm, reverse charge 0.53 to 0.79%), and `ctrl_cosim` made no decision that differed from the comparator at any of them. `ring_frequency` stopped with 'timestep too small' at fast_hot_low_vin, fast_hot_wcs_passives and slow_cold_bcs_passives and ran past its time-out at slow_cold, and `sync_settle` stopped with 'timestep too small' at all four, so both are void there. The pump and the collapse detector are not run at the crossings.

@@ -1,6 +1,6 @@
 # Block benches
 
-Made by `make -j2 blocks` on the cells of 784a93f (the cells of the ring, sensing and upper stage as at f6c6bc7, vctr_pump and collapse_detector as at 33aa39b; the uncommitted changes of the moment were in the loop decks and this table's parser), from the schematics with wire loads. Each row runs `signoff sim benches/blocks.toml BENCH --corner CORNER --samples 0`, and the mismatch row `--samples 20` at typical. A run that signoff did not finish is written as failed, with its first message.
+Made by `make -j2 blocks` at commit d3d8afe+, from the schematics with wire loads. Each row runs `signoff sim benches/blocks.toml BENCH --corner CORNER --samples 0`, and the mismatch row `--samples 20` at typical. A run that signoff did not finish is written as failed, with its first message.
 
 | Bench | Corner | Result | Figures |
 |---|---|---|---|
@@ -10,7 +10,7 @@ Made by `make -j2 blocks` on the cells of 784a93f (the cells of the ring, sensin
 | ctrl_cosim | typical | ran | t_first=3.578e-06, t_second=4.912e-06, vin_level=1.2, up_v=6.841e-08..1.2, down_v=6.817e-08..1.2, s0_v=6.823e-08..1.2, s1_v=6.817e-08..1.2, s2_v=6.817e-08..1.2, up_area=6.724e-06, down_area=2.244e-06, decision_mismatches=0 |
 | power_train_open_loop | typical | failed (exit 1):  | ngspice: doAnalyses: TRAN:  Timestep too small; time =4.778e-08, timestep =1.25e-21: trouble with node "vin" |
 | ring_floor | fast_hot | ran | t_last=none, t_first=1.494e-05, f_floor_khz=80.3 |
-| ring_floor | slow_cold | failed (exit 1):  | ngspice had not finished after 15 minutes (patience =3 triples every time-out); see build/records/blocks/ring_floor.slow_cold/spec/ring_floor/slow_cold/run.log |
+| ring_floor | slow_cold | ran | t_last=none, t_first=7.519e-05, f_floor_khz=15.96 |
 | ring_floor | typical | ran | t_last=none, t_first=3.186e-05, f_floor_khz=37.65 |
 | ring_frequency | fast_hot | failed (exit 1):  | ngspice: doAnalyses: TRAN:  Timestep too small; time =4.676e-07, timestep =6.25e-22: trouble with node "vin" |
 | ring_frequency | slow_cold | failed (exit 1):  | ngspice had not finished after 30 minutes (patience =3 triples every time-out); see build/records/blocks/ring_frequency.slow_cold/spec/ring_frequency/slow_cold/run.log |

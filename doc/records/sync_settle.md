@@ -1,50 +1,48 @@
 # Synchronizer pull-in
 
-Made by `make sync-record` at commit 5e5a80e, from the schematic of doubler_half with wire loads. Each case runs `signoff sim benches/blocks.toml sync_settle` at one corner, start and skewed half.
+Made by `make sync-record` at commit d3d8afe, from the schematic of doubler_half with wire loads. Each case runs `signoff sim benches/blocks.toml sync_settle` at one corner, start and skewed half.
 
-40 cases, 15 missed. A case is missed when half B lies more than 18 deg from antiphase after 20 periods, or when its run gave no figure. A run that stopped with 'timestep too small' after the edge of half A that closes its last period keeps its figures, and one that stopped earlier is a miss.
+40 cases, 29 missed. A case is missed when half B lies more than 18 deg from antiphase after 20 periods, or when its run gave no figure. A run that stopped with 'timestep too small' after the edge of half A that closes its last period keeps its figures, and one that stopped earlier is a miss.
 
 | Corner | Skewed half | Start (deg) | First period (deg) | Final phase (deg) | Error (deg) | Interleave error (deg) | Last period outside 18 deg | Ring (MHz) | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | A | 0 | none | none | none | none | none | none | MISSED, timestep too small at 7.39 us |
-| typical | A | 36 | none | none | none | none | none | none | MISSED, timestep too small at 1.1 us |
-| typical | A | 72 | none | none | none | none | none | none | MISSED, timestep too small at 3.71 us |
-| typical | A | 108 | none | none | none | none | none | none | MISSED, timestep too small at 0.453 us |
-| typical | A | 144 | 176.5 | 177.4 | 2.6 | 2.6 | 0 | 2.63 | met |
-| typical | A | 180 | none | none | none | none | none | none | MISSED, timestep too small at 4.98 us |
-| typical | A | 216 | none | none | none | none | none | none | MISSED, timestep too small at 1.44 us |
-| typical | A | 252 | none | none | none | none | none | none | MISSED, timestep too small at 2.13 us |
-| typical | A | 288 | none | none | none | none | none | none | MISSED, timestep too small at 7.15 us |
-| typical | A | 324 | none | none | none | none | none | none | MISSED, timestep too small at 6.14 us |
-| typical | B | 0 | 50.3 | 181.0 | 1.0 | 1.0 | 2 | 2.65 | met, timestep too small at 10.6 us |
-| typical | B | 36 | 121.7 | 179.1 | 0.9 | 0.9 | 1 | 2.63 | met |
-| typical | B | 72 | none | none | none | none | none | none | MISSED, timestep too small at 2.6 us |
-| typical | B | 108 | none | none | none | none | none | none | MISSED, timestep too small at 2.29 us |
-| typical | B | 144 | none | none | none | none | none | none | MISSED, timestep too small at 6.74 us |
-| typical | B | 180 | 180.8 | 182.6 | 2.6 | 2.6 | 0 | 2.63 | met |
-| typical | B | 216 | none | none | none | none | none | none | MISSED, timestep too small at 5.12 us |
-| typical | B | 252 | 190.3 | 181.0 | 1.0 | 1.0 | 0 | 2.65 | met |
-| typical | B | 288 | none | none | none | none | none | none | MISSED, timestep too small at 6.32 us |
-| typical | B | 324 | none | none | none | none | none | none | MISSED, timestep too small at 1.29 us |
-| slow_cold | A | 0 | 282.0 | 179.2 | 0.8 | 0.8 | 2 | 6.25 | met |
-| slow_cold | A | 36 | 64.6 | 179.2 | 0.8 | 0.8 | 3 | 6.25 | met |
-| slow_cold | A | 72 | 122.7 | 179.2 | 0.8 | 0.8 | 2 | 6.25 | met |
-| slow_cold | A | 108 | 149.3 | 179.2 | 0.8 | 0.8 | 1 | 6.25 | met |
-| slow_cold | A | 144 | 171.5 | 179.3 | 0.7 | 0.7 | 0 | 6.25 | met |
-| slow_cold | A | 180 | 179.3 | 179.1 | 0.9 | 0.9 | 0 | 6.25 | met |
-| slow_cold | A | 216 | 180.7 | 179.2 | 0.8 | 0.8 | 0 | 6.25 | met |
-| slow_cold | A | 252 | 183.7 | 179.2 | 0.8 | 0.8 | 0 | 6.25 | met |
-| slow_cold | A | 288 | 199.6 | 179.2 | 0.8 | 0.8 | 1 | 6.25 | met |
-| slow_cold | A | 324 | 213.1 | 179.2 | 0.8 | 0.8 | 1 | 6.25 | met |
-| slow_cold | B | 0 | 30.8 | 180.9 | 0.9 | 0.9 | 3 | 6.25 | met |
-| slow_cold | B | 36 | 84.9 | 180.9 | 0.9 | 0.9 | 2 | 6.25 | met |
-| slow_cold | B | 72 | 142.6 | 180.9 | 0.9 | 0.9 | 1 | 6.25 | met |
-| slow_cold | B | 108 | 164.9 | 180.8 | 0.8 | 0.8 | 0 | 6.25 | met |
-| slow_cold | B | 144 | 180.6 | 180.8 | 0.8 | 0.8 | 0 | 6.25 | met |
-| slow_cold | B | 180 | 180.7 | 180.9 | 0.9 | 0.9 | 0 | 6.25 | met |
-| slow_cold | B | 216 | 188.4 | 180.8 | 0.8 | 0.8 | 0 | 6.25 | met |
-| slow_cold | B | 252 | 196.1 | 180.8 | 0.8 | 0.8 | 0 | 6.25 | met |
-| slow_cold | B | 288 | 216.8 | 180.9 | 0.9 | 0.9 | 1 | 6.25 | met |
-| slow_cold | B | 324 | 232.3 | 180.9 | 0.9 | 0.9 | 2 | 6.25 | met |
-
-The runs were started at commit 014a472, whose cells and `benches/blocks/sync_settle.sp` are those of 5e5a80e. Every missed case stopped with 'timestep too small', 13 of them at node vin and 2 at the branch of `vcontrol`, before its 20 periods were complete. No case that ran its 20 periods missed the limit.
+| typical | A | 0 | none | none | none | none | none | none | MISSED, timestep too small at 0.69 us |
+| typical | A | 36 | none | none | none | none | none | none | MISSED, timestep too small at 5.78 us |
+| typical | A | 72 | none | none | none | none | none | none | MISSED, timestep too small at 2.99 us |
+| typical | A | 108 | none | none | none | none | none | none | MISSED, timestep too small at 0.397 us |
+| typical | A | 144 | none | none | none | none | none | none | MISSED, timestep too small at 1.24 us |
+| typical | A | 180 | none | none | none | none | none | none | MISSED, timestep too small at 0.798 us |
+| typical | A | 216 | none | none | none | none | none | none | MISSED, timestep too small at 3.47 us |
+| typical | A | 252 | none | none | none | none | none | none | MISSED, timestep too small at 1.91 us |
+| typical | A | 288 | none | none | none | none | none | none | MISSED, timestep too small at 5.03 us |
+| typical | A | 324 | 200.6 | 178.7 | 1.3 | 1.3 | 1 | 2.70 | met |
+| typical | B | 0 | none | none | none | none | none | none | MISSED, timestep too small at 0.0472 us |
+| typical | B | 36 | none | none | none | none | none | none | MISSED, timestep too small at 2.22 us |
+| typical | B | 72 | none | none | none | none | none | none | MISSED, timestep too small at 2.73 us |
+| typical | B | 108 | none | none | none | none | none | none | MISSED, timestep too small at 0.112 us |
+| typical | B | 144 | none | none | none | none | none | none | MISSED, timestep too small at 4.22 us |
+| typical | B | 180 | none | none | none | none | none | none | MISSED, timestep too small at 4.34 us |
+| typical | B | 216 | none | none | none | none | none | none | MISSED, timestep too small at 0.122 us |
+| typical | B | 252 | none | none | none | none | none | none | MISSED, timestep too small at 0.531 us |
+| typical | B | 288 | none | none | none | none | none | none | MISSED, timestep too small at 0.208 us |
+| typical | B | 324 | none | none | none | none | none | none | MISSED, timestep too small at 0.371 us |
+| slow_cold | A | 0 | 281.9 | 177.9 | 2.1 | 2.1 | 2 | 6.04 | met |
+| slow_cold | A | 36 | none | none | none | none | none | none | MISSED, timestep too small at 0.348 us |
+| slow_cold | A | 72 | 120.5 | 178.1 | 1.9 | 1.9 | 2 | 6.04 | met |
+| slow_cold | A | 108 | 145.2 | 176.9 | 3.1 | 3.1 | 1 | 6.04 | met |
+| slow_cold | A | 144 | 170.8 | 177.8 | 2.2 | 2.2 | 0 | 6.04 | met |
+| slow_cold | A | 180 | none | none | none | none | none | none | MISSED, timestep too small at 0.24 us |
+| slow_cold | A | 216 | 177.7 | 178.6 | 1.4 | 1.4 | 0 | 6.04 | met |
+| slow_cold | A | 252 | none | none | none | none | none | none | MISSED, timestep too small at 0.524 us |
+| slow_cold | A | 288 | none | none | none | none | none | none | MISSED, timestep too small at 0.0556 us |
+| slow_cold | A | 324 | 215.1 | 175.4 | 4.6 | 4.6 | 1 | 6.04 | met |
+| slow_cold | B | 0 | 32.5 | 182.7 | 2.7 | 2.7 | 3 | 6.07 | met |
+| slow_cold | B | 36 | none | none | none | none | none | none | MISSED, timestep too small at 0.143 us |
+| slow_cold | B | 72 | none | none | none | none | none | none | MISSED, timestep too small at 0.0556 us |
+| slow_cold | B | 108 | none | none | none | none | none | none | MISSED, timestep too small at 0.638 us |
+| slow_cold | B | 144 | 181.5 | 183.1 | 3.1 | 3.1 | 0 | 6.00 | met |
+| slow_cold | B | 180 | none | none | none | none | none | none | MISSED, timestep too small at 0.0574 us |
+| slow_cold | B | 216 | 189.5 | 182.5 | 2.5 | 2.5 | 0 | 5.96 | met, timestep too small at 3.75 us |
+| slow_cold | B | 252 | none | none | none | none | none | none | MISSED, timestep too small at 3.09 us |
+| slow_cold | B | 288 | none | none | none | none | none | none | MISSED, timestep too small at 0.237 us |
+| slow_cold | B | 324 | 238.0 | 182.4 | 2.4 | 2.4 | 2 | 6.08 | met |
