@@ -229,7 +229,18 @@ The efficiency rows are met at typical with 2.0 points to spare at 1.2 V and 0.8
 
 `make acquire-record` at slow_cold and 50 uA, on the extracted half at commit 014a472, reached 90% of target 2.35 us after the supply ramp began, but never locked. VCTR powers up at 0, and every decision found VOUT low and issued a pull_down (56 pull_down pulses, no pull_up), so VCTR stayed below 10 mV and the ring at full speed (12.6 MHz, halves within 0.1 degree of antiphase). VOUT settled at 1.823 V, 3.5% below its 1.89 V target, for the whole 25 us of the run. The loop bench, started at the slow_cold lock point (VCTR 0.40 V, about a quarter of the frequency), holds VOUT on target at the same corner and load, so on the extracted half VOUT most likely falls again as the ring speeds up towards full speed. From reset the loop starts on the wrong side of that maximum, where a pull_down lowers VOUT further, and it cannot leave.
 
-Not fixed yet. The frequency at which VOUT peaks at slow_cold must be found with the open-loop bench on the extracted half, and either the full speed must stay below it (a floor on VCTR once the detector lets go, or a weaker starve device), or the losses that make VOUT fall at high frequency (the extracted bottom-plate and drive-net loads) must come down.
+The open-loop power train shows where the stall lies. The deck `benches/blocks/power_train_from_reset.sp` runs both extracted halves with the loop bench's skew on half B, VCTR held through 10 kohm, 50 uA, and the supply ramped from 0 in 1 us. It was run with `signoff sim --corner CORNER --samples 0 --at vc=VCTR` through a configuration with the cell, library and solver options of `benches/records.toml`, where the bench now stands (`signoff sim benches/records.toml power_train_from_reset`); VOUT is its mean from 5.5 to 6.5 us. At slow_cold VOUT rises with the ring's speed all the way to full speed, but from power-up it never reaches its 1.89 V target:
+
+| VCTR (V) | Ring (MHz) | VOUT at 6 us (V) |
+|---|---|---|
+| 0.3 | 4.87 | 1.695 |
+| 0.2 | 7.08 | 1.746 |
+| 0.1 | 9.38 | 1.780 |
+| 0 | 12.52 | 1.817 |
+
+So VOUT has no peak below full speed, and a limit on full speed would not help. A copy of the deck, not kept, that starts from the loop bench's initial conditions with VIN already up, and saves the upper stage's nodes of stage 0 of half A, gives 2.073 V at VCTR = 0 and 1.887 V at VCTR = 0.4 V, so from power-up the power train settles in a second, worse state. At VCTR = 0 that state draws 767 uA from VIN against 218 uA for the settled one. The node that differs is the gate of the upper stage's PMOS switch: settled, gp swings from 0.87 to 2.00 V, and from power-up it swings from -0.23 to 0.91 V, about 1.1 V lower, with VOUT at 1.82 V. The switch then never turns off, and charge flows back from VOUT through it. gp's high level is restored only through the cross-coupled clamp pair to VOUT, and from power-up gpb falls only to 1.26 V, less than a threshold below VOUT, so the clamp hardly conducts and gp keeps the low level that the bootstrap capacitor gave it at power-up. On the schematic the same run from power-up reaches 2.085 V at slow_cold (`signoff sim benches/blocks.toml power_train_from_reset --corner slow_cold --samples 0`), so the extracted gate and drive-net capacitances make the difference. At typical the extracted power train from power-up reaches 2.020 V at full speed against a 2.100 V target, which is the typical acquisition's stall too. At fast_hot it reaches 2.585 V, above target, and the fast_hot acquisition regulates.
+
+Not fixed yet. The upper stage needs a DC path that sets gp to VOUT from power-up (for example a high-value resistor from gp to VOUT, sized so that its current is small against the switch's charge), or a larger Cboot_pb, so that gpb swings far enough to turn the clamp on. Either changes the drawn half, its DRC and LVS, and every loop figure, so it must come with the next layout revision.
 
 ## Load steps from 20 to 80 uA and back
 
