@@ -323,8 +323,9 @@ disturbed. Rows F1 to F5 keep its findings.
        at every code, so it need not start on the table.
      - ``make offset-starts-record`` (runs started 20 mV either side of each lock point,
        ``doc/records/offset_starts.md``): both fast_hot starts locked, the four others came back to
-       single-unit steps but not to a second reversal within 21 decisions; the efficiency_vin_low row at
-       fast_hot. Pending (loop_records, lock_point_table).
+       single-unit steps but not to a second reversal within 21 decisions. The fast_hot, 1.08 V point was
+       searched again with the rejection (its 0.72 V trial fired and was rejected), giving 0.527 V, from
+       which the efficiency_vin_low case regulates. Pending (loop_records).
    * - F3
      - loop_lock cannot fail: the window ran from the second to the fourth reversal, so every run that
        had a window counted exactly two reversals.
@@ -342,7 +343,8 @@ disturbed. Rows F1 to F5 keep its findings.
        chosen on the model so that the limit cycle at lock stays at one unit. The model shows that no
        count meets 20 us for the load release with the present unit and codes (37 to 46 us over the corners).
      - The logic bench; the model's lock transients (``doc/model/``); ``make load-steps-record`` and
-       ``make step-record``. Pending (collapse_recovery).
+       ``make step-record`` on the 10 pF hold: every step up came back within 3% in 9.0 to 15.6 us, but
+       no release from 80 to 20 uA did within 20 us. Pending (collapse_recovery).
    * - F5
      - The power train loses twice its budget, mostly in its floorplan: 2.2 pF of switched wiring costs
        about 18.8 uW at typical, 50 uA.

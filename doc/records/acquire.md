@@ -22,3 +22,5 @@ The runs were stopped after the offset and stress records, so that the clean-clo
 | slow_cold,10e-6 | 10 | 1.6047 | 0.0002 |
 
 slow_cold with the 1 us ramp ran its whole 25 us: VOUT reached 90% of target at 2.25 us and then sat at 1.816 V (-3.9%) with VCTR at 0.010 V, the rings at full speed, and the loop pulling down. typical was still at full speed at 15 us with VOUT 1.9% low, and fast_hot was regulating at 35 us (VOUT -0.4% of 2.31 V, VCTR 0.788 V at the 1.32 V lock point).
+
+The stall at slow_cold and typical is the power train's own. Run open loop from power-up at full speed, the extracted halves reach only 1.817 V at slow_cold and 2.020 V at typical, because the gate of the upper stage's PMOS switch settles about 1.1 V low and the switch never turns off (`benches/blocks/power_train_from_reset.sp`, "Acquisition from reset stalls at full speed at slow_cold" in `doc/notes/integration.md`).
