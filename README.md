@@ -53,8 +53,9 @@ figures come from the commands named in the last column. `doc/datasheet.md` coll
 | Logic bench and reset test failures | 0 | 0 | | RTL, `logic` |
 | Routed logic: violations, setup and hold slack (slow and fast, 5% derate) | 0, at least 0, at least 0 | 0, 11.03 ns, 0.104 ns | | routed design, `flow` |
 | Logic power at 3.75 MHz and 1.2 V | 1.5 uW in the architecture | 2.51 uW (missed) | typical Liberty | routed design, `make flow` |
+| Recovery within 3% on transistors | at most 20 us | 11.2, 12.0, 15.6 us after a step from 20 to 80 uA; 11.7 us (slow_cold) and 9.0 us (fast_hot) after a step from no load to 80 uA; not within 20 us after the release from 80 to 20 uA at any corner (missed) | typical, slow_cold, fast_hot | extracted half, `make load-steps-record` at c2f8e58 and `make step-record` at 3db94c9+ (`doc/records/`) |
 | Ring frequency of one half at VCTR = 0 | at least 12 MHz | 18.1, 12.4, 24.3 MHz | typical, slow_cold, fast_hot | extracted half, `signoff run signoff/doubler_half.toml` |
-| Ring floor with VCTR at VIN | below 56, 36, 91 kHz | 37.2, 15.8, 78.8 kHz | typical, slow_cold, fast_hot | schematic, `make blocks` (`doc/records/blocks.md`) |
+| Ring floor with VCTR at VIN | below 56, 36, 91 kHz | 37.7, 16.0, 80.3 kHz | typical, slow_cold, fast_hot | schematic, `make blocks` at d3d8afe (`doc/records/blocks.md`) |
 | Collapse detector trip | below the lowest VOUT in lock | 1.641, 1.629, 1.651 V | typical, slow_cold, fast_hot | schematic, `make blocks` |
 | Comparator offset, sigma | at most 4 mV | 3.28 mV (20 seeds) | typical | schematic, `signoff sim benches/blocks.toml sensing_offset --samples 20` |
 | Comparator noise at VOUT | | 0.37, 0.50, 0.32 mV rms, estimate from .noise | typical, slow_cold, fast_hot | schematic, `model` bench |
@@ -163,6 +164,8 @@ stopped stays in its table as a failure.
 | `make lock-points-sweep` | The loop bench's starting VCTR at every corner, VIN and load (`benches/lock_points.inc`), from a closed-loop run of each case |
 | `make logic`, `make flow` | The logic bench and reset test; the OpenROAD flow of doubler_ctrl, which rewrites `spice/logic_power.spice` |
 | `signoff sim benches/records.toml drift --corner CORNER` | VCTR's drift with no pulse and the unit in the closed loop, with the logic against a fixed comparator pattern; `benches/reference.toml` runs it at the reference setting (doc/notes/integration.md) |
+| `signoff sim benches/records.toml power_train_from_reset --corner CORNER --at vc=VCTR` | The two extracted halves open loop at a fixed VCTR from a supply ramped from 0, which shows the power-up state of the upper stage (doc/notes/integration.md) |
+| `python3 benches/lock_points.py benches/lock_points.inc --case CORNER,VIN,LOAD` | The lock point of one case searched again with the pump idle, keeping every other point of the table |
 | `signoff sim benches/records.toml losses --corner typical` | The power train's input power split by supply path at a fixed VCTR |
 | `make layout`, `make layout-picture` | The drawn half from `layout/doubler_half.tcl`, and its picture |
 

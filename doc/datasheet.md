@@ -41,8 +41,9 @@ Unless a row names another run, the closed-loop, start-up and idle figures come 
 | Model efficiency minus transistors | ±3 points | +0.17 points (transistors 62.80%) | typical, 50 uA | model and extracted half, `model` |
 | Model efficiency at 50 uA | | 63.0%, 67.0%, 56.7% | typical, slow_cold, fast_hot | model, `doc/model/results.md` |
 | Model recovery within 3% | at most 20 us | 12 to 21 us for start-ups from the ramp's start, 8 to 12 us for steps up, 37 to 46 us for the release from 80 to 20 uA and for a pulse train (missed) | three corners | model, `doc/model/results.md` |
+| Recovery within 3% on transistors | at most 20 us | 11.2, 12.0, 15.6 us after a step from 20 to 80 uA; 11.7 us (slow_cold) and 9.0 us (fast_hot) after a step from no load to 80 uA; not within 20 us after the release from 80 to 20 uA at any corner (missed) | typical, slow_cold, fast_hot | extracted half, `make load-steps-record` at c2f8e58 and `make step-record` at 3db94c9+ (`doc/records/`) |
 | Ring frequency of one half at VCTR = 0 | at least 12 MHz | 18.1, 12.4, 24.3 MHz | typical, slow_cold, fast_hot | extracted half, `signoff run signoff/doubler_half.toml` |
-| Ring floor with VCTR at VIN | below 56, 36, 91 kHz | 37.2, 15.8, 78.8 kHz | typical, slow_cold, fast_hot | schematic, `make blocks` (`doc/records/blocks.md`) |
+| Ring floor with VCTR at VIN | below 56, 36, 91 kHz | 37.7, 16.0, 80.3 kHz | typical, slow_cold, fast_hot | schematic, `make blocks` at d3d8afe (`doc/records/blocks.md`) |
 | Collapse detector trip | below the lowest VOUT in lock | 1.641, 1.629, 1.651 V | typical, slow_cold, fast_hot | schematic, `make blocks` |
 | Comparator offset, sigma | at most 4 mV | 3.28 mV (20 seeds) | typical | schematic, `signoff sim benches/blocks.toml sensing_offset --samples 20` |
 | Comparator noise at VOUT | | 0.37, 0.50, 0.32 mV rms, estimate from .noise | typical, slow_cold, fast_hot | schematic, `model` bench |
