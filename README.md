@@ -31,7 +31,7 @@ voltage VCTR, which sets the ring frequency and so the output impedance.
 The sign-off rows simulate the whole doubler with `doubler_half` extracted from its drawn layout
 (capacitance only, `signoff run signoff/doubler.toml`) and the other blocks from their schematics with
 estimated wire loads. The closed-loop, idle and start-up figures below come from the clean-clone CI run of
-commit 5bb9344 (`.ci/run`, extracted half), and the table under "Closed-loop runs" lists every loop case.
+commit 10d4759 (`.ci/run`, extracted half), and the table under "Closed-loop runs" lists every loop case.
 The model's figures come from the `model` bench of the same run and from `doc/model/results.md`. The block
 figures come from the commands named in the last column. `doc/datasheet.md` collects them by block.
 
@@ -41,7 +41,7 @@ figures come from the commands named in the last column. `doc/datasheet.md` coll
 | Mean VOUT error, 20 and 80 uA | ±3% | -0.039% to +0.030% at the three corners | 20 and 80 uA | extracted half, `loop` |
 | Mean VOUT error over mismatch | ±3% | -0.213% to +0.305% in 12 samples | six seeds, 20 and 80 uA, typical | extracted half, `loop` |
 | Efficiency, logic estimate included | at least 60% (72% stretch) | 62.8% typical, 66.7% slow_cold, 56.4% fast_hot (missed) | 50 uA | extracted half, `loop` |
-| Efficiency at the VIN ends | at least 60% | 63.9% (typical) and no figure (fast_hot, started far from lock, VOUT at 1.50 V; missed) at 1.08 V; 61.5% (typical) and 65.2% (slow_cold) at 1.32 V | 50 uA | extracted half, `loop` |
+| Efficiency at the VIN ends | at least 60% | 63.9% (typical) and 59.5% (fast_hot, missed) at 1.08 V; 61.5% (typical) and 65.2% (slow_cold) at 1.32 V | 50 uA | extracted half, `loop` |
 | Peak-to-peak ripple over the window | at most 30 mV at 80 uA (15 mV stretch) | 9.9 mV (typical), 7.0 mV (slow_cold), 14.4 mV (fast_hot) | 80 uA | extracted half, `loop` |
 | Reversals in the five-decision window | at least 2 | 2 to 4 at every corner with runs of at most three (met); 0 to 4 over the mismatch samples | 20 and 80 uA | extracted half, `loop` |
 | Phase of half B from antiphase, mean | at most 18 degrees | 1.2 to 5.0 degrees | 3 fF of skew on half B | extracted half, `loop` |
@@ -66,9 +66,11 @@ The loop and idle figures count the logic as OpenROAD's estimate of the routed d
 and VIN squared. Rows not yet met at every corner, the parts not yet built and the open findings of the
 design review (`doc/design_review.rst`) are listed with their reasons in `signoff/pending`. Note in
 particular that the loop now locks in its five-decision window at every corner and load (10 pF hold since
-commit 33aa39b, so that one pump unit outweighs VCTR's drift; `doc/notes/integration.md`), that the fast_hot
-case at 1.08 V starts far from its lock point and gives no figure, and that the release from 80 to 20 uA
-cannot come back within 20 us with the present pump unit and step codes (the model gives 37 to 46 us).
+commit 33aa39b, so that one pump unit outweighs VCTR's drift; `doc/notes/integration.md`), that the release
+from 80 to 20 uA cannot come back within 20 us with the present pump unit and step codes (the model gives
+37 to 46 us, and no transistor record did), and that from power-up at slow_cold and typical the power train
+settles in a state whose VOUT at full speed stays below target, because the gate of the upper stage's PMOS
+switch starts about 1.1 V low on the extracted half (`doc/notes/integration.md`, acquisition_record).
 
 ## Closed-loop runs
 
@@ -83,36 +85,39 @@ decisions. Inside the window it counts the reversals, the longest one-way run, t
 the span of VCTR's decision means. The step is 0.5 ns, and 0.25 ns at fast_hot, where a latch flip within
 one 0.5 ns step makes Newton diverge.
 
-The table gives every loop case of the clean-clone CI run of commit 5bb9344 (`.ci/run`, extracted half,
-eight runs sharing the machine). The whole run took 83 minutes on 8 cores (534 CPU-minutes of user time in all), and its loop runs took 26,131 CPU-seconds (the run of 8c35a1f: 26,830 CPU-seconds for all the benches and 76 minutes in all), against the 240 CPU-minutes and 45 minutes planned (`signoff/pending`, closed_loop_cpu_time).
+The table gives every loop case of the clean-clone CI run of commit 10d4759 (`.ci/run`, extracted half,
+eight runs sharing the machine), with each run's CPU-seconds as ngspice reports its analysis time. The whole
+run took 41.9 minutes on 8 cores and 264.5 CPU-minutes of user time (15,870 s, `/usr/bin/time`), of which
+the loop runs took 12,778 CPU-seconds, against the 45 minutes and 240 CPU-minutes planned (`signoff/pending`,
+closed_loop_cpu_time).
 
-| Case | VOUT error | Efficiency | Ripple | Reversals | Longest run | Top code | Phase error (degrees) | CPU-seconds | Simulated time | Note |
-|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold, 20 uA, 1.08 V | -0.003% | 65.4% | 13.6 mV | 2 | 2 | 0 | 1.3 | 1239 | 21.9 us |  |
-| slow_cold, 50 uA, 1.08 V | +0.004% | 66.7% | 9.0 mV | 2 | 2 | 0 | 1.5 | 826 | 9.5 us |  |
-| slow_cold, 50 uA, 1.32 V | +0.011% | 65.2% | 15.6 mV | 2 | 2 | 0 | 1.9 | 973 | 11.6 us |  |
-| slow_cold, 80 uA, 1.08 V | +0.007% | 66.7% | 7.0 mV | 2 | 3 | 0 | 2.3 | 674 | 5.9 us |  |
-| typical, 20 uA, 1.2 V | +0.023% | 59.6% | 15.5 mV | 4 | 1 | 0 | 2.0 | 1273 | 22.3 us |  |
-| typical, 50 uA, 1.08 V | +0.001% | 63.9% | 8.8 mV | 4 | 1 | 0 | 1.5 | 803 | 8.0 us |  |
-| typical, 50 uA, 1.2 V | -0.042% | 62.8% | 14.3 mV | 2 | 2 | 0 | 1.7 | 825 | 8.9 us |  |
-| typical, 50 uA, 1.32 V | -0.015% | 61.5% | 16.5 mV | 2 | 2 | 0 | 2.3 | 925 | 9.8 us |  |
-| typical, 80 uA, 1.2 V | -0.019% | 63.6% | 9.9 mV | 2 | 2 | 0 | 2.0 | 700 | 5.6 us |  |
-| typical, 20 uA, 1.2 V, sample 1 | -0.170% | 59.8% | 27.2 mV | 0 | 5 | 1 | 3.9 | 1225 | 22.3 us |  |
-| typical, 20 uA, 1.2 V, sample 2 | -0.054% | 59.6% | 18.1 mV | 3 | 2 | 0 | 2.2 | 1293 | 22.3 us |  |
-| typical, 20 uA, 1.2 V, sample 3 | -0.082% | 59.8% | 18.8 mV | 2 | 3 | 0 | 3.1 | 1421 | 22.3 us |  |
-| typical, 20 uA, 1.2 V, sample 4 | -0.213% | 59.8% | 31.2 mV | 0 | 5 | 1 | 2.4 | 1377 | 22.3 us |  |
-| typical, 20 uA, 1.2 V, sample 5 | +0.061% | 59.5% | 16.8 mV | 2 | 3 | 0 | 2.0 | 1270 | 22.3 us |  |
-| typical, 20 uA, 1.2 V, sample 6 | +0.305% | 59.4% | 14.6 mV | 4 | 1 | 0 | 2.9 | 1459 | 22.3 us |  |
-| typical, 80 uA, 1.2 V, sample 1 | -0.003% | 63.7% | 11.2 mV | 0 | 5 | 1 | 2.9 | 723 | 5.6 us |  |
-| typical, 80 uA, 1.2 V, sample 2 | -0.062% | 63.6% | 11.0 mV | 1 | 3 | 0 | 2.9 | 722 | 6.1 us |  |
-| typical, 80 uA, 1.2 V, sample 3 | -0.077% | 63.7% | 10.6 mV | 1 | 4 | 0 | 1.2 | 658 | 5.6 us |  |
-| typical, 80 uA, 1.2 V, sample 4 | -0.051% | 63.7% | 12.6 mV | 0 | 5 | 1 | 5.0 | 754 | 6.1 us |  |
-| typical, 80 uA, 1.2 V, sample 5 | +0.067% | 63.6% | 8.5 mV | 4 | 1 | 0 | 2.2 | 678 | 5.6 us |  |
-| typical, 80 uA, 1.2 V, sample 6 | +0.297% | 63.4% | 11.4 mV | 2 | 2 | 0 | 1.5 | 732 | 5.6 us |  |
-| fast_hot, 20 uA, 1.32 V | +0.030% | 51.4% | 20.8 mV | 2 | 2 | 0 | 2.5 | 1940 | 22.3 us |  |
-| fast_hot, 50 uA, 1.08 V | none | none | none | none | none | none | none | 1684 | 17.5 us | started at 0.670 V, far from lock; VOUT fell to 1.50 V and the window did not close within the run |
-| fast_hot, 50 uA, 1.32 V | +0.002% | 56.4% | 15.5 mV | 3 | 2 | 0 | 3.9 | 1085 | 8.9 us |  |
-| fast_hot, 80 uA, 1.32 V | -0.039% | 58.0% | 14.4 mV | 2 | 2 | 0 | 2.1 | 872 | 5.6 us |  |
+| Case | VOUT error | Efficiency | Ripple | Reversals | Longest run | Top code | Phase error (degrees) | CPU-seconds | Simulated time |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_cold, 20 uA, 1.08 V | -0.003% | 65.4% | 13.6 mV | 2 | 2 | 0 | 1.3 | 614 | 21.9 us |
+| slow_cold, 50 uA, 1.08 V | +0.004% | 66.7% | 9.0 mV | 2 | 2 | 0 | 1.5 | 456 | 9.5 us |
+| slow_cold, 50 uA, 1.32 V | +0.011% | 65.2% | 15.6 mV | 2 | 2 | 0 | 1.9 | 535 | 11.6 us |
+| slow_cold, 80 uA, 1.08 V | +0.007% | 66.7% | 7.0 mV | 2 | 3 | 0 | 2.3 | 327 | 5.9 us |
+| typical, 20 uA, 1.2 V | +0.023% | 59.6% | 15.5 mV | 4 | 1 | 0 | 2.0 | 647 | 22.3 us |
+| typical, 50 uA, 1.08 V | +0.001% | 63.9% | 8.8 mV | 4 | 1 | 0 | 1.5 | 425 | 8.0 us |
+| typical, 50 uA, 1.2 V | -0.042% | 62.8% | 14.3 mV | 2 | 2 | 0 | 1.7 | 435 | 8.9 us |
+| typical, 50 uA, 1.32 V | -0.015% | 61.5% | 16.5 mV | 2 | 2 | 0 | 2.3 | 495 | 9.8 us |
+| typical, 80 uA, 1.2 V | -0.019% | 63.6% | 9.9 mV | 2 | 2 | 0 | 2.0 | 376 | 5.6 us |
+| typical, 20 uA, 1.2 V, sample 1 | -0.170% | 59.8% | 27.2 mV | 0 | 5 | 1 | 3.9 | 645 | 22.3 us |
+| typical, 20 uA, 1.2 V, sample 2 | -0.054% | 59.6% | 18.1 mV | 3 | 2 | 0 | 2.2 | 648 | 22.3 us |
+| typical, 20 uA, 1.2 V, sample 3 | -0.082% | 59.8% | 18.8 mV | 2 | 3 | 0 | 3.1 | 648 | 22.3 us |
+| typical, 20 uA, 1.2 V, sample 4 | -0.213% | 59.8% | 31.2 mV | 0 | 5 | 1 | 2.4 | 673 | 22.3 us |
+| typical, 20 uA, 1.2 V, sample 5 | +0.061% | 59.5% | 16.8 mV | 2 | 3 | 0 | 2.0 | 676 | 22.3 us |
+| typical, 20 uA, 1.2 V, sample 6 | +0.305% | 59.4% | 14.6 mV | 4 | 1 | 0 | 2.9 | 667 | 22.3 us |
+| typical, 80 uA, 1.2 V, sample 1 | -0.003% | 63.7% | 11.2 mV | 0 | 5 | 1 | 2.9 | 340 | 5.6 us |
+| typical, 80 uA, 1.2 V, sample 2 | -0.062% | 63.6% | 11.0 mV | 1 | 3 | 0 | 2.9 | 359 | 6.1 us |
+| typical, 80 uA, 1.2 V, sample 3 | -0.077% | 63.7% | 10.6 mV | 1 | 4 | 0 | 1.2 | 335 | 5.6 us |
+| typical, 80 uA, 1.2 V, sample 4 | -0.051% | 63.7% | 12.6 mV | 0 | 5 | 1 | 5.0 | 376 | 6.1 us |
+| typical, 80 uA, 1.2 V, sample 5 | +0.067% | 63.6% | 8.5 mV | 4 | 1 | 0 | 2.2 | 350 | 5.6 us |
+| typical, 80 uA, 1.2 V, sample 6 | +0.297% | 63.4% | 11.4 mV | 2 | 2 | 0 | 1.5 | 347 | 5.6 us |
+| fast_hot, 20 uA, 1.32 V | +0.030% | 51.4% | 20.8 mV | 2 | 2 | 0 | 2.5 | 980 | 22.3 us |
+| fast_hot, 50 uA, 1.08 V | -0.145% | 59.5% | 12.7 mV | 1 | 4 | 0 | 1.5 | 474 | 7.3 us |
+| fast_hot, 50 uA, 1.32 V | +0.002% | 56.4% | 15.5 mV | 3 | 2 | 0 | 3.9 | 553 | 8.9 us |
+| fast_hot, 80 uA, 1.32 V | -0.039% | 58.0% | 14.4 mV | 2 | 2 | 0 | 2.1 | 398 | 5.6 us |
 
 ## Set-up and use
 
@@ -122,7 +127,7 @@ Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under 
 Python 3 with pip, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the closed loop at the typical corner, 1.2 V and 50 uA (the run took 825 CPU-seconds in the CI run of 5bb9344 with eight runs sharing the machine, plus the build of the netlists, the logic models and the layout). It prints the bench's progress every
+Run the closed loop at the typical corner, 1.2 V and 50 uA (the run took 435 CPU-seconds in the CI run of 10d4759 with eight runs sharing the machine, plus the build of the netlists, the logic models and the layout). It prints the bench's progress every
 half decision, then the figures and the rows that this run covers, and fails only when the run gave no
 figures:
 
@@ -140,7 +145,7 @@ faults):
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`.ci/run` does the same from a clean clone and with an empty HOME. The clean-clone run of 5bb9344 took 83 minutes on 8 cores.
+`.ci/run` does the same from a clean clone and with an empty HOME. The clean-clone run of 10d4759 took 41.9 minutes on 8 cores and 264.5 CPU-minutes.
 
 ## Records
 

@@ -24,7 +24,7 @@ Every figure below names its source: the Python model (`ostinato/model.py`), the
 
 ## Characteristics
 
-Unless a row names another run, the closed-loop, start-up and idle figures come from the clean-clone CI run of commit 5bb9344 (`.ci/run`), where `doubler_half` is extracted from its layout and the other blocks are simulated from their schematics with estimated wire loads. The loop bench measures over a window of five decisions from a settled start.
+Unless a row names another run, the closed-loop, start-up and idle figures come from the clean-clone CI run of commit 10d4759 (`.ci/run`), where `doubler_half` is extracted from its layout and the other blocks are simulated from their schematics with estimated wire loads. The loop bench measures over a window of five decisions from a settled start.
 
 | Figure | Limit | Value | Condition | Source, run |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ Unless a row names another run, the closed-loop, start-up and idle figures come 
 | Mean VOUT error, 20 and 80 uA | ±3% | -0.039% to +0.030% at the three corners | 20 and 80 uA | extracted half, `loop` |
 | Mean VOUT error over mismatch | ±3% | -0.213% to +0.305% in 12 samples | six seeds, 20 and 80 uA, typical | extracted half, `loop` |
 | Efficiency, logic estimate included | at least 60% (72% stretch) | 62.8% typical, 66.7% slow_cold, 56.4% fast_hot (missed) | 50 uA | extracted half, `loop` |
-| Efficiency at the VIN ends | at least 60% | 63.9% (typical) and no figure (fast_hot, started far from lock, VOUT at 1.50 V; missed) at 1.08 V; 61.5% (typical) and 65.2% (slow_cold) at 1.32 V | 50 uA | extracted half, `loop` |
+| Efficiency at the VIN ends | at least 60% | 63.9% (typical) and 59.5% (fast_hot, missed) at 1.08 V; 61.5% (typical) and 65.2% (slow_cold) at 1.32 V | 50 uA | extracted half, `loop` |
 | Peak-to-peak ripple over the window | at most 30 mV at 80 uA (15 mV stretch) | 9.9 mV (typical), 7.0 mV (slow_cold), 14.4 mV (fast_hot) | 80 uA | extracted half, `loop` |
 | Reversals in the five-decision window | at least 2 | 2 to 4 at every corner with runs of at most three (met); 0 to 4 over the mismatch samples | 20 and 80 uA | extracted half, `loop` |
 | Phase of half B from antiphase, mean | at most 18 degrees | 1.2 to 5.0 degrees | 3 fF of skew on half B | extracted half, `loop` |
