@@ -331,10 +331,12 @@ CROSSING_AT_ctrl_cosim.slow_cold := --at vin_nom=1.08
 
 # Record closed-loop runs at 50 uA started 20 mV either side of each corner's lock point, three at once
 # A run lasts OFFSET_SETTLE decisions and the five of the window, which opens at the lock: 20 mV is 34 units of
-# 0.58 mV at slow_cold, which the re-arming step rule covers in about 15 decisions.
+# 0.58 mV at slow_cold, which the re-arming step rule covers in about 15 decisions. The search overshoots at
+# codes 2 and 3 and hunts back through code 1, which took the second reversal at code 0 past decision 21 at
+# typical and slow_cold, so a run lasts 28 decisions before its window.
 OFFSET_CASES := typical:-0.02 typical:0.02 slow_cold:-0.02 slow_cold:0.02 fast_hot:-0.02 fast_hot:0.02
 OFFSET_JOBS := 3
-OFFSET_SETTLE := 16
+OFFSET_SETTLE := 28
 offset-starts-record: all
 	@mkdir -p build/records/offset
 	@echo "$(OFFSET_CASES)" | tr ' ' '\n' | xargs -P $(OFFSET_JOBS) -I CASE sh -c '\
