@@ -240,7 +240,9 @@ The open-loop power train shows where the stall lies. The deck `benches/blocks/p
 
 So VOUT has no peak below full speed, and a limit on full speed would not help. A copy of the deck, not kept, that starts from the loop bench's initial conditions with VIN already up, and saves the upper stage's nodes of stage 0 of half A, gives 2.073 V at VCTR = 0 and 1.887 V at VCTR = 0.4 V, so from power-up the power train settles in a second, worse state. At VCTR = 0 that state draws 767 uA from VIN against 218 uA for the settled one. The node that differs is the gate of the upper stage's PMOS switch: settled, gp swings from 0.87 to 2.00 V, and from power-up it swings from -0.23 to 0.91 V, about 1.1 V lower, with VOUT at 1.82 V. The switch then never turns off, and charge flows back from VOUT through it. gp's high level is restored only through the cross-coupled clamp pair to VOUT, and from power-up gpb falls only to 1.26 V, less than a threshold below VOUT, so the clamp hardly conducts and gp keeps the low level that the bootstrap capacitor gave it at power-up. On the schematic the same run from power-up reaches 2.085 V at slow_cold (`signoff sim benches/blocks.toml power_train_from_reset --corner slow_cold --samples 0`), so the extracted gate and drive-net capacitances make the difference. At typical the extracted power train from power-up reaches 2.020 V at full speed against a 2.100 V target, which is the typical acquisition's stall too. At fast_hot it reaches 2.585 V, above target, and the fast_hot acquisition regulates.
 
-Not fixed yet. The upper stage needs a DC path that sets gp to VOUT from power-up (for example a high-value resistor from gp to VOUT, sized so that its current is small against the switch's charge), or a larger Cboot_pb, so that gpb swings far enough to turn the clamp on. Either changes the drawn half, its DRC and LVS, and every loop figure, so it must come with the next layout revision.
+Two fixes were tried on hand-edited copies of the extracted netlist of that run, not kept, each run once from power-up at slow_cold with VCTR at 0. A 10 Mohm resistor from each gp to VOUT gave 2.010 V at 6 us, gp swinging from 0.98 to 2.21 V and 229 uA from VIN. Cboot_pb at 6 by 6 um in place of 4 by 4 um gave 2.009 V, gp from 1.07 to 2.22 V and 230 uA, with gpb falling to 1.21 V. Both leave the power-up state and were still rising at the end of the run, against 2.073 V for the settled start. The resistor would have to be far larger to leave the bootstrap alone at the ring floor, where a half period lasts about 30 us, so the larger Cboot_pb is the fix to draw.
+
+Not fixed yet. Cboot_pb at 6 by 6 um changes the drawn half, its DRC and LVS, and every loop figure and lock point, so it must come with the next layout revision, followed by the acquisition record at the three corners.
 
 ## Load steps from 20 to 80 uA and back
 
