@@ -322,9 +322,8 @@ disturbed. Rows F1 to F5 keep its findings.
      - A trial in which ``fire`` rose is rejected and counted as VOUT far low. The loop re-arms its step
        at every code, so it need not start on the table.
      - ``make offset-starts-record`` (runs started 20 mV either side of each lock point,
-       ``doc/records/offset_starts.md``): both fast_hot starts locked within 21 decisions, and the four
-       others, which overshoot at codes 2 and 3, locked 33 to 35 us after the start in runs of 28
-       decisions before the window. The fast_hot, 1.08 V point was
+       ``doc/records/offset_starts.md``): every start locked, both fast_hot starts at 21.5 to 21.9 us,
+       and the four others, which overshoot at codes 2 and 3, 33 to 35 us after the start. The fast_hot, 1.08 V point was
        searched again with the rejection (its 0.72 V trial fired and was rejected), giving 0.527 V, from
        which the efficiency_vin_low case regulates. Pending (loop_records).
    * - F3
