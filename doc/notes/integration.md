@@ -307,3 +307,7 @@ The closed loop at the reference (`make reference-record`, doc/records/reference
 The pump alone at the typical lock point (0.586 V, 344 ns pulses) gives 1.31 mV up and 1.29 mV down at code 0, against 1.148 and 1.127 mV before (`signoff sim benches/blocks.toml vctr_pump --corner typical --at vctr_low=0.586 --at vctr_high=0.586 --at tring=344e-9`). With VCTR at 1.0 V, only 80 to 200 mV below VIN, the up step at slow_cold is now -1.21 mV (0.09 mV before): the deeper kick of the larger meter turns the idle up legs on backwards when their drain has almost no room left. That point lies outside the operating range: the highest VCTR in use at slow_cold is the no-load point, 0.37 V below VIN, where the up step is 0.75 mV (VCTR = 0.75 and 0.85 V at VIN = 1.2 V).
 
 The typical loop at 50 uA on the new cells reversed twice in its five-decision window with runs of at most two and the code at 0 (VOUT -0.042%, efficiency 62.8%, ripple 14.3 mV; `signoff sim signoff/doubler.toml loop --corner typical --samples 0 --at iload=50e-6 --at vdd=1.2`, commit 33aa39b's cells), where the CI run of 8c35a1f had one reversal and a run of four.
+
+## fast_hot, 1.08 V lock point searched again
+
+`python3 benches/lock_points.py benches/lock_points.inc --harvest --case fast_hot,1.08,50e-6`, after `signoff sim benches/records.toml lock_point --corner fast_hot --samples 0 --at iload=5e-05 --at vdd=1.08`, wrote 0.527 V in place of 0.670 V. The trial at 0.72 V fired the detector and was rejected. Trials at 0.570 and 0.554 V left VOUT 69.3 and 40.6 mV low, and the search ended without a bracket, so its 0.531 V is a straight line through those two trials, moved by -3.9 mV. The closed loop started there held VOUT 0.145% low with a mean VCTR of 0.526 V (CI of 10d4759), which confirms the point. The open-loop deck `benches/blocks/power_train_from_reset.sp` averages VOUT over fixed 1 us windows, about 12 ring periods at full speed and not whole periods, so its VOUT figures carry an error of a few millivolts. It adds its skew capacitors itself, because `benches/skew.inc` names the nodes of the doubler's instance.
