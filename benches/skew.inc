@@ -1,8 +1,10 @@
-* Half B slowed by a fixed 3 fF on each latch node
-* This is about three sigma of ring mismatch between the halves. A simulator keeps two identical halves that
-* start from identical states exactly symmetric, even in phase, so every deck that runs both halves needs it.
-xskew0 xdut.latch_b0 0 cparasitic C=3f
-xskew1 xdut.latch_b1 0 cparasitic C=3f
-xskew2 xdut.latch_b2 0 cparasitic C=3f
-xskew3 xdut.latch_b3 0 cparasitic C=3f
-xskew4 xdut.latch_b4 0 cparasitic C=3f
+* Half B slowed by fixed loads on its latch nodes
+* skew_each (3 fF by default, about three sigma of ring mismatch between the halves) goes on every latch node
+* of half B and skew_first on latch node 0 alone. A simulator keeps two identical halves that start from
+* identical states exactly symmetric, so every deck that runs both halves needs some skew.
+.param skew_each=3f skew_first=0
+xskew0 xdut.latch_b0 0 cparasitic C={skew_each+skew_first+1e-21}
+xskew1 xdut.latch_b1 0 cparasitic C={skew_each+1e-21}
+xskew2 xdut.latch_b2 0 cparasitic C={skew_each+1e-21}
+xskew3 xdut.latch_b3 0 cparasitic C={skew_each+1e-21}
+xskew4 xdut.latch_b4 0 cparasitic C={skew_each+1e-21}
