@@ -621,6 +621,11 @@ proc doubler_half {leaves} {
         bus_attach [node $k] [expr {$column + 3.3}] $bottom
         if {$k == 0} {label_net metal4 [expr {$column + 3.3}] [expr {$bottom + 0.3}] clk}
 
+        # Shield the other half's latch node from this column's ring node with a vss lane. Ring node
+        # k rises as latch k crosses its threshold, so in phase any coupling between the two lanes
+        # kicks the other half's latch k up just before it trips and pulls the halves together.
+        bus_attach vss [expr {$column + 2.4}] $bottom
+
         set x [expr {$column + $upper_x - [dict get $upper left]}]
         getcell upper_stage child 0 0 parent [um $x] [um $upper_y]
         identify xupper$k

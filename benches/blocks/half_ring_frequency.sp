@@ -23,12 +23,12 @@ xnext3 l3 0 cap_cmim w=1.84e-6 l=1.84e-6 m=1
 xthird3 l3 0 cap_cmim w=1.84e-6 l=1.84e-6 m=1
 xnext4 l4 0 cap_cmim w=1.84e-6 l=1.84e-6 m=1
 xthird4 l4 0 cap_cmim w=1.84e-6 l=1.84e-6 m=1
-* the other half's sync_out wiring on each latch node, 6.8 fF extracted from the drawn half
-cother0 l0 0 6.8f
-cother1 l1 0 6.8f
-cother2 l2 0 6.8f
-cother3 l3 0 6.8f
-cother4 l4 0 6.8f
+* the other half's sync_out wiring on each latch node, 9.1 fF extracted from the drawn half with its shield lane
+cother0 l0 0 9.1f
+cother1 l1 0 9.1f
+cother2 l2 0 9.1f
+cother3 l3 0 9.1f
+cother4 l4 0 9.1f
 rsync0 so0 0 1g
 rsync1 so1 0 1g
 rsync2 so2 0 1g
