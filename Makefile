@@ -178,16 +178,19 @@ acquire-table:
 	  --check-for slow_cold,1e-6:t90_us\<=20
 	@cat $(RECORDS)/acquire.md
 
-# Record a closed-loop start with the halves in phase (typical and slow_cold at 50 uA)
+# Record a closed-loop start with the halves in phase (typical and slow_cold at 50 uA), with half B slowed by
+# 1 fF on latch node 0 alone, about 0.2% of ring frequency, both runs at once
 INPHASE_CORNERS := typical slow_cold
+INPHASE_AT := --at iload=50e-6 --at skew_each=0 --at skew_first=1e-15
 inphase-record: all
+	@mkdir -p build/records/inphase
 	@for corner in $(INPHASE_CORNERS); do \
-	  rm -rf build/records/inphase/$$corner; mkdir -p build/records/inphase; \
-	  echo "inphase: signoff sim benches/records.toml inphase --corner $$corner --samples 0 --at iload=50e-6"; \
-	  signoff sim benches/records.toml inphase --corner $$corner --samples 0 --at iload=50e-6 \
+	  rm -rf build/records/inphase/$$corner; \
+	  echo "inphase: signoff sim benches/records.toml inphase --corner $$corner --samples 0 $(INPHASE_AT)"; \
+	  { signoff sim benches/records.toml inphase --corner $$corner --samples 0 $(INPHASE_AT) \
 	    --out build/records/inphase/$$corner >build/records/inphase/$$corner.log 2>&1; \
-	  echo "inphase: $$corner exit $$?"; \
-	done
+	  echo "inphase: $$corner exit $$?"; } & \
+	done; wait
 	@$(MAKE) --no-print-directory inphase-table
 
 inphase-table:
@@ -195,8 +198,8 @@ inphase-table:
 	  cases="$$cases $$corner=build/records/inphase/$$corner:build/records/inphase/$$corner.log"; done; \
 	PYTHONPATH=$(CURDIR) python3 benches/run_record.py $(RECORDS)/inphase.md $$cases --bench inphase \
 	  --title "Closed-loop start with the halves in phase" \
-	  --text "Made by \`make inphase-record\` at commit $(DESIGN_COMMIT), on the extracted doubler_half with the other cells from their schematics. Each case runs \`signoff sim benches/records.toml inphase --corner CORNER --samples 0 --at iload=50e-6\`." \
-	  --text "Both halves start in the same ring state with VOUT on target and VCTR at the lock point. settle_periods counts the ring periods after the first until half B stays within 18 degrees of antiphase, and phase_error_deg is the mean over the last five periods. The run lasts 40 periods of half A." \
+	  --text "Made by \`make inphase-record\` at commit $(DESIGN_COMMIT), on the extracted doubler_half with the other cells from their schematics. Each case runs \`signoff sim benches/records.toml inphase --corner CORNER --samples 0 $(INPHASE_AT)\`." \
+	  --text "Both halves start in the same ring state with VOUT on target and VCTR at the lock point, and half B is slowed by 1 fF on latch node 0 alone. settle_periods counts the ring periods after the first until half B stays within 18 degrees of antiphase, and phase_error_deg is the mean over the last five periods. The run lasts 40 periods of half A." \
 	  --figures phase_error_deg,phase_error_max_deg,settle_periods,periods_run,vout_mean_v,simulated_us \
 	  --check phase_error_max_deg\<=18 --check settle_periods\<=20
 	@cat $(RECORDS)/inphase.md
