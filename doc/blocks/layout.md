@@ -36,21 +36,21 @@ Because the mirrored half faces this one across the bottom edge, `sync_out<k>` o
 
 ## Matching
 
-The five stages of each kind are one cell placed five times, so their devices, timing capacitors, ramp capacitors and internal wiring are identical. The ramp capacitor Cramp is a cap_cmim like the latch node's Ctime, and the ramp takes the tracks nearest the rows of the phase inverter. Every column holds the same pair of DC blocks at the same place. Every ring node gets the same lane to the bottom edge, although only `clk` is a port, and every ring node's bus track, like every phase drive track, is made as long as the longest of its kind. The last column repeats, inside the bus, the decap lanes of the other columns. The latch node and the sense inverter's output `latb` take the tracks nearest the rows, the latch node's tracks keep 1.5 um from their neighbours, and the devices on these two nets stand side by side. The Metal4 links of `lat` and `latb` have the vss link between them. Mfloor is placed first in the PMOS row with its latch-side terminal next to the rest of the stage, and the NMOS row and the Metal4 links start after it.
+The five stages of each kind are one cell placed five times, so their devices, timing capacitors, ramp capacitors and internal wiring are identical. The ramp capacitor Cramp is a cap_cmim like the latch node's Ctime, and the ramp takes the tracks nearest the rows of the phase inverter. Every column holds the same pair of DC blocks at the same place. Every ring node gets the same lane to the bottom edge, although only `clk` is a port, with a vss lane between it and the column's `sync_out` lane, and every ring node's bus track, like every phase drive track, is made as long as the longest of its kind. The last column repeats, inside the bus, the decap lanes of the other columns. The latch node and the sense inverter's output `latb` take the tracks nearest the rows, the latch node's tracks keep 1.5 um from their neighbours, and the devices on these two nets stand side by side. The Metal4 links of `lat` and `latb` have the vss link between them. Mfloor is placed first in the PMOS row with its latch-side terminal next to the rest of the stage, and the NMOS row and the Metal4 links start after it.
 
 The extracted wiring capacitance per node, from `signoff extract signoff/doubler_half.toml` (extracted layout, capacitance only, summed over every coupling of the net):
 
 | Node | Stage 0 | Stages 1 to 4 | Estimate in the schematic |
 |---|---|---|---|
-| Ring node (clk, ring1..4) | 93.7 fF | 92.0 to 94.4 fF | 8 fF |
+| Ring node (clk, ring1..4) | 96.0 fF | 94.4 to 96.8 fF | 8 fF |
 | Latch node (sync_in) | 12.4 fF | 12.4 fF | 2 fF |
 | Sense output (latb) | 7.8 fF | 7.8 fF | none |
-| Bottom plate (bot), with the flying capacitor's plate | 119.3 fF | 118.9 to 119.6 fF | 45 fF |
+| Bottom plate (bot), with the flying capacitor's plate | 119.8 fF | 119.4 to 120.1 fF | 45 fF |
 | ndrv, pdrv | 40.8, 43.5 fF | 40.8 to 41.0, 43.4 to 43.7 fF | 3, 3 fF |
 | Phase inverter ramp | 9.4 fF | 9.4 fF | 1 fF |
 | Phase inverter snap, snapb | 17.7, 21.0 fF | 17.7, 21.0 fF | none |
 | Phase inverter drive | 65.9 fF | 68.2 to 69.7 fF | 14 fF |
-| sync_out, with one plate edge of each DC block | 6.8 fF | 6.8 fF | 2 fF |
+| sync_out, with one plate edge of each DC block | 9.1 fF | 9.1 fF | 2 fF |
 
 The ramp node's wiring adds 9.4 fF to the 19.4 fF of Cramp's plate. About 54 fF of each bottom plate's wiring is the flying capacitor's Metal5 plate over the substrate.
 
@@ -79,18 +79,18 @@ From `signoff run signoff/doubler_half.toml` on the layout of this commit:
 | DRC, kit KLayout deck (one thread, density and antenna rules not run) | no violation |
 | LVS, Magic and netgen | match |
 | Area | 252,435 um² (doubler_half.area_um2) |
-| Wiring capacitance | 2,946 fF (doubler_half.wiring_fF) |
+| Wiring capacitance | 2,982 fF (doubler_half.wiring_fF) |
 | Planted fault `flying_plates_swapped` | caught by LVS |
 
-The row `ring_full_speed` (ring frequency of one half at VCTR = 0, at least 12 MHz) from `benches/blocks/half_ring_frequency.sp`, which runs one half from a settled state into its own decap and a 52.5 kohm load. Each latch node carries the other half's two DC blocks and 6.8 fF for the other half's `sync_out` wiring, the extracted figure of this layout.
+The row `ring_full_speed` (ring frequency of one half at VCTR = 0, at least 12 MHz) from `benches/blocks/half_ring_frequency.sp`, which runs one half from a settled state into its own decap and a 52.5 kohm load. Each latch node carries the other half's two DC blocks and 9.1 fF for the other half's `sync_out` wiring, the extracted figure of this layout.
 
 | Corner | Extracted layout |
 |---|---|
-| typical | 18.12 MHz |
-| slow_cold | 12.43 MHz |
-| fast_hot | 24.28 MHz |
+| typical | 17.88 MHz |
+| slow_cold | 12.27 MHz |
+| fast_hot | 23.91 MHz |
 
-The sense inverter was halved in width to cut its crowbar current, which took the ring from 13.59 to 12.43 MHz at slow_cold (`doc/notes/integration.md`, attempt 8).
+The sense inverter was halved in width to cut its crowbar current, which took the ring from 13.59 to 12.43 MHz at slow_cold (`doc/notes/integration.md`, attempt 8). The shield lanes beside the `sync_out` lanes then took it to 12.27 MHz, through the 2.3 fF they add to the other half's wiring on each latch node.
 
 The schematic of these cells was not run through this bench. You run it with `signoff sim signoff/doubler_half.toml half_ring --corner CORNER --schematic`.
 
@@ -111,6 +111,8 @@ The schematic of these cells was not run through this bench. You run it with `si
 **Slow ring with the thick-oxide Mfloor.** With Mfloor at 0.3/125 um (thick oxide) and the half-slot phase inverter, the extracted ring ran at 10.76 MHz at slow_cold, against 12.41 MHz on the schematic without wire loads, so the layout alone could not reach 12 MHz. The runs were `signoff sim signoff/doubler_half.toml half_ring --corner slow_cold`, with `--schematic` for the second. Fix, step by step on the extracted layout at slow_cold: XMstarve widened by a tenth to 1.32 um (11.37 MHz), the vss link placed between the Metal4 links of `lat` and `latb`, which cut their coupling from 2.74 to 0.56 fF (11.53 MHz), and XMsense_n widened from 0.3 to 0.6 um, which lowers the sense threshold and speeds the fall of `latb` (12.00 MHz at 0.45 um, 12.32 MHz at 0.6 um). The bench then gained the other half's `sync_out` wiring on each latch node, which the full doubler adds, and the ring fell to 11.91 MHz. XMsense_n at 0.7 um brought it back to 12.06 MHz (12.20 MHz at 0.8 um). The phase inverter follows both, with Mstarve at 0.66 um and Mphase_n at twice XMsense_n. `signoff sim benches/blocks.toml sync_settle --corner typical --at start=0 --at skew_half=1` (schematic, limit 18 degrees) gave a final phase error of 6.30 degrees with the sizes of commit 5846496, 5.01 degrees with XMsense_n at 0.6 um and 4.58 degrees at 0.7 um. With `--at start=4` it gave 4.99 degrees at 0.6 um, but at 0.7 um ngspice stopped at 3.77 us with a time step too small on `vin`, so that case has no figure (at 0.8 um the `start=0` case stopped the same way).
 
 **DC blocks in the other half's latch wiring.** Inside the phase inverter, the DC blocks would have put a `sync_out` track across three columns on each of the other half's latch nodes. Fix: the blocks stand over the bus in the column of the latch node they kick, and the long wire is the phase drive, which no latch sees.
+
+**Ring node beside the other half's latch lane.** In each column the Metal4 lane that takes `sync_out<k>` (the other half's latch node k) to the bottom edge ran 1.8 um from the lane of this half's ring node k, with 1.72 fF between them on the extraction. Ring node k rises as latch k of this half crosses its sense threshold. With the halves in phase, each rise therefore kicked the other half's latch k up by about 17 mV just before it tripped, which advances a late half onto an early one, and the pair stayed in phase against a mismatch of 0.2%. Open loop at typical, 80 uA and VCTR = 0.496 V, from an in-phase start with 1 fF on latch node 0 of half B, the extracted halves stayed 1.1 to 1.2 degrees apart for 46 ring periods, where the schematic reached antiphase within four. Fix: a vss lane between the two lanes in every column. The coupling fell to 0.10 fF, and from the same start the extracted pair reached antiphase within about 1.5 us at typical, slow_cold and fast_hot (skew on half A or B at typical), and at 20 uA at typical. These open-loop runs were copies of `benches/blocks/power_train_from_reset.sp` with the in-phase state of `benches/settled_state.py` and VCTR held through 100 kohm and 10 pF, not committed. Of this half's switching nodes, only the two drive lines that feed a column's DC blocks (0.3 fF each, beside the blocks' 5 fF) and ring node k (0.10 fF) now couple more than 0.03 fF into its `sync_out` net (`signoff run signoff/doubler_half.toml`, extracted netlist).
 
 **Long wires on the switching nodes.** With Mfloor first in the PMOS row, the lower stage's pins stood 160 um to the right of the upper stage and the phase inverter, so the `bot`, `ndrv` and `pdrv` tracks crossed the column, and neighbouring phase drive tracks, 0.6 um apart and up to 800 um long, coupled 42 fF into each other. On the extracted half this wiring cost about 18 uW at typical and 50 uA (`doc/notes/integration.md`). Fix: the lower stage is placed mirrored, which puts its pins under the upper stage without moving a device inside it, and the drive tracks stand 1.5 um apart. `ndrv` and `pdrv` fell from 62 to 41 and 44 fF, `bot` from 133 to 119 fF, the ring nodes from 102 to 93 fF and the drive lines from 108 to 68 fF. Ring tracks 3 um apart were tried and gave nothing, because the Metal4 drops that cross the bus grow with it.
 
