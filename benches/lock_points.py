@@ -145,6 +145,28 @@ def from_loop(case, run_root):
     return None
 
 
+def locked_start(case, run_root):
+    """The starting VCTR of a closed-loop run of the case under run_root that reversed at least twice in its
+    window, the latest such run first, or None. Runs started off the table by vctr_offset count too."""
+    corner, vdd, iload = case
+    own = CORNERS[corner][1]
+    patterns = [f"{corner}_iload_{iload:g}_vdd_{vdd:g}", f"{corner}_iload_{iload:g}_vctr_offset_*_vdd_{vdd:g}"]
+    if vdd == own:
+        patterns += [f"{corner}_iload_{iload:g}", f"{corner}_iload_{iload:g}_vctr_offset_*"]
+    posts = sorted({post for pattern in patterns for post in run_root.glob(f"**/spec/loop/{pattern}/post.log")},
+                   key=lambda post: post.stat().st_mtime, reverse=True)
+    for post in posts:
+        match = re.search(r"^reversals\s*=\s*([-+0-9.eE]+)", post.read_text(errors="replace"), re.M)
+        if not match or not float(match.group(1)) >= 2:
+            continue
+        try:
+            waves = measure.read_waveforms(post.parent / "loop.dat", ["time", "vctr"])
+        except measure.MeasureError:
+            continue
+        return float(waves["vctr"][0])
+    return None
+
+
 def run_loop(case, out_root):
     """Run the closed loop of one case through signoff sim; its mean VCTR is read afterwards."""
     corner, vdd, iload = case
@@ -285,8 +307,22 @@ def main():
         found = {}
         walked = []
         taken = []
+        started = []
         for case in cases():
             value, where = None, "kept"
+            # A start from which the window saw the lock comes first, because the window's reversals depend on
+            # where in its limit cycle the loop starts, and a mean can lie where the window sees only one
+            for root in reversed(arguments.from_loop):
+                value = locked_start(case, root)
+                if value is not None:
+                    where = f"start of a run that reversed twice, {root}"
+                    started.append(case)
+                    break
+            if value is not None:
+                found[case] = value
+                print(f"lock_points: {case[0]} {case[1]:g} V {case[2] * 1e6:g} uA: vctr {value:.4f} V ({where})",
+                      flush=True)
+                continue
             for root in reversed(arguments.from_loop):
                 value = from_loop(case, root)
                 if value is not None:
@@ -304,11 +340,13 @@ def main():
             print(f"lock_points: {case[0]} {case[1]:g} V {case[2] * 1e6:g} uA: vctr {found[case]:.4f} V ({where})",
                   flush=True)
         folders = ", ".join(str(root) for root in arguments.from_loop)
-        note = (f"{len(taken)} of {len(found)} cases are the mean VCTR of a locked run in {folders},"
+        note = (f"{len(started)} of {len(found)} cases are the start of a run in {folders} that reversed at least"
+                f" twice in its window, {len(taken)} the mean VCTR of a run's window,"
                 f" {len(walked)} an estimate from a run that ended unlocked (where its walk meets the target, or its mean);"
                 " the others keep the earlier table's point")
         arguments.output.write_text(table(found, 0.0, note, source="closed-loop runs of benches/loop.sp",
-                                          meaning="Each is the mean VCTR of the closed loop over its window, or an earlier point where noted"))
+                                          meaning="Each is a start from which the closed loop reversed at least twice in its window,"
+                                                  " else the mean VCTR of the closed loop over its window, or an earlier point where noted"))
         print(f"lock_points: wrote {arguments.output}")
         return 0
 

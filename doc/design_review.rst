@@ -247,8 +247,8 @@ Its findings and the revised plan's (D1 to D5) are below.
 Findings on the drawn core
 --------------------------
 
-The records and the reference runs on the extracted half found four more cases. E1 is fixed, and the
-others stand in ``signoff/pending``.
+The records and the reference runs on the extracted half found five more cases. E1 and E5 are fixed,
+and the others stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -296,6 +296,11 @@ others stand in ``signoff/pending``.
      - Serious
      - Cut the crowbar currents that grow at ff and 70 C.
      - The efficiency row at fast_hot. Pending (efficiency).
+   * - E5
+     - Halves 0.2% apart stay in phase from power-up.
+     - Serious
+     - Ring node k's lane coupled 1.7 fF into the other half's latch k. A vss lane now shields it (0.10 fF).
+     - Row antiphase_from_power_up; ``make inphase-record``.
 
 Findings on the loop of the drawn core
 --------------------------------------

@@ -99,3 +99,42 @@ def test_case_outside_the_rows_fails(tmp_path, monkeypatch):
     table.write_text(lock_points.table(points(), 0.0))
     monkeypatch.setattr("sys.argv", ["lock_points.py", str(table), "--harvest", "--case", "fast_hot,1.2,50e-6"])
     assert lock_points.main() == 1
+
+
+def write_run(folder, reversals, start):
+    """A loop run folder whose window reversed the given number of times, with VCTR starting at start."""
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(f"reversals = {reversals}\nvctr_mean_v = {start + 0.002}\n")
+    time = np.linspace(0, 1e-6, 11)
+    vctr = start + 0.004 * time / 1e-6
+    np.savetxt(folder / "loop.dat", np.column_stack([time, vctr]), header="time vctr", comments="")
+
+
+def test_locked_run_gives_its_start(tmp_path):
+    write_run(tmp_path / "spec" / "loop" / "slow_cold_iload_8e-05_vdd_1.08", 2, 0.3045)
+    assert lock_points.locked_start(("slow_cold", 1.08, 80e-6), tmp_path) == pytest.approx(0.3045)
+    assert lock_points.locked_start(("slow_cold", 1.08, 20e-6), tmp_path) is None
+
+
+def test_run_with_one_reversal_gives_no_start(tmp_path):
+    write_run(tmp_path / "spec" / "loop" / "fast_hot_iload_8e-05_vdd_1.32", 1, 0.6923)
+    assert lock_points.locked_start(("fast_hot", 1.32, 80e-6), tmp_path) is None
+
+
+def test_offset_run_that_locked_gives_its_start(tmp_path):
+    write_run(tmp_path / "spec" / "loop" / "slow_cold_iload_8e-05_vdd_1.08", 1, 0.3045)
+    write_run(tmp_path / "spec" / "loop" / "slow_cold_iload_8e-05_vctr_offset_0.0015_vdd_1.08", 3, 0.3060)
+    assert lock_points.locked_start(("slow_cold", 1.08, 80e-6), tmp_path) == pytest.approx(0.3060)
+
+
+def test_locked_start_comes_before_a_later_mean(tmp_path, monkeypatch):
+    table = tmp_path / "lock_points.inc"
+    table.write_text(lock_points.table(points(), 0.0))
+    write_run(tmp_path / "early" / "spec" / "loop" / "fast_hot_iload_8e-05_vdd_1.32", 2, 0.6930)
+    write_run(tmp_path / "late" / "spec" / "loop" / "fast_hot_iload_8e-05_vdd_1.32", 1, 0.6923)
+    monkeypatch.setattr("sys.argv", ["lock_points.py", str(table), "--from-loop", str(tmp_path / "early"),
+                                     str(tmp_path / "late")])
+    assert lock_points.main() == 0
+    read = lock_points.read_table(table)
+    assert read[("fast_hot", 1.32, 80e-6)] == pytest.approx(0.6930, abs=1e-4)
+    assert read[("typical", 1.2, 50e-6)] == pytest.approx(points()[("typical", 1.2, 50e-6)], abs=1e-4)

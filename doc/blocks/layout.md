@@ -112,7 +112,7 @@ The schematic of these cells was not run through this bench. You run it with `si
 
 **DC blocks in the other half's latch wiring.** Inside the phase inverter, the DC blocks would have put a `sync_out` track across three columns on each of the other half's latch nodes. Fix: the blocks stand over the bus in the column of the latch node they kick, and the long wire is the phase drive, which no latch sees.
 
-**Ring node beside the other half's latch lane.** In each column the Metal4 lane that takes `sync_out<k>` (the other half's latch node k) to the bottom edge ran 1.8 um from the lane of this half's ring node k, with 1.72 fF between them on the extraction. Ring node k rises as latch k of this half crosses its sense threshold. With the halves in phase, each rise therefore kicked the other half's latch k up by about 17 mV just before it tripped, which advances a late half onto an early one, and the pair stayed in phase against a mismatch of 0.2%. Open loop at typical, 80 uA and VCTR = 0.496 V, from an in-phase start with 1 fF on latch node 0 of half B, the extracted halves stayed 1.1 to 1.2 degrees apart for 46 ring periods, where the schematic reached antiphase within four. Fix: a vss lane between the two lanes in every column. The coupling fell to 0.10 fF, and from the same start the extracted pair reached antiphase within about 1.5 us at typical, slow_cold and fast_hot (skew on half A or B at typical), and at 20 uA at typical. These open-loop runs were copies of `benches/blocks/power_train_from_reset.sp` with the in-phase state of `benches/settled_state.py` and VCTR held through 100 kohm and 10 pF, not committed. Of this half's switching nodes, only the two drive lines that feed a column's DC blocks (0.3 fF each, beside the blocks' 5 fF) and ring node k (0.10 fF) now couple more than 0.03 fF into its `sync_out` net (`signoff run signoff/doubler_half.toml`, extracted netlist).
+**Ring node beside the other half's latch lane.** In each column the Metal4 lane that takes `sync_out<k>` (the other half's latch node k) to the bottom edge ran 1.8 um from the lane of this half's ring node k, with 1.72 fF between them on the extraction. Ring node k rises as latch k of this half crosses its sense threshold. With the halves in phase, each rise therefore kicked the other half's latch k up by about 17 mV just before it tripped, which advances a late half onto an early one, and the pair stayed in phase against a mismatch of 0.2%. The start-up of the row antiphase_from_power_up (80 uA, 1 fF on latch node 0 of half B) locked 29.3 us after the ramp began at typical and 42.0 us at slow_cold with the halves 179.0 degrees from antiphase, and 16.2 and 9.7 mV of ripple (`signoff sim benches/records.toml acquire` with the row's settings and 60 decisions, on the layout of b254bc3). Open loop at typical, 80 uA and VCTR = 0.496 V, from an in-phase start with 1 fF on latch node 0 of half B, the extracted halves stayed 1.1 to 1.2 degrees apart for 46 ring periods, where the schematic reached antiphase within four. Fix: a vss lane between the two lanes in every column. The coupling fell to 0.10 fF, and from the same start the extracted pair reached antiphase within about 1.5 us at typical, slow_cold and fast_hot (skew on half A or B at typical), and at 20 uA at typical. These open-loop runs were copies of `benches/blocks/power_train_from_reset.sp` with the in-phase state of `benches/settled_state.py` and VCTR held through 100 kohm and 10 pF, not committed. Of this half's switching nodes, only the two drive lines that feed a column's DC blocks (0.3 fF each, beside the blocks' 5 fF) and ring node k (0.10 fF) now couple more than 0.03 fF into its `sync_out` net (`signoff run signoff/doubler_half.toml`, extracted netlist).
 
 **Long wires on the switching nodes.** With Mfloor first in the PMOS row, the lower stage's pins stood 160 um to the right of the upper stage and the phase inverter, so the `bot`, `ndrv` and `pdrv` tracks crossed the column, and neighbouring phase drive tracks, 0.6 um apart and up to 800 um long, coupled 42 fF into each other. On the extracted half this wiring cost about 18 uW at typical and 50 uA (`doc/notes/integration.md`). Fix: the lower stage is placed mirrored, which puts its pins under the upper stage without moving a device inside it, and the drive tracks stand 1.5 um apart. `ndrv` and `pdrv` fell from 62 to 41 and 44 fF, `bot` from 133 to 119 fF, the ring nodes from 102 to 93 fF and the drive lines from 108 to 68 fF. Ring tracks 3 um apart were tried and gave nothing, because the Metal4 drops that cross the bus grow with it.
 

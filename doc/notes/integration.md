@@ -317,3 +317,7 @@ The typical loop at 50 uA on the new cells reversed twice in its five-decision w
 ## Block decks that stopped with 'timestep too small'
 
 ring_frequency stopped with 'timestep too small' at typical and fast_hot, and sync_settle in 29 of its 40 cases, with the step held at 0.5 ns, and power_train_open_loop at typical with a 1 ns step. Newton failed where the flip of a latch or of a phase inverter fell inside one step. The three decks now hold the step at 0.2 ns, except at ring_frequency's floor point, where the half-slot ramps never reach their threshold and 0.5 ns is kept. ring_frequency also runs each point in chunks until ring node 0 has risen six times, and prints no figure when a point gives none. Single schematic runs (`signoff sim benches/blocks.toml BENCH --corner CORNER --samples 0`) then gave ring_frequency at typical (20.98 MHz at full speed, 37.6 kHz floor) and fast_hot (27.9 MHz, 80.3 kHz) and power_train_open_loop at typical (2.154 V, 71.7%, halves 178.1 degrees apart). ring_frequency at slow_cold ran past its 30-minute time-out, and the sync record was not run to its end with the new step (block_benches, sync_record_final_sizes).
+
+## Lock points moved by the shield lanes
+
+The vss lanes between each column's `sync_out` and ring node lanes (`doc/blocks/layout.md`, design notes) took away the 1.72 fF through which a ring node's fall kicked the other half's latch down in the middle of its ramp. In antiphase at typical, 80 uA and VCTR = 0.496 V the pair then ran at 4.76 MHz with VOUT at 2.105 V, against 4.71 MHz and 2.102 V before (open-loop copies of `benches/blocks/power_train_from_reset.sp`, not committed). The typical 80 uA loop case, started on the old table, reversed only once in its window with a run of four. Fix: `python3 benches/lock_points.py benches/lock_points.inc --jobs 3 --sweep build/lock_sweep_sync` (what `make lock-points-sweep` runs) took the thirteen loop cases on the new layout and wrote the table from their mean VCTR. The points moved by -1.3 to +1.9 mV. Started there, the six loop_lock cases (20 and 80 uA at each corner, `signoff sim signoff/doubler.toml loop --corner CORNER --samples 0 --at iload=20e-6,80e-6 --at vdd=VIN`, `build/lock_check`) reversed two to four times in their windows, except slow_cold and fast_hot at 80 uA, which reversed once with runs of four and three. The window of five decisions holds about one limit cycle, so its count of reversals depends on where in the cycle the loop starts, and the mean of a window that saw one reversal can be such a start again: slow_cold at 80 uA walked up four units from the mean of its own earlier run, with VOUT still 0.01% high at the end. `benches/lock_points.py --from-loop` therefore takes, where one exists, the start of a run that reversed at least twice in its window, and the mean otherwise. slow_cold at 80 uA started 1.5 mV higher (`--at vctr_offset=0.0015`) reversed twice with runs of two, and fast_hot at 80 uA reversed twice from the table's earlier point in the sweep, so the table (`--from-loop build/lock_sweep_sync build/lock_check`) holds those starts.
