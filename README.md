@@ -170,9 +170,9 @@ stopped stays in its table as a failure.
 | `make model-record` | The model's block parameters at the three corners, and its tables and plots (`doc/model/results.md`) |
 | `make -j2 blocks` | Every block bench at its corners, through `signoff sim benches/blocks.toml` (`blocks.md`) |
 | `make sync-record` | Synchronizer pull-in from ten starts, skew on either half, typical and slow_cold (`sync_settle.md`) |
-| `make inphase-record` | A closed-loop start with the halves in phase, typical and slow_cold (`inphase.md`) |
+| `make inphase-record` | A closed-loop start with the halves in phase and half B slowed by 1 fF on latch node 0, typical and slow_cold (`inphase.md`) |
 | `make crossings-record` | Block benches at the crossings of the specification's ranges (`build/records/crossings.md`) |
-| `make lock-points-sweep` | The loop bench's starting VCTR at every corner, VIN and load (`benches/lock_points.inc`), from a closed-loop run of each case |
+| `make lock-points-sweep` | The loop bench's starting VCTR at every corner, VIN and load (`benches/lock_points.inc`), from a closed-loop run of each case: the start of a run whose window reversed at least twice, else its mean VCTR |
 | `make logic`, `make flow` | The logic bench and reset test; the OpenROAD flow of doubler_ctrl, which rewrites `spice/logic_power.spice` |
 | `signoff sim benches/records.toml drift --corner CORNER` | VCTR's drift with no pulse and the unit in the closed loop, with the logic against a fixed comparator pattern; `benches/reference.toml` runs it at the reference setting (doc/notes/integration.md) |
 | `signoff sim benches/records.toml power_train_from_reset --corner CORNER --at vc=VCTR` | The two extracted halves open loop at a fixed VCTR from a supply ramped from 0, which shows the power-up state of the upper stage (doc/notes/integration.md) |
