@@ -428,13 +428,18 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-# The configurations share nothing, so they run at once, each into its own log
+# The configurations share nothing, so they run at once, each into its own log. The two start-ups
+# to lock of doubler_power_up.toml are the longest cases by far and set the length of the whole run,
+# so the other configurations run at a lower priority and leave them a core each.
+LONGEST_CONFIGS := signoff/doubler_power_up.toml
+
 signoff: all
 	@echo "Pending items (signoff/pending):"; cat signoff/pending; echo
 	@mkdir -p build/logs; pids=""; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  priority="nice -n 10"; case " $(LONGEST_CONFIGS) " in *" $$config "*) priority="";; esac; \
 	  echo "signoff run $$config (log in build/logs/signoff-$$name.log)"; \
-	  signoff run $$config >build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	  $$priority signoff run $$config >build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 	  echo; echo "signoff run $$config"; cat build/logs/signoff-$$name.log; done; exit $$status

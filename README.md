@@ -29,25 +29,27 @@ voltage VCTR, which sets the ring frequency and so the output impedance.
 ## Results
 
 The sign-off rows simulate the whole doubler with `doubler_half` extracted from its drawn layout
-(capacitance only, `signoff run signoff/doubler.toml`) and the other blocks from their schematics with
-estimated wire loads. The closed-loop, idle and start-up figures below come from the clean-clone CI run of
-commit 94c2b88 (`.ci/run`, extracted half), and the table under "Closed-loop runs" lists every loop case.
+(capacitance only, `signoff run signoff/doubler.toml` and `signoff/doubler_power_up.toml`) and the other
+blocks from their schematics with estimated wire loads. The closed-loop, idle, start-up and power-up figures
+below come from the clean-clone CI run of commit ee2bf23 (`.ci/run`, extracted half), and the table under
+"Closed-loop runs" lists every loop case.
 The model's figures come from the `model` bench of the same run and from `doc/model/results.md`. The block
 figures come from the commands named in the last column. `doc/datasheet.md` collects them by block.
 
 | Figure | Limit | Value | Condition | Source, run |
 |---|---|---|---|---|
-| Mean VOUT error against 1.75·VIN | ±3% | -0.024% (typical), -0.007% (slow_cold), -0.003% (fast_hot) | 50 uA, closed loop | extracted half, `loop` |
-| Mean VOUT error, 20 and 80 uA | ±3% | -0.036% to +0.021% at the three corners | 20 and 80 uA | extracted half, `loop` |
-| Mean VOUT error over mismatch | ±3% | -0.209% to +0.308% in 12 samples | six seeds, 20 and 80 uA, typical | extracted half, `loop` |
-| Efficiency, logic estimate included | at least 60% (72% stretch) | 63.0% typical, 66.9% slow_cold, 56.6% fast_hot (missed) | 50 uA | extracted half, `loop` |
-| Efficiency at the VIN ends | at least 60% | 64.1% (typical) and 59.7% (fast_hot, missed) at 1.08 V; 61.8% (typical) and 65.4% (slow_cold) at 1.32 V | 50 uA | extracted half, `loop` |
-| Peak-to-peak ripple over the window | at most 30 mV at 80 uA (15 mV stretch) | 9.3 mV (typical), 5.6 mV (slow_cold), 13.9 mV (fast_hot) | 80 uA | extracted half, `loop` |
+| Mean VOUT error against 1.75·VIN | ±3% | +0.034% (typical), +0.008% (slow_cold), -0.004% (fast_hot) | 50 uA, closed loop | extracted half, `loop` |
+| Mean VOUT error, 20 and 80 uA | ±3% | -0.009% to +0.081% at the three corners | 20 and 80 uA | extracted half, `loop` |
+| Mean VOUT error over mismatch | ±3% | -0.175% to +0.360% in 12 samples | six seeds, 20 and 80 uA, typical | extracted half, `loop` |
+| Efficiency, logic estimate included | at least 60% (72% stretch) | 62.9% typical, 66.8% slow_cold, 56.5% fast_hot (missed) | 50 uA | extracted half, `loop` |
+| Efficiency at the VIN ends | at least 60% | 64.1% (typical) and 59.6% (fast_hot, missed) at 1.08 V; 61.6% (typical) and 65.4% (slow_cold) at 1.32 V | 50 uA | extracted half, `loop` |
+| Peak-to-peak ripple over the window | at most 30 mV at 80 uA (15 mV stretch) | 9.1 mV (typical), 5.2 mV (slow_cold), 12.7 mV (fast_hot) | 80 uA, half B slowed by 3 fF on each latch node (about 2.8%) | extracted half, `loop` |
 | Reversals in the five-decision window | at least 2 | 2 to 4 at every corner with runs of at most three (met); 0 to 4 over the mismatch samples | 20 and 80 uA | extracted half, `loop` |
-| Phase of half B from antiphase, mean | at most 18 degrees | 1.2 to 4.9 degrees | 3 fF of skew on half B | extracted half, `loop` |
-| Start-up to 90% of target | at most 20 us | 1.17, 1.80, 1.02 us | typical, slow_cold, fast_hot, 50 uA | extracted half, `startup` |
-| No-load input current, logic estimate included | at most 30 uA | 5.22 uA (ring floor 43.1 kHz, VOUT 2.084 V) | typical | extracted half, `idle` |
-| Model efficiency minus transistors | ±3 points | +0.26 points (transistors 63.04%) | typical, 50 uA | model and extracted half, `model` |
+| Phase of half B from antiphase, mean | at most 18 degrees | 1.4 to 5.1 degrees | 20 and 80 uA, half B slowed by 3 fF on each latch node (about 2.8%) | extracted half, `loop` |
+| Phase of half B from antiphase after a start-up to lock | at most 18 degrees | 2.6 degrees (typical), 2.7 degrees (slow_cold); locked 33.4 and 34.0 us after the ramp began, with 6.9 and 4.2 mV of ripple over the five decisions after the lock | 1 us VIN ramp from 0 V, 80 uA, half B slowed by 1 fF on latch node 0 alone (about 0.2%) | extracted half, `acquire` in `signoff/doubler_power_up.toml` |
+| Start-up to 90% of target | at most 20 us | 1.18, 1.83, 1.03 us | typical, slow_cold, fast_hot, 50 uA | extracted half, `startup` |
+| No-load input current, logic estimate included | at most 30 uA | 5.35 uA (ring floor 43.8 kHz, VOUT 2.086 V) | typical | extracted half, `idle` |
+| Model efficiency minus transistors | ±3 points | +0.28 points (transistors 62.91%) | typical, 50 uA | model and extracted half, `model` |
 | Model efficiency at 50 uA | | 63.0%, 67.0%, 56.7% | typical, slow_cold, fast_hot | model, `doc/model/results.md` |
 | Model recovery within 3% | at most 20 us | 12 to 21 us for start-ups from the ramp's start, 8 to 12 us for steps up, 37 to 46 us for the release from 80 to 20 uA and for a pulse train (missed); at most 16.5 us for every transient with a coarse window and a three-period spacing, not built | three corners | model, `doc/model/results.md` and `doc/model/release.md` |
 | Logic bench and reset test failures | 0 | 0 | | RTL, `logic` |
@@ -55,7 +57,7 @@ figures come from the commands named in the last column. `doc/datasheet.md` coll
 | Logic power at 3.75 MHz and 1.2 V | 1.5 uW in the architecture | 1.44 uW | typical Liberty | routed design, `make flow` at a00b9a0 |
 | Acquisition from power-up, 50 uA | lock, 90% within 20 us at slow_cold | 90% within 1.0 to 10.2 us in every case; locked 40 to 48 us after the ramp began with the 1 us ramp at every corner and the 10 us ramp at typical; no lock within 50 decisions with the 10 us ramp at slow_cold and fast_hot (missed), and slow_cold locked at 58.9 us when run again with 70 decisions | 1 us and 10 us VIN ramps, three corners | extracted half, `make acquire-record` at 782f4ad, and the 70-decision run with `--at decisions=70` at 6666dd6 (`doc/records/acquire.md`) |
 | Recovery within 3% on transistors | at most 20 us | 11.2, 12.0, 15.6 us after a step from 20 to 80 uA; 11.7 us (slow_cold) and 9.0 us (fast_hot) after a step from no load to 80 uA; not within 20 us after the release from 80 to 20 uA at any corner (missed) | typical, slow_cold, fast_hot | extracted half, `make load-steps-record` at c2f8e58 and `make step-record` at 3db94c9+ (`doc/records/`) |
-| Ring frequency of one half at VCTR = 0 | at least 12 MHz | 18.1, 12.4, 24.3 MHz | typical, slow_cold, fast_hot | extracted half, `signoff run signoff/doubler_half.toml` |
+| Ring frequency of one half at VCTR = 0 | at least 12 MHz | 17.9, 12.3, 23.9 MHz | typical, slow_cold, fast_hot | extracted half, `signoff run signoff/doubler_half.toml` |
 | Ring floor with VCTR at VIN | below 56, 36, 91 kHz | 37.7, 16.0, 80.3 kHz | typical, slow_cold, fast_hot | schematic, `make blocks` at d3d8afe (`doc/records/blocks.md`) |
 | Collapse detector trip | below the lowest VOUT in lock | 1.641, 1.629, 1.651 V | typical, slow_cold, fast_hot | schematic, `make blocks` |
 | Comparator offset, sigma | at most 4 mV | 3.28 mV (20 seeds) | typical | schematic, `signoff sim benches/blocks.toml sensing_offset --samples 20` |
@@ -89,41 +91,42 @@ decisions. Inside the window it counts the reversals, the longest one-way run, t
 the span of VCTR's decision means. The step is 0.5 ns, and 0.25 ns at fast_hot, where a latch flip within
 one 0.5 ns step makes Newton diverge.
 
-The table gives every loop case of the clean-clone CI run of commit 94c2b88 (`.ci/run`, extracted half).
-The analysis time is what ngspice reports for each run, which follows the wall clock. That run shared the
-machine with four other simulations, so up to twelve ran on 8 cores, and the same case took about 1.65 times
-as long as in the unshared run of 10d4759 (typical, 50 uA: 719 s against 435 s, with the same 24,596 time
-points). The whole run took 65.6 minutes and 289.8 CPU-minutes of user time (17,390 s, `/usr/bin/time`),
-against 41.9 minutes and 264.5 CPU-minutes unshared, and against the 45 minutes and 240 CPU-minutes planned
-(`signoff/pending`, closed_loop_cpu_time).
+The table gives every loop case of the clean-clone CI run of commit ee2bf23 (`.ci/run`, extracted half).
+The analysis time is what ngspice reports for each run, which follows the wall clock. In that run the two
+start-ups to lock of `signoff/doubler_power_up.toml` ran beside the loop cases, so ten simulations shared
+8 cores, and the typical 50 uA case took 1,124 s, where `make loop` alone on the same clone afterwards
+took 590 s of CPU (8.9 us simulated in both). The whole run took 101.4 minutes and 694 CPU-minutes of user
+time (41,665 s, `/usr/bin/time`), against the 45 minutes and 240 CPU-minutes planned (`signoff/pending`,
+closed_loop_cpu_time). The start-ups to lock set the length of the run, so `make signoff` now starts the
+other configurations at a lower priority.
 
 | Case | VOUT error | Efficiency | Ripple | Reversals | Longest run | Top code | Phase error (degrees) | Analysis time (s) | Simulated time |
 |---|---|---|---|---|---|---|---|---|---|
-| slow_cold, 20 uA, 1.08 V | -0.010% | 65.6% | 13.6 mV | 2 | 2 | 0 | 1.3 | 1251 | 21.9 us |
-| slow_cold, 50 uA, 1.08 V | -0.007% | 66.9% | 7.9 mV | 2 | 2 | 0 | 1.2 | 715 | 9.5 us |
-| slow_cold, 50 uA, 1.32 V | +0.017% | 65.4% | 14.7 mV | 2 | 2 | 0 | 2.2 | 895 | 11.6 us |
-| slow_cold, 80 uA, 1.08 V | -0.003% | 67.0% | 5.6 mV | 2 | 3 | 0 | 2.1 | 704 | 5.9 us |
-| typical, 20 uA, 1.2 V | +0.021% | 59.8% | 15.1 mV | 4 | 1 | 0 | 2.0 | 1218 | 22.3 us |
-| typical, 50 uA, 1.08 V | -0.024% | 64.1% | 9.5 mV | 2 | 2 | 0 | 1.6 | 642 | 8.0 us |
-| typical, 50 uA, 1.2 V | -0.024% | 63.0% | 13.2 mV | 2 | 2 | 0 | 2.0 | 719 | 8.9 us |
-| typical, 50 uA, 1.32 V | -0.015% | 61.8% | 15.5 mV | 2 | 2 | 0 | 2.5 | 821 | 9.8 us |
-| typical, 80 uA, 1.2 V | -0.016% | 63.9% | 9.3 mV | 2 | 2 | 0 | 1.6 | 563 | 5.6 us |
-| typical, 20 uA, 1.2 V, sample 1 | -0.162% | 60.0% | 25.1 mV | 0 | 5 | 1 | 4.2 | 1211 | 22.3 us |
-| typical, 20 uA, 1.2 V, sample 2 | -0.044% | 59.8% | 17.6 mV | 2 | 2 | 0 | 4.1 | 1266 | 22.3 us |
-| typical, 20 uA, 1.2 V, sample 3 | -0.090% | 60.0% | 19.4 mV | 1 | 4 | 0 | 2.5 | 1226 | 22.3 us |
-| typical, 20 uA, 1.2 V, sample 4 | -0.209% | 60.0% | 28.4 mV | 0 | 5 | 1 | 2.3 | 1137 | 22.3 us |
-| typical, 20 uA, 1.2 V, sample 5 | +0.052% | 59.8% | 17.1 mV | 2 | 3 | 0 | 1.9 | 1139 | 22.3 us |
-| typical, 20 uA, 1.2 V, sample 6 | +0.308% | 59.6% | 14.8 mV | 4 | 1 | 0 | 3.2 | 1014 | 22.3 us |
-| typical, 80 uA, 1.2 V, sample 1 | -0.000% | 63.9% | 10.7 mV | 0 | 5 | 1 | 2.5 | 635 | 5.6 us |
-| typical, 80 uA, 1.2 V, sample 2 | -0.059% | 63.9% | 11.2 mV | 1 | 3 | 0 | 2.7 | 655 | 6.1 us |
-| typical, 80 uA, 1.2 V, sample 3 | -0.074% | 63.9% | 10.4 mV | 1 | 4 | 0 | 1.5 | 587 | 5.6 us |
-| typical, 80 uA, 1.2 V, sample 4 | -0.046% | 63.9% | 12.9 mV | 0 | 5 | 1 | 4.9 | 579 | 6.1 us |
-| typical, 80 uA, 1.2 V, sample 5 | +0.090% | 63.8% | 8.4 mV | 3 | 2 | 0 | 2.4 | 533 | 5.6 us |
-| typical, 80 uA, 1.2 V, sample 6 | +0.298% | 63.7% | 12.1 mV | 2 | 2 | 0 | 1.8 | 449 | 5.6 us |
-| fast_hot, 20 uA, 1.32 V | +0.019% | 51.6% | 21.4 mV | 2 | 2 | 0 | 2.1 | 1870 | 22.3 us |
-| fast_hot, 50 uA, 1.08 V | -0.142% | 59.7% | 12.6 mV | 1 | 4 | 0 | 1.8 | 766 | 7.3 us |
-| fast_hot, 50 uA, 1.32 V | -0.003% | 56.6% | 14.9 mV | 4 | 1 | 0 | 4.7 | 955 | 8.9 us |
-| fast_hot, 80 uA, 1.32 V | -0.036% | 58.2% | 13.9 mV | 2 | 2 | 0 | 2.1 | 815 | 5.6 us |
+| slow_cold, 20 uA, 1.08 V | -0.007% | 65.6% | 13.6 mV | 3 | 2 | 0 | 1.8 | 1651 | 21.9 us |
+| slow_cold, 50 uA, 1.08 V | +0.008% | 66.8% | 7.8 mV | 2 | 2 | 0 | 1.5 | 1117 | 9.5 us |
+| slow_cold, 50 uA, 1.32 V | +0.001% | 65.4% | 15.5 mV | 3 | 2 | 0 | 1.8 | 1373 | 11.6 us |
+| slow_cold, 80 uA, 1.08 V | -0.007% | 66.9% | 5.2 mV | 2 | 2 | 0 | 2.2 | 941 | 5.9 us |
+| typical, 20 uA, 1.2 V | +0.005% | 59.8% | 17.4 mV | 2 | 2 | 0 | 2.3 | 1751 | 22.3 us |
+| typical, 20 uA, 1.2 V, sample 1 | -0.125% | 59.9% | 25.8 mV | 0 | 5 | 1 | 4.5 | 1706 | 22.3 us |
+| typical, 20 uA, 1.2 V, sample 2 | -0.044% | 59.7% | 17.8 mV | 2 | 2 | 0 | 1.4 | 1650 | 22.3 us |
+| typical, 20 uA, 1.2 V, sample 3 | -0.039% | 59.9% | 18.6 mV | 2 | 3 | 0 | 2.4 | 1702 | 22.3 us |
+| typical, 20 uA, 1.2 V, sample 4 | -0.175% | 59.9% | 28.9 mV | 0 | 5 | 1 | 3.1 | 1692 | 22.3 us |
+| typical, 20 uA, 1.2 V, sample 5 | +0.085% | 59.7% | 14.9 mV | 3 | 2 | 0 | 1.8 | 1750 | 22.3 us |
+| typical, 20 uA, 1.2 V, sample 6 | +0.360% | 59.5% | 16.1 mV | 4 | 1 | 0 | 2.9 | 1585 | 22.3 us |
+| typical, 50 uA, 1.08 V | -0.007% | 64.1% | 8.7 mV | 3 | 2 | 0 | 1.8 | 1087 | 8.0 us |
+| typical, 50 uA, 1.2 V | +0.034% | 62.9% | 12.1 mV | 2 | 2 | 0 | 1.9 | 1124 | 8.9 us |
+| typical, 50 uA, 1.32 V | -0.014% | 61.6% | 16.4 mV | 2 | 2 | 0 | 2.5 | 1238 | 9.8 us |
+| typical, 80 uA, 1.2 V | -0.007% | 63.8% | 9.1 mV | 2 | 2 | 0 | 2.0 | 921 | 5.6 us |
+| typical, 80 uA, 1.2 V, sample 1 | +0.012% | 63.8% | 10.9 mV | 0 | 5 | 1 | 3.1 | 897 | 5.6 us |
+| typical, 80 uA, 1.2 V, sample 2 | -0.048% | 63.8% | 11.0 mV | 1 | 3 | 0 | 3.2 | 959 | 6.1 us |
+| typical, 80 uA, 1.2 V, sample 3 | -0.074% | 63.8% | 10.2 mV | 1 | 4 | 0 | 2.3 | 861 | 5.6 us |
+| typical, 80 uA, 1.2 V, sample 4 | -0.032% | 63.8% | 12.7 mV | 0 | 5 | 1 | 5.1 | 939 | 6.1 us |
+| typical, 80 uA, 1.2 V, sample 5 | +0.071% | 63.7% | 8.8 mV | 2 | 2 | 0 | 2.0 | 827 | 5.6 us |
+| typical, 80 uA, 1.2 V, sample 6 | +0.314% | 63.5% | 13.1 mV | 2 | 2 | 0 | 1.7 | 796 | 5.6 us |
+| fast_hot, 20 uA, 1.32 V | +0.081% | 51.4% | 16.7 mV | 4 | 1 | 0 | 2.8 | 2439 | 22.3 us |
+| fast_hot, 50 uA, 1.08 V | -0.050% | 59.6% | 11.2 mV | 2 | 3 | 0 | 1.8 | 1180 | 7.3 us |
+| fast_hot, 50 uA, 1.32 V | -0.004% | 56.5% | 16.5 mV | 2 | 2 | 0 | 4.1 | 1410 | 8.9 us |
+| fast_hot, 80 uA, 1.32 V | -0.009% | 58.1% | 12.7 mV | 2 | 2 | 0 | 2.0 | 1080 | 5.6 us |
 
 ## Set-up and use
 
@@ -133,7 +136,7 @@ Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under 
 Python 3 with pip, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the closed loop at the typical corner, 1.2 V and 50 uA (the run took 719 s of ngspice analysis time in the CI run of 94c2b88, which shared the machine with four other simulations, and 435 s in the run of 10d4759, which did not, plus the build of the netlists, the logic models and the layout). It prints the bench's progress every
+Run the closed loop at the typical corner, 1.2 V and 50 uA (about 10 minutes and 590 s of CPU on a clean clone of ee2bf23 with the machine otherwise idle, after the build of the netlists, the logic models and the layout). It prints the bench's progress every
 half decision, then the figures and the rows that this run covers, and fails only when the run gave no
 figures:
 
@@ -142,7 +145,8 @@ python3 -m pip install -r requirements.txt && make loop
 ```
 
 Run every test (the known-answer cases of the measurement, the model, the flow's report reader and the
-stress measurement, then `signoff run` on each configuration in `signoff/`: `doubler_half.toml` checks
+stress measurement, then `signoff run` on each configuration in `signoff/`: `doubler_power_up.toml` runs
+the start-up from power-up to lock at typical and slow_cold with half B slowed by 0.2%, `doubler_half.toml` checks
 the drawn half with DRC, LVS and its ring row, and `doubler.toml` runs every row of the specification on
 the whole doubler with the extracted half, the model, the logic bench and the flow, and the planted
 faults):
@@ -151,7 +155,7 @@ faults):
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`.ci/run` does the same from a clean clone and with an empty HOME. The clean-clone run of 10d4759 took 41.9 minutes on 8 cores and 264.5 CPU-minutes with the machine to itself, and the run of 94c2b88, which shared the machine with four other simulations, 65.6 minutes and 289.8 CPU-minutes.
+`.ci/run` does the same from a clean clone and with an empty HOME. The clean-clone run of ee2bf23 took 101.4 minutes on 8 cores and 694 CPU-minutes, of which the two start-ups to lock took about 90 CPU-minutes each.
 
 ## Records
 
