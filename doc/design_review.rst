@@ -300,7 +300,7 @@ and the others stand in ``signoff/pending``.
      - Halves 0.2% apart stay in phase from power-up.
      - Serious
      - Ring node k's lane coupled 1.7 fF into the other half's latch k. A vss lane now shields it (0.10 fF).
-     - Row antiphase_from_power_up; ``make inphase-record``.
+     - Row antiphase_from_power_up (``signoff/doubler_power_up.toml``); ``make inphase-record``.
 
 Findings on the loop of the drawn core
 --------------------------------------

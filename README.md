@@ -31,7 +31,7 @@ voltage VCTR, which sets the ring frequency and so the output impedance.
 The sign-off rows simulate the whole doubler with `doubler_half` extracted from its drawn layout
 (capacitance only, `signoff run signoff/doubler.toml` and `signoff/doubler_power_up.toml`) and the other
 blocks from their schematics with estimated wire loads. The closed-loop, idle, start-up and power-up figures
-below come from the clean-clone CI run of commit ee2bf23 (`.ci/run`, extracted half), and the table under
+below come from the clean-clone CI run of commit 3a2e0de (`.ci/run`, extracted half), and the table under
 "Closed-loop runs" lists every loop case.
 The model's figures come from the `model` bench of the same run and from `doc/model/results.md`. The block
 figures come from the commands named in the last column. `doc/datasheet.md` collects them by block.
@@ -91,42 +91,42 @@ decisions. Inside the window it counts the reversals, the longest one-way run, t
 the span of VCTR's decision means. The step is 0.5 ns, and 0.25 ns at fast_hot, where a latch flip within
 one 0.5 ns step makes Newton diverge.
 
-The table gives every loop case of the clean-clone CI run of commit ee2bf23 (`.ci/run`, extracted half).
+The table gives every loop case of the clean-clone CI run of commit 3a2e0de (`.ci/run`, extracted half).
 The analysis time is what ngspice reports for each run, which follows the wall clock. In that run the two
-start-ups to lock of `signoff/doubler_power_up.toml` ran beside the loop cases, so ten simulations shared
-8 cores, and the typical 50 uA case took 1,124 s, where `make loop` alone on the same clone afterwards
-took 590 s of CPU (8.9 us simulated in both). The whole run took 101.4 minutes and 694 CPU-minutes of user
-time (41,665 s, `/usr/bin/time`), against the 45 minutes and 240 CPU-minutes planned (`signoff/pending`,
-closed_loop_cpu_time). The start-ups to lock set the length of the run, so `make signoff` now starts the
-other configurations at a lower priority.
+start-ups to lock of `signoff/doubler_power_up.toml` (5,065 s at typical and 4,810 s at slow_cold) ran
+beside the loop cases, which `make signoff` starts at a lower priority, so the loop cases shared about six
+cores. The typical 50 uA case took 1,194 s, where `make loop` alone on a clean clone of ee2bf23 took 590 s
+of CPU (8.9 us simulated in both). The whole run took 93.4 minutes and 659 CPU-minutes of user time
+(39,561 s, `/usr/bin/time`), against the 45 minutes and 240 CPU-minutes planned (`signoff/pending`,
+closed_loop_cpu_time).
 
 | Case | VOUT error | Efficiency | Ripple | Reversals | Longest run | Top code | Phase error (degrees) | Analysis time (s) | Simulated time |
 |---|---|---|---|---|---|---|---|---|---|
-| slow_cold, 20 uA, 1.08 V | -0.007% | 65.6% | 13.6 mV | 3 | 2 | 0 | 1.8 | 1651 | 21.9 us |
-| slow_cold, 50 uA, 1.08 V | +0.008% | 66.8% | 7.8 mV | 2 | 2 | 0 | 1.5 | 1117 | 9.5 us |
-| slow_cold, 50 uA, 1.32 V | +0.001% | 65.4% | 15.5 mV | 3 | 2 | 0 | 1.8 | 1373 | 11.6 us |
-| slow_cold, 80 uA, 1.08 V | -0.007% | 66.9% | 5.2 mV | 2 | 2 | 0 | 2.2 | 941 | 5.9 us |
+| slow_cold, 20 uA, 1.08 V | -0.007% | 65.6% | 13.6 mV | 3 | 2 | 0 | 1.8 | 1658 | 21.9 us |
+| slow_cold, 50 uA, 1.08 V | +0.008% | 66.8% | 7.8 mV | 2 | 2 | 0 | 1.5 | 1171 | 9.5 us |
+| slow_cold, 50 uA, 1.32 V | +0.001% | 65.4% | 15.5 mV | 3 | 2 | 0 | 1.8 | 1405 | 11.6 us |
+| slow_cold, 80 uA, 1.08 V | -0.007% | 66.9% | 5.2 mV | 2 | 2 | 0 | 2.2 | 930 | 5.9 us |
 | typical, 20 uA, 1.2 V | +0.005% | 59.8% | 17.4 mV | 2 | 2 | 0 | 2.3 | 1751 | 22.3 us |
-| typical, 20 uA, 1.2 V, sample 1 | -0.125% | 59.9% | 25.8 mV | 0 | 5 | 1 | 4.5 | 1706 | 22.3 us |
-| typical, 20 uA, 1.2 V, sample 2 | -0.044% | 59.7% | 17.8 mV | 2 | 2 | 0 | 1.4 | 1650 | 22.3 us |
-| typical, 20 uA, 1.2 V, sample 3 | -0.039% | 59.9% | 18.6 mV | 2 | 3 | 0 | 2.4 | 1702 | 22.3 us |
-| typical, 20 uA, 1.2 V, sample 4 | -0.175% | 59.9% | 28.9 mV | 0 | 5 | 1 | 3.1 | 1692 | 22.3 us |
-| typical, 20 uA, 1.2 V, sample 5 | +0.085% | 59.7% | 14.9 mV | 3 | 2 | 0 | 1.8 | 1750 | 22.3 us |
-| typical, 20 uA, 1.2 V, sample 6 | +0.360% | 59.5% | 16.1 mV | 4 | 1 | 0 | 2.9 | 1585 | 22.3 us |
-| typical, 50 uA, 1.08 V | -0.007% | 64.1% | 8.7 mV | 3 | 2 | 0 | 1.8 | 1087 | 8.0 us |
-| typical, 50 uA, 1.2 V | +0.034% | 62.9% | 12.1 mV | 2 | 2 | 0 | 1.9 | 1124 | 8.9 us |
-| typical, 50 uA, 1.32 V | -0.014% | 61.6% | 16.4 mV | 2 | 2 | 0 | 2.5 | 1238 | 9.8 us |
-| typical, 80 uA, 1.2 V | -0.007% | 63.8% | 9.1 mV | 2 | 2 | 0 | 2.0 | 921 | 5.6 us |
-| typical, 80 uA, 1.2 V, sample 1 | +0.012% | 63.8% | 10.9 mV | 0 | 5 | 1 | 3.1 | 897 | 5.6 us |
-| typical, 80 uA, 1.2 V, sample 2 | -0.048% | 63.8% | 11.0 mV | 1 | 3 | 0 | 3.2 | 959 | 6.1 us |
-| typical, 80 uA, 1.2 V, sample 3 | -0.074% | 63.8% | 10.2 mV | 1 | 4 | 0 | 2.3 | 861 | 5.6 us |
-| typical, 80 uA, 1.2 V, sample 4 | -0.032% | 63.8% | 12.7 mV | 0 | 5 | 1 | 5.1 | 939 | 6.1 us |
-| typical, 80 uA, 1.2 V, sample 5 | +0.071% | 63.7% | 8.8 mV | 2 | 2 | 0 | 2.0 | 827 | 5.6 us |
-| typical, 80 uA, 1.2 V, sample 6 | +0.314% | 63.5% | 13.1 mV | 2 | 2 | 0 | 1.7 | 796 | 5.6 us |
-| fast_hot, 20 uA, 1.32 V | +0.081% | 51.4% | 16.7 mV | 4 | 1 | 0 | 2.8 | 2439 | 22.3 us |
-| fast_hot, 50 uA, 1.08 V | -0.050% | 59.6% | 11.2 mV | 2 | 3 | 0 | 1.8 | 1180 | 7.3 us |
-| fast_hot, 50 uA, 1.32 V | -0.004% | 56.5% | 16.5 mV | 2 | 2 | 0 | 4.1 | 1410 | 8.9 us |
-| fast_hot, 80 uA, 1.32 V | -0.009% | 58.1% | 12.7 mV | 2 | 2 | 0 | 2.0 | 1080 | 5.6 us |
+| typical, 20 uA, 1.2 V, sample 1 | -0.125% | 59.9% | 25.8 mV | 0 | 5 | 1 | 4.5 | 1754 | 22.3 us |
+| typical, 20 uA, 1.2 V, sample 2 | -0.044% | 59.7% | 17.8 mV | 2 | 2 | 0 | 1.4 | 1687 | 22.3 us |
+| typical, 20 uA, 1.2 V, sample 3 | -0.039% | 59.9% | 18.6 mV | 2 | 3 | 0 | 2.4 | 1657 | 22.3 us |
+| typical, 20 uA, 1.2 V, sample 4 | -0.175% | 59.9% | 28.9 mV | 0 | 5 | 1 | 3.1 | 1646 | 22.3 us |
+| typical, 20 uA, 1.2 V, sample 5 | +0.085% | 59.7% | 14.9 mV | 3 | 2 | 0 | 1.8 | 1609 | 22.3 us |
+| typical, 20 uA, 1.2 V, sample 6 | +0.360% | 59.5% | 16.1 mV | 4 | 1 | 0 | 2.9 | 1609 | 22.3 us |
+| typical, 50 uA, 1.08 V | -0.007% | 64.1% | 8.7 mV | 3 | 2 | 0 | 1.8 | 1101 | 8.0 us |
+| typical, 50 uA, 1.2 V | +0.034% | 62.9% | 12.1 mV | 2 | 2 | 0 | 1.9 | 1194 | 8.9 us |
+| typical, 50 uA, 1.32 V | -0.014% | 61.6% | 16.4 mV | 2 | 2 | 0 | 2.5 | 1298 | 9.8 us |
+| typical, 80 uA, 1.2 V | -0.007% | 63.8% | 9.1 mV | 2 | 2 | 0 | 2.0 | 979 | 5.6 us |
+| typical, 80 uA, 1.2 V, sample 1 | +0.012% | 63.8% | 10.9 mV | 0 | 5 | 1 | 3.1 | 814 | 5.6 us |
+| typical, 80 uA, 1.2 V, sample 2 | -0.048% | 63.8% | 11.0 mV | 1 | 3 | 0 | 3.2 | 928 | 6.1 us |
+| typical, 80 uA, 1.2 V, sample 3 | -0.074% | 63.8% | 10.2 mV | 1 | 4 | 0 | 2.3 | 813 | 5.6 us |
+| typical, 80 uA, 1.2 V, sample 4 | -0.032% | 63.8% | 12.7 mV | 0 | 5 | 1 | 5.1 | 941 | 6.1 us |
+| typical, 80 uA, 1.2 V, sample 5 | +0.071% | 63.7% | 8.8 mV | 2 | 2 | 0 | 2.0 | 855 | 5.6 us |
+| typical, 80 uA, 1.2 V, sample 6 | +0.314% | 63.5% | 13.1 mV | 2 | 2 | 0 | 1.7 | 764 | 5.6 us |
+| fast_hot, 20 uA, 1.32 V | +0.081% | 51.4% | 16.7 mV | 4 | 1 | 0 | 2.8 | 2457 | 22.3 us |
+| fast_hot, 50 uA, 1.08 V | -0.050% | 59.6% | 11.2 mV | 2 | 3 | 0 | 1.8 | 1229 | 7.3 us |
+| fast_hot, 50 uA, 1.32 V | -0.004% | 56.5% | 16.5 mV | 2 | 2 | 0 | 4.1 | 1489 | 8.9 us |
+| fast_hot, 80 uA, 1.32 V | -0.009% | 58.1% | 12.7 mV | 2 | 2 | 0 | 2.0 | 1121 | 5.6 us |
 
 ## Set-up and use
 
@@ -155,7 +155,7 @@ faults):
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`.ci/run` does the same from a clean clone and with an empty HOME. The clean-clone run of ee2bf23 took 101.4 minutes on 8 cores and 694 CPU-minutes, of which the two start-ups to lock took about 90 CPU-minutes each.
+`.ci/run` does the same from a clean clone and with an empty HOME. The clean-clone run of 3a2e0de took 93.4 minutes on 8 cores and 659 CPU-minutes, of which the two start-ups to lock took about 85 minutes each.
 
 ## Records
 

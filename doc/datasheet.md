@@ -24,7 +24,7 @@ Every figure below names its source: the Python model (`ostinato/model.py`), the
 
 ## Characteristics
 
-Unless a row names another run, the closed-loop, start-up, power-up and idle figures come from the clean-clone CI run of commit ee2bf23 (`.ci/run`), where `doubler_half` is extracted from its layout and the other blocks are simulated from their schematics with estimated wire loads. The loop bench measures over a window of five decisions from a settled start, with half B slowed by 3 fF on each latch node so that the halves start in antiphase. The power-up row starts both halves from 0 V with half B slowed by only 0.2%, so that they start nearly in phase.
+Unless a row names another run, the closed-loop, start-up, power-up and idle figures come from the clean-clone CI run of commit 3a2e0de (`.ci/run`), where `doubler_half` is extracted from its layout and the other blocks are simulated from their schematics with estimated wire loads. The loop bench measures over a window of five decisions from a settled start, with half B slowed by 3 fF on each latch node so that the halves start in antiphase. The power-up row starts both halves from 0 V with half B slowed by only 0.2%, so that they start nearly in phase.
 
 | Figure | Limit | Value | Condition | Source, run |
 |---|---|---|---|---|

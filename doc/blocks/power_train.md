@@ -62,7 +62,7 @@ Every lag except 0 and 180 degrees is pushed towards 180 by at least 26 degrees 
 
 The map takes quarter-slot steps, so it cannot show what happens within a gate delay of in phase, where a ring node of one half switches as the same latch of the other half crosses its threshold. Any coupling from ring node k of one half into latch node k of the other then kicks a late latch just before it trips, which pulls the halves together. The drawn half therefore keeps a vss lane between the lanes of these two nets, and their coupling is 0.10 fF (`layout.md`).
 
-With half B slowed by 1 fF on latch node 0 alone, the closed loop started with both halves in the same state reaches antiphase after 5 ring periods at typical and 7 at slow_cold, and ends 1.2 and 1.6 degrees from it (50 uA, `make inphase-record` at 7ee9429, extracted half, `doc/records/inphase.md`). The row antiphase_from_power_up runs the start-up from a 1 us VIN ramp to lock at 80 uA with the same skew. It locked 33.4 us after the ramp began at typical and 34.0 us at slow_cold, with half B 2.6 and 2.7 degrees from antiphase and 6.9 and 4.2 mV of ripple over the five decisions after the lock (`signoff/doubler_power_up.toml` in the clean-clone CI run of ee2bf23, extracted half).
+With half B slowed by 1 fF on latch node 0 alone, the closed loop started with both halves in the same state reaches antiphase after 5 ring periods at typical and 7 at slow_cold, and ends 1.2 and 1.6 degrees from it (50 uA, `make inphase-record` at 7ee9429, extracted half, `doc/records/inphase.md`). The row antiphase_from_power_up runs the start-up from a 1 us VIN ramp to lock at 80 uA with the same skew. It locked 33.4 us after the ramp began at typical and 34.0 us at slow_cold, with half B 2.6 and 2.7 degrees from antiphase and 6.9 and 4.2 mV of ripple over the five decisions after the lock (`signoff/doubler_power_up.toml` in the clean-clone CI run of 3a2e0de, extracted half).
 
 Open loop at full speed (VCTR = 0), from an in-phase start, slow_cold left in phase with 0.2 fF on latch node 0 of half B (0.04%), the phase growing by about 1.5 times a period, and reached antiphase within 2.7 us. At typical the same start with 1 fF ended 52.5 degrees from in phase and stayed there for 1.3 us, to the end of the run, where the pump events of the halves are 16 degrees from coinciding. The loop slows the ring from full speed within a few microseconds of start-up, and at the lock points the map restores every lag towards 180 degrees. These runs were copies of `benches/blocks/power_train_from_reset.sp` with the in-phase state of `benches/settled_state.py`, not committed.
 

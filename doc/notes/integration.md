@@ -321,3 +321,7 @@ ring_frequency stopped with 'timestep too small' at typical and fast_hot, and sy
 ## Lock points moved by the shield lanes
 
 The vss lanes between each column's `sync_out` and ring node lanes (`doc/blocks/layout.md`, design notes) took away the 1.72 fF through which a ring node's fall kicked the other half's latch down in the middle of its ramp. In antiphase at typical, 80 uA and VCTR = 0.496 V the pair then ran at 4.76 MHz with VOUT at 2.105 V, against 4.71 MHz and 2.102 V before (open-loop copies of `benches/blocks/power_train_from_reset.sp`, not committed). The typical 80 uA loop case, started on the old table, reversed only once in its window with a run of four. Fix: `python3 benches/lock_points.py benches/lock_points.inc --jobs 3 --sweep build/lock_sweep_sync` (what `make lock-points-sweep` runs) took the thirteen loop cases on the new layout and wrote the table from their mean VCTR. The points moved by -1.3 to +1.9 mV. Started there, the six loop_lock cases (20 and 80 uA at each corner, `signoff sim signoff/doubler.toml loop --corner CORNER --samples 0 --at iload=20e-6,80e-6 --at vdd=VIN`, `build/lock_check`) reversed two to four times in their windows, except slow_cold and fast_hot at 80 uA, which reversed once with runs of four and three. The window of five decisions holds about one limit cycle, so its count of reversals depends on where in the cycle the loop starts, and the mean of a window that saw one reversal can be such a start again: slow_cold at 80 uA walked up four units from the mean of its own earlier run, with VOUT still 0.01% high at the end. `benches/lock_points.py --from-loop` therefore takes, where one exists, the start of a run that reversed at least twice in its window, and the mean otherwise. slow_cold at 80 uA started 1.5 mV higher (`--at vctr_offset=0.0015`) reversed twice with runs of two, and fast_hot at 80 uA reversed twice from the table's earlier point in the sweep, so the table (`--from-loop build/lock_sweep_sync build/lock_check`) holds those starts.
+
+## Sign-off past two hours with the start-ups to lock
+
+With the row antiphase_from_power_up in `signoff/doubler.toml`, CI did not finish its run of b7f81b0 within its two hours. signoff starts a configuration's cases in the order of its rows, with the locked rows first, so the two start-ups to lock, about 90 CPU-minutes each, began only after the 25 loop cases. Fix: the row and its bench stand in `signoff/doubler_power_up.toml`, which `make signoff` runs beside the other configurations from the start, and the other configurations run under nice so that the start-ups keep a core each. The clean-clone run of ee2bf23, before nice, took 101.4 minutes, and that of 3a2e0de, with nice, 93.4 minutes, in which the start-ups ended after 85 minutes and the doubler's loop cases, on the cores left to them, set the length of the run.
